@@ -1,0 +1,28 @@
+hold_snm: butterfly of one bitcell8t in standby bias
+.param vdd=1.8 rq=1m rqb=1T
+
+Vdd vdd 0 {vdd}
+Vwwl wwl 0 0
+Vrwl rwl 0 0
+Vwbl wbl 0 {vdd}
+Vwblb wblb 0 {vdd}
+Vrbl rbl 0 {vdd}
+Xcell wwl rwl wbl wblb rbl q qb vdd 0 bitcell8t
+
+Vsweep sweep 0 0
+Eq fq 0 sweep 0 {vdd}
+Rq fq q {rq}
+Rqb fq qb {rqb}
+
+.control
+set filetype=ascii
+dc Vsweep 0 1 0.0025
+write curve_q.raw v(q) v(qb)
+alterparam rq=1T
+alterparam rqb=1m
+reset
+dc Vsweep 0 1 0.0025
+write curve_qb.raw v(q) v(qb)
+print v(qb)[200]
+.endc
+.end
