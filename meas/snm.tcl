@@ -1,0 +1,88 @@
+# Butterfly static noise margin: the largest square nested in each lobe
+
+namespace eval snm {
+    variable root2 [expr {sqrt(2.0)}]
+}
+
+# Curve A is QB read against Q forced, curve B is Q read against QB forced, both in volts.
+# Returns a dict: snm (the smaller lobe), upper (the lobe holding Q low) and lower (Q high).
+proc snm::butterfly {qForcedA qbReadA qReadB qbForcedB} {
+    set curveA [snm::rotate $qForcedA $qbReadA]
+    set curveB [snm::rotate $qReadB $qbForcedB]
+
+    set lowA [tcl::mathfunc::min {*}[dict get $curveA u]]
+    set highA [tcl::mathfunc::max {*}[dict get $curveA u]]
+    set lowB [tcl::mathfunc::min {*}[dict get $curveB u]]
+    set highB [tcl::mathfunc::max {*}[dict get $curveB u]]
+    set low [expr {max($lowA, $lowB)}]
+    set high [expr {min($highA, $highB)}]
+    if {$low >= $high} {
+        error "snm: the two curves share no range along the diagonal"
+    }
+
+    # The difference of two piecewise-linear curves peaks at a vertex of one of them.
+    set upper 0.0
+    set lower 0.0
+    foreach u [lsort -real -unique [concat [dict get $curveA u] [dict get $curveB u]]] {
+        if {$u < $low || $u > $high} {
+            continue
+        }
+        set valuesA [snm::at $curveA $u]
+        set valuesB [snm::at $curveB $u]
+        set upper [expr {max($upper, [tcl::mathfunc::min {*}$valuesA] - [tcl::mathfunc::max {*}$valuesB])}]
+        set lower [expr {max($lower, [tcl::mathfunc::min {*}$valuesB] - [tcl::mathfunc::max {*}$valuesA])}]
+    }
+
+    # diagonal to side
+    variable root2
+    set upper [expr {$upper / $root2}]
+    set lower [expr {$lower / $root2}]
+    return [dict create snm [expr {min($upper, $lower)}] upper $upper lower $lower]
+}
+
+# Rotates a curve by 45 degrees: u runs along the line Q = QB, v across it.
+proc snm::rotate {xs ys} {
+    variable root2
+    if {[llength $xs] != [llength $ys]} {
+        error "snm: a curve has [llength $xs] x values and [llength $ys] y values"
+    }
+    if {[llength $xs] < 3} {
+        error "snm: a curve needs 3 points or more, not [llength $xs]"
+    }
+    set us {}
+    set vs {}
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "snm: non-numeric point ($x, $y)"
+        }
+        lappend us [expr {($x - $y) / $root2}]
+        lappend vs [expr {($x + $y) / $root2}]
+    }
+    return [dict create u $us v $vs]
+}
+
+# Every v of the curve at u, one for each segment that spans it.
+proc snm::at {curve u} {
+    set us [dict get $curve u]
+    set vs [dict get $curve v]
+    set found {}
+    set last [expr {[llength $us] - 1}]
+    for {set index 0} {$index < $last} {incr index} {
+        set u0 [lindex $us $index]
+        set u1 [lindex $us $index+1]
+        if {($u < $u0 && $u < $u1) || ($u > $u0 && $u > $u1)} {
+            continue
+        }
+        set v0 [lindex $vs $index]
+        set v1 [lindex $vs $index+1]
+        if {$u0 == $u1} {
+            lappend found $v0 $v1
+        } else {
+            lappend found [expr {$v0 + ($v1 - $v0) * ($u - $u0) / ($u1 - $u0)}]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "snm: no segment of a curve spans u = $u"
+    }
+    return $found
+}
