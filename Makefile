@@ -1,10 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+CONFIG := signoff/butwing.toml
+JOBS ?= $(shell nproc)
 
-.PHONY: all netlists clean
+.PHONY: all netlists generated tests macro signoff test clean
 
-all: netlists
+all: netlists generated
 
 netlists: $(NETLISTS)
 
@@ -13,6 +15,31 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
+
+# The generated netlists and decks are committed; they must equal what their scripts write now.
+generated:
+	@rm -rf build/generated && mkdir -p build/generated
+	@cp -r spice bench build/generated/
+	tclsh scripts/array16x16.tcl
+	tclsh scripts/leakage_bench.tcl
+	tclsh scripts/macro_bench.tcl
+	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp; do \
+	  cmp -s $$file build/generated/$$file || { echo "$$file differs from its committed copy"; cp build/generated/$$file $$file; exit 1; }; \
+	done
+
+tests:
+	tclsh tests/all.tcl
+
+# the macro's main bench at the typical corner
+macro: all
+	signoff sim $(CONFIG) macro --corner tt -j $(JOBS)
+
+signoff: all
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG) -j $(JOBS)
+
+test: all tests signoff
 
 clean:
 	rm -rf build
