@@ -1,12 +1,39 @@
 # Butterfly static noise margin: the largest square nested in each lobe
 
+source [file join [file dirname [file normalize [info script]]] nested.tcl]
+
 namespace eval snm {
     variable root2 [expr {sqrt(2.0)}]
 }
 
 # Curve A is QB read against Q forced, curve B is Q read against QB forced, both in volts.
 # Returns a dict: snm (the smaller lobe), upper (the lobe holding Q low) and lower (Q high).
+# The diagonal measure is exact only while both read curves fall. A spot from Q to QB makes them rise,
+# and the lobes are then searched square by square between the crossings of the curves.
 proc snm::butterfly {qForcedA qbReadA qReadB qbForcedB} {
+    if {[snm::rises $qbReadA] || [snm::rises $qReadB]} {
+        return [nested::butterfly $qForcedA $qbReadA $qReadB $qbForcedB]
+    }
+    return [snm::diagonal $qForcedA $qbReadA $qReadB $qbForcedB]
+}
+
+# Does a read curve climb more than the tolerance (volts) above its lowest value so far?
+proc snm::rises {values {tolerance 0.001}} {
+    set lowest [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "snm: non-numeric value $value"
+        }
+        if {$value > $lowest + $tolerance} {
+            return 1
+        }
+        set lowest [expr {min($lowest, $value)}]
+    }
+    return 0
+}
+
+# Largest square along the diagonal, for falling curves
+proc snm::diagonal {qForcedA qbReadA qReadB qbForcedB} {
     set curveA [snm::rotate $qForcedA $qbReadA]
     set curveB [snm::rotate $qReadB $qbForcedB]
 
