@@ -19,12 +19,12 @@ build/netlist/%.spice: xschem/%.sch
 # The generated netlists and decks are committed; they must equal what their scripts write now.
 generated:
 	@rm -rf build/generated && mkdir -p build/generated
-	@cp -r spice bench build/generated/
+	@mkdir -p build/generated/tests && cp -r spice bench build/generated/ && cp -r tests/cases build/generated/tests/
 	tclsh scripts/array16x16.tcl
 	tclsh scripts/leakage_bench.tcl
 	tclsh scripts/macro_bench.tcl
-	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp; do \
-	  cmp -s $$file build/generated/$$file || { echo "$$file differs from its committed copy"; cp build/generated/$$file $$file; exit 1; }; \
+	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp tests/cases/leakage_no_state.sp; do \
+	  cmp -s $$file build/generated/$$file || { echo "$$file differs from what its script writes now"; exit 1; }; \
 	done
 
 tests:

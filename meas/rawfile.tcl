@@ -40,7 +40,7 @@ proc rawfile::vector {plot name} {
             return [dict get $columns $key]
         }
     }
-    error "rawfile: no vector $name in plot '[dict get $plot plotname]' (has [dict keys $columns])"
+    error "rawfile: no vector $name in plot [list [dict get $plot plotname]] ([dict size $columns] vectors, first [lrange [dict keys $columns] 0 4])"
 }
 
 proc rawfile::parse_plot {path lines indexName} {

@@ -80,8 +80,7 @@ close $channel
 # stored states: bit (row, column) of each pattern
 proc checkerboard {row column} { expr {($row + $column) % 2} }
 proc inverse {row column} { expr {1 - ($row + $column) % 2} }
-proc ones {row column} { return 1 }
-proc zeros {row column} { return 0 }
+proc stored {row column} { return stored }
 
 # .ic for the transient and .nodeset for its operating point, so no cell starts metastable
 proc state {name prefix pattern} {
@@ -93,8 +92,8 @@ proc state {name prefix pattern} {
             set values {}
             for {set column 0} {$column < $columns} {incr column} {
                 set bit [$pattern $row $column]
-                lappend values "v(${prefix}q_${row}_$column)='[expr {$bit ? "vdd" : "0"}]'"
-                lappend values "v(${prefix}qb_${row}_$column)='[expr {$bit ? "0" : "vdd"}]'"
+                lappend values "v(${prefix}q_${row}_$column)='vdd*$bit'"
+                lappend values "v(${prefix}qb_${row}_$column)='vdd*(1-$bit)'"
             }
             puts $channel "$card [join $values { }]"
         }
@@ -104,5 +103,5 @@ proc state {name prefix pattern} {
 
 state macro_checkerboard xdut.xarray. checkerboard
 state macro_inverse xdut.xarray. inverse
-state leakage_ones xones. ones
-state leakage_zeros xzeros. zeros
+# the leakage bench's one pattern, all ones or all zeros by its parameter stored
+state leakage xarray. stored

@@ -9,6 +9,10 @@ set cycles [pattern::cycles]
 set count [llength $cycles]
 set stop [pattern::edge $count]
 
+proc nanoseconds {seconds} {
+    format %.3fn [expr {$seconds * 1e9}]
+}
+
 # Piecewise-linear source that holds each cycle's level from the falling clock edge before it.
 proc source_line {name node levels} {
     global rise
@@ -18,7 +22,7 @@ proc source_line {name node levels} {
     foreach level $levels {
         if {$level ne $previous} {
             set change [expr {[pattern::edge $index] - $pattern::period / 2.0}]
-            lappend points [format %.4g $change] $previous [format %.4g [expr {$change + $rise}]] $level
+            lappend points [nanoseconds $change] $previous [nanoseconds [expr {$change + $rise}]] $level
             set previous $level
         }
         incr index
@@ -28,13 +32,20 @@ proc source_line {name node levels} {
 
 proc levels {field bit} {
     set values {}
+    set held 0
     foreach cycle [pattern::cycles] {
         lassign $cycle operation address data
         switch $field {
             we { lappend values [expr {$operation in {write both} ? "{vdd}" : 0}] }
             re { lappend values [expr {$operation in {read both} ? "{vdd}" : 0}] }
             a { lappend values [expr {($address >> $bit) & 1 ? "{vdd}" : 0}] }
-            d { lappend values [expr {$operation in {write both} && (($data >> $bit) & 1) ? "{vdd}" : 0}] }
+            d {
+                # data holds its last written value outside write cycles
+                if {$operation in {write both}} {
+                    set held [expr {($data >> $bit) & 1 ? "{vdd}" : 0}]
+                }
+                lappend values $held
+            }
         }
     }
     return $values
@@ -51,7 +62,6 @@ puts $channel "macro: whole Butwing macro at 100 MHz, checkerboard, inverse and 
 .include ../spice/column_io.spice
 .include ../spice/array16x16.spice
 .include ../spice/states/macro_inverse.ic
-.include ../spice/states/macro_latches.ic
 
 * The macro's own supply is measured. Drivers and loads run from vio.
 Vdd vdd 0 {vdd}
@@ -62,23 +72,23 @@ Vio vio 0 {vdd}
 set clock [list 0 0]
 for {set cycle 0} {$cycle <= $count} {incr cycle} {
     set edge [pattern::edge $cycle]
-    lappend clock [format %.4g $edge] 0 [format %.4g [expr {$edge + $rise}]] {{vdd}} \
-        [format %.4g [expr {$edge + $pattern::period / 2}]] {{vdd}} [format %.4g [expr {$edge + $pattern::period / 2 + $rise}]] 0
+    lappend clock [nanoseconds $edge] 0 [nanoseconds [expr {$edge + $rise}]] {{vdd}} \
+        [nanoseconds [expr {$edge + $pattern::period / 2}]] {{vdd}} [nanoseconds [expr {$edge + $pattern::period / 2 + $rise}]] 0
 }
 puts $channel "Vclk clk_source 0 pwl([join $clock { }])"
-puts $channel "Xclk clk_source vio 0 vio vio clk sky130_fd_sc_hd__buf_4"
-puts $channel "Xclk_bench clk_source vio 0 vio vio clk_bench sky130_fd_sc_hd__buf_4"
+puts $channel "Xclk clk_source 0 0 vio vio clk sky130_fd_sc_hd__buf_4"
+puts $channel "Xclk_bench clk_source 0 0 vio vio clk_bench sky130_fd_sc_hd__buf_4"
 puts $channel [source_line Vwe we_source [levels we 0]]
-puts $channel "Xwe we_source vio 0 vio vio we sky130_fd_sc_hd__buf_2"
+puts $channel "Xwe we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2"
 puts $channel [source_line Vre re_source [levels re 0]]
-puts $channel "Xre re_source vio 0 vio vio re sky130_fd_sc_hd__buf_2"
+puts $channel "Xre re_source 0 0 vio vio re sky130_fd_sc_hd__buf_2"
 for {set bit 0} {$bit < 4} {incr bit} {
     puts $channel [source_line Va$bit a${bit}_source [levels a $bit]]
-    puts $channel "Xa$bit a${bit}_source vio 0 vio vio a$bit sky130_fd_sc_hd__buf_2"
+    puts $channel "Xa$bit a${bit}_source 0 0 vio vio a$bit sky130_fd_sc_hd__buf_2"
 }
 for {set bit 0} {$bit < 16} {incr bit} {
     puts $channel [source_line Vd$bit d${bit}_source [levels d $bit]]
-    puts $channel "Xd$bit d${bit}_source vio 0 vio vio d$bit sky130_fd_sc_hd__buf_2"
+    puts $channel "Xd$bit d${bit}_source 0 0 vio vio d$bit sky130_fd_sc_hd__buf_2"
 }
 
 # macro, with each Q loading a kit register
@@ -88,16 +98,19 @@ set outputs {}
 for {set bit 0} {$bit < 16} {incr bit} {
     lappend data d$bit
     lappend outputs q$bit
-    set registers($bit) "Xcapture$bit clk_bench q$bit vio 0 vio vio captured$bit sky130_fd_sc_hd__dfxtp_1"
+    set registers($bit) "Xcapture$bit clk_bench q$bit 0 0 vio vio captured$bit sky130_fd_sc_hd__dfxtp_1"
 }
 puts $channel "\nXdut clk we re [join $addresses { }] [join $data { }] [join $outputs { }] vdd 0 butwing"
 for {set bit 0} {$bit < 16} {incr bit} {
     puts $channel $registers($bit)
 }
 
+# Output latches start holding 0, so that none starts metastable.
+puts $channel "\n.ic [join [lmap bit [lsort -integer [array names registers]] {string cat "v(xdut.xcolumn$bit.xsense.lb)='vdd' v(xdut.xcolumn$bit.xsense.lf)=0"}] { }]"
+
 # Every cell must be within 10% of a rail before the first clock edge.
 puts $channel "\n* stored states just before the first clock edge, checked by bench/macro.tcl"
-set before [format %.4g [expr {[pattern::edge 0] - 1e-9}]]
+set before [nanoseconds [expr {[pattern::edge 0] - 1e-9}]]
 for {set row 0} {$row < 16} {incr row} {
     for {set column 0} {$column < 16} {incr column} {
         puts $channel ".meas tran cell_q_${row}_$column find v(xdut.xarray.q_${row}_$column) at=$before"
@@ -106,15 +119,16 @@ for {set row 0} {$row < 16} {incr row} {
 }
 
 # power over the 64 alternating write and read cycles
-set from [format %.6g [pattern::edge 1]]
-set to [format %.6g [pattern::edge 65]]
+set from [nanoseconds [pattern::edge 1]]
+set to [nanoseconds [pattern::edge 65]]
 puts $channel "\n.meas tran supply_current avg i(Vdd) from=$from to=$to"
 puts $channel ".meas tran power_mw param='-supply_current*vdd*1e3'"
 
 puts $channel "\n.control
 set filetype=ascii
+option klu
 save v(clk) [join [lmap bit [lsort -integer [array names registers]] {string cat v(q$bit)}] { }]
-tran 20p [format %.6g $stop]
+tran 20p [nanoseconds $stop]
 write macro.raw
 .endc
 .end"

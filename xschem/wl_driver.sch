@@ -12,11 +12,13 @@ C {devices/lab_pin.sym} -220 -400 0 0 {name=l2 lab=PA}
 C {devices/lab_pin.sym} -180 -430 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -180 -400 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MWPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as MWPA} 160 -410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l5 lab=WN}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l6 lab=PB}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MWPE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as MWPA} 460 -410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l9 lab=WN}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 lab=WEN}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l11 lab=VDD}
@@ -28,11 +30,13 @@ C {devices/lab_pin.sym} -220 -280 0 0 {name=l14 lab=WEN}
 C {devices/lab_pin.sym} -180 -250 0 1 {name=l15 lab=WX1}
 C {devices/lab_pin.sym} -180 -280 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -180 0 0 {name=MWNB W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as MWNE} -140 -190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -210 0 1 {name=l17 lab=WX1}
 C {devices/lab_pin.sym} -220 -180 0 0 {name=l18 lab=PB}
 C {devices/lab_pin.sym} -180 -150 0 1 {name=l19 lab=WX2}
 C {devices/lab_pin.sym} -180 -180 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -80 0 0 {name=MWNA W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as MWNE} -140 -90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -110 0 1 {name=l21 lab=WX2}
 C {devices/lab_pin.sym} -220 -80 0 0 {name=l22 lab=PA}
 C {devices/lab_pin.sym} -180 -50 0 1 {name=l23 lab=VSS}
@@ -56,26 +60,31 @@ C {devices/lab_pin.sym} -220 100 0 0 {name=l34 lab=PA}
 C {devices/lab_pin.sym} -180 70 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} -180 100 0 1 {name=l36 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MRPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as MRPA} 160 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l37 lab=RN}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l38 lab=PB}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MRPE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as MRPA} 460 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l41 lab=RN}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l42 lab=REN}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l44 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 220 0 0 {name=MRNE W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {three in series: 3x minimum} -140 210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 190 0 1 {name=l45 lab=RN}
 C {devices/lab_pin.sym} -220 220 0 0 {name=l46 lab=REN}
 C {devices/lab_pin.sym} -180 250 0 1 {name=l47 lab=RX1}
 C {devices/lab_pin.sym} -180 220 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 320 0 0 {name=MRNB W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as MRNE} -140 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 290 0 1 {name=l49 lab=RX1}
 C {devices/lab_pin.sym} -220 320 0 0 {name=l50 lab=PB}
 C {devices/lab_pin.sym} -180 350 0 1 {name=l51 lab=RX2}
 C {devices/lab_pin.sym} -180 320 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 420 0 0 {name=MRNA W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as MRNE} -140 410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 390 0 1 {name=l53 lab=RX2}
 C {devices/lab_pin.sym} -220 420 0 0 {name=l54 lab=PA}
 C {devices/lab_pin.sym} -180 450 0 1 {name=l55 lab=VSS}

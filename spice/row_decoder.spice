@@ -1,0 +1,60 @@
+* Row decoder: two 2-to-4 predecoders, write and read enables, sixteen wordline drivers
+
+.subckt row_decoder A0 A1 A2 A3 WLEN WE RE
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ VDD VSS
+
+* address complements
+Xa0b A0 A0B VDD VSS inv
+Xa1b A1 A1B VDD VSS inv
+Xa2b A2 A2B VDD VSS inv
+Xa3b A3 A3B VDD VSS inv
+
+* predecoder A1:A0
+Xpan0 A1B A0B PAN0 VDD VSS nand2
+Xpan1 A1B A0 PAN1 VDD VSS nand2
+Xpan2 A1 A0B PAN2 VDD VSS nand2
+Xpan3 A1 A0 PAN3 VDD VSS nand2
+Xpa0 PAN0 PA0 VDD VSS inv_4
+Xpa1 PAN1 PA1 VDD VSS inv_4
+Xpa2 PAN2 PA2 VDD VSS inv_4
+Xpa3 PAN3 PA3 VDD VSS inv_4
+
+* predecoder A3:A2
+Xpbn0 A3B A2B PBN0 VDD VSS nand2
+Xpbn1 A3B A2 PBN1 VDD VSS nand2
+Xpbn2 A3 A2B PBN2 VDD VSS nand2
+Xpbn3 A3 A2 PBN3 VDD VSS nand2
+Xpb0 PBN0 PB0 VDD VSS inv_4
+Xpb1 PBN1 PB1 VDD VSS inv_4
+Xpb2 PBN2 PB2 VDD VSS inv_4
+Xpb3 PBN3 PB3 VDD VSS inv_4
+
+* enables
+* REN also needs !WE, so a write cycle with RE high never raises a read wordline.
+Xweb WE WEB VDD VSS inv
+Xwenn WLEN WE WENN VDD VSS nand2
+Xwen WENN WEN VDD VSS inv_4
+Xrenn WLEN RE WEB RENN VDD VSS nand3
+Xren RENN REN VDD VSS inv_4
+
+* wordline drivers
+Xrow0 PA0 PB0 WEN REN WWL0 RWL0 VDD VSS wl_driver
+Xrow1 PA1 PB0 WEN REN WWL1 RWL1 VDD VSS wl_driver
+Xrow2 PA2 PB0 WEN REN WWL2 RWL2 VDD VSS wl_driver
+Xrow3 PA3 PB0 WEN REN WWL3 RWL3 VDD VSS wl_driver
+Xrow4 PA0 PB1 WEN REN WWL4 RWL4 VDD VSS wl_driver
+Xrow5 PA1 PB1 WEN REN WWL5 RWL5 VDD VSS wl_driver
+Xrow6 PA2 PB1 WEN REN WWL6 RWL6 VDD VSS wl_driver
+Xrow7 PA3 PB1 WEN REN WWL7 RWL7 VDD VSS wl_driver
+Xrow8 PA0 PB2 WEN REN WWL8 RWL8 VDD VSS wl_driver
+Xrow9 PA1 PB2 WEN REN WWL9 RWL9 VDD VSS wl_driver
+Xrow10 PA2 PB2 WEN REN WWL10 RWL10 VDD VSS wl_driver
+Xrow11 PA3 PB2 WEN REN WWL11 RWL11 VDD VSS wl_driver
+Xrow12 PA0 PB3 WEN REN WWL12 RWL12 VDD VSS wl_driver
+Xrow13 PA1 PB3 WEN REN WWL13 RWL13 VDD VSS wl_driver
+Xrow14 PA2 PB3 WEN REN WWL14 RWL14 VDD VSS wl_driver
+Xrow15 PA3 PB3 WEN REN WWL15 RWL15 VDD VSS wl_driver
+
+.ends row_decoder

@@ -1,0 +1,62 @@
+# Design failures
+
+Each entry is a failure met while building Butwing, with its cause and the fix. The figures quoted are from the runs that showed the failure, on the schematic.
+
+## Bitcell and its benches
+
+### Breakdown spot law came out even
+A spot written as `sgn(v)*pwr(v,5)` conducted in one direction whatever the sign of the voltage across it. In ngspice-45 `pwr(x,y)` already returns `sgn(x)*|x|^y`, in the default and the `hs a` compatibility modes alike, so the extra `sgn()` squared the sign away. A two-line deck showed +64 A at -2 V for K = 2. The spots in bench/breakdown.sp and bench/sram6t.sp are written as `v*pow(abs(v),4)`, which does not depend on how `pwr` treats the sign. A spot one grid decade up was checked to draw 5 uA at 1.8 V and -0.156 uA at -0.9 V.
+
+### Drain spot never halved the hold SNM
+With a gate-to-drain spot the SNM fell to 394 mV of 723 mV at 2.3 mA and then climbed past the spot-free value (913 mV at 0.5 A), so the sweep never reached half and the run failed. A spot from Q to QB loads both read curves, which then rise with the forced node. The SNM was measured along the diagonal, which equals the largest nested square only while both curves fall, and overstated it by 20 mV at 50 uA and 75 mV at 0.5 mA on this cell. snm::butterfly now checks the read curves and, where one climbs more than 1 mV, bounds each lobe by the crossings of the curves and searches it for the largest square (meas/nested.tcl). tests/snm_rising.test holds a small case with a square of 7/30 V that the diagonal reported as 0.4 V. The drain now halves at 1.25 mA at tt.
+
+### Spot grid too short
+The first grid stopped at 2 mA at VDD. The drain location halves only at 4.1 mA at ff, so the 8T grid runs from 0.5 uA to 50 mA. The 6T n-source spot halves the read SNM at 2.6 uA at sf, so the 6T grid starts at 0.05 uA.
+
+### Comparisons in a .control block
+`>` in a `let` or `if` of an ngspice .control block is taken as output redirection, which cut the expression and voided a cell leakage run. Decks use `gt`, `lt` and `le`.
+
+### Test cases missing from a clone
+The `*.raw` line of .gitignore also hid tests/cases/*.raw, so a fresh clone failed six rawfile and snm tests. .gitignore keeps `!tests/cases/*.raw`.
+
+## Read path
+
+### Q crossing count was not an integer
+The first read_access run failed both reads with "Q crossed VDD/2 1.89 times". The crossings had been counted as the mean of the difference of a thresholded Q vector and its one-sample shift, times its length, which is not a count on the simulator's uneven time grid. The bench now compares the first crossing of Q with its last one (`cross=1` and `cross=last`) and fails when they differ.
+
+### Transient trip point read far below the sense threshold
+The trip was first taken as the RBL voltage when the sense output crossed VDD/2. That read 0.38 V at tt, 85 C, because RBL keeps falling during the inverter's own delay. trip_v is now the DC switching threshold of a spare read_sense with its RBL forced, and rbl_fall_ns runs from RWL 50% to RBL at that threshold.
+
+### DC trip sweep slowed every run fourfold
+Sweeping the spare sense input from 0 to 2 V in 2 mV steps solved the whole bench at each of 1000 points and took a tt run from about 40 s to 3 minutes. The sweep covers 0.4 to 1.4 V in 10 mV steps, and the crossing is interpolated.
+
+### State check passed a cell that lost its set state
+With the `.ic` of one column cell removed, the operating point put it at its metastable point (0.81 V on both nodes at tt), and the transient resolved it before the read, so a check that asked only for "within 10% of a rail" passed whichever value the cell took. The check now compares every stored node with the rail its `.ic` set.
+
+## Write path and decoder
+
+### write_flip flagged every cell of the far column as unset
+The first tt run failed 45 state checks on the 15 cells that share the far column with the written row. The cells held their data. The expected-bit vector of the checks had the wrong parity for that column. It was fixed, and the same checks catch the unwritable cell of tests/cases/write_flip_stuck.sp.
+
+### write_flip took 31 s a run
+With a 2 ps step in the `tran` line, ngspice also capped its internal step at 2 ps, so the 400 runs of the row would have cost about 3.5 CPU hours. A 20 ps step brings a run to about 6 s and moves flip_ns by under 1 ps at tt.
+
+### row_decoder check had no supply trace
+bench/row_decoder.tcl stopped with `Error: trace vdd missing from the rawfile`, because the deck did not save v(vdd). The script failed as it should, and v(vdd) is now saved.
+
+### Decode and wordline slower than budgeted at ss, -40 C
+CLK to the last predecoded line is 0.73 ns at ss, -40 C in bench/control.sp, and the wordline rises 1.38 ns after CLK, against the 1.0 ns of the budget. The 5 ns high phase still leaves room, because the cell flips within 0.19 ns of WWL at every corner. This is still open. A larger WEN/REN driver or a faster register output stage are the levers.
+
+## Array, macro and their benches
+
+### Leakage bench saved every vector
+A single `save` line with 1,100 vectors drew "save: too many args" from ngspice, which then saved every vector of the two-array deck, took 4.5 GB and ran for more than nine minutes. The generator now writes save lines of 64 vectors.
+
+### Two arrays in one deck were slow to set up
+ngspice's setup time grows faster than linearly with the number of kit MOSFETs in a deck, because each instance of the kit's transistor subcircuit carries its own copy of the model bins (an operating point of one array took 100 s against 4 s for a quarter of it). The leakage bench first held two arrays, one for each stored pattern. It now holds one array and stores all ones, then all zeros after `alterparam` and `reset`, which brought the run from over nine minutes to under two.
+
+### Kit buffers wired with their supply pins swapped
+The first macro and control decks connected the kit buffers as A VPWR VNB VPB VPWR X, where the kit's order is A VGND VNB VPB VPWR X, so every input buffer had its ground pin on the supply. The decks now follow the kit's port order, which must be read from the kit's netlist for every kit cell a bench uses.
+
+### PWL time points collided above 1 us
+The macro deck wrote its source times with four significant digits, so 1000.0 ns and 1000.1 ns both became 1e-06 and ngspice warned of non-increasing PWL time points. Times are now written in nanoseconds with three decimals.
