@@ -124,12 +124,22 @@ set to [nanoseconds [pattern::edge 65]]
 puts $channel "\n.meas tran supply_current avg i(Vdd) from=$from to=$to"
 puts $channel ".meas tran power_mw param='-supply_current*vdd*1e3'"
 
-puts $channel "\n.control
-set filetype=ascii
-option klu
-save v(clk) [join [lmap bit [lsort -integer [array names registers]] {string cat v(q$bit)}] { }]
-tran 20p [nanoseconds $stop]
-write macro.raw
+# The run starts from the stored states with no operating point (uic): an operating point of the
+# whole macro costs minutes, and the cells and latches start from their .ic values either way.
+# The cells' nodes and the supply current are kept for the measures; only the outputs go to the rawfile.
+set outputs [lmap bit [lsort -integer [array names registers]] {string cat v(q$bit)}]
+set saved [concat v(clk) $outputs i(vdd)]
+for {set row 0} {$row < 16} {incr row} {
+    for {set column 0} {$column < 16} {incr column} {
+        lappend saved v(xdut.xarray.q_${row}_$column) v(xdut.xarray.qb_${row}_$column)
+    }
+}
+puts $channel "\n.control\nset filetype=ascii\noption klu"
+for {set index 0} {$index < [llength $saved]} {incr index 64} {
+    puts $channel "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
+}
+puts $channel "tran 200p [nanoseconds $stop] uic
+write macro.raw v(clk) [join $outputs { }]
 .endc
 .end"
 close $channel

@@ -1,4 +1,5 @@
-# Spot current that halves the read SNM of bitcell6t, from the curves that bench/sram6t.sp writes
+# Spot current that halves the SNM, from the curves that bench/breakdown.sp (hold, bitcell8t) or
+# bench/sram6t.sp (read, bitcell6t) writes. The argument names the spot-free SNM figure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas rawfile.tcl]
@@ -7,8 +8,11 @@ source [file join $root meas breakdown.tcl]
 source [file join $root meas spotsweep.tcl]
 
 set folder $env(SIGNOFF_DIR)
+if {[llength $argv] != 1} {
+    error "usage: tclsh bench/spot_sweep.tcl NAME_OF_SPOT_FREE_SNM_FIGURE"
+}
 
-# spot-free read margin
+# spot-free margin
 set freshQ [rawfile::read_last [file join $folder fresh_q.raw]]
 set freshQb [rawfile::read_last [file join $folder fresh_qb.raw]]
 set fresh [spotsweep::margin [rawfile::vector $freshQ v(q)] [rawfile::vector $freshQ v(qb)] \
@@ -34,7 +38,7 @@ foreach location {drain psource nsource} {
 set worst [spotsweep::lowest $locations]
 
 # Figures are printed only once every placement has halved, so a failed sweep prints none.
-puts [format "read_snm_mv = %.3f" [expr {1000 * $fresh}]]
+puts [format "%s = %.3f" [lindex $argv 0] [expr {1000 * $fresh}]]
 dict for {name current} [dict merge $currents $locations] {
     puts [format "%s_ua = %.3f" $name [expr {1e6 * $current}]]
 }

@@ -60,3 +60,6 @@ The first macro and control decks connected the kit buffers as A VPWR VNB VPB VP
 
 ### PWL time points collided above 1 us
 The macro deck wrote its source times with four significant digits, so 1000.0 ns and 1000.1 ns both became 1e-06 and ngspice warned of non-increasing PWL time points. Times are now written in nanoseconds with three decimals.
+
+### Macro bench far over its time budget
+The first macro deck asked for a 20 ps step and an operating point. ngspice spent over six minutes in the operating point of the whole macro (its matrix load took 376 s in 81 iterations, against 16 ms an iteration in the transient), and the 20 ps step capped the transient at over 50,000 points, so a tt run had not finished after 30 minutes. The deck now starts from the stored states with `uic` and caps the step at 200 ps, leaving the step near each edge to ngspice's error control. Twelve nanoseconds of the macro then took 36 s in all, against 6.7 minutes before.
