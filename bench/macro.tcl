@@ -16,7 +16,8 @@ proc fail {message} {
 set handle [open [file join $folder run.log]]
 set log [read $handle]
 close $handle
-set checked 0
+# ngspice prints its measures more than once, so they are gathered by name
+set states [dict create]
 foreach {line name value} [regexp -all -inline -line {^(cell_qb?_\d+_\d+)\s*=\s*(\S+)} $log] {
     if {![string is double -strict $value]} {
         fail "$name is '$value', not a voltage"
@@ -24,10 +25,10 @@ foreach {line name value} [regexp -all -inline -line {^(cell_qb?_\d+_\d+)\s*=\s*
     if {$value > 0.1 * $vdd && $value < 0.9 * $vdd} {
         fail "$name is [format %.3f $value] V before the first clock edge, not within 10% of a rail"
     }
-    incr checked
+    dict set states $name $value
 }
-if {$checked != 512} {
-    fail "found $checked of 512 stored-state measures in run.log"
+if {[dict size $states] != 512} {
+    fail "found [dict size $states] of 512 stored-state measures in run.log"
 }
 
 set plot [rawfile::read_last [file join $folder macro.raw]]
