@@ -121,8 +121,7 @@ for {set row 0} {$row < 16} {incr row} {
 # power over the 64 alternating write and read cycles
 set from [nanoseconds [pattern::edge 1]]
 set to [nanoseconds [pattern::edge 65]]
-puts $channel "\n.meas tran supply_current avg i(Vdd) from=$from to=$to"
-puts $channel ".meas tran power_mw param='-supply_current*vdd*1e3'"
+puts $channel "\n.csparam supply={vdd}"
 
 # The run starts from the stored states with no operating point (uic): an operating point of the
 # whole macro costs minutes, and the cells and latches start from their .ic values either way.
@@ -139,6 +138,9 @@ for {set index 0} {$index < [llength $saved]} {incr index 64} {
     puts $channel "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
 }
 puts $channel "tran 200p [nanoseconds $stop] uic
+meas tran supply_current avg i(vdd) from=$from to=$to
+let power_mw = -supply_current * supply * 1e3
+print power_mw
 write macro.raw v(clk) [join $outputs { }]
 .endc
 .end"

@@ -39,7 +39,46 @@ bitcell6t has the same pull-up, pull-down and pass-gate devices as bitcell8t wit
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/butwing.toml` in CI on a clean clone (`make test`), and every one is from the schematic with estimated wire loads. No block is drawn yet, so none comes from an extracted layout, although the specification asks for the extracted cell in the first four rows. Those rows stay on the open list until the layout exists.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Hold SNM at 1.62 V, mean - 3 sigma of 40 mismatch samples | at least 250 mV | 460.1 mV | sf, -40 C |
+| Halving spot current at VDD, worst location | at least 10 uA (stretch 25 uA) | 37.6 uA | ss, -40 C, n-source |
+| Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.087 ns | ss, -40 C |
+| Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.189 ns | ss, 85 C |
+| Whole macro at 100 MHz, bit errors (typical and every corner) | 0 | 0 of 800 bits read at each corner | all five corners |
+| Array standby leakage | at most 2.5 uA | 0.180 uA | ff, 1.98 V, 85 C |
+| Average supply power at 100 MHz | at most 0.6 mW | POWER_FIGURE | tt, 1.8 V, 27 C |
+| Hold SNM at 1.4 V, mean - 3 sigma (stretch) | at least 200 mV | 511.1 mV | tt |
+| Model read access against transistors | within 15% | not built | |
+| March C- controller: bench, reset, routing, slack | | not built | |
+
+The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side.
+
+| Corner | 8T hold SNM at 1.62 V, mean - 3 sigma | 8T spot-free hold SNM | 8T halving current, worst location | 6T read SNM | 6T halving current, worst location |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 570.2 mV | 722.7 mV | 126.7 uA, n-source | 291.1 mV | 23.6 uA, n-source |
+| ss, 1.62 V, -40 C | 600.2 mV | 704.1 mV | 37.6 uA, n-source | 327.3 mV | 3.2 uA, n-source |
+| ff, 1.98 V, 85 C | 513.4 mV | 688.1 mV | 259.5 uA, p-source | 209.7 mV | 47.8 uA, n-source |
+| sf, 1.62 V, -40 C | 460.1 mV | 571.3 mV | 101.1 uA, n-source | 208.5 mV | 2.6 uA, n-source |
+| fs, 1.62 V, 85 C | 589.0 mV | 656.0 mV | 54.8 uA, n-source | 359.4 mV | 28.2 uA, n-source |
+
+The decoupled read port is what the comparison shows. At ss the 6T cell's read margin halves at 3.2 uA, while the 8T cell holding its data needs 37.6 uA, and at sf the ratio is 2.6 uA against 101 uA.
+
+| Corner | Read access at -40 C / 85 C | Slowest write flip at -40 C / 85 C |
+|---|---|---|
+| tt | 0.690 / 0.699 ns | 0.113 / 0.119 ns |
+| ss | 1.087 / 1.045 ns | 0.187 / 0.189 ns |
+| ff | 0.494 / 0.516 ns | 0.078 / 0.084 ns |
+| sf | 0.865 / 0.790 ns | 0.128 / 0.121 ns |
+| fs | 0.904 / 0.906 ns | 0.176 / 0.184 ns |
+
+The macro bench writes the checkerboard and reads it back word by word, then the same with its inverse, then writes every word with its own address in each nibble and reads all 16. It ends with a read of mixed data, an idle cycle, a WE = RE = 1 write, another idle cycle and a read-back. Errors count every wrong bit of every read, a second change of Q within a read cycle, and any change of Q in a write, idle or WE = RE = 1 cycle. Power is averaged over the 64 alternating write and read cycles.
+
+The leakage bench prints the pull-up's share of the array's standby current (89% storing ones, 93% storing zeros at ff) and the periphery's own standby current (5.8 uA, with no limit), which runs from a supply of its own in that bench.
+
+The open list (signoff/pending) holds everything that is not built yet: the model, the March C- controller, the layouts and the extracted critical paths, port timing, the planted faults, the macro's crossing runs and the datasheet.
 
 ## Set-up and tests
 
