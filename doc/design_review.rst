@@ -58,13 +58,13 @@ Findings of the plan's review
    * - 9
      - The RBL keeper had no gate signal in rbl_precharge, and is needed only when CLK stops high during a read.
      - minor
-     - The keeper is a weak long-channel feedback PMOS in read_sense, under 10% of the read current at ss, 85 C. The datasheet states how long CLK may stay high.
+     - The keeper is a weak long-channel feedback PMOS in read_sense (0.42/1.0). A single-device DC run outside the benches gave 6.3 uA for it against 128 uA of read current at ss, 85 C. How long CLK may stay high is to be stated in the datasheet, which is not written yet.
      - read_access at fs and ss, 85 C
    * - 10
      - A skewed inverter cannot trip above VDD - Vtp, and the pfet threshold is 0.8 V or more at ss, cold, so a trip at 0.65 VDD is out of reach at 1.62 V.
      - minor
      - The trip target is 0.45 VDD or lower at ss, -40 C, and the access budget uses that swing.
-     - read_access; the model's V_trip parameter when the model is built
+     - read_access prints trip_v. The first cut trips at 0.48 VDD at ss, -40 C, above the 0.45 VDD target. A higher trip only shortens the bitline swing, and the access is 1.09 ns there. The model's V_trip parameter will come from this figure when the model is built
 
 Cases of the second reading
 ---------------------------

@@ -35,6 +35,8 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
 | row_decoder, control, replica, column_io, butwing | SPICE | spice/ |
 | array16x16 and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
 
+Generated files say so in their first lines, and the scripts that write them are in scripts/ beside the Makefile that checks them.
+
 bitcell6t has the same pull-up, pull-down and pass-gate devices as bitcell8t without the read stack. It is not part of the macro and serves only the read-disturb comparison.
 
 ## Results
@@ -49,7 +51,7 @@ Every figure below comes from `signoff run signoff/butwing.toml` in CI on a clea
 | Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.189 ns | ss, 85 C |
 | Whole macro at 100 MHz, bit errors (typical and every corner) | 0 | 0 of 800 bits read at each corner | all five corners |
 | Array standby leakage | at most 2.5 uA | 0.180 uA | ff, 1.98 V, 85 C |
-| Average supply power at 100 MHz | at most 0.6 mW | POWER_FIGURE | tt, 1.8 V, 27 C |
+| Average supply power at 100 MHz | at most 0.6 mW | 0.332 mW | tt, 1.8 V, 27 C |
 | Hold SNM at 1.4 V, mean - 3 sigma (stretch) | at least 200 mV | 511.1 mV | tt |
 | Model read access against transistors | within 15% | not built | |
 | March C- controller: bench, reset, routing, slack | | not built | |
@@ -98,4 +100,27 @@ make test
 
 `make test` builds the leaf netlists from the schematics, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run signoff/butwing.toml`. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
 
-CI_TIMES
+## CI and run times
+
+The last CI run on a clean clone took 1,623 s of wall time on 8 cores, with the tcltest suite at 50 passed, 0 failed and a verdict of SIGNOFF OPEN (every miss on the open list). The spec check took 1,589 s of that, and the five macro runs set its length, since they run in parallel, one ngspice thread each, with about 3.3 GB apiece.
+
+| Corner | Macro run (102 cycles, ngspice) | Average power over the 64 write and read cycles |
+|---|---|---|
+| tt | 13 min 21 s | 0.332 mW |
+| ss | 13 min 40 s | 0.255 mW |
+| ff | 13 min 17 s | 0.470 mW |
+| sf | 21 min 6 s | 0.251 mW |
+| fs | 11 min 47 s | 0.291 mW |
+
+Only the typical corner's power is a row of the specification. The others are printed by the same runs and have no limit.
+
+## Documents
+
+| File | Contents |
+|---|---|
+| doc/design_review.rst | the review of the plan: each failing case, its fix and the test or run that covers it |
+| doc/failures.md | each design failure met so far, with its cause and fix |
+| doc/crossings.md | the block benches at the crossings of the specification's ranges |
+| signoff/pending | the open list that CI prints |
+
+The design rests on "The Impact of Gate Oxide Breakdown on SRAM Stability" (IBM Research Report), Sections II and III, for the power-law spot I = K V^5, its three locations and the butterfly SNM, and on "Effect of oxide breakdown on RS latches" (Microelectronics Reliability 47, 2007), Sections 2 and 3, for the drain breakdown path.
