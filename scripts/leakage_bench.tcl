@@ -67,14 +67,13 @@ foreach device {xmpu1 xmpu2} {
 
 # ngspice takes a limited number of vectors on one save line. reset reads the circuit again, so the
 # states follow the new value of stored.
-puts $channel "\n.control\nset filetype=ascii\noption klu"
+set saves {}
 for {set index 0} {$index < [llength $saved]} {incr index 64} {
-    puts $channel "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
+    lappend saves "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
 }
-puts $channel "tran 0.2n 20n\nwrite leakage_ones.raw\nalterparam stored=0\nreset"
-for {set index 0} {$index < [llength $saved]} {incr index 64} {
-    puts $channel "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
-}
+set saves [join $saves \n]
+puts $channel "\n.control\nset filetype=ascii\noption klu\n$saves"
+puts $channel "tran 0.2n 20n\nwrite leakage_ones.raw\nalterparam stored=0\nreset\n$saves"
 puts $channel "tran 0.2n 20n\nwrite leakage_zeros.raw\n.endc\n.end"
 close $channel
 }

@@ -31,9 +31,10 @@ proc source_line {name node levels} {
 }
 
 proc levels {field bit} {
+    global cycles
     set values {}
     set held 0
-    foreach cycle [pattern::cycles] {
+    foreach cycle $cycles {
         lassign $cycle operation address data
         switch $field {
             we { lappend values [expr {$operation in {write both} ? "{vdd}" : 0}] }
@@ -126,8 +127,8 @@ puts $channel "\n.csparam supply={vdd}"
 # The run starts from the stored states with no operating point (uic): an operating point of the
 # whole macro costs minutes, and the cells and latches start from their .ic values either way.
 # The cells' nodes and the supply current are kept for the measures; only the outputs go to the rawfile.
-set outputs [lmap bit [lsort -integer [array names registers]] {string cat v(q$bit)}]
-set saved [concat v(clk) $outputs i(vdd)]
+set probes [lmap name $outputs {string cat v($name)}]
+set saved [concat v(clk) $probes i(vdd)]
 for {set row 0} {$row < 16} {incr row} {
     for {set column 0} {$column < 16} {incr column} {
         lappend saved v(xdut.xarray.q_${row}_$column) v(xdut.xarray.qb_${row}_$column)
@@ -141,7 +142,7 @@ puts $channel "tran 200p [nanoseconds $stop] uic
 meas tran supply_current avg i(vdd) from=$from to=$to
 let power_mw = -supply_current * supply * 1e3
 print power_mw
-write macro.raw v(clk) [join $outputs { }]
+write macro.raw v(clk) [join $probes { }]
 .endc
 .end"
 close $channel

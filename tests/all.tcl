@@ -33,10 +33,7 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
     incr passed $pass
     incr failed $fail
-    foreach name [regexp -all -inline {==== (\S+) FAILED} $output] {
-        if {[string match "====*" $name]} {
-            continue
-        }
+    foreach {match name} [regexp -all -inline {==== (\S+) FAILED} $output] {
         if {$name in $misses} {
             puts "known miss: $name"
         } else {
