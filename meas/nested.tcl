@@ -40,19 +40,34 @@ proc nested::check {forced read} {
     }
 }
 
+# Stable point and trip point of the state that holds x low, from the crossings sorted by x: the
+# first crossing is that state's stable point only if it lies on its own side of x = y, and the next
+# crossing closes its lobe. Returns {} where the state does not exist, and a trip point of {} where
+# no second crossing closes the lobe.
+proc nested::bounds {points} {
+    if {[llength $points] == 0} {
+        return {}
+    }
+    lassign [lindex $points 0] sx sy
+    if {$sy <= $sx + 1e-9} {
+        return {}
+    }
+    return [list [lindex $points 0] [lindex $points 1]]
+}
+
 # Curve A is y = fA(x) over its forced x, curve B is x = fB(y) over its forced y. Returns the side of
-# the largest square in the lobe between the first two crossings (by x), or 0 where the curves cross
-# fewer than three times.
+# the largest square in the lobe of the state that holds x low, or 0 where that state does not exist
+# or no second crossing closes its lobe.
 proc nested::lobe {xsA ysA xsB ysB} {
     variable pitch
     variable huge
 
-    set points [nested::crossings $xsA $ysA $xsB $ysB]
-    if {[llength $points] < 3} {
+    set bounds [nested::bounds [nested::crossings $xsA $ysA $xsB $ysB]]
+    if {[llength $bounds] != 2 || [lindex $bounds 1] eq ""} {
         return 0.0
     }
-    lassign [lindex $points 0] sx sy
-    lassign [lindex $points 1] mx my
+    lassign [lindex $bounds 0] sx sy
+    lassign [lindex $bounds 1] mx my
     if {$mx <= $sx || $sy <= $my} {
         return 0.0
     }

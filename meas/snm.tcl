@@ -32,10 +32,13 @@ proc snm::rises {values {tolerance 0.001}} {
     return 0
 }
 
-# Largest square along the diagonal, for falling curves
+# Largest square along the diagonal, for falling curves. Each lobe runs from its state's stable point
+# to the next crossing of the curves, so a region past another crossing is never counted.
 proc snm::diagonal {qForcedA qbReadA qReadB qbForcedB} {
     set curveA [snm::rotate $qForcedA $qbReadA]
     set curveB [snm::rotate $qReadB $qbForcedB]
+    nested::check $qForcedA $qbReadA
+    nested::check $qbForcedB $qReadB
 
     set lowA [tcl::mathfunc::min {*}[dict get $curveA u]]
     set highA [tcl::mathfunc::max {*}[dict get $curveA u]]
@@ -47,17 +50,29 @@ proc snm::diagonal {qForcedA qbReadA qReadB qbForcedB} {
         error "snm: the two curves share no range along the diagonal"
     }
 
-    # The difference of two piecewise-linear curves peaks at a vertex of one of them.
+    # Q low: stable point first by Q, lobe towards larger u. Q high: the same in the mirrored plot.
+    set points [nested::crossings $qForcedA $qbReadA $qReadB $qbForcedB]
+    set upperBounds [nested::bounds $points]
+    set mirrored {}
+    foreach point [lsort -real -index 1 $points] {
+        lappend mirrored [list [lindex $point 1] [lindex $point 0]]
+    }
+    set lowerBounds [nested::bounds $mirrored]
+
     set upper 0.0
+    if {[llength $upperBounds] == 2} {
+        lassign $upperBounds stable trip
+        set from [snm::along $stable]
+        set to [expr {$trip eq "" ? $high : [snm::along $trip]}]
+        set upper [snm::widest $curveA $curveB [expr {max($from, $low)}] [expr {min($to, $high)}]]
+    }
     set lower 0.0
-    foreach u [lsort -real -unique [concat [dict get $curveA u] [dict get $curveB u]]] {
-        if {$u < $low || $u > $high} {
-            continue
-        }
-        set valuesA [snm::at $curveA $u]
-        set valuesB [snm::at $curveB $u]
-        set upper [expr {max($upper, [tcl::mathfunc::min {*}$valuesA] - [tcl::mathfunc::max {*}$valuesB])}]
-        set lower [expr {max($lower, [tcl::mathfunc::min {*}$valuesB] - [tcl::mathfunc::max {*}$valuesA])}]
+    if {[llength $lowerBounds] == 2} {
+        # mirrored points: u changes sign
+        lassign $lowerBounds stable trip
+        set to [expr {-[snm::along $stable]}]
+        set from [expr {$trip eq "" ? $low : -[snm::along $trip]}]
+        set lower [snm::widest $curveB $curveA [expr {max($from, $low)}] [expr {min($to, $high)}]]
     }
 
     # diagonal to side
@@ -65,6 +80,30 @@ proc snm::diagonal {qForcedA qbReadA qReadB qbForcedB} {
     set upper [expr {$upper / $root2}]
     set lower [expr {$lower / $root2}]
     return [dict create snm [expr {min($upper, $lower)}] upper $upper lower $lower]
+}
+
+# u of a point (Q, QB), along the line Q = QB
+proc snm::along {point} {
+    variable root2
+    lassign $point x y
+    return [expr {($x - $y) / $root2}]
+}
+
+# Widest gap of curve top over curve bottom, across the diagonal, for u from one bound to the other.
+# The difference of two piecewise-linear curves peaks at a vertex of one of them or at a bound.
+proc snm::widest {top bottom from to} {
+    set widest 0.0
+    if {$from >= $to} {
+        return $widest
+    }
+    foreach u [lsort -real -unique [concat [dict get $top u] [dict get $bottom u] $from $to]] {
+        if {$u < $from || $u > $to} {
+            continue
+        }
+        set gap [expr {[tcl::mathfunc::min {*}[snm::at $top $u]] - [tcl::mathfunc::max {*}[snm::at $bottom $u]]}]
+        set widest [expr {max($widest, $gap)}]
+    }
+    return $widest
 }
 
 # Rotates a curve by 45 degrees: u runs along the line Q = QB, v across it.

@@ -18,7 +18,7 @@ test rawfile-missing-vector {an absent vector fails} -body {
 
 test rawfile-truncated {a file cut off before its last point fails} -body {
     rawfile::read [file join $cases truncated.raw]
-} -returnCodes error -match glob -result {*truncated*}
+} -returnCodes error -match glob -result {*is truncated: 11 of 20 values for 5 points}
 
 test rawfile-nonnumeric {a garbled number fails} -body {
     rawfile::read [file join $cases nonnumeric.raw]
