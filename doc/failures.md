@@ -10,6 +10,9 @@ A spot written as `sgn(v)*pwr(v,5)` conducted in one direction whatever the sign
 ### Drain spot never halved the hold SNM
 With a gate-to-drain spot the SNM fell to 394 mV of 723 mV at 2.3 mA and then climbed past the spot-free value (913 mV at 0.5 A), so the sweep never reached half and the run failed. A spot from Q to QB loads both read curves, which then rise with the forced node. The SNM was measured along the diagonal, which equals the largest nested square only while both curves fall, and overstated it by 20 mV at 50 uA and 75 mV at 0.5 mA on this cell. snm::butterfly now checks the read curves and, where one climbs more than 1 mV, bounds each lobe by the crossings of the curves and searches it for the largest square (meas/nested.tcl). tests/snm_rising.test holds a small case with a square of 7/30 V that the diagonal reported as 0.4 V. The drain now halves at 1.25 mA at tt.
 
+### SNM lobes reached past the next crossing
+The diagonal measure took the widest gap between the two read curves over their whole shared range, and the nested search took the first two crossings without asking which side of Q = QB the first one lies on. The same-device 6T in read bias at sf crosses five times with no spot (stable points at Q = 0.29 V and 1.62 V, a third one at 0.76 V), so with an 8.9 uA n-source spot the lobe of the Q-high state was read as 22.9 mV, the width of the middle state's lobe, and past the halving point, where the Q-high state no longer exists, it still read about 22 mV. Each lobe now runs from its state's stable point to the next crossing, the stable point must lie on its own side of Q = QB, and a state with no such point reads 0. The same sf run (`signoff sim signoff/butwing.toml sram6t --corner sf`) now reads 16.8 mV at 8.9 uA, 1.8 mV at 10.8 uA and 0 from 15.8 uA on, and its halving current stays at 2.572 uA. tests/snm_lobes.test holds a single crossing, a lobe whose curves stop short of the rails, five crossings and a lost state of either polarity.
+
 ### Spot grid too short
 The first grid stopped at 2 mA at VDD. The drain location halves only at 4.1 mA at ff, so the 8T grid runs from 0.5 uA to 50 mA. The 6T n-source spot halves the read SNM at 2.6 uA at sf, so the 6T grid starts at 0.05 uA.
 
