@@ -1,12 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/butwing.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists generated tests macro signoff test clean
+.PHONY: all netlists layout generated tests macro signoff test clean
 
-all: netlists generated
+all: netlists layout generated
 
 netlists: $(NETLISTS)
 
@@ -14,6 +15,13 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
+	@test -s $@
+
+layout: build/layout/bitcell8t.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@
 
 # The generated netlists and decks are committed; they must equal what their scripts write now.

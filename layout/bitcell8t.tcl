@@ -1,0 +1,158 @@
+# bitcell8t drawn under ordinary logic rules; run by `make layout`
+
+set width 3.85
+set height 3.21
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# contact cut of 0.17 um centred at (x, y)
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc pin {name layer x1 y1 x2 y2 index use} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+    port use $use
+    port class inout
+}
+
+file mkdir build/layout
+load bitcell8t -silent
+box values 0 0 0 0
+select top cell
+erase *
+
+# column centres: read stack on the left, then the latch and its write pass gates
+set rbl 0.26
+set mra 0.475
+set mrd 0.835
+set readVss 1.05
+set wbl 1.57
+set pg1 1.785
+set q 2.0
+set inv1 2.34
+set vss 2.58
+set inv2 2.82
+set qb 3.16
+set pg2 3.375
+set wblb 3.59
+
+# wells and taps
+rect nwell 1.695 1.5 3.465 $height
+rect ptap 0.135 0.135 3.715 0.385
+rect ntap 1.875 2.78 3.285 3.03
+foreach x {0.34 1.05 2.58 3.51} {
+    cut ptapc $x 0.26
+    cut mcon $x 0.26
+}
+foreach x {2.08 2.58 3.08} {
+    cut ntapc $x 2.905
+    cut mcon $x 2.905
+}
+rect li 0.175 0.175 3.675 0.345
+rect li 1.915 2.82 3.245 2.99
+
+# diffusions
+rect ndiff 0.135 0.655 1.175 1.495
+rect ndiff 1.445 0.655 3.715 1.075
+rect pdiff 1.875 2.09 3.285 2.51
+
+# gates
+rect poly 0.40 0.525 0.55 1.935
+rect poly 0.125 1.605 0.55 1.935
+rect poly 0.76 0.525 0.91 1.935
+rect poly 0.76 1.605 1.04 1.935
+rect poly 1.71 0.525 1.86 1.515
+rect poly 1.435 1.185 1.86 1.515
+rect poly 3.30 0.525 3.45 1.515
+rect poly 3.30 1.185 3.725 1.515
+rect poly 2.265 0.525 2.415 1.96
+rect poly 2.205 1.605 2.475 1.935
+rect poly 2.25 1.935 2.43 2.64
+rect poly 2.745 0.525 2.895 1.96
+rect poly 2.685 1.185 2.955 1.515
+rect poly 2.73 1.96 2.91 2.64
+
+# poly contacts: RWL, MRD gate, WWL at both pass gates, and the cross-coupled gates
+cut polycont 0.26 1.77
+cut polycont 0.905 1.77
+cut polycont $wbl 1.35
+cut polycont $wblb 1.35
+cut polycont $inv1 1.77
+cut polycont $inv2 1.35
+
+# diffusion contacts
+foreach x [list $rbl $readVss] {
+    cut ndiffc $x 0.82
+    cut ndiffc $x 1.16
+}
+foreach x [list $wbl $q $vss $qb $wblb] {
+    cut ndiffc $x 0.865
+}
+foreach x [list $q $vss $qb] {
+    cut pdiffc $x 2.30
+}
+
+# local interconnect
+rect li 0.175 0.655 0.345 1.325
+rect li 0.965 0.175 1.135 1.325
+rect li 1.405 0.78 1.735 0.95
+rect li 2.495 0.175 2.665 1.03
+rect li 3.425 0.78 3.755 0.95
+rect li 1.915 0.70 2.085 2.465
+rect li 3.075 0.70 3.245 2.465
+rect li 2.495 2.135 2.665 2.99
+rect li 0.155 1.605 0.365 1.935
+rect li 1.465 1.185 1.675 1.515
+rect li 3.485 1.185 3.695 1.515
+rect li 0.73 1.685 2.085 1.855
+rect li 1.915 1.265 2.905 1.435
+rect li 2.735 1.185 2.905 1.515
+rect li 2.255 1.685 3.245 1.855
+rect li 2.255 1.605 2.425 1.935
+
+# metal1: rails and wordlines across, bitline landings and the storage node pads
+rect metal1 0 0 $width 0.375
+rect metal1 0 2.79 $width $height
+rect metal1 0 1.235 $width 1.465
+rect metal1 0 1.655 $width 1.885
+cut mcon 0.26 1.77
+cut mcon $wbl 1.35
+cut mcon $wblb 1.35
+foreach x [list $rbl $wbl $wblb] {
+    rect metal1 [expr {$x - 0.13}] 0.695 [expr {$x + 0.13}] 1.035
+    cut mcon $x 0.865
+}
+foreach x [list $q $qb] {
+    rect metal1 [expr {$x - 0.115}] 0.675 [expr {$x + 0.115}] 1.055
+    cut mcon $x 0.865
+}
+
+# metal2 bitlines
+foreach x [list $rbl $wbl $wblb] {
+    rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
+    rect via1 [expr {$x - 0.13}] 0.735 [expr {$x + 0.13}] 0.995
+}
+
+# ports in the order of the schematic
+pin WWL metal1 0 1.235 $width 1.465 1 signal
+pin RWL metal1 0 1.655 $width 1.885 2 signal
+pin WBL metal2 [expr {$wbl - 0.13}] 0 [expr {$wbl + 0.13}] $height 3 signal
+pin WBLB metal2 [expr {$wblb - 0.13}] 0 [expr {$wblb + 0.13}] $height 4 signal
+pin RBL metal2 [expr {$rbl - 0.13}] 0 [expr {$rbl + 0.13}] $height 5 signal
+pin Q metal1 [expr {$q - 0.115}] 0.675 [expr {$q + 0.115}] 1.055 6 signal
+pin QB metal1 [expr {$qb - 0.115}] 0.675 [expr {$qb + 0.115}] 1.055 7 signal
+pin VDD metal1 0 2.79 $width $height 8 power
+pin VSS metal1 0 0 $width 0.375 9 ground
+
+# write
+cd build/layout
+save bitcell8t
+gds write bitcell8t
+cd ../..
+quit -noprompt
