@@ -4,8 +4,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/butwing.toml
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout generated tests macro signoff test clean
+.PHONY: all netlists layout pictures generated tests macro signoff test clean
 
 all: netlists layout generated
 
@@ -17,12 +18,19 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-layout: build/layout/bitcell8t.gds
+layout: build/layout/bitcell8t.gds build/layout/array16x16.gds
+
+build/layout/array16x16.gds: build/layout/bitcell8t.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@
+
+# layout plots, committed in doc/
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitcell8t.gds doc/bitcell8t.png 600
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/array16x16.gds doc/array16x16.png 800
 
 # The generated netlists and decks are committed; they must equal what their scripts write now.
 generated:
@@ -33,7 +41,8 @@ generated:
 	tclsh scripts/macro_bench.tcl
 	tclsh scripts/write_flip_bench.tcl
 	tclsh scripts/row_decoder_bench.tcl
-	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp bench/write_flip.sp bench/row_decoder.sp \
+	tclsh scripts/array_leakage_bench.tcl
+	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp bench/write_flip.sp bench/row_decoder.sp bench/array_leakage.sp \
 	    tests/cases/leakage_no_state.sp tests/cases/write_flip_stuck.sp; do \
 	  cmp -s $$file build/generated/$$file || { echo "$$file differs from what its script writes now"; exit 1; }; \
 	done

@@ -18,6 +18,10 @@ def main():
     properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     view.load_layer_props(properties)
     view.max_hier()
+
+    # the labels of hundreds of tiled cells would hide the drawing
+    if view.active_cellview().cell.child_cells() > 0:
+        view.set_config("text-visible", "false")
     view.zoom_fit()
 
     # keep the cell's aspect ratio
