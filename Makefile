@@ -22,10 +22,13 @@ layout: build/layout/bitcell8t.gds build/layout/array16x16.gds
 
 build/layout/array16x16.gds: build/layout/bitcell8t.gds
 
+# Magic exits 0 even when the script stops on an error, so the old layout is removed first and
+# the new one must exist afterwards.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
-	@test -s $@
+	@rm -f $@ build/layout/$*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "$@ was not written"; exit 1; }
 
 # layout plots, committed in doc/
 pictures: layout
