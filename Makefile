@@ -60,6 +60,8 @@ macro: all
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/bitcell8t.toml -j $(JOBS)
+	signoff run signoff/array16x16.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: all tests signoff

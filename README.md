@@ -34,6 +34,7 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
 | dff, inv, inv_4, nand2, nand3, nor2 | leaf (xschem), used by control and row_decoder | xschem/ |
 | row_decoder, control, replica, column_io, butwing | SPICE | spice/ |
 | array16x16 and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
+| bitcell8t and array16x16 layouts | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl, layout/array16x16.tcl |
 
 Generated files say so in their first lines, and the scripts that write them are in scripts/ beside the Makefile that checks them.
 
@@ -41,7 +42,7 @@ bitcell6t has the same pull-up, pull-down and pass-gate devices as bitcell8t wit
 
 ## Results
 
-Every figure below comes from `signoff run signoff/butwing.toml` in CI on a clean clone (`make test`), and every one is from the schematic with estimated wire loads. No block is drawn yet, so none comes from an extracted layout, although the specification asks for the extracted cell in the first four rows. Those rows stay on the open list until the layout exists.
+Every figure below comes from `signoff run signoff/butwing.toml` in CI on a clean clone (`make test`), and every one is from the schematic with estimated wire loads. None comes from an extracted layout, although the specification asks for the extracted cell in the first four rows. The bitcell and the array are now drawn (see Layout below), but signoff/butwing.toml does not simulate the drawn cell yet, so those rows stay on the open list.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -82,9 +83,41 @@ The leakage bench prints the pull-up's share of the array's standby current (89%
 
 The open list (signoff/pending) holds everything that is not built yet: the model, the March C- controller, the layouts and the extracted critical paths, port timing, the planted faults, the macro's crossing runs and the datasheet.
 
+## Layout
+
+The bitcell is drawn in Magic Tcl under the kit's ordinary logic rules, and a second script tiles it 16 by 16. `make layout` writes both into build/layout/, and `make pictures` draws doc/bitcell8t.png and doc/array16x16.png from the built GDS.
+
+![bitcell8t](doc/bitcell8t.png)
+
+The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom edge over a p-tap and VDD along its top edge over an n-tap, with WWL and RWL crossing between them. The read stack has its own diffusion on the left, and the latch with its pass gates sits on the right, with the two pull-ups in an n-well island under VDD. Every contact and via lies inside the cell, and only the rails and the n-well meet the neighbouring cells.
+
+| Port | Layer | Direction in the array |
+|---|---|---|
+| WWL, RWL | metal 1 | across, edge to edge |
+| WBL, WBLB, RBL | metal 2 | down, edge to edge |
+| VDD, VSS | metal 1, on the top and bottom edges | across, shared with the next row |
+| Q, QB | metal 1 pad on the storage node | none (ports for the benches) |
+
+In the array, odd rows are flipped, so each pair of rows shares a VDD rail and its n-well islands, and neighbouring pairs share a VSS rail. Columns repeat without a flip, because the islands of neighbouring columns stay 2.08 um apart. The eight VDD rails and nine VSS rails are strapped in metal 2 past column 15, and every line is labelled at its end next to the periphery: wordlines on the left edge, next to column 0, and bitlines on the bottom edge, next to row 0. The array is 63.0 um by 51.36 um (3,235.7 um2), of which the straps take 1.4 um of the width.
+
+| Configuration | DRC, LVS | Row | Figure (extracted) |
+|---|---|---|---|
+| signoff/bitcell8t.toml | clean, match | hold SNM at 1.62 V, mean - 3 sigma of 40 samples | 454.3 mV at sf, -40 C (limit 250 mV) |
+| signoff/array16x16.toml | clean, match | standby leakage at ff, 1.98 V, 85 C | 0.180 uA storing ones, 0.172 uA storing zeros (limit 2.5 uA) |
+
+| Corner | Hold SNM of the extracted cell, mean - 3 sigma |
+|---|---|
+| tt, 27 C | 563.9 mV |
+| ss, -40 C | 595.7 mV |
+| ff, 85 C | 507.0 mV |
+| sf, -40 C | 454.3 mV |
+| fs, 85 C | 570.6 mV |
+
+These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 59 s) and `signoff run signoff/array16x16.toml -j 2` (43 s) on a working tree, both ending in SIGNOFF PASS. The leakage bench (bench/array_leakage.sp, written by scripts/array_leakage_bench.tcl) holds the extracted array alone, with its wordlines low and its bitlines held at VDD by sources whose current is counted with the array's supply, and it fails unless every storage node sits within 10% of its rail. The planted layout fault (tests/faults/pass_gate_contact.patch) leaves out the poly contact of the WBLB pass gate, and LVS catches it.
+
 ## Set-up and tests
 
-The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice, xschem, Tcl 8.6 with tcltest, make, and `signoff`, the sign-off command installed on the project's machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
+The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Tcl 8.6 with tcltest, make, and `signoff`, the sign-off command installed on the project's machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
 
 Build everything and run the macro's main bench at the typical corner:
 
@@ -98,7 +131,7 @@ Build everything and run the tests, which is what CI runs (.ci/run installs what
 make test
 ```
 
-`make test` builds the leaf netlists from the schematics, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run signoff/butwing.toml`. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
+`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and CI does not draw them. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
 
 ## CI and run times
 

@@ -63,3 +63,20 @@ The macro deck wrote its source times with four significant digits, so 1000.0 ns
 
 ### Macro bench far over its time budget
 The first macro deck asked for a 20 ps step and an operating point. ngspice spent over six minutes in the operating point of the whole macro (its matrix load took 376 s in 81 iterations, against 16 ms an iteration in the transient), and the 20 ps step capped the transient at over 50,000 points, so a tt run had not finished after 30 minutes. The deck now starts from the stored states with `uic` and caps the step at 200 ps, leaving the step near each edge to ngspice's error control. Twelve nanoseconds of the macro then took 36 s in all, against 6.7 minutes before.
+
+## Layout
+
+### Cell saved under its path
+The first bitcell script ran `save build/layout/bitcell8t.mag`, and Magic named the cell build/layout/bitcell8t, so `signoff run signoff/bitcell8t.toml --only drawn` found no cell bitcell8t in the GDS and failed DRC, LVS and pex. The layout scripts now change into build/layout before `save` and `gds write`.
+
+### Cross-coupled gate contacts were too close
+In the first drawing the two poly contacts of the cross-coupled gates sat on their gates 0.34 um apart in height, with local interconnect no wider than the contacts, and Magic reported li.5 (local interconnect 0.08 um past a poly contact in one direction). Moving each contact 0.08 um toward the middle to make room for that overlap then brought the two contact pads within 0.21 um of each other (poly.2). The contacts now stay on their gates with the local interconnect carried 0.08 um past them along the gate, so they are 0.42 um apart in height. The gate pitch across the shared supply contact is 0.48 um, and each storage node contact is 0.34 um from the opposite gate, so that node's strap clears the other node's gate contact.
+
+### Poly contact too near the pull-up diffusion
+Magic asks 0.235 um from a poly contact to p+ diffusion (licon.9 with the psdm enclosure), not the 0.19 um of n+ diffusion, and reported the QB gate contact 0.19 um below the pull-ups. The p-diffusion moved up, which also gave the 0.18 um pull-up gates their 0.13 um overhang (poly.8).
+
+### NPC spacing seen by KLayout only
+Magic's rules passed the cell, and the kit's KLayout deck in `signoff run signoff/bitcell8t.toml --only drawn` reported npc.2 (0.265 um against 0.27 um) between the NPC of the RWL contact and that of the MRD gate contact, which Magic draws around each poly contact. The MRD gate contact moved 10 nm right.
+
+### Magic exits 0 when its script stops
+A Magic batch run whose script stops on a Tcl error still exits 0, so a make rule that only checked for its output would have kept the previous GDS. The rule removes the old layout before Magic runs and fails when none is written.
