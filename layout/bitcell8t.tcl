@@ -13,6 +13,11 @@ proc cut {layer x y} {
     rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# vertical gate poly of the given length, centred on x
+proc gate {x y1 y2 {length 0.15}} {
+    rect poly [expr {$x - $length / 2}] $y1 [expr {$x + $length / 2}] $y2
+}
+
 proc pin {name layer x1 y1 x2 y2 index use} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -27,7 +32,9 @@ box values 0 0 0 0
 select top cell
 erase *
 
-# column centres: read stack on the left, then the latch and its write pass gates
+# column centres: read stack on the left, then the latch and its write pass gates. Each storage
+# node contact sits 0.34 um from the opposite inverter's gate, so that the node's strap clears the
+# contact on that gate.
 set rbl 0.26
 set mra 0.475
 set mrd 0.835
@@ -42,7 +49,7 @@ set qb 3.16
 set pg2 3.375
 set wblb 3.59
 
-# wells and taps
+# wells and taps, with 0.12 um of tap past the end contacts
 rect nwell 1.695 1.5 3.465 $height
 rect ptap 0.135 0.135 3.715 0.385
 rect ntap 1.875 2.78 3.285 3.03
@@ -62,24 +69,28 @@ rect ndiff 0.135 0.655 1.175 1.495
 rect ndiff 1.445 0.655 3.715 1.075
 rect pdiff 1.875 2.09 3.285 2.51
 
-# gates
-rect poly 0.40 0.525 0.55 1.935
+# read stack gates, bent out to their contacts
+gate $mra 0.525 1.935
 rect poly 0.125 1.605 0.55 1.935
-rect poly 0.76 0.525 0.91 1.935
+gate $mrd 0.525 1.935
 rect poly 0.76 1.605 1.04 1.935
-rect poly 1.71 0.525 1.86 1.515
+
+# pass gates, bent out over the bitline contacts to WWL
+gate $pg1 0.525 1.515
 rect poly 1.435 1.185 1.86 1.515
-rect poly 3.30 0.525 3.45 1.515
+gate $pg2 0.525 1.515
 rect poly 3.30 1.185 3.725 1.515
-rect poly 2.265 0.525 2.415 1.96
+
+# inverter gates; the pull-ups are 0.18 um long from 0.13 um before the p-diffusion
+gate $inv1 0.525 1.96
 rect poly 2.205 1.605 2.475 1.935
-rect poly 2.25 1.935 2.43 2.64
-rect poly 2.745 0.525 2.895 1.96
+gate $inv1 1.935 2.64 0.18
+gate $inv2 0.525 1.96
 rect poly 2.685 1.185 2.955 1.515
-rect poly 2.73 1.96 2.91 2.64
+gate $inv2 1.96 2.64 0.18
 
 # poly contacts: RWL, MRD gate, WWL at both pass gates, and the cross-coupled gates
-cut polycont 0.26 1.77
+cut polycont $rbl 1.77
 cut polycont 0.905 1.77
 cut polycont $wbl 1.35
 cut polycont $wblb 1.35
@@ -98,18 +109,24 @@ foreach x [list $q $vss $qb] {
     cut pdiffc $x 2.30
 }
 
-# local interconnect
+# bitline landings and the two VSS sources down to the p-tap
 rect li 0.175 0.655 0.345 1.325
 rect li 0.965 0.175 1.135 1.325
 rect li 1.405 0.78 1.735 0.95
 rect li 2.495 0.175 2.665 1.03
 rect li 3.425 0.78 3.755 0.95
+
+# storage nodes from pull-down to pull-up, and the pull-up source up to the n-tap
 rect li 1.915 0.70 2.085 2.465
 rect li 3.075 0.70 3.245 2.465
 rect li 2.495 2.135 2.665 2.99
+
+# wordline contacts
 rect li 0.155 1.605 0.365 1.935
 rect li 1.465 1.185 1.675 1.515
 rect li 3.485 1.185 3.695 1.515
+
+# Q to the MRD gate and the QB side gates, QB to the Q side gates
 rect li 0.73 1.685 2.085 1.855
 rect li 1.915 1.265 2.905 1.435
 rect li 2.735 1.185 2.905 1.515
@@ -121,7 +138,7 @@ rect metal1 0 0 $width 0.375
 rect metal1 0 2.79 $width $height
 rect metal1 0 1.235 $width 1.465
 rect metal1 0 1.655 $width 1.885
-cut mcon 0.26 1.77
+cut mcon $rbl 1.77
 cut mcon $wbl 1.35
 cut mcon $wblb 1.35
 foreach x [list $rbl $wbl $wblb] {
