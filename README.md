@@ -113,7 +113,7 @@ In the array, odd rows are flipped, so each pair of rows shares a VDD rail and i
 | sf, -40 C | 454.3 mV |
 | fs, 85 C | 570.6 mV |
 
-These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 59 s) and `signoff run signoff/array16x16.toml -j 2` (43 s) on a working tree, both ending in SIGNOFF PASS. The leakage bench (bench/array_leakage.sp, written by scripts/array_leakage_bench.tcl) holds the extracted array alone, with its wordlines low and its bitlines held at VDD by sources whose current is counted with the array's supply, and it fails unless every storage node sits within 10% of its rail. The planted layout fault (tests/faults/pass_gate_contact.patch) leaves out the poly contact of the WBLB pass gate, and LVS catches it.
+These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 56 s of wall time) and `signoff run signoff/array16x16.toml -j 2` (32 s) on this tree, both ending in SIGNOFF PASS. The leakage bench (bench/array_leakage.sp, written by scripts/array_leakage_bench.tcl) holds the extracted array alone, with its wordlines low and its bitlines held at VDD by sources whose current is counted with the array's supply, and it fails unless every storage node sits within 10% of its rail. The planted layout fault (tests/faults/pass_gate_contact.patch) leaves out the poly contact of the WBLB pass gate, and LVS catches it.
 
 ## Set-up and tests
 
