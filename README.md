@@ -89,7 +89,7 @@ The bitcell is drawn in Magic Tcl under the kit's ordinary logic rules, and a se
 
 ![bitcell8t](doc/bitcell8t.png)
 
-The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom edge over a p-tap and VDD along its top edge over an n-tap, with WWL and RWL crossing between them. The read stack has its own diffusion on the left, and the latch with its pass gates sits on the right, with the two pull-ups in an n-well island under VDD. Every contact and via lies inside the cell, and only the rails and the n-well meet the neighbouring cells.
+The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom edge over a p-tap and VDD along its top edge over an n-tap, with WWL and RWL crossing between them. The read stack has its own diffusion on the left, and the latch with its pass gates sits on the right, with the two pull-ups in an n-well island under VDD. Every contact and via lies inside the cell, and only the rails, the n-well and the lines that run edge to edge meet the neighbouring cells.
 
 | Port | Layer | Direction in the array |
 |---|---|---|
@@ -105,7 +105,7 @@ In the array, odd rows are flipped, so each pair of rows shares a VDD rail and i
 | signoff/bitcell8t.toml | clean, match | hold SNM at 1.62 V, mean - 3 sigma of 40 samples | 454.3 mV at sf, -40 C (limit 250 mV) |
 | signoff/array16x16.toml | clean, match | standby leakage at ff, 1.98 V, 85 C | 0.180 uA storing ones, 0.172 uA storing zeros (limit 2.5 uA) |
 
-| Corner | Hold SNM of the extracted cell, mean - 3 sigma |
+| Corner | Hold SNM of the extracted cell at 1.62 V, mean - 3 sigma |
 |---|---|
 | tt, 27 C | 563.9 mV |
 | ss, -40 C | 595.7 mV |
