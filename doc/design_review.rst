@@ -93,3 +93,121 @@ Cases of the second reading
      - moderate
      - The macro pattern ends with a read of mixed data, an idle cycle, a WE = RE = 1 write, another idle cycle and a read-back. Any change of Q in a write, idle or WE = RE = 1 cycle counts as an error.
      - macro rows (hold_errors is part of errors)
+
+Findings of the first cut's review
+----------------------------------
+
+The first cut was read and simulated as at a design review, with the read and write waveforms at four corners, an SNM extraction and spot sweep written apart from the project's code, and a reading of the specification row by row. None of these cases failed a row at the time, because each bench drove the signal in question from its own source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Precharge returned while the selected RWL was still high. PCHB reached 50% 130 to 210 ps before the far-end RWL fell below 10% of VDD at ss, sf, fs and ff, so every column reading a 1 conducted from precharge to ground.
+     - moderate
+     - Precharge is timed from the replica row's far-end wordlines, which are driven by the decoder's own REN and WEN and loaded like a real row, so it waits for a wordline that falls with the real one.
+     - control bench through the top with the real decoder, row and column loads; its gap is held to the row precharge_after_rwl at every corner
+   * - 12
+     - WDEN pulsed in the read or idle cycle right after a write (68% of VDD at ss, -40 C), pulling WBL and WBLB to 0.29 V, because the write window opened while the registered WE still held the last 1. At ff the registered WE settled only 0.15 ns before WLEN.
+     - moderate
+     - The write window opens from the replica row's write wordline, which rises only after WLEN and the registered WE, and closes after it falls.
+     - control bench (a write, a read right after it, an idle cycle); rows write_window_after_we, wlen_after_we and write_bitlines_held at every corner
+   * - 13
+     - The replica ran ahead of the real row. Its wordline driver was lighter loaded than REN, so SE rose about 100 ps earlier against the far-end RWL in the macro than in read_access.
+     - moderate
+     - The replica's wordlines come from a wl_driver on the decoder's own REN and WEN, loaded by a full row. read_access now runs through control and the decoder, so its SE margin is the macro's.
+     - read_access through control; control bench row sense_before_se; the read path's mismatch run (make read-mismatch, doc/crossings.md)
+   * - 14
+     - The WDEN release after the far-end WWL fell was only 61 ps at ff, 85 C.
+     - minor
+     - The release is timed from the replica row's far-end write wordline.
+     - control bench row write_release_after_wwl
+   * - 15
+     - The SNM measure took the widest gap over the whole shared range of the two curves, and the nested search took the first two crossings without checking the stable point's side. The same-device 6T in read bias at sf with an 8.9 uA spot read 22.9 mV against 16.8 mV from an independent extraction, and about 22 mV where its state no longer existed.
+     - serious (measure)
+     - Each lobe runs from its state's stable point to the next crossing, the stable point must lie on its own side of Q = QB, and a lost state reads 0. The same sf run now reads 16.8 mV at 8.9 uA and 0 from 15.8 uA.
+     - tests/snm_lobes.test (single crossing, lobe off the rails, five crossings, a lost state of each polarity), checked to fail on the earlier code
+   * - 16
+     - The truncated-rawfile test matched any error, since its pattern matched the file's own name. A second rawfile parser sat in bench/row_decoder.tcl. The bench posts had no tests.
+     - moderate
+     - The test matches the truncation message with its counts. The decoder post uses meas/rawfile.tcl and its checks moved into meas/wordlines.tcl. The leakage and macro posts moved into meas/standby.tcl and meas/macro.tcl.
+     - tests/rawfile.test (checked to fail with the truncation check removed); tests/row_decoder.test, tests/standby.test and tests/macro.test, with unequal values in both orders where a worst is picked
+   * - 17
+     - The control and row_decoder benches ran in no row, so their checks gated nothing.
+     - moderate
+     - Rows of the project's own in signoff/butwing.toml.
+     - signoff run: control rows, decoder_function
+   * - 18
+     - The periphery had no wire loads, although the macro row is defined on the schematic with wire loads.
+     - moderate
+     - Estimated RC loads on CLK to the 22 registers, PCHB, WDEN and SE across the columns, the predecoded lines, WEN and REN along the row drivers, and D and Q to the macro's edge, each with its length and per-micron figures in a comment.
+     - macro rows
+   * - 19
+     - The read path had no mismatch run, though the replica timing depends on matching.
+     - moderate
+     - 40 samples at every corner outside CI (make read-mismatch), recorded.
+     - doc/crossings.md
+   * - 20
+     - Five macro runs of 3.3 GB each ran in parallel, and one was killed for memory on a loaded machine.
+     - moderate
+     - The macro deck saves only what its post reads.
+     - README records each run's memory and CPU
+   * - 21
+     - The macro, leakage, sram6t and control benches were not run at the crossings, and the hold race at ff, -40 C, 1.98 V was not among them.
+     - minor
+     - Run and recorded (make crossings).
+     - doc/crossings.md
+
+Findings of the updated plan's review
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The CPU budget left out port timing, control, the model, both drawn configurations, the flow and the faults, about 210 CPU minutes, over 105 minutes on two cores.
+     - serious
+     - Port timing runs on block netlists, the write_flip and macro decks were trimmed, and the whole CI is held under 180 CPU minutes summed from its run folders.
+     - scripts/cpu_sum.tcl, printed by CI; README records the sum
+   * - 23
+     - The leakage bench probed a device inside the bitcell for the pull-up's share, and an extracted cell's devices are renumbered, so the locked leakage row would fail once the cell was drawn.
+     - serious
+     - The share comes from a lone pull-up of the same size in the same deck, times 256. No bench probes inside the bitcell.
+     - standby_leakage row on extracted bitcells; the array's own leakage row on the extracted array
+   * - 24
+     - Contacts shared across a mirrored edge fail DRC in the cell's own configuration, and a tap row outside the cell leaves its bodies untied.
+     - serious
+     - Every contact and via lies inside the cell, only rails and wells are shared, and each cell has an n-tap under VDD and a p-tap under VSS.
+     - signoff/bitcell8t.toml, DRC and LVS; the planted layout fault (a missing pass-gate poly contact) that LVS catches
+   * - 25
+     - A fixed 0.25 ns input launch is no hold test, too kind at ff and too harsh at ss.
+     - moderate
+     - The macro bench's inputs come from kit dfxtp_1 registers on the bench clock.
+     - macro rows at every corner; port_timing rows
+   * - 26
+     - A model with only the macro's ports shows CLK to Q, and a replica term from the dummy RWL to SE counts the bitline twice.
+     - moderate
+     - The model exposes its RWL event and starts its replica term at the replica's sense output.
+     - not built yet: the model is on the open list
+   * - 27
+     - Mirrored rows give eight separate VDD rails, which LVS reports open unless they are strapped.
+     - moderate
+     - The rails are strapped in metal 2 at the array's edge.
+     - signoff/array16x16.toml, LVS
+   * - 28
+     - spice/replica.spice kept its estimated RWL and RBL loads once its cells were extracted, so its RBL was about 24% heavier than a real one.
+     - moderate
+     - The cell-segment loads come out of the array script, the benches and the replica together.
+     - read_access through control; control bench row sense_before_se

@@ -38,7 +38,9 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
 
 Generated files say so in their first lines, and the scripts that write them are in scripts/ beside the Makefile that checks them.
 
-bitcell6t has the same pull-up, pull-down and pass-gate devices as bitcell8t without the read stack. It is not part of the macro and serves only the read-disturb comparison.
+bitcell6t has the same pull-up, pull-down and pass-gate devices as bitcell8t without the read stack. It is not part of the macro and serves only the read-disturb comparison, and its cell ratio is 1, because its pull-down and pass gate are both 0.42/0.15. A 6T cell built for reading would be sized with a ratio near 2, so the comparison shows what the same devices do with and without a decoupled read port, not the best 6T cell.
+
+The macro has no feedback amplifier and no self-biased block (the bitcell, the sense latch and the registers are bistables, and the rest is logic), so no stability or start-up row applies to it.
 
 ## Results
 
