@@ -2,27 +2,121 @@
 .subckt butwing CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * input registers, wordline timing, precharge, write enable and replica sense timing
-Xcontrol CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE VDD VSS control
+Xcontrol CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL VDD VSS control
 
-Xdecoder AR0 AR1 AR2 AR3 WLEN WER RER WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS row_decoder
+Xdecoder AR0 AR1 AR2 AR3 WLEN WER RER WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 DWWL DRWL VDD VSS row_decoder
 
 Xarray WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS array16x16
 
+* column enables along the 16 columns
+* Metal2 at minimum width, 0.9 ohm/um and 0.18 fF/um (the kit's Magic figures), 51 um from control
+* past the 16 columns of 3.2 um, lumped at every fourth column (12.8 um, 11.5 ohm, 2.3 fF).
+Rpchb0 PCHB pchb0 11.5
+Cpchb0 pchb0 VSS 2.3f
+Rpchb1 pchb0 pchb1 11.5
+Cpchb1 pchb1 VSS 2.3f
+Rpchb2 pchb1 pchb2 11.5
+Cpchb2 pchb2 VSS 2.3f
+Rpchb3 pchb2 pchb3 11.5
+Cpchb3 pchb3 VSS 2.3f
+Rwden0 WDEN wden0 11.5
+Cwden0 wden0 VSS 2.3f
+Rwden1 wden0 wden1 11.5
+Cwden1 wden1 VSS 2.3f
+Rwden2 wden1 wden2 11.5
+Cwden2 wden2 VSS 2.3f
+Rwden3 wden2 wden3 11.5
+Cwden3 wden3 VSS 2.3f
+Rse0 SE se0 11.5
+Cse0 se0 VSS 2.3f
+Rse1 se0 se1 11.5
+Cse1 se1 VSS 2.3f
+Rse2 se1 se2 11.5
+Cse2 se2 VSS 2.3f
+Rse3 se2 se3 11.5
+Cse3 se3 VSS 2.3f
+
+* registered data up to the write drivers, 15 um, and sense outputs down to the pins, 25 um
+Rdr0 DR0 dcol0 13.5
+Cdr0 dcol0 VSS 2.7f
+Rdr1 DR1 dcol1 13.5
+Cdr1 dcol1 VSS 2.7f
+Rdr2 DR2 dcol2 13.5
+Cdr2 dcol2 VSS 2.7f
+Rdr3 DR3 dcol3 13.5
+Cdr3 dcol3 VSS 2.7f
+Rdr4 DR4 dcol4 13.5
+Cdr4 dcol4 VSS 2.7f
+Rdr5 DR5 dcol5 13.5
+Cdr5 dcol5 VSS 2.7f
+Rdr6 DR6 dcol6 13.5
+Cdr6 dcol6 VSS 2.7f
+Rdr7 DR7 dcol7 13.5
+Cdr7 dcol7 VSS 2.7f
+Rdr8 DR8 dcol8 13.5
+Cdr8 dcol8 VSS 2.7f
+Rdr9 DR9 dcol9 13.5
+Cdr9 dcol9 VSS 2.7f
+Rdr10 DR10 dcol10 13.5
+Cdr10 dcol10 VSS 2.7f
+Rdr11 DR11 dcol11 13.5
+Cdr11 dcol11 VSS 2.7f
+Rdr12 DR12 dcol12 13.5
+Cdr12 dcol12 VSS 2.7f
+Rdr13 DR13 dcol13 13.5
+Cdr13 dcol13 VSS 2.7f
+Rdr14 DR14 dcol14 13.5
+Cdr14 dcol14 VSS 2.7f
+Rdr15 DR15 dcol15 13.5
+Cdr15 dcol15 VSS 2.7f
+Rq0 qsense0 Q0 22.5
+Cq0 Q0 VSS 4.5f
+Rq1 qsense1 Q1 22.5
+Cq1 Q1 VSS 4.5f
+Rq2 qsense2 Q2 22.5
+Cq2 Q2 VSS 4.5f
+Rq3 qsense3 Q3 22.5
+Cq3 Q3 VSS 4.5f
+Rq4 qsense4 Q4 22.5
+Cq4 Q4 VSS 4.5f
+Rq5 qsense5 Q5 22.5
+Cq5 Q5 VSS 4.5f
+Rq6 qsense6 Q6 22.5
+Cq6 Q6 VSS 4.5f
+Rq7 qsense7 Q7 22.5
+Cq7 Q7 VSS 4.5f
+Rq8 qsense8 Q8 22.5
+Cq8 Q8 VSS 4.5f
+Rq9 qsense9 Q9 22.5
+Cq9 Q9 VSS 4.5f
+Rq10 qsense10 Q10 22.5
+Cq10 Q10 VSS 4.5f
+Rq11 qsense11 Q11 22.5
+Cq11 Q11 VSS 4.5f
+Rq12 qsense12 Q12 22.5
+Cq12 Q12 VSS 4.5f
+Rq13 qsense13 Q13 22.5
+Cq13 Q13 VSS 4.5f
+Rq14 qsense14 Q14 22.5
+Cq14 Q14 VSS 4.5f
+Rq15 qsense15 Q15 22.5
+Cq15 Q15 VSS 4.5f
+
 * column periphery
-Xcolumn0 DR0 WDEN PCHB SE WBL0 WBLB0 RBL0 Q0 VDD VSS column_io
-Xcolumn1 DR1 WDEN PCHB SE WBL1 WBLB1 RBL1 Q1 VDD VSS column_io
-Xcolumn2 DR2 WDEN PCHB SE WBL2 WBLB2 RBL2 Q2 VDD VSS column_io
-Xcolumn3 DR3 WDEN PCHB SE WBL3 WBLB3 RBL3 Q3 VDD VSS column_io
-Xcolumn4 DR4 WDEN PCHB SE WBL4 WBLB4 RBL4 Q4 VDD VSS column_io
-Xcolumn5 DR5 WDEN PCHB SE WBL5 WBLB5 RBL5 Q5 VDD VSS column_io
-Xcolumn6 DR6 WDEN PCHB SE WBL6 WBLB6 RBL6 Q6 VDD VSS column_io
-Xcolumn7 DR7 WDEN PCHB SE WBL7 WBLB7 RBL7 Q7 VDD VSS column_io
-Xcolumn8 DR8 WDEN PCHB SE WBL8 WBLB8 RBL8 Q8 VDD VSS column_io
-Xcolumn9 DR9 WDEN PCHB SE WBL9 WBLB9 RBL9 Q9 VDD VSS column_io
-Xcolumn10 DR10 WDEN PCHB SE WBL10 WBLB10 RBL10 Q10 VDD VSS column_io
-Xcolumn11 DR11 WDEN PCHB SE WBL11 WBLB11 RBL11 Q11 VDD VSS column_io
-Xcolumn12 DR12 WDEN PCHB SE WBL12 WBLB12 RBL12 Q12 VDD VSS column_io
-Xcolumn13 DR13 WDEN PCHB SE WBL13 WBLB13 RBL13 Q13 VDD VSS column_io
-Xcolumn14 DR14 WDEN PCHB SE WBL14 WBLB14 RBL14 Q14 VDD VSS column_io
-Xcolumn15 DR15 WDEN PCHB SE WBL15 WBLB15 RBL15 Q15 VDD VSS column_io
+Xcolumn0 dcol0 wden0 pchb0 se0 WBL0 WBLB0 RBL0 qsense0 VDD VSS column_io
+Xcolumn1 dcol1 wden0 pchb0 se0 WBL1 WBLB1 RBL1 qsense1 VDD VSS column_io
+Xcolumn2 dcol2 wden0 pchb0 se0 WBL2 WBLB2 RBL2 qsense2 VDD VSS column_io
+Xcolumn3 dcol3 wden0 pchb0 se0 WBL3 WBLB3 RBL3 qsense3 VDD VSS column_io
+Xcolumn4 dcol4 wden1 pchb1 se1 WBL4 WBLB4 RBL4 qsense4 VDD VSS column_io
+Xcolumn5 dcol5 wden1 pchb1 se1 WBL5 WBLB5 RBL5 qsense5 VDD VSS column_io
+Xcolumn6 dcol6 wden1 pchb1 se1 WBL6 WBLB6 RBL6 qsense6 VDD VSS column_io
+Xcolumn7 dcol7 wden1 pchb1 se1 WBL7 WBLB7 RBL7 qsense7 VDD VSS column_io
+Xcolumn8 dcol8 wden2 pchb2 se2 WBL8 WBLB8 RBL8 qsense8 VDD VSS column_io
+Xcolumn9 dcol9 wden2 pchb2 se2 WBL9 WBLB9 RBL9 qsense9 VDD VSS column_io
+Xcolumn10 dcol10 wden2 pchb2 se2 WBL10 WBLB10 RBL10 qsense10 VDD VSS column_io
+Xcolumn11 dcol11 wden2 pchb2 se2 WBL11 WBLB11 RBL11 qsense11 VDD VSS column_io
+Xcolumn12 dcol12 wden3 pchb3 se3 WBL12 WBLB12 RBL12 qsense12 VDD VSS column_io
+Xcolumn13 dcol13 wden3 pchb3 se3 WBL13 WBLB13 RBL13 qsense13 VDD VSS column_io
+Xcolumn14 dcol14 wden3 pchb3 se3 WBL14 WBLB14 RBL14 qsense14 VDD VSS column_io
+Xcolumn15 dcol15 wden3 pchb3 se3 WBL15 WBLB15 RBL15 qsense15 VDD VSS column_io
 .ends butwing

@@ -1,34 +1,85 @@
 * Input registers and the timing of the wordlines, precharge, write drivers and sense enable
-.subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE VDD VSS
+.subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL VDD VSS
 
 * clock buffer for 22 registers
 Xclock_in CLK clkn VDD VSS inv
 Xclock_a clkn clki VDD VSS inv_4
 Xclock_b clkn clki VDD VSS inv_4
 
+* clock wire
+* Metal2 at minimum width, 0.9 ohm/um and 0.18 fF/um as in the decoder. The buffer sits in the corner
+* between the decoder and the columns. One branch runs 20 um to the six registers of A, WE and RE,
+* the other 51 um under the 16 columns to the D registers, lumped at every fourth column (12.8 um).
+Rclk_c1 clki clk_c1 9
+Cclk_c1 clk_c1 VSS 1.8f
+Rclk_c2 clk_c1 clk_c2 9
+Cclk_c2 clk_c2 VSS 1.8f
+Rclk_d0 clki clk_d0 11.5
+Cclk_d0 clk_d0 VSS 2.3f
+Rclk_d1 clk_d0 clk_d1 11.5
+Cclk_d1 clk_d1 VSS 2.3f
+Rclk_d2 clk_d1 clk_d2 11.5
+Cclk_d2 clk_d2 VSS 2.3f
+Rclk_d3 clk_d2 clk_d3 11.5
+Cclk_d3 clk_d3 VSS 2.3f
+
+* D pins to their registers, 10 um each
+Rd0 D0 d0_in 9
+Cd0 d0_in VSS 1.8f
+Rd1 D1 d1_in 9
+Cd1 d1_in VSS 1.8f
+Rd2 D2 d2_in 9
+Cd2 d2_in VSS 1.8f
+Rd3 D3 d3_in 9
+Cd3 d3_in VSS 1.8f
+Rd4 D4 d4_in 9
+Cd4 d4_in VSS 1.8f
+Rd5 D5 d5_in 9
+Cd5 d5_in VSS 1.8f
+Rd6 D6 d6_in 9
+Cd6 d6_in VSS 1.8f
+Rd7 D7 d7_in 9
+Cd7 d7_in VSS 1.8f
+Rd8 D8 d8_in 9
+Cd8 d8_in VSS 1.8f
+Rd9 D9 d9_in 9
+Cd9 d9_in VSS 1.8f
+Rd10 D10 d10_in 9
+Cd10 d10_in VSS 1.8f
+Rd11 D11 d11_in 9
+Cd11 d11_in VSS 1.8f
+Rd12 D12 d12_in 9
+Cd12 d12_in VSS 1.8f
+Rd13 D13 d13_in 9
+Cd13 d13_in VSS 1.8f
+Rd14 D14 d14_in 9
+Cd14 d14_in VSS 1.8f
+Rd15 D15 d15_in 9
+Cd15 d15_in VSS 1.8f
+
 * input registers
-Xregister_a0 A0 clki AR0 VDD VSS dff
-Xregister_a1 A1 clki AR1 VDD VSS dff
-Xregister_a2 A2 clki AR2 VDD VSS dff
-Xregister_a3 A3 clki AR3 VDD VSS dff
-Xregister_d0 D0 clki DR0 VDD VSS dff
-Xregister_d1 D1 clki DR1 VDD VSS dff
-Xregister_d2 D2 clki DR2 VDD VSS dff
-Xregister_d3 D3 clki DR3 VDD VSS dff
-Xregister_d4 D4 clki DR4 VDD VSS dff
-Xregister_d5 D5 clki DR5 VDD VSS dff
-Xregister_d6 D6 clki DR6 VDD VSS dff
-Xregister_d7 D7 clki DR7 VDD VSS dff
-Xregister_d8 D8 clki DR8 VDD VSS dff
-Xregister_d9 D9 clki DR9 VDD VSS dff
-Xregister_d10 D10 clki DR10 VDD VSS dff
-Xregister_d11 D11 clki DR11 VDD VSS dff
-Xregister_d12 D12 clki DR12 VDD VSS dff
-Xregister_d13 D13 clki DR13 VDD VSS dff
-Xregister_d14 D14 clki DR14 VDD VSS dff
-Xregister_d15 D15 clki DR15 VDD VSS dff
-Xregister_we WE clki WER VDD VSS dff
-Xregister_re RE clki RER VDD VSS dff
+Xregister_a0 A0 clk_c1 AR0 VDD VSS dff
+Xregister_a1 A1 clk_c1 AR1 VDD VSS dff
+Xregister_a2 A2 clk_c2 AR2 VDD VSS dff
+Xregister_a3 A3 clk_c2 AR3 VDD VSS dff
+Xregister_d0 d0_in clk_d0 DR0 VDD VSS dff
+Xregister_d1 d1_in clk_d0 DR1 VDD VSS dff
+Xregister_d2 d2_in clk_d0 DR2 VDD VSS dff
+Xregister_d3 d3_in clk_d0 DR3 VDD VSS dff
+Xregister_d4 d4_in clk_d1 DR4 VDD VSS dff
+Xregister_d5 d5_in clk_d1 DR5 VDD VSS dff
+Xregister_d6 d6_in clk_d1 DR6 VDD VSS dff
+Xregister_d7 d7_in clk_d1 DR7 VDD VSS dff
+Xregister_d8 d8_in clk_d2 DR8 VDD VSS dff
+Xregister_d9 d9_in clk_d2 DR9 VDD VSS dff
+Xregister_d10 d10_in clk_d2 DR10 VDD VSS dff
+Xregister_d11 d11_in clk_d2 DR11 VDD VSS dff
+Xregister_d12 d12_in clk_d3 DR12 VDD VSS dff
+Xregister_d13 d13_in clk_d3 DR13 VDD VSS dff
+Xregister_d14 d14_in clk_d3 DR14 VDD VSS dff
+Xregister_d15 d15_in clk_d3 DR15 VDD VSS dff
+Xregister_we WE clk_c2 WER VDD VSS dff
+Xregister_re RE clk_c2 RER VDD VSS dff
 
 * WLEN rises once the registered address has crossed the predecoders, and falls with CLK.
 * The chain is built of the decoder's own gates so that it tracks them over the corners.
@@ -47,29 +98,26 @@ Xdelay12 delay11 delay12 VDD VSS inv
 Xwlen_gate clki delay12 wlen_n VDD VSS nand2
 Xwlen wlen_n WLEN VDD VSS inv_4
 
-* Precharge and the write drivers' release wait for the wordlines to fall after WLEN.
-Xlate1 WLEN late1 VDD VSS inv
-Xlate2 late1 late2 VDD VSS inv
-Xlate3 late2 late3 VDD VSS inv
-Xlate4 late3 late4 VDD VSS inv
-Xlate5 late4 late5 VDD VSS inv
-Xlate6 late5 late6 VDD VSS inv
-
-* read bitline precharge, off while CLK is high and until RWL is low
-Xprecharge_gate clki late4 precharge_n VDD VSS nor2
+* read bitline precharge, off while CLK is high and until the replica's RWL has fallen at its far end
+* The two inverters cover the fall of the far-end RWL from the gate threshold to 10% of VDD.
+Xrwl_late_a RWLEND rwl_late_n VDD VSS inv
+Xrwl_late_b rwl_late_n rwl_late VDD VSS inv
+Xprecharge_gate clki rwl_late precharge_n VDD VSS nor2
 Xprecharge_a precharge_n PCHB VDD VSS inv_4
 Xprecharge_b precharge_n PCHB VDD VSS inv_4
 
-* write drivers, on in a write cycle from CLK high until WWL is low
-Xwrite_hold_gate clki late6 write_hold_n VDD VSS nor2
-Xwrite_hold write_hold_n write_hold VDD VSS inv
-Xwrite_gate WER write_hold wden_n VDD VSS nand2
+* write drivers, on in a write cycle from WLEN until the replica's WWL has fallen at its far end
+* The window opens with WLEN, which comes after the registered WE has settled, so a read or idle
+* cycle right after a write never opens the drivers.
+Xwwl_late_a WWLEND wwl_late_a VDD VSS inv
+Xwwl_late_b wwl_late_a wwl_late_b VDD VSS inv
+Xwwl_late_c wwl_late_b wwl_late_n VDD VSS inv
+Xwrite_window wlen_n wwl_late_n write_window VDD VSS nand2
+Xwrite_gate WER write_window wden_n VDD VSS nand2
 Xwrite_a wden_n WDEN VDD VSS inv_4
 Xwrite_b wden_n WDEN VDD VSS inv_4
 
-* replica read: only in a read cycle (WE has priority), so SE never rises in a write or idle cycle
-Xwe_n WER wer_n VDD VSS inv
-Xreplica_gate WLEN RER wer_n replica_n VDD VSS nand3
-Xreplica_enable replica_n replica_en VDD VSS inv
-Xreplica replica_en PCHB clki SE VDD VSS replica
+* replica read: its row is driven by the decoder's REN, which rises only in a read cycle
+* (WE has priority), so SE never rises in a write or idle cycle
+Xreplica DRWL DWWL PCHB clki SE RWLEND WWLEND VDD VSS replica
 .ends control

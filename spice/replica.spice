@@ -1,11 +1,11 @@
 * Replica column: SE = CLK & (dummy RBL has fallen through the sense trip)
-.subckt replica REN PCHB CLK SE VDD VSS
+.subckt replica RWL WWL PCHB CLK SE RWLEND WWLEND VDD VSS
 
-* dummy RWL driver
-Xdriver VDD VDD VSS REN DWWL DRWL0 VDD VSS wl_driver
+* The dummy row's wordlines come from the decoder's row driver at the far end of WEN and REN,
+* and are loaded like a real row. Their far ends time the precharge and the write drivers' release.
 
 * dummy RWL wire
-Rrwl1 DRWL0 DRWL1 3
+Rrwl1 RWL DRWL1 3
 Crwl1 DRWL1 VSS 0.45f
 Rrwl2 DRWL1 DRWL2 3
 Crwl2 DRWL2 VSS 0.45f
@@ -35,30 +35,64 @@ Rrwl14 DRWL13 DRWL14 3
 Crwl14 DRWL14 VSS 0.45f
 Rrwl15 DRWL14 DRWL15 3
 Crwl15 DRWL15 VSS 0.45f
-Rrwl16 DRWL15 DRWL16 3
-Crwl16 DRWL16 VSS 0.45f
+Rrwl16 DRWL15 RWLEND 3
+Crwl16 RWLEND VSS 0.45f
+
+* dummy WWL wire
+Rwwl1 WWL DWWL1 3
+Cwwl1 DWWL1 VSS 0.45f
+Rwwl2 DWWL1 DWWL2 3
+Cwwl2 DWWL2 VSS 0.45f
+Rwwl3 DWWL2 DWWL3 3
+Cwwl3 DWWL3 VSS 0.45f
+Rwwl4 DWWL3 DWWL4 3
+Cwwl4 DWWL4 VSS 0.45f
+Rwwl5 DWWL4 DWWL5 3
+Cwwl5 DWWL5 VSS 0.45f
+Rwwl6 DWWL5 DWWL6 3
+Cwwl6 DWWL6 VSS 0.45f
+Rwwl7 DWWL6 DWWL7 3
+Cwwl7 DWWL7 VSS 0.45f
+Rwwl8 DWWL7 DWWL8 3
+Cwwl8 DWWL8 VSS 0.45f
+Rwwl9 DWWL8 DWWL9 3
+Cwwl9 DWWL9 VSS 0.45f
+Rwwl10 DWWL9 DWWL10 3
+Cwwl10 DWWL10 VSS 0.45f
+Rwwl11 DWWL10 DWWL11 3
+Cwwl11 DWWL11 VSS 0.45f
+Rwwl12 DWWL11 DWWL12 3
+Cwwl12 DWWL12 VSS 0.45f
+Rwwl13 DWWL12 DWWL13 3
+Cwwl13 DWWL13 VSS 0.45f
+Rwwl14 DWWL13 DWWL14 3
+Cwwl14 DWWL14 VSS 0.45f
+Rwwl15 DWWL14 DWWL15 3
+Cwwl15 DWWL15 VSS 0.45f
+Rwwl16 DWWL15 WWLEND 3
+Cwwl16 WWLEND VSS 0.45f
 
 * dummy row, checkerboard
-* A cell that stores 1 sits on a grounded RBL stub, so the row loads the dummy RWL
-* like a real one without a read current through every other cell.
-Xrow1 VSS DRWL1 VDD VDD VDD VSS VDD VDD VSS bitcell8t
-Xrow2 VSS DRWL2 VDD VDD VSS VDD VSS VDD VSS bitcell8t
-Xrow3 VSS DRWL3 VDD VDD VDD VSS VDD VDD VSS bitcell8t
-Xrow4 VSS DRWL4 VDD VDD VSS VDD VSS VDD VSS bitcell8t
-Xrow5 VSS DRWL5 VDD VDD VDD VSS VDD VDD VSS bitcell8t
-Xrow6 VSS DRWL6 VDD VDD VSS VDD VSS VDD VSS bitcell8t
-Xrow7 VSS DRWL7 VDD VDD VDD VSS VDD VDD VSS bitcell8t
-Xrow8 VSS DRWL8 VDD VDD VSS VDD VSS VDD VSS bitcell8t
-Xrow9 VSS DRWL9 VDD VDD VDD VSS VDD VDD VSS bitcell8t
-Xrow10 VSS DRWL10 VDD VDD VSS VDD VSS VDD VSS bitcell8t
-Xrow11 VSS DRWL11 VDD VDD VDD VSS VDD VDD VSS bitcell8t
-Xrow12 VSS DRWL12 VDD VDD VSS VDD VSS VDD VSS bitcell8t
-Xrow13 VSS DRWL13 VDD VDD VDD VSS VDD VDD VSS bitcell8t
-Xrow14 VSS DRWL14 VDD VDD VSS VDD VSS VDD VSS bitcell8t
-Xrow15 VSS DRWL15 VDD VDD VDD VSS VDD VDD VSS bitcell8t
+* A cell that stores 1 sits on a grounded RBL stub, and each write bitline is tied to the node
+* behind its pass gate, so the row loads both dummy wordlines like a real one and draws no current.
+Xrow1 DWWL1 DRWL1 VSS VDD VDD VSS VDD VDD VSS bitcell8t
+Xrow2 DWWL2 DRWL2 VDD VSS VSS VDD VSS VDD VSS bitcell8t
+Xrow3 DWWL3 DRWL3 VSS VDD VDD VSS VDD VDD VSS bitcell8t
+Xrow4 DWWL4 DRWL4 VDD VSS VSS VDD VSS VDD VSS bitcell8t
+Xrow5 DWWL5 DRWL5 VSS VDD VDD VSS VDD VDD VSS bitcell8t
+Xrow6 DWWL6 DRWL6 VDD VSS VSS VDD VSS VDD VSS bitcell8t
+Xrow7 DWWL7 DRWL7 VSS VDD VDD VSS VDD VDD VSS bitcell8t
+Xrow8 DWWL8 DRWL8 VDD VSS VSS VDD VSS VDD VSS bitcell8t
+Xrow9 DWWL9 DRWL9 VSS VDD VDD VSS VDD VDD VSS bitcell8t
+Xrow10 DWWL10 DRWL10 VDD VSS VSS VDD VSS VDD VSS bitcell8t
+Xrow11 DWWL11 DRWL11 VSS VDD VDD VSS VDD VDD VSS bitcell8t
+Xrow12 DWWL12 DRWL12 VDD VSS VSS VDD VSS VDD VSS bitcell8t
+Xrow13 DWWL13 DRWL13 VSS VDD VDD VSS VDD VDD VSS bitcell8t
+Xrow14 DWWL14 DRWL14 VDD VSS VSS VDD VSS VDD VSS bitcell8t
+Xrow15 DWWL15 DRWL15 VSS VDD VDD VSS VDD VDD VSS bitcell8t
 
 * replica cell at the far end of both dummy lines, always storing 1
-Xcell VSS DRWL16 VDD VDD DRBL16 VDD VSS VDD VSS bitcell8t
+Xcell WWLEND RWLEND VDD VSS DRBL16 VDD VSS VDD VSS bitcell8t
 
 * dummy column, other cells storing 1 with RWL low (the leakiest case)
 Xcolumn1 VSS VSS VDD VDD DRBL1 VDD VSS VDD VSS bitcell8t
