@@ -25,7 +25,8 @@ generated:
 	tclsh scripts/macro_bench.tcl
 	tclsh scripts/write_flip_bench.tcl
 	tclsh scripts/row_decoder_bench.tcl
-	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp bench/write_flip.sp bench/row_decoder.sp \
+	tclsh scripts/critical_array.tcl
+	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp bench/write_flip.sp bench/row_decoder.sp bench/critical_array.spice \
 	    tests/cases/leakage_no_state.sp tests/cases/write_flip_stuck.sp; do \
 	  cmp -s $$file build/generated/$$file || { echo "$$file differs from what its script writes now"; exit 1; }; \
 	done

@@ -1,28 +1,23 @@
-port_timing: setup and hold of A, D, WE and RE at the input registers, with control, decoder and columns as loads
+port_timing: setup and hold of A, D, WE and RE at control's input registers with their clock buffer, wires and loads
 .param vdd=1.8
-.param e1=1n e2=3.5n e3=6n tstop=7.5n edge=50p
+.param e1=0.5n e2=2.5n e3=4.5n tstop=6n edge=50p
 * data changes of each input class, set by the search below
-.param t1_a=2n t2_a=4.5n t3_a=9n
-.param t1_d=2n t2_d=4.5n t3_d=9n
-.param t1_we=2n t2_we=4.5n t3_we=9n
-.param t1_re=2n t2_re=4.5n t3_re=9n
+.param t1_a=1n t2_a=3n t3_a=9n
+.param t1_d=1n t2_d=3n t3_d=9n
+.param t1_we=1n t2_we=3n t3_we=9n
+.param t1_re=1n t2_re=3n t3_re=9n
 .csparam vsup={vdd} e2c={e2} e3c={e3} tstopc={tstop}
 
-.include ../spice/butwing.spice
 .include ../spice/control.spice
-.include ../spice/row_decoder.spice
-.include ../spice/replica.spice
-.include ../spice/column_io.spice
-.include ../bench/critical_array.spice
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 
 * clock: the first edge loads 0 into every register, the second captures 1 and the third 0
-Vclk clk_in 0 pwl(0 0 {e1} 0 {e1+edge} {vdd} {e1+1.2n} {vdd} {e1+1.2n+edge} 0 {e2} 0 {e2+edge} {vdd} {e2+1.2n} {vdd} {e2+1.2n+edge} 0 {e3} 0 {e3+edge} {vdd} {e3+1.2n} {vdd} {e3+1.2n+edge} 0)
+Vclk clk_in 0 pwl(0 0 {e1} 0 {e1+edge} {vdd} {e1+1n} {vdd} {e1+1n+edge} 0 {e2} 0 {e2+edge} {vdd} {e2+1n} {vdd} {e2+1n+edge} 0 {e3} 0 {e3+edge} {vdd} {e3+1n} {vdd} {e3+1n+edge} 0)
 Xbufclk clk_in 0 0 vio vio clk sky130_fd_sc_hd__buf_4
 
-* inputs, each from its own kit buffer
+* inputs, each pin from its own kit buffer
 Va a_in 0 pwl(0 0 {t1_a} 0 {t1_a+edge} {vdd} {t2_a} {vdd} {t2_a+edge} 0 {t3_a} 0 {t3_a+edge} {vdd})
 Vd d_in 0 pwl(0 0 {t1_d} 0 {t1_d+edge} {vdd} {t2_d} {vdd} {t2_d+edge} 0 {t3_d} 0 {t3_d+edge} {vdd})
 Vwe we_in 0 pwl(0 0 {t1_we} 0 {t1_we+edge} {vdd} {t2_we} {vdd} {t2_we+edge} 0 {t3_we} 0 {t3_we+edge} {vdd})
@@ -50,28 +45,84 @@ Xbufd13 d_in 0 0 vio vio d13 sky130_fd_sc_hd__buf_2
 Xbufd14 d_in 0 0 vio vio d14 sky130_fd_sc_hd__buf_2
 Xbufd15 d_in 0 0 vio vio d15 sky130_fd_sc_hd__buf_2
 
-Xdut clk we re a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 butwing
+Xregisters clk we re a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 wer rer clki vdd 0 control_registers
 
-* every Q loads a kit register
-Xqreg0 0 q0 0 0 vio vio qreg0 sky130_fd_sc_hd__dfxtp_1
-Xqreg1 0 q1 0 0 vio vio qreg1 sky130_fd_sc_hd__dfxtp_1
-Xqreg2 0 q2 0 0 vio vio qreg2 sky130_fd_sc_hd__dfxtp_1
-Xqreg3 0 q3 0 0 vio vio qreg3 sky130_fd_sc_hd__dfxtp_1
-Xqreg4 0 q4 0 0 vio vio qreg4 sky130_fd_sc_hd__dfxtp_1
-Xqreg5 0 q5 0 0 vio vio qreg5 sky130_fd_sc_hd__dfxtp_1
-Xqreg6 0 q6 0 0 vio vio qreg6 sky130_fd_sc_hd__dfxtp_1
-Xqreg7 0 q7 0 0 vio vio qreg7 sky130_fd_sc_hd__dfxtp_1
-Xqreg8 0 q8 0 0 vio vio qreg8 sky130_fd_sc_hd__dfxtp_1
-Xqreg9 0 q9 0 0 vio vio qreg9 sky130_fd_sc_hd__dfxtp_1
-Xqreg10 0 q10 0 0 vio vio qreg10 sky130_fd_sc_hd__dfxtp_1
-Xqreg11 0 q11 0 0 vio vio qreg11 sky130_fd_sc_hd__dfxtp_1
-Xqreg12 0 q12 0 0 vio vio qreg12 sky130_fd_sc_hd__dfxtp_1
-Xqreg13 0 q13 0 0 vio vio qreg13 sky130_fd_sc_hd__dfxtp_1
-Xqreg14 0 q14 0 0 vio vio qreg14 sky130_fd_sc_hd__dfxtp_1
-Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
+* the rest of control on the internal clock, each gate's other input as it stands at the rising edge
+Xclock_delay clki clock_delay vdd 0 inv
+Xclock_wlen clki 0 clock_wlen vdd 0 nand2
+Xclock_precharge clki 0 clock_precharge vdd 0 nor2
+Xclock_sense clki 0 clock_sense vdd 0 sense_enable
+
+* the decoder's gates on the registered address, WE and RE, and control's write gate
+Xaddress0_inv ar0 address0_b vdd 0 inv
+Xaddress0_nand_a ar0 vdd address0_x vdd 0 nand2
+Xaddress0_nand_b ar0 vdd address0_y vdd 0 nand2
+Xaddress1_inv ar1 address1_b vdd 0 inv
+Xaddress1_nand_a ar1 vdd address1_x vdd 0 nand2
+Xaddress1_nand_b ar1 vdd address1_y vdd 0 nand2
+Xaddress2_inv ar2 address2_b vdd 0 inv
+Xaddress2_nand_a ar2 vdd address2_x vdd 0 nand2
+Xaddress2_nand_b ar2 vdd address2_y vdd 0 nand2
+Xaddress3_inv ar3 address3_b vdd 0 inv
+Xaddress3_nand_a ar3 vdd address3_x vdd 0 nand2
+Xaddress3_nand_b ar3 vdd address3_y vdd 0 nand2
+Xwe_inv wer we_b vdd 0 inv
+Xwe_wen vdd wer we_wen vdd 0 nand2
+Xwe_write wer vdd we_write vdd 0 nand2
+Xre_ren vdd rer vdd re_ren vdd 0 nand3
+
+* registered data up to the write drivers, 15 um as in the top, drivers idle
+Rdr0 dr0 dcol0 13.5
+Cdr0 dcol0 0 2.7f
+Xwrite0 dcol0 0 wbl0 wblb0 vdd 0 write_driver
+Rdr1 dr1 dcol1 13.5
+Cdr1 dcol1 0 2.7f
+Xwrite1 dcol1 0 wbl1 wblb1 vdd 0 write_driver
+Rdr2 dr2 dcol2 13.5
+Cdr2 dcol2 0 2.7f
+Xwrite2 dcol2 0 wbl2 wblb2 vdd 0 write_driver
+Rdr3 dr3 dcol3 13.5
+Cdr3 dcol3 0 2.7f
+Xwrite3 dcol3 0 wbl3 wblb3 vdd 0 write_driver
+Rdr4 dr4 dcol4 13.5
+Cdr4 dcol4 0 2.7f
+Xwrite4 dcol4 0 wbl4 wblb4 vdd 0 write_driver
+Rdr5 dr5 dcol5 13.5
+Cdr5 dcol5 0 2.7f
+Xwrite5 dcol5 0 wbl5 wblb5 vdd 0 write_driver
+Rdr6 dr6 dcol6 13.5
+Cdr6 dcol6 0 2.7f
+Xwrite6 dcol6 0 wbl6 wblb6 vdd 0 write_driver
+Rdr7 dr7 dcol7 13.5
+Cdr7 dcol7 0 2.7f
+Xwrite7 dcol7 0 wbl7 wblb7 vdd 0 write_driver
+Rdr8 dr8 dcol8 13.5
+Cdr8 dcol8 0 2.7f
+Xwrite8 dcol8 0 wbl8 wblb8 vdd 0 write_driver
+Rdr9 dr9 dcol9 13.5
+Cdr9 dcol9 0 2.7f
+Xwrite9 dcol9 0 wbl9 wblb9 vdd 0 write_driver
+Rdr10 dr10 dcol10 13.5
+Cdr10 dcol10 0 2.7f
+Xwrite10 dcol10 0 wbl10 wblb10 vdd 0 write_driver
+Rdr11 dr11 dcol11 13.5
+Cdr11 dcol11 0 2.7f
+Xwrite11 dcol11 0 wbl11 wblb11 vdd 0 write_driver
+Rdr12 dr12 dcol12 13.5
+Cdr12 dcol12 0 2.7f
+Xwrite12 dcol12 0 wbl12 wblb12 vdd 0 write_driver
+Rdr13 dr13 dcol13 13.5
+Cdr13 dcol13 0 2.7f
+Xwrite13 dcol13 0 wbl13 wblb13 vdd 0 write_driver
+Rdr14 dr14 dcol14 13.5
+Cdr14 dcol14 0 2.7f
+Xwrite14 dcol14 0 wbl14 wblb14 vdd 0 write_driver
+Rdr15 dr15 dcol15 13.5
+Cdr15 dcol15 0 2.7f
+Xwrite15 dcol15 0 wbl15 wblb15 vdd 0 write_driver
 
 .control
-save v(clk) v(a0) v(d15) v(we) v(re) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.dr0) v(xdut.dr1) v(xdut.dr2) v(xdut.dr3) v(xdut.dr4) v(xdut.dr5) v(xdut.dr6) v(xdut.dr7) v(xdut.dr8) v(xdut.dr9) v(xdut.dr10) v(xdut.dr11) v(xdut.dr12) v(xdut.dr13) v(xdut.dr14) v(xdut.dr15) v(xdut.wer) v(xdut.rer)
+save v(clk) v(a0) v(d15) v(we) v(re) v(ar0) v(ar1) v(ar2) v(ar3) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dr7) v(dr8) v(dr9) v(dr10) v(dr11) v(dr12) v(dr13) v(dr14) v(dr15) v(wer) v(rer)
 option klu
 let half = vsup/2
 let high = 0.9*vsup
@@ -84,36 +135,40 @@ foreach reg ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr
   let cq3_$reg = 0
 end
 
-* Each search runs the pass bound, the fail bound, eight bisection steps and the pass bound it ends on.
-* Every class and both edges are searched at once: the second clock edge captures 1, the third 0.
+* Each search runs its pass bound, its fail bound and seven bisection steps, then confirms the bound it
+* found with 20 ps added, which gives the figure. The guard keeps a class that sits exactly on its
+* boundary from failing when the other classes' edges move the time steps. Every class and both
+* edges are searched at once, and a bound that does not behave stops the figure from being printed.
 foreach mode 0 1
-  if $mode = 0
-    let passbound = 1.5e-9
-  else
-    let passbound = 1e-9
+  let passbound = 1e-9
+  let failbound = -1e-9
+  if $mode = 1
+    let failbound = -0.5e-9
   end
   foreach var a2 a3 d2 d3 we2 we3 re2 re3
     let pass_$var = passbound
-    let fail_$var = -0.5e-9
+    let fail_$var = failbound
   end
   let step = 0
-  while step lt 11
+  while step lt 10
     foreach var a2 a3 d2 d3 we2 we3 re2 re3
       let probe_$var = (pass_$var + fail_$var)/2
-      if step eq 0 or step eq 10
+      if step = 0
         let probe_$var = pass_$var
       end
-      if step eq 1
+      if step = 9
+        let probe_$var = pass_$var + 20e-12
+      end
+      if step = 1
         let probe_$var = fail_$var
       end
     end
     foreach class a d we re
-      if $mode = 0
-        let t1 = e2c - probe_{$class}2
-        let t2 = e3c - probe_{$class}3
-        let t3 = 9e-9
-      else
-        let t1 = 2e-9
+      let t1 = e2c - probe_{$class}2
+      let t2 = e3c - probe_{$class}3
+      let t3 = 9e-9
+      if $mode = 1
+        let t1 = e2c - 1.5e-9
         let t2 = e2c + probe_{$class}2
         let t3 = e3c + probe_{$class}3
       end
@@ -122,68 +177,34 @@ foreach mode 0 1
       alterparam t3_$class = $&t3
     end
     reset
-    tran 10p $&tstopc
+    tran 20p $&tstopc
     meas tran clock2 when v(clk)=$&half rise=2
     meas tran clock3 when v(clk)=$&half rise=3
 
     * clock-to-Q of every register, from the run at the setup pass bound
-    if $mode = 0 and step eq 0
-      foreach reg ar0 ar1 ar2 ar3
-        meas tran level3 find v(xdut.$reg) at=$&e3c
-        meas tran levelend find v(xdut.$reg) at=$&tstopc
-        if level3 lt high or levelend gt low
-          echo "Error: register $reg missed 1 or 0 with 1.5 ns of setup"
-          let broken = 1
-          let cq2_$reg = 0
-          let cq3_$reg = 0
-        else
-          meas tran rise2 when v(xdut.$reg)=$&half rise=1 from=$&clock2
-          meas tran fall3 when v(xdut.$reg)=$&half fall=1 from=$&clock3
-          let cq2_$reg = rise2 - clock2
-          let cq3_$reg = fall3 - clock3
-        end
+    let reference = 0
+    if $mode = 0
+      if step = 0
+        let reference = 1
       end
-      foreach reg dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15
-        meas tran level3 find v(xdut.$reg) at=$&e3c
-        meas tran levelend find v(xdut.$reg) at=$&tstopc
-        if level3 lt high or levelend gt low
-          echo "Error: register $reg missed 1 or 0 with 1.5 ns of setup"
-          let broken = 1
-          let cq2_$reg = 0
-          let cq3_$reg = 0
-        else
-          meas tran rise2 when v(xdut.$reg)=$&half rise=1 from=$&clock2
-          meas tran fall3 when v(xdut.$reg)=$&half fall=1 from=$&clock3
-          let cq2_$reg = rise2 - clock2
-          let cq3_$reg = fall3 - clock3
+    end
+    if reference = 1
+      foreach reg ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 wer rer
+        meas tran level3 find v($reg) at=$&e3c
+        meas tran levelend find v($reg) at=$&tstopc
+        let missed = 0
+        if level3 lt high
+          let missed = 1
         end
-      end
-      foreach reg wer
-        meas tran level3 find v(xdut.$reg) at=$&e3c
-        meas tran levelend find v(xdut.$reg) at=$&tstopc
-        if level3 lt high or levelend gt low
-          echo "Error: register $reg missed 1 or 0 with 1.5 ns of setup"
-          let broken = 1
-          let cq2_$reg = 0
-          let cq3_$reg = 0
-        else
-          meas tran rise2 when v(xdut.$reg)=$&half rise=1 from=$&clock2
-          meas tran fall3 when v(xdut.$reg)=$&half fall=1 from=$&clock3
-          let cq2_$reg = rise2 - clock2
-          let cq3_$reg = fall3 - clock3
+        if levelend gt low
+          let missed = 1
         end
-      end
-      foreach reg rer
-        meas tran level3 find v(xdut.$reg) at=$&e3c
-        meas tran levelend find v(xdut.$reg) at=$&tstopc
-        if level3 lt high or levelend gt low
-          echo "Error: register $reg missed 1 or 0 with 1.5 ns of setup"
+        if missed = 1
+          echo "Error: register $reg missed 1 or 0 with 1 ns of setup"
           let broken = 1
-          let cq2_$reg = 0
-          let cq3_$reg = 0
         else
-          meas tran rise2 when v(xdut.$reg)=$&half rise=1 from=$&clock2
-          meas tran fall3 when v(xdut.$reg)=$&half fall=1 from=$&clock3
+          meas tran rise2 when v($reg)=$&half rise=1 from=$&clock2
+          meas tran fall3 when v($reg)=$&half fall=1 from=$&clock3
           let cq2_$reg = rise2 - clock2
           let cq3_$reg = fall3 - clock3
         end
@@ -196,15 +217,21 @@ foreach mode 0 1
     let ok_a3 = 1
     foreach reg ar0 ar1 ar2 ar3
       let deadline = clock2 + 1.1*cq2_$reg
-      meas tran crossed find v(xdut.$reg) at=$&deadline
-      meas tran held find v(xdut.$reg) at=$&e3c
-      if crossed lt half or held lt high
+      meas tran crossed find v($reg) at=$&deadline
+      meas tran held find v($reg) at=$&e3c
+      if crossed lt half
+        let ok_a2 = 0
+      end
+      if held lt high
         let ok_a2 = 0
       end
       let deadline = clock3 + 1.1*cq3_$reg
-      meas tran crossed find v(xdut.$reg) at=$&deadline
-      meas tran held find v(xdut.$reg) at=$&tstopc
-      if crossed gt half or held gt low
+      meas tran crossed find v($reg) at=$&deadline
+      meas tran held find v($reg) at=$&tstopc
+      if crossed gt half
+        let ok_a3 = 0
+      end
+      if held gt low
         let ok_a3 = 0
       end
     end
@@ -212,15 +239,21 @@ foreach mode 0 1
     let ok_d3 = 1
     foreach reg dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15
       let deadline = clock2 + 1.1*cq2_$reg
-      meas tran crossed find v(xdut.$reg) at=$&deadline
-      meas tran held find v(xdut.$reg) at=$&e3c
-      if crossed lt half or held lt high
+      meas tran crossed find v($reg) at=$&deadline
+      meas tran held find v($reg) at=$&e3c
+      if crossed lt half
+        let ok_d2 = 0
+      end
+      if held lt high
         let ok_d2 = 0
       end
       let deadline = clock3 + 1.1*cq3_$reg
-      meas tran crossed find v(xdut.$reg) at=$&deadline
-      meas tran held find v(xdut.$reg) at=$&tstopc
-      if crossed gt half or held gt low
+      meas tran crossed find v($reg) at=$&deadline
+      meas tran held find v($reg) at=$&tstopc
+      if crossed gt half
+        let ok_d3 = 0
+      end
+      if held gt low
         let ok_d3 = 0
       end
     end
@@ -228,15 +261,21 @@ foreach mode 0 1
     let ok_we3 = 1
     foreach reg wer
       let deadline = clock2 + 1.1*cq2_$reg
-      meas tran crossed find v(xdut.$reg) at=$&deadline
-      meas tran held find v(xdut.$reg) at=$&e3c
-      if crossed lt half or held lt high
+      meas tran crossed find v($reg) at=$&deadline
+      meas tran held find v($reg) at=$&e3c
+      if crossed lt half
+        let ok_we2 = 0
+      end
+      if held lt high
         let ok_we2 = 0
       end
       let deadline = clock3 + 1.1*cq3_$reg
-      meas tran crossed find v(xdut.$reg) at=$&deadline
-      meas tran held find v(xdut.$reg) at=$&tstopc
-      if crossed gt half or held gt low
+      meas tran crossed find v($reg) at=$&deadline
+      meas tran held find v($reg) at=$&tstopc
+      if crossed gt half
+        let ok_we3 = 0
+      end
+      if held gt low
         let ok_we3 = 0
       end
     end
@@ -244,49 +283,65 @@ foreach mode 0 1
     let ok_re3 = 1
     foreach reg rer
       let deadline = clock2 + 1.1*cq2_$reg
-      meas tran crossed find v(xdut.$reg) at=$&deadline
-      meas tran held find v(xdut.$reg) at=$&e3c
-      if crossed lt half or held lt high
+      meas tran crossed find v($reg) at=$&deadline
+      meas tran held find v($reg) at=$&e3c
+      if crossed lt half
+        let ok_re2 = 0
+      end
+      if held lt high
         let ok_re2 = 0
       end
       let deadline = clock3 + 1.1*cq3_$reg
-      meas tran crossed find v(xdut.$reg) at=$&deadline
-      meas tran held find v(xdut.$reg) at=$&tstopc
-      if crossed gt half or held gt low
+      meas tran crossed find v($reg) at=$&deadline
+      meas tran held find v($reg) at=$&tstopc
+      if crossed gt half
+        let ok_re3 = 0
+      end
+      if held gt low
         let ok_re3 = 0
       end
     end
 
     foreach var a2 a3 d2 d3 we2 we3 re2 re3
-      if step eq 0 or step eq 10
-        if ok_$var eq 0
-          echo "Error: search $mode of $var fails at its pass bound, step $&step"
+      let verdict = ok_$var
+      if step = 0
+        if verdict = 0
+          echo "Error: search $mode of $var fails at its pass bound"
           let broken = 1
         end
       end
-      if step eq 1 and ok_$var eq 1
-        echo "Error: search $mode of $var passes at its fail bound"
-        let broken = 1
+      if step = 9
+        if verdict = 0
+          echo "Error: search $mode of $var fails at the bound it found"
+          let broken = 1
+        end
       end
-      if step gt 1 and step lt 10
-        if ok_$var eq 1
-          let pass_$var = probe_$var
-        else
-          let fail_$var = probe_$var
+      if step = 1
+        if verdict = 1
+          echo "Error: search $mode of $var passes at its fail bound"
+          let broken = 1
+        end
+      end
+      if step gt 1
+        if step lt 9
+          if verdict = 1
+            let pass_$var = probe_$var
+          else
+            let fail_$var = probe_$var
+          end
         end
       end
     end
     let step = step + 1
   end
 
-  * the figure at the pins, from the last run at the bounds found
+  * the figure at the pins, from the confirming run
   let worst = -1
   meas tran rise1 when v(a0)=$&half rise=1
   meas tran fall1 when v(a0)=$&half fall=1
-  if $mode = 0
-    let edge2 = clock2 - rise1
-    let edge3 = clock3 - fall1
-  else
+  let edge2 = clock2 - rise1
+  let edge3 = clock3 - fall1
+  if $mode = 1
     meas tran rise2 when v(a0)=$&half rise=2
     let edge2 = fall1 - clock2
     let edge3 = rise2 - clock3
@@ -299,18 +354,18 @@ foreach mode 0 1
     let worst = class
   end
   let class = class*1e9
-  if broken eq 0 and $mode = 0
-    echo "setup_a_ns = $&class"
-  end
-  if broken eq 0 and $mode = 1
-    echo "hold_a_ns = $&class"
+  if broken = 0
+    if $mode = 0
+      echo "setup_a_ns = $&class"
+    else
+      echo "hold_a_ns = $&class"
+    end
   end
   meas tran rise1 when v(d15)=$&half rise=1
   meas tran fall1 when v(d15)=$&half fall=1
-  if $mode = 0
-    let edge2 = clock2 - rise1
-    let edge3 = clock3 - fall1
-  else
+  let edge2 = clock2 - rise1
+  let edge3 = clock3 - fall1
+  if $mode = 1
     meas tran rise2 when v(d15)=$&half rise=2
     let edge2 = fall1 - clock2
     let edge3 = rise2 - clock3
@@ -323,18 +378,18 @@ foreach mode 0 1
     let worst = class
   end
   let class = class*1e9
-  if broken eq 0 and $mode = 0
-    echo "setup_d_ns = $&class"
-  end
-  if broken eq 0 and $mode = 1
-    echo "hold_d_ns = $&class"
+  if broken = 0
+    if $mode = 0
+      echo "setup_d_ns = $&class"
+    else
+      echo "hold_d_ns = $&class"
+    end
   end
   meas tran rise1 when v(we)=$&half rise=1
   meas tran fall1 when v(we)=$&half fall=1
-  if $mode = 0
-    let edge2 = clock2 - rise1
-    let edge3 = clock3 - fall1
-  else
+  let edge2 = clock2 - rise1
+  let edge3 = clock3 - fall1
+  if $mode = 1
     meas tran rise2 when v(we)=$&half rise=2
     let edge2 = fall1 - clock2
     let edge3 = rise2 - clock3
@@ -347,18 +402,18 @@ foreach mode 0 1
     let worst = class
   end
   let class = class*1e9
-  if broken eq 0 and $mode = 0
-    echo "setup_we_ns = $&class"
-  end
-  if broken eq 0 and $mode = 1
-    echo "hold_we_ns = $&class"
+  if broken = 0
+    if $mode = 0
+      echo "setup_we_ns = $&class"
+    else
+      echo "hold_we_ns = $&class"
+    end
   end
   meas tran rise1 when v(re)=$&half rise=1
   meas tran fall1 when v(re)=$&half fall=1
-  if $mode = 0
-    let edge2 = clock2 - rise1
-    let edge3 = clock3 - fall1
-  else
+  let edge2 = clock2 - rise1
+  let edge3 = clock3 - fall1
+  if $mode = 1
     meas tran rise2 when v(re)=$&half rise=2
     let edge2 = fall1 - clock2
     let edge3 = rise2 - clock3
@@ -371,18 +426,20 @@ foreach mode 0 1
     let worst = class
   end
   let class = class*1e9
-  if broken eq 0 and $mode = 0
-    echo "setup_re_ns = $&class"
-  end
-  if broken eq 0 and $mode = 1
-    echo "hold_re_ns = $&class"
+  if broken = 0
+    if $mode = 0
+      echo "setup_re_ns = $&class"
+    else
+      echo "hold_re_ns = $&class"
+    end
   end
   let worst = worst*1e9
-  if broken eq 0 and $mode = 0
-    echo "setup_ns = $&worst"
-  end
-  if broken eq 0 and $mode = 1
-    echo "hold_ns = $&worst"
+  if broken = 0
+    if $mode = 0
+      echo "setup_ns = $&worst"
+    else
+      echo "hold_ns = $&worst"
+    end
   end
 end
 .endc

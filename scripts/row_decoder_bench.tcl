@@ -80,7 +80,7 @@ for {set r 0} {$r < 16} {incr r} {lappend wwl wwl$r; lappend rwl rwl$r}
 put "Xdec a0_q a1_q a2_q a3_q wlen we_q re_q"
 put "+ [join $wwl " "]"
 put "+ [join $rwl " "]"
-put "+ vdd 0 row_decoder"
+put "+ dwwl drwl vdd 0 row_decoder"
 put ""
 put "* wordline loads"
 put "* Each row is lumped as 31 fF, its 16 wire segments (7.2 fF) and the gates of 32 pass gates (WWL) or 16 read devices (RWL)."
@@ -88,6 +88,8 @@ for {set r 0} {$r < 16} {incr r} {
     put "Cwwl$r wwl$r 0 31f"
     put "Crwl$r rwl$r 0 31f"
 }
+put "Cdwwl dwwl 0 31f"
+put "Cdrwl drwl 0 31f"
 put ""
 put ".control"
 set save "save v(vdd) v(clk) v(wlen) v(we_q) v(re_q) v(a0_q) v(a1_q) v(a2_q) v(a3_q)"

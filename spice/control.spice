@@ -1,20 +1,22 @@
 * Input registers and the timing of the wordlines, precharge, write drivers and sense enable
-.subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL VDD VSS
+
+* input registers with their clock buffer and wires, on their own for the port timing bench
+.subckt control_registers CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER CLKI VDD VSS
 
 * clock buffer for 22 registers
 Xclock_in CLK clkn VDD VSS inv
-Xclock_a clkn clki VDD VSS inv_4
-Xclock_b clkn clki VDD VSS inv_4
+Xclock_a clkn CLKI VDD VSS inv_4
+Xclock_b clkn CLKI VDD VSS inv_4
 
 * clock wire
 * Metal2 at minimum width, 0.9 ohm/um and 0.18 fF/um as in the decoder. The buffer sits in the corner
 * between the decoder and the columns. One branch runs 20 um to the six registers of A, WE and RE,
 * the other 51 um under the 16 columns to the D registers, lumped at every fourth column (12.8 um).
-Rclk_c1 clki clk_c1 9
+Rclk_c1 CLKI clk_c1 9
 Cclk_c1 clk_c1 VSS 1.8f
 Rclk_c2 clk_c1 clk_c2 9
 Cclk_c2 clk_c2 VSS 1.8f
-Rclk_d0 clki clk_d0 11.5
+Rclk_d0 CLKI clk_d0 11.5
 Cclk_d0 clk_d0 VSS 2.3f
 Rclk_d1 clk_d0 clk_d1 11.5
 Cclk_d1 clk_d1 VSS 2.3f
@@ -80,6 +82,11 @@ Xregister_d14 d14_in clk_d3 DR14 VDD VSS dff
 Xregister_d15 d15_in clk_d3 DR15 VDD VSS dff
 Xregister_we WE clk_c2 WER VDD VSS dff
 Xregister_re RE clk_c2 RER VDD VSS dff
+.ends control_registers
+
+.subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL VDD VSS
+
+Xregisters CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER clki VDD VSS control_registers
 
 * WLEN rises once the registered address has crossed the predecoders, and falls with CLK.
 * The chain is built of the decoder's own gates so that it tracks them over the corners.
