@@ -59,29 +59,52 @@ Cd14 d14_in VSS 1.8f
 Rd15 D15 d15_in 9
 Cd15 d15_in VSS 1.8f
 
-* input registers
-Xregister_a0 A0 clk_c1 AR0 VDD VSS dff
-Xregister_a1 A1 clk_c1 AR1 VDD VSS dff
-Xregister_a2 A2 clk_c2 AR2 VDD VSS dff
-Xregister_a3 A3 clk_c2 AR3 VDD VSS dff
-Xregister_d0 d0_in clk_d0 DR0 VDD VSS dff
-Xregister_d1 d1_in clk_d0 DR1 VDD VSS dff
-Xregister_d2 d2_in clk_d0 DR2 VDD VSS dff
-Xregister_d3 d3_in clk_d0 DR3 VDD VSS dff
-Xregister_d4 d4_in clk_d1 DR4 VDD VSS dff
-Xregister_d5 d5_in clk_d1 DR5 VDD VSS dff
-Xregister_d6 d6_in clk_d1 DR6 VDD VSS dff
-Xregister_d7 d7_in clk_d1 DR7 VDD VSS dff
-Xregister_d8 d8_in clk_d2 DR8 VDD VSS dff
-Xregister_d9 d9_in clk_d2 DR9 VDD VSS dff
-Xregister_d10 d10_in clk_d2 DR10 VDD VSS dff
-Xregister_d11 d11_in clk_d2 DR11 VDD VSS dff
-Xregister_d12 d12_in clk_d3 DR12 VDD VSS dff
-Xregister_d13 d13_in clk_d3 DR13 VDD VSS dff
-Xregister_d14 d14_in clk_d3 DR14 VDD VSS dff
-Xregister_d15 d15_in clk_d3 DR15 VDD VSS dff
-Xregister_we WE clk_c2 WER VDD VSS dff
-Xregister_re RE clk_c2 RER VDD VSS dff
+* input registers, each behind a long-channel delay that moves its hold window past the clock
+* buffer's insertion delay, so that a kit register launching the inputs 0.12 ns after CLK holds them
+Xhold_a0 A0 a0_held VDD VSS hold_delay
+Xregister_a0 a0_held clk_c1 AR0 VDD VSS dff
+Xhold_a1 A1 a1_held VDD VSS hold_delay
+Xregister_a1 a1_held clk_c1 AR1 VDD VSS dff
+Xhold_a2 A2 a2_held VDD VSS hold_delay
+Xregister_a2 a2_held clk_c2 AR2 VDD VSS dff
+Xhold_a3 A3 a3_held VDD VSS hold_delay
+Xregister_a3 a3_held clk_c2 AR3 VDD VSS dff
+Xhold_d0 d0_in d0_held VDD VSS hold_delay
+Xregister_d0 d0_held clk_d0 DR0 VDD VSS dff
+Xhold_d1 d1_in d1_held VDD VSS hold_delay
+Xregister_d1 d1_held clk_d0 DR1 VDD VSS dff
+Xhold_d2 d2_in d2_held VDD VSS hold_delay
+Xregister_d2 d2_held clk_d0 DR2 VDD VSS dff
+Xhold_d3 d3_in d3_held VDD VSS hold_delay
+Xregister_d3 d3_held clk_d0 DR3 VDD VSS dff
+Xhold_d4 d4_in d4_held VDD VSS hold_delay
+Xregister_d4 d4_held clk_d1 DR4 VDD VSS dff
+Xhold_d5 d5_in d5_held VDD VSS hold_delay
+Xregister_d5 d5_held clk_d1 DR5 VDD VSS dff
+Xhold_d6 d6_in d6_held VDD VSS hold_delay
+Xregister_d6 d6_held clk_d1 DR6 VDD VSS dff
+Xhold_d7 d7_in d7_held VDD VSS hold_delay
+Xregister_d7 d7_held clk_d1 DR7 VDD VSS dff
+Xhold_d8 d8_in d8_held VDD VSS hold_delay
+Xregister_d8 d8_held clk_d2 DR8 VDD VSS dff
+Xhold_d9 d9_in d9_held VDD VSS hold_delay
+Xregister_d9 d9_held clk_d2 DR9 VDD VSS dff
+Xhold_d10 d10_in d10_held VDD VSS hold_delay
+Xregister_d10 d10_held clk_d2 DR10 VDD VSS dff
+Xhold_d11 d11_in d11_held VDD VSS hold_delay
+Xregister_d11 d11_held clk_d2 DR11 VDD VSS dff
+Xhold_d12 d12_in d12_held VDD VSS hold_delay
+Xregister_d12 d12_held clk_d3 DR12 VDD VSS dff
+Xhold_d13 d13_in d13_held VDD VSS hold_delay
+Xregister_d13 d13_held clk_d3 DR13 VDD VSS dff
+Xhold_d14 d14_in d14_held VDD VSS hold_delay
+Xregister_d14 d14_held clk_d3 DR14 VDD VSS dff
+Xhold_d15 d15_in d15_held VDD VSS hold_delay
+Xregister_d15 d15_held clk_d3 DR15 VDD VSS dff
+Xhold_we WE we_held VDD VSS hold_delay
+Xregister_we we_held clk_c2 WER VDD VSS dff
+Xhold_re RE re_held VDD VSS hold_delay
+Xregister_re re_held clk_c2 RER VDD VSS dff
 .ends control_registers
 
 .subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL VDD VSS
