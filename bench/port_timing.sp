@@ -136,9 +136,10 @@ foreach reg ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr
 end
 
 * Each search runs its pass bound, its fail bound and seven bisection steps, then confirms the bound it
-* found with 20 ps added, which gives the figure. The guard keeps a class that sits exactly on its
-* boundary from failing when the other classes' edges move the time steps. Every class and both
-* edges are searched at once, and a bound that does not behave stops the figure from being printed.
+* found with 20 ps added, and with 40 and 60 ps for a class that fails there; the confirming run gives
+* the figure. A class on its boundary can flip when the other classes' edges move the time steps,
+* hence the guard. Every class and both edges are searched at once, and a bound that does not behave
+* stops the figure from being printed.
 foreach mode 0 1
   let passbound = 1e-9
   let failbound = -1e-9
@@ -148,16 +149,18 @@ foreach mode 0 1
   foreach var a2 a3 d2 d3 we2 we3 re2 re3
     let pass_$var = passbound
     let fail_$var = failbound
+    let guard_$var = 20e-12
   end
   let step = 0
-  while step lt 10
+  let last = 11
+  while step le last
     foreach var a2 a3 d2 d3 we2 we3 re2 re3
       let probe_$var = (pass_$var + fail_$var)/2
       if step = 0
         let probe_$var = pass_$var
       end
-      if step = 9
-        let probe_$var = pass_$var + 20e-12
+      if step gt 8
+        let probe_$var = pass_$var + guard_$var
       end
       if step = 1
         let probe_$var = fail_$var
@@ -302,6 +305,7 @@ foreach mode 0 1
       end
     end
 
+    let confirmed = 1
     foreach var a2 a3 d2 d3 we2 we3 re2 re3
       let verdict = ok_$var
       if step = 0
@@ -310,10 +314,10 @@ foreach mode 0 1
           let broken = 1
         end
       end
-      if step = 9
+      if step gt 8
         if verdict = 0
-          echo "Error: search $mode of $var fails at the bound it found"
-          let broken = 1
+          let guard_$var = guard_$var + 20e-12
+          let confirmed = 0
         end
       end
       if step = 1
@@ -329,6 +333,16 @@ foreach mode 0 1
           else
             let fail_$var = probe_$var
           end
+        end
+      end
+    end
+    if step gt 8
+      if confirmed = 1
+        let last = step
+      else
+        if step = last
+          echo "Error: search $mode is not confirmed 60 ps past the bounds it found"
+          let broken = 1
         end
       end
     end

@@ -34,13 +34,13 @@ Sweeping the spare sense input from 0 to 2 V in 2 mV steps solved the whole benc
 With the `.ic` of one column cell removed, the operating point put it at its metastable point (0.81 V on both nodes at tt), and the transient resolved it before the read, so a check that asked only for "within 10% of a rail" passed whichever value the cell took. The check now compares every stored node with the rail its `.ic` set.
 
 ### Precharge returned while the read wordline was still on
-In the first cut PCHB fell four gates after WLEN, and PCHB 50% came 130 to 210 ps before the far-end RWL was below 10% of VDD at ss, sf, fs and ff, so every column reading a 1 conducted from the precharge device to ground at the end of each read. The inverters after WLEN were faster than the decoder's REN and RWL fall. The precharge now waits for the far end of the replica's dummy RWL, which the decoder's own row driver pulls down with the real ones, through two inverters. The control bench measures 0.11 ns (ff) to 0.30 ns (ss) from the far-end RWL at 10% of VDD to PCHB at 90% of VDD.
+In the first cut PCHB fell four gates after WLEN, and PCHB 50% came 130 to 210 ps before the far-end RWL was below 10% of VDD at ss, sf, fs and ff, so every column reading a 1 conducted from the precharge device to ground at the end of each read. The inverters after WLEN were faster than the decoder's REN and RWL fall. The precharge now waits for the far end of the replica's dummy RWL, which the decoder's own row driver pulls down with the real ones, through two inverters. The control bench (`signoff sim signoff/butwing.toml control`, schematic) measures 0.11 ns (ff) to 0.30 ns (ss) from the far-end RWL at 10% of VDD to PCHB at 90% of VDD.
 
 ### Replica ran ahead of the real read in the macro
-The replica's dummy RWL had its own driver on a gate of its own, lighter loaded than the decoder's REN, so in the macro SE rose about 100 ps earlier against the far-end RWL than in read_access (SE margin 265 ps against 412 ps at ss, -40 C), and read_access could not see it because it drove REN and PCHB from sources. The dummy row's driver now sits in the decoder above row 15, at the far end of WEN and REN, and read_access takes CLK through control and the decoder. Its SE margin is 0.417 ns at ss, -40 C.
+The replica's dummy RWL had its own driver on a gate of its own, lighter loaded than the decoder's REN, so in the macro SE rose about 100 ps earlier against the far-end RWL than in read_access (SE margin 265 ps against 412 ps at ss, -40 C), and read_access could not see it because it drove REN and PCHB from sources. The dummy row's driver now sits in the decoder above row 15, at the far end of WEN and REN, and read_access takes CLK through control and the decoder. Its SE margin is 0.417 ns at ss, -40 C (`signoff sim signoff/butwing.toml read_access --corner ss`, schematic).
 
 ### Trip sweep of the whole read_access bench was slow
-Once read_access held control and the decoder, its DC sweep of the spare sense solved the whole bench at every point with gmin stepping and took longer than both transients. The spare sense is now ramped slowly inside each transient, down in the read of a 0 and up in the read of a 1, and trip_v is the mean of the two crossings. At ss it reads 0.7821 V against 0.7832 V from the DC sweep at -40 C, and 0.8536 V against 0.8557 V at 85 C. A run at both temperatures takes about 2 minutes, as before.
+Once read_access held control and the decoder, its DC sweep of the spare sense solved the whole bench at every point with gmin stepping and took longer than both transients. The spare sense is now ramped slowly inside each transient, down in the read of a 0 and up in the read of a 1, and trip_v is the mean of the two crossings. At ss (`signoff sim signoff/butwing.toml read_access --corner ss`, schematic) it reads 0.7821 V against 0.7832 V from the DC sweep at -40 C, and 0.8536 V against 0.8557 V at 85 C. A run at both temperatures takes about 2 minutes, as before.
 
 ### Bench nodes named like control variables
 read_access tied its inputs to nodes named high and low, which are also the names of its threshold vectors. After each transient the node vectors shadowed them, and every state check failed. The tie nodes are now tiehigh and tielow.
@@ -48,10 +48,13 @@ read_access tied its inputs to nodes named high and low, which are also the name
 ## Write path and decoder
 
 ### Write drivers opened in the cycle after a write
-WDEN was the AND of the registered WE and a window that opened two gates after CLK. In the read or idle cycle right after a write the register still held the 1 for its clock-to-Q, so WDEN pulsed to 68% of VDD at ss, -40 C and pulled WBL and WBLB down to 0.29 V. The window now opens with WLEN, after the registered WE has settled, and closes after the far end of the replica's dummy WWL has fallen, through three inverters. The control bench measures 0.15 ns (ff) to 0.24 ns (ss) from the settled WE to the window, and the write bitlines droop by at most 33 mV in the read and idle cycles.
+WDEN was the AND of the registered WE and a window that opened two gates after CLK. In the read or idle cycle right after a write the register still held the 1 for its clock-to-Q, so WDEN pulsed to 68% of VDD at ss, -40 C and pulled WBL and WBLB down to 0.29 V. The window now opens with WLEN, after the registered WE has settled, and closes after the far end of the replica's dummy WWL has fallen, through three inverters. The control bench (`signoff sim signoff/butwing.toml control`, schematic) measures 0.15 ns (ff) to 0.24 ns (ss) from the settled WE to the window, and the write bitlines droop by at most 33 mV in the read and idle cycles.
 
 ### Write drivers let go 61 ps after the wordline fell
 In the first cut the write drivers were released six gates after WLEN, 61 ps after the far-end WWL fell below 10% of VDD at ff, 85 C. The release now follows the replica's dummy WWL, which is driven from the far end of WEN like the real rows. The control bench measures 0.20 ns at ff and 0.45 ns at ss to WDEN at 90% of VDD.
+
+### Input hold longer than a kit register's launch
+The first port_timing runs (`signoff sim signoff/butwing.toml port_timing`, schematic) gave a hold of 0.195 ns at ff, 0.232 ns at tt and 0.341 ns at ss, with setup negative (-0.11 to -0.22 ns). The master latches close only after the clock buffer and each register's own clock inverters, so the data had to stay that long after CLK at the pin. A controller register launches the inputs 0.12 ns after CLK at ff and would have broken the hold there. Every input now passes a two-stage long-channel delay (hold_delay) before its register. The first try at L = 1.0 um delayed the data by about 0.7 ns at ff and pushed setup to 0.61 ns; at L = 0.5 um the figures at ff are 0.128 ns setup and -0.035 ns hold.
 
 ### Port timing search lost its state between runs
 In the first port_timing deck the clock-to-Q of each register was stored with `let` after the reference transient, so it lived in that transient's plot, and the next run's checks read nothing. Vectors that a search keeps must exist in the constant plot before the first analysis, so they are created at the top of the control block.
