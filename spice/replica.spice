@@ -5,72 +5,42 @@
 * and are loaded like a real row. Their far ends time the precharge and the write drivers' release.
 
 * dummy RWL wire
+* The extracted cells carry their own wiring capacitance but no resistance, so only each
+* segment's resistor is left here.
 Rrwl1 RWL DRWL1 3
-Crwl1 DRWL1 VSS 0.45f
 Rrwl2 DRWL1 DRWL2 3
-Crwl2 DRWL2 VSS 0.45f
 Rrwl3 DRWL2 DRWL3 3
-Crwl3 DRWL3 VSS 0.45f
 Rrwl4 DRWL3 DRWL4 3
-Crwl4 DRWL4 VSS 0.45f
 Rrwl5 DRWL4 DRWL5 3
-Crwl5 DRWL5 VSS 0.45f
 Rrwl6 DRWL5 DRWL6 3
-Crwl6 DRWL6 VSS 0.45f
 Rrwl7 DRWL6 DRWL7 3
-Crwl7 DRWL7 VSS 0.45f
 Rrwl8 DRWL7 DRWL8 3
-Crwl8 DRWL8 VSS 0.45f
 Rrwl9 DRWL8 DRWL9 3
-Crwl9 DRWL9 VSS 0.45f
 Rrwl10 DRWL9 DRWL10 3
-Crwl10 DRWL10 VSS 0.45f
 Rrwl11 DRWL10 DRWL11 3
-Crwl11 DRWL11 VSS 0.45f
 Rrwl12 DRWL11 DRWL12 3
-Crwl12 DRWL12 VSS 0.45f
 Rrwl13 DRWL12 DRWL13 3
-Crwl13 DRWL13 VSS 0.45f
 Rrwl14 DRWL13 DRWL14 3
-Crwl14 DRWL14 VSS 0.45f
 Rrwl15 DRWL14 DRWL15 3
-Crwl15 DRWL15 VSS 0.45f
 Rrwl16 DRWL15 RWLEND 3
-Crwl16 RWLEND VSS 0.45f
 
 * dummy WWL wire
 Rwwl1 WWL DWWL1 3
-Cwwl1 DWWL1 VSS 0.45f
 Rwwl2 DWWL1 DWWL2 3
-Cwwl2 DWWL2 VSS 0.45f
 Rwwl3 DWWL2 DWWL3 3
-Cwwl3 DWWL3 VSS 0.45f
 Rwwl4 DWWL3 DWWL4 3
-Cwwl4 DWWL4 VSS 0.45f
 Rwwl5 DWWL4 DWWL5 3
-Cwwl5 DWWL5 VSS 0.45f
 Rwwl6 DWWL5 DWWL6 3
-Cwwl6 DWWL6 VSS 0.45f
 Rwwl7 DWWL6 DWWL7 3
-Cwwl7 DWWL7 VSS 0.45f
 Rwwl8 DWWL7 DWWL8 3
-Cwwl8 DWWL8 VSS 0.45f
 Rwwl9 DWWL8 DWWL9 3
-Cwwl9 DWWL9 VSS 0.45f
 Rwwl10 DWWL9 DWWL10 3
-Cwwl10 DWWL10 VSS 0.45f
 Rwwl11 DWWL10 DWWL11 3
-Cwwl11 DWWL11 VSS 0.45f
 Rwwl12 DWWL11 DWWL12 3
-Cwwl12 DWWL12 VSS 0.45f
 Rwwl13 DWWL12 DWWL13 3
-Cwwl13 DWWL13 VSS 0.45f
 Rwwl14 DWWL13 DWWL14 3
-Cwwl14 DWWL14 VSS 0.45f
 Rwwl15 DWWL14 DWWL15 3
-Cwwl15 DWWL15 VSS 0.45f
 Rwwl16 DWWL15 WWLEND 3
-Cwwl16 WWLEND VSS 0.45f
 
 * dummy row, checkerboard
 * A cell that stores 1 sits on a grounded RBL stub, and each write bitline is tied to the node
@@ -113,37 +83,21 @@ Xcolumn15 VSS VSS VDD VDD DRBL15 VDD VSS VDD VSS bitcell8t
 
 * dummy RBL wire
 Rrbl1 DRBL0 DRBL1 2
-Crbl1 DRBL1 VSS 0.3f
 Rrbl2 DRBL1 DRBL2 2
-Crbl2 DRBL2 VSS 0.3f
 Rrbl3 DRBL2 DRBL3 2
-Crbl3 DRBL3 VSS 0.3f
 Rrbl4 DRBL3 DRBL4 2
-Crbl4 DRBL4 VSS 0.3f
 Rrbl5 DRBL4 DRBL5 2
-Crbl5 DRBL5 VSS 0.3f
 Rrbl6 DRBL5 DRBL6 2
-Crbl6 DRBL6 VSS 0.3f
 Rrbl7 DRBL6 DRBL7 2
-Crbl7 DRBL7 VSS 0.3f
 Rrbl8 DRBL7 DRBL8 2
-Crbl8 DRBL8 VSS 0.3f
 Rrbl9 DRBL8 DRBL9 2
-Crbl9 DRBL9 VSS 0.3f
 Rrbl10 DRBL9 DRBL10 2
-Crbl10 DRBL10 VSS 0.3f
 Rrbl11 DRBL10 DRBL11 2
-Crbl11 DRBL11 VSS 0.3f
 Rrbl12 DRBL11 DRBL12 2
-Crbl12 DRBL12 VSS 0.3f
 Rrbl13 DRBL12 DRBL13 2
-Crbl13 DRBL13 VSS 0.3f
 Rrbl14 DRBL13 DRBL14 2
-Crbl14 DRBL14 VSS 0.3f
 Rrbl15 DRBL14 DRBL15 2
-Crbl15 DRBL15 VSS 0.3f
 Rrbl16 DRBL15 DRBL16 2
-Crbl16 DRBL16 VSS 0.3f
 
 * precharge and sense as on a real RBL
 * The latch is held open, so RDONE follows the sense output through the same
