@@ -6,8 +6,16 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+# The lone pull-up takes its size from the bitcell's schematic, so that the two cannot drift apart.
+set handle [open [file join $root xschem bitcell8t.sch]]
+set schematic [read $handle]
+close $handle
+if {![regexp {name=MPU1 W=(\S+) L=(\S+) } $schematic -> pullupWidth pullupLength]} {
+    error "leakage_bench: no size for MPU1 in xschem/bitcell8t.sch"
+}
+
 proc deck {path title up state} {
-global root
+global root pullupWidth pullupLength
 set channel [open [file join $root $path] w]
 
 puts $channel "$title
@@ -49,8 +57,17 @@ for {set column 0} {$column < 16} {incr column} {
     puts $channel "Xcolumn$column low low low low periphery_WBL$column periphery_WBLB$column periphery_RBL$column q$column vperiphery 0 column_io"
 }
 
+# An off pull-up in standby has its gate and source at VDD and its drain at the low node. One such
+# device on its own stands for the pull-up's share, because no bench may probe inside the bitcell.
+puts $channel "\n* one bitcell pull-up alone, off, with VDD across it
+Vpullup vpullup 0 {vdd}
+Vpullup_drain pullup_drain 0 0
+Xpullup pullup_drain vpullup vpullup vpullup sky130_fd_pr__pfet_01v8 L=$pullupLength W=$pullupWidth nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1"
+
 # Currents and states go to a rawfile for bench/leakage.tcl.
-set saved {i(vperiphery) i(varray)}
+set saved {i(vperiphery) i(varray) i(vpullup_drain)}
 foreach kind {wbl wblb rbl} {
     for {set column 0} {$column < 16} {incr column} {
         lappend saved i(vsense_$kind$column)
@@ -60,9 +77,6 @@ for {set row 0} {$row < 16} {incr row} {
     for {set column 0} {$column < 16} {incr column} {
         lappend saved v(xarray.q_${row}_$column) v(xarray.qb_${row}_$column)
     }
-}
-foreach device {xmpu1 xmpu2} {
-    lappend saved @m.xarray.xcell_7_7.$device.msky130_fd_pr__pfet_01v8\[id\]
 }
 
 # ngspice takes a limited number of vectors on one save line. reset reads the circuit again, so the

@@ -1,0 +1,97 @@
+# Array standby current and the pull-up's share of it
+
+namespace eval standby {
+    variable cells 256
+}
+
+# Time average of a vector from start to the end of the run
+proc standby::average {times values start} {
+    set sum 0.0
+    set span 0.0
+    set last [expr {[llength $times] - 1}]
+    for {set index 0} {$index < $last} {incr index} {
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        if {$t1 <= $start} {
+            continue
+        }
+        set width [expr {$t1 - max($t0, $start)}]
+        set sum [expr {$sum + $width * ([lindex $values $index] + [lindex $values $index+1]) / 2.0}]
+        set span [expr {$span + $width}]
+    }
+    if {$span <= 0} {
+        error "standby: no time after $start s to average over"
+    }
+    return [expr {$sum / $span}]
+}
+
+# Every cell must hold the stored pattern within 10% of a rail from start on, or the current is
+# that of metastable cells and means nothing.
+proc standby::check_states {plot pattern level vdd start} {
+    set times [rawfile::vector $plot time]
+    set unresolved {}
+    for {set row 0} {$row < 16} {incr row} {
+        for {set column 0} {$column < 16} {incr column} {
+            foreach node {q qb} rail [list $level [expr {1 - $level}]] {
+                foreach time $times value [rawfile::vector $plot v(xarray.${node}_${row}_$column)] {
+                    if {$time >= $start && abs($value - $rail * $vdd) > 0.1 * $vdd} {
+                        lappend unresolved "${node}_${row}_$column=[format %.3f $value]V"
+                        break
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $unresolved] > 0} {
+        error "storing $pattern, [llength $unresolved] storage nodes are not within 10% of a rail, e.g. [lrange $unresolved 0 3]"
+    }
+}
+
+# The array's own supply current plus every bitline's current into the array, averaged from start.
+# ngspice gives a source's current from its positive node through the source, so a supply that
+# delivers current reads negative.
+proc standby::array_current {plot start} {
+    set times [rawfile::vector $plot time]
+    set current [expr {-[standby::average $times [rawfile::vector $plot i(varray)] $start]}]
+    foreach kind {wbl wblb rbl} {
+        for {set column 0} {$column < 16} {incr column} {
+            set current [expr {$current + [standby::average $times [rawfile::vector $plot i(vsense_$kind$column)] $start]}]
+        }
+    }
+    if {$current <= 0} {
+        error "standby: array current is [format %.4g $current] A, not positive"
+    }
+    return $current
+}
+
+proc standby::periphery_current {plot start} {
+    set times [rawfile::vector $plot time]
+    expr {-[standby::average $times [rawfile::vector $plot i(vperiphery)] $start]}
+}
+
+# Drain current of the lone off pull-up, which flows through the zero-volt source under its drain
+proc standby::pullup_current {plot start} {
+    set times [rawfile::vector $plot time]
+    set current [standby::average $times [rawfile::vector $plot i(vpullup_drain)] $start]
+    if {$current <= 0} {
+        error "standby: lone pull-up current is [format %.4g $current] A, not positive"
+    }
+    return $current
+}
+
+# Figures from the array current of each stored pattern, the lone pull-up's current and the
+# periphery's current of each pattern: the worse pattern sets standby and the share.
+proc standby::figures {array pullup periphery} {
+    variable cells
+    set worst [expr {[dict get $array ones] >= [dict get $array zeros] ? "ones" : "zeros"}]
+    set figures [dict create]
+    foreach pattern {ones zeros} {
+        dict set figures ${pattern}_ua [expr {1e6 * [dict get $array $pattern]}]
+        dict set figures ${pattern}_pullup_share_pct [expr {100.0 * $cells * $pullup / [dict get $array $pattern]}]
+    }
+    dict set figures standby_ua [expr {1e6 * [dict get $array $worst]}]
+    dict set figures pullup_na [expr {1e9 * $pullup}]
+    dict set figures pullup_share_pct [expr {100.0 * $cells * $pullup / [dict get $array $worst]}]
+    dict set figures periphery_ua [expr {1e6 * max([dict get $periphery ones], [dict get $periphery zeros])}]
+    return $figures
+}

@@ -1,0 +1,98 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas rawfile.tcl]
+source [file join $root meas standby.tcl]
+
+# A plot as rawfile::read returns it, from name and values pairs
+proc plot {args} {
+    dict create title test plotname test names [dict keys $args] columns [dict create {*}$args]
+}
+
+# An array in standby: every cell holds level, the array's supply delivers supply amperes (read
+# negative, as ngspice gives it) and WBL0 carries bitline amperes into the array.
+proc standby_plot {level vdd supply bitline {extra {}}} {
+    set times {0 1e-9 2e-9 3e-9}
+    set columns [list time $times i(varray) [lrepeat 4 [expr {-$supply}]] i(vperiphery) {-1e-6 -1e-6 -1e-6 -1e-6}]
+    foreach kind {wbl wblb rbl} {
+        for {set column 0} {$column < 16} {incr column} {
+            set value [expr {$kind eq "wbl" && $column == 0 ? $bitline : 0.0}]
+            lappend columns i(vsense_$kind$column) [lrepeat 4 $value]
+        }
+    }
+    for {set row 0} {$row < 16} {incr row} {
+        for {set column 0} {$column < 16} {incr column} {
+            lappend columns v(xarray.q_${row}_$column) [lrepeat 4 [expr {$level * $vdd}]]
+            lappend columns v(xarray.qb_${row}_$column) [lrepeat 4 [expr {(1 - $level) * $vdd}]]
+        }
+    }
+    dict set columns i(vpullup_drain) {5e-10 5e-10 5e-10 5e-10}
+    foreach {name values} $extra {
+        dict set columns $name $values
+    }
+    plot {*}$columns
+}
+
+test standby-average-window {the average takes only the time after its start} -body {
+    standby::average {0 1 2 3 4} {8 8 2 2 2} 2
+} -result 2.0
+
+test standby-average-trapezoid {a ramp averages to its middle, not its end} -body {
+    standby::average {0 1 2} {0 1 2} 0
+} -result 1.0
+
+test standby-average-empty {a start after the last point fails} -body {
+    standby::average {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {*no time after 3 s*}
+
+test standby-array-sign {supply current is turned positive and bitline current into the array adds to it} -body {
+    format %.3g [standby::array_current [standby_plot 1 1.98 2e-7 3e-8] 0]
+} -result 2.3e-07
+
+test standby-array-negative {an array that seems to deliver current fails} -body {
+    standby::array_current [standby_plot 1 1.98 -2e-7 0] 0
+} -returnCodes error -match glob -result {*array current is -2e-07 A, not positive*}
+
+test standby-periphery {the periphery's current is its supply's, turned positive} -body {
+    format %.3g [standby::periphery_current [standby_plot 1 1.98 2e-7 0] 0]
+} -result 1e-06
+
+test standby-pullup {the lone pull-up's drain current is read as it flows} -body {
+    format %.3g [standby::pullup_current [standby_plot 1 1.98 2e-7 0] 0]
+} -result 5e-10
+
+test standby-pullup-missing {a rawfile without the lone pull-up fails on that vector} -body {
+    set plot [standby_plot 1 1.98 2e-7 0]
+    dict unset plot columns i(vpullup_drain)
+    standby::pullup_current $plot 0
+} -returnCodes error -match glob -result {*no vector i(vpullup_drain)*}
+
+test standby-states-held {cells holding their pattern pass} -body {
+    standby::check_states [standby_plot 0 1.98 2e-7 0] zeros 0 1.98 0
+} -result {}
+
+test standby-states-wrong {cells holding the other pattern fail with the count} -body {
+    standby::check_states [standby_plot 1 1.98 2e-7 0] zeros 0 1.98 0
+} -returnCodes error -match glob -result {storing zeros, 512 storage nodes are not within 10% of a rail*}
+
+test standby-states-one-cell {one cell at mid-rail inside the window fails and is named} -body {
+    standby::check_states [standby_plot 1 1.98 2e-7 0 {v(xarray.q_3_4) {1.98 1.98 0.99 1.98}}] ones 1 1.98 1.5e-9
+} -returnCodes error -match glob -result {storing ones, 1 storage nodes *q_3_4=0.990V*}
+
+test standby-states-before-window {a cell that settles before the window opens passes} -body {
+    standby::check_states [standby_plot 1 1.98 2e-7 0 {v(xarray.q_3_4) {0.99 1.98 1.98 1.98}}] ones 1 1.98 1.5e-9
+} -result {}
+
+test standby-worst-ones {storing ones leaks more: standby and share come from ones} -body {
+    set figures [standby::figures {ones 2e-7 zeros 1e-7} 5e-10 {ones 1e-6 zeros 3e-6}]
+    lmap name {standby_ua pullup_share_pct ones_pullup_share_pct zeros_pullup_share_pct pullup_na periphery_ua} {
+        format %.4g [dict get $figures $name]
+    }
+} -result {0.2 64 64 128 0.5 3}
+
+test standby-worst-zeros {storing zeros leaks more: standby and share come from zeros} -body {
+    set figures [standby::figures {ones 1e-7 zeros 2e-7} 5e-10 {ones 3e-6 zeros 1e-6}]
+    lmap name {standby_ua pullup_share_pct periphery_ua} {format %.4g [dict get $figures $name]}
+} -result {0.2 64 3}
+
+cleanupTests
