@@ -5,6 +5,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts macro_pattern.tcl]
 
 set rise 100e-12
+
+# Near every edge ngspice's error control sets the step. A 1 ns cap against 200 ps moved power by
+# 0.03% and no Q edge by more than 1 ps, and saves about 8% of the run.
+set step 1n
 set cycles [pattern::cycles]
 set count [llength $cycles]
 set stop [pattern::edge $count]
@@ -13,7 +17,8 @@ proc nanoseconds {seconds} {
     format %.3fn [expr {$seconds * 1e9}]
 }
 
-# Piecewise-linear source that holds each cycle's level from the falling clock edge before it.
+# Next-state input of a launch register. A register launches cycle n's level at the bench clock
+# edge of cycle n - 1, so its D takes that level a quarter period before that edge.
 proc source_line {name node levels} {
     global rise
     set points [list 0 [lindex $levels 0]]
@@ -21,7 +26,7 @@ proc source_line {name node levels} {
     set index 0
     foreach level $levels {
         if {$level ne $previous} {
-            set change [expr {[pattern::edge $index] - $pattern::period / 2.0}]
+            set change [expr {[pattern::edge [expr {$index - 1}]] - $pattern::period / 4.0}]
             lappend points [nanoseconds $change] $previous [nanoseconds [expr {$change + $rise}]] $level
             set previous $level
         }
@@ -69,55 +74,61 @@ Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 "
 
-# clock and inputs through kit buffers
-set clock [list 0 0]
-for {set cycle 0} {$cycle <= $count} {incr cycle} {
-    set edge [pattern::edge $cycle]
-    lappend clock [nanoseconds $edge] 0 [nanoseconds [expr {$edge + $rise}]] {{vdd}} \
-        [nanoseconds [expr {$edge + $pattern::period / 2}]] {{vdd}} [nanoseconds [expr {$edge + $pattern::period / 2 + $rise}]] 0
+# Clocks through kit buffers. The bench clock has one extra pulse before the first edge, which
+# loads cycle 0 into the launch registers; the macro's clock does not see it.
+proc clock_line {name node pulse} {
+    global rise count
+    set points [list 0 0]
+    if {$pulse} {
+        lappend points 0.500n 0 [nanoseconds [expr {0.5e-9 + $rise}]] {{vdd}} 1.500n {{vdd}} [nanoseconds [expr {1.5e-9 + $rise}]] 0
+    }
+    for {set cycle 0} {$cycle <= $count} {incr cycle} {
+        set edge [pattern::edge $cycle]
+        lappend points [nanoseconds $edge] 0 [nanoseconds [expr {$edge + $rise}]] {{vdd}} \
+            [nanoseconds [expr {$edge + $pattern::period / 2}]] {{vdd}} [nanoseconds [expr {$edge + $pattern::period / 2 + $rise}]] 0
+    }
+    return "$name $node 0 pwl([join $points { }])"
 }
-puts $channel "Vclk clk_source 0 pwl([join $clock { }])"
+puts $channel [clock_line Vclk clk_source 0]
 puts $channel "Xclk clk_source 0 0 vio vio clk sky130_fd_sc_hd__buf_4"
-puts $channel "Xclk_bench clk_source 0 0 vio vio clk_bench sky130_fd_sc_hd__buf_4"
-puts $channel [source_line Vwe we_source [levels we 0]]
-puts $channel "Xwe we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2"
-puts $channel [source_line Vre re_source [levels re 0]]
-puts $channel "Xre re_source 0 0 vio vio re sky130_fd_sc_hd__buf_2"
+puts $channel [clock_line Vclk_bench clk_bench_source 1]
+puts $channel "Xclk_bench clk_bench_source 0 0 vio vio clk_bench sky130_fd_sc_hd__buf_4"
+
+# Inputs launched by kit registers on the bench clock, as a controller drives them, so the launch
+# follows the corner and the macro's hold is exercised. Port order from the kit's netlist:
+# sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+puts $channel "\n* launch registers"
+set inputs [list we [levels we 0] re [levels re 0]]
 for {set bit 0} {$bit < 4} {incr bit} {
-    puts $channel [source_line Va$bit a${bit}_source [levels a $bit]]
-    puts $channel "Xa$bit a${bit}_source 0 0 vio vio a$bit sky130_fd_sc_hd__buf_2"
+    lappend inputs a$bit [levels a $bit]
 }
 for {set bit 0} {$bit < 16} {incr bit} {
-    puts $channel [source_line Vd$bit d${bit}_source [levels d $bit]]
-    puts $channel "Xd$bit d${bit}_source 0 0 vio vio d$bit sky130_fd_sc_hd__buf_2"
+    lappend inputs d$bit [levels d $bit]
+}
+foreach {input levels} $inputs {
+    puts $channel [source_line V${input}_next ${input}_next $levels]
+    puts $channel "Xlaunch_$input clk_bench ${input}_next 0 0 vio vio $input sky130_fd_sc_hd__dfxtp_1"
 }
 
-# macro, with each Q loading a kit register
+# macro, with each Q loading a kit buffer
+# A kit register on each Q would add 384 kit transistors at about 0.8 MB of simulator memory each
+# (every instance carries its own model cards) and take the run over 3.5 GB. A buf_1 input (0.52/0.79)
+# is close to a register's D input (0.42/0.42).
 set addresses {a0 a1 a2 a3}
 set data {}
 set outputs {}
 for {set bit 0} {$bit < 16} {incr bit} {
     lappend data d$bit
     lappend outputs q$bit
-    set registers($bit) "Xcapture$bit clk_bench q$bit 0 0 vio vio captured$bit sky130_fd_sc_hd__dfxtp_1"
+    set loads($bit) "Xload$bit q$bit 0 0 vio vio load$bit sky130_fd_sc_hd__buf_1"
 }
 puts $channel "\nXdut clk we re [join $addresses { }] [join $data { }] [join $outputs { }] vdd 0 butwing"
 for {set bit 0} {$bit < 16} {incr bit} {
-    puts $channel $registers($bit)
+    puts $channel $loads($bit)
 }
 
 # Output latches start holding 0, so that none starts metastable.
-puts $channel "\n.ic [join [lmap bit [lsort -integer [array names registers]] {string cat "v(xdut.xcolumn$bit.xsense.lb)='vdd' v(xdut.xcolumn$bit.xsense.lf)=0"}] { }]"
-
-# Every cell must be within 10% of a rail before the first clock edge.
-puts $channel "\n* stored states just before the first clock edge, checked by bench/macro.tcl"
-set before [nanoseconds [expr {[pattern::edge 0] - 1e-9}]]
-for {set row 0} {$row < 16} {incr row} {
-    for {set column 0} {$column < 16} {incr column} {
-        puts $channel ".meas tran cell_q_${row}_$column find v(xdut.xarray.q_${row}_$column) at=$before"
-        puts $channel ".meas tran cell_qb_${row}_$column find v(xdut.xarray.qb_${row}_$column) at=$before"
-    }
-}
+puts $channel "\n.ic [join [lmap bit [lsort -integer [array names loads]] {string cat "v(xdut.xcolumn$bit.xsense.lb)='vdd' v(xdut.xcolumn$bit.xsense.lf)=0"}] { }]"
 
 # power over the 64 alternating write and read cycles
 set from [nanoseconds [pattern::edge 1]]
@@ -126,23 +137,46 @@ puts $channel "\n.csparam supply={vdd}"
 
 # The run starts from the stored states with no operating point (uic): an operating point of the
 # whole macro costs minutes, and the cells and latches start from their .ic values either way.
-# The cells' nodes and the supply current are kept for the measures; only the outputs go to the rawfile.
-set probes [lmap name $outputs {string cat v($name)}]
-set saved [concat v(clk) $probes i(vdd)]
+# A first short run up to just before the first clock edge keeps the cells' nodes for the state
+# check, which bench/macro.tcl reads from the log. The whole run then keeps only what the post and
+# the power measure read, and starts again from the same state.
+set before [nanoseconds [expr {[pattern::edge 0] - 1e-9}]]
+set cells {}
+set checks {}
 for {set row 0} {$row < 16} {incr row} {
     for {set column 0} {$column < 16} {incr column} {
-        lappend saved v(xdut.xarray.q_${row}_$column) v(xdut.xarray.qb_${row}_$column)
+        foreach node {q qb} {
+            lappend cells v(xdut.xarray.${node}_${row}_$column)
+            lappend checks "meas tran cell_${node}_${row}_$column find v(xdut.xarray.${node}_${row}_$column) at=$before"
+        }
     }
 }
+set probes [lmap name $outputs {string cat v($name)}]
+
 puts $channel "\n.control\nset filetype=ascii\noption klu"
-for {set index 0} {$index < [llength $saved]} {incr index 64} {
-    puts $channel "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
+puts $channel "\n* stored states just before the first clock edge"
+for {set index 0} {$index < [llength $cells]} {incr index 64} {
+    puts $channel "save [join [lrange $cells $index [expr {$index + 63}]] { }]"
 }
-puts $channel "tran 200p [nanoseconds $stop] uic
+puts $channel "tran $step [nanoseconds [expr {[pattern::edge 0] - 0.5e-9}]] uic"
+puts $channel [join $checks \n]
+puts $channel "destroy all\ndelete all"
+
+puts $channel "\n* the whole pattern"
+puts $channel "save v(clk) v(we) [join $probes { }] i(vdd)
+tran $step [nanoseconds $stop] uic
 meas tran supply_current avg i(vdd) from=$from to=$to
 let power_mw = -supply_current * supply * 1e3
 print power_mw
+
+* launch of the first write after the macro's clock edge
+let half = supply / 2
+meas tran clock_edge when v(clk)=$&half rise=1 td=$before
+meas tran write_launch when v(we)=$&half rise=1 td=$before
+let launch_ns = (write_launch - clock_edge) * 1e9
+print launch_ns
 write macro.raw v(clk) [join $probes { }]
+rusage
 .endc
 .end"
 close $channel
