@@ -88,7 +88,7 @@ for {set index 0} {$index < [llength $saved]} {incr index 64} {
 set saves [join $saves \n]
 puts $channel "\n.control\nset filetype=ascii\noption klu\n$saves"
 puts $channel "tran 0.2n 20n\nwrite leakage_ones.raw\nalterparam stored=0\nreset\n$saves"
-puts $channel "tran 0.2n 20n\nwrite leakage_zeros.raw\n.endc\n.end"
+puts $channel "tran 0.2n 20n\nwrite leakage_zeros.raw\nrusage\n.endc\n.end"
 close $channel
 }
 

@@ -137,6 +137,7 @@ if failures = 0
 else
   echo "Error: write_flip failed $&failures checks, no figures printed"
 end
+rusage
 .endc
 .end
 }
