@@ -3,10 +3,10 @@
 # Usage: tclsh scripts/cpu_sum.tcl [build/signoff/butwing]
 #
 # Neither signoff nor ngspice writes a CPU time into a run folder. Each run is one ngspice thread,
-# so its span from run.log.cmd (written as it starts) to the last write of run.log is taken as its
-# CPU time, and likewise post.log.cmd to post.log for its post. That holds while no run waits for
-# a core, and overstates otherwise. Where ngspice printed its own elapsed time and peak size at
-# the end of run.log (rusage), those are used instead.
+# so the span from the creation of its run.log (as ngspice starts) to its last write is taken as its
+# CPU time, and likewise for post.log. signoff writes run.log.cmd for every queued run before any
+# starts, so its time would count the wait. The span equals CPU time while no run waits for a core,
+# and overstates it otherwise. Peak memory is ngspice's own, where it printed rusage.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff butwing]}]
@@ -26,34 +26,28 @@ proc run_folders {folder} {
     return $found
 }
 
-# Modification time in seconds with its fraction, which file mtime rounds away
-proc modified {path} {
-    exec stat -c %.9Y $path
+# Seconds from a file's creation to its last write. file mtime rounds to whole seconds and Tcl
+# gives no creation time, so both come from stat.
+proc span {path} {
+    lassign [exec stat -c {%.3W %.3Y} $path] born modified
+    if {$born <= 0} {
+        error "cpu_sum: the file system gives no creation time for $path"
+    }
+    expr {$modified - $born}
 }
 
-# Seconds and peak megabytes of one run, and how the seconds were found
+# Seconds of a run and its post, and ngspice's peak size in MB or ""
 proc run_time {run} {
+    set seconds [span [file join $run run.log]]
+    if {[file exists [file join $run post.log]]} {
+        set seconds [expr {$seconds + [span [file join $run post.log]]}]
+    }
     set handle [open [file join $run run.log]]
     set log [read $handle]
     close $handle
     set peak ""
     regexp {Maximum ngspice program size\s*=\s*([0-9.]+)\s*MB} $log -> peak
-    if {[regexp {Total elapsed time \(seconds\)\s*=\s*([0-9.]+)} $log -> seconds]} {
-        return [list $seconds rusage $peak]
-    }
-    set command [file join $run run.log.cmd]
-    if {![file exists $command]} {
-        error "cpu_sum: $run has neither an rusage line nor run.log.cmd"
-    }
-    list [expr {[modified [file join $run run.log]] - [modified $command]}] files $peak
-}
-
-proc post_time {run} {
-    set command [file join $run post.log.cmd]
-    if {![file exists $command] || ![file exists [file join $run post.log]]} {
-        return 0
-    }
-    expr {[modified [file join $run post.log]] - [modified $command]}
+    list $seconds $peak
 }
 
 set runs [run_folders $folder]
@@ -64,13 +58,8 @@ if {[llength $runs] == 0} {
 
 # A run folder sits at spec/BENCH/CORNER under the signoff run's folder.
 set benches [dict create]
-set byFiles 0
 foreach run $runs {
-    lassign [run_time $run] seconds how peak
-    set seconds [expr {$seconds + [post_time $run]}]
-    if {$how eq "files"} {
-        incr byFiles
-    }
+    lassign [run_time $run] seconds peak
     set parts [file split [string range $run [string length $folder] end]]
     set bench [expr {[llength $parts] >= 3 ? [lindex $parts end-1] : [lindex $parts end]}]
     dict update benches $bench entry {
@@ -95,4 +84,4 @@ foreach bench [lsort [dict keys $benches]] {
     puts [format "%-24s %6d %12.1f %10s" $bench [dict get $entry runs] $minutes $peak]
 }
 puts [format "cpu_minutes = %.1f" $total]
-puts "[llength $runs] runs, $byFiles timed from their file times"
+puts "[llength $runs] runs"

@@ -41,6 +41,9 @@ The first tt run failed 45 state checks on the 15 cells that share the far colum
 ### write_flip took 31 s a run
 With a 2 ps step in the `tran` line, ngspice also capped its internal step at 2 ps, so the 400 runs of the row would have cost about 3.5 CPU hours. A 20 ps step brings a run to about 6 s and moves flip_ns by under 1 ps at tt.
 
+### Mismatch samples changed with the data buffers
+When the 16 data buffers of write_flip were replaced by two shared ones, every sample at fs gave another flip time (sample 1 at 85 C went from 0.172 to 0.142 ns), while the nominal figures moved by under 2%. ngspice draws each kit transistor's mismatch in netlist order, and the buffers come before the bitcells, so removing devices there gives every sample new draws. Samples can be compared one by one only between decks with the same instances; across such a change, compare the nominal run and the spread of the 40 samples.
+
 ### row_decoder check had no supply trace
 bench/row_decoder.tcl stopped with `Error: trace vdd missing from the rawfile`, because the deck did not save v(vdd). The script failed as it should, and v(vdd) is now saved.
 
@@ -63,3 +66,6 @@ The macro deck wrote its source times with four significant digits, so 1000.0 ns
 
 ### Macro bench far over its time budget
 The first macro deck asked for a 20 ps step and an operating point. ngspice spent over six minutes in the operating point of the whole macro (its matrix load took 376 s in 81 iterations, against 16 ms an iteration in the transient), and the 20 ps step capped the transient at over 50,000 points, so a tt run had not finished after 30 minutes. The deck now starts from the stored states with `uic` and caps the step at 200 ps, leaving the step near each edge to ngspice's error control. Twelve nanoseconds of the macro then took 36 s in all, against 6.7 minutes before.
+
+### Macro runs near the memory limit
+A macro run holds about 3.2 GB, and one was killed for memory on a loaded machine. Saving fewer vectors does not help much: the 530 vectors of the first deck over its 9,000 time points are about 40 MB. The memory is in the kit's transistor models, because each instance of sky130_fd_pr__nfet_01v8 carries its own copy of the model bins. A plain ngspice deck of 500 such transistors with the tt models takes 404 MB, 0.77 MB each. Driving the inputs from 22 kit registers adds 528 kit transistors, so the registers that loaded Q were replaced by kit buf_1 cells, which have a similar input, and the 22 input buffers were removed. The bench now has 76 more kit transistors than before and peaks at the same 3.3 GB. The cell states for the check before the first edge come from a short first run, so the whole run keeps only CLK, WE, the 16 outputs and the supply current.
