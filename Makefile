@@ -40,27 +40,29 @@ macro: all
 # Outside CI: the block benches at the fast corner's crossings with the other ends of the ranges.
 # Slow and cold is the ss corner itself. Figures go to doc/crossings.md.
 CROSSING_BENCHES := macro leakage sram6t control
-CROSSING_POINTS := hot_low:vdd=1.62,temp=85 cold_high:vdd=1.98,temp=-40
+CROSSING_POINTS := hot_low/vdd=1.62/temp=85 cold_high/vdd=1.98/temp=-40
 
 crossings: all
 	@status=0; for point in $(CROSSING_POINTS); do \
+	  name=$${point%%/*}; vdd=$$(echo $$point | cut -d/ -f2); temp=$$(echo $$point | cut -d/ -f3); \
 	  for bench in $(CROSSING_BENCHES); do \
-	    echo "signoff sim $(CONFIG) $$bench --corner ff --at $${point#*:}"; \
-	    signoff sim $(CONFIG) $$bench --corner ff --at $${point#*:} -j 2 --out build/crossings/$$bench.$${point%%:*} || status=1; \
+	    echo "signoff sim $(CONFIG) $$bench --corner ff --at $$vdd --at $$temp"; \
+	    signoff sim $(CONFIG) $$bench --corner ff --at $$vdd --at $$temp -j 2 --out build/crossings/$$bench.$$name || status=1; \
 	  done; \
 	done; exit $$status
 
-# Outside CI: read_access with 40 fixed-seed mismatch samples at both temperatures of every corner
+# Outside CI: read_access with 40 fixed-seed mismatch samples at both temperatures of every corner,
+# 82 runs a corner with the two nominal ones
 MISMATCH_CORNERS := tt ss ff sf fs
 
 read-mismatch: all
 	@mkdir -p build/read_mismatch
 	@for corner in $(MISMATCH_CORNERS); do \
-	  echo "signoff sim $(CONFIG) read_access --corner $$corner --samples 40 -j 2"; \
-	  signoff sim $(CONFIG) read_access --corner $$corner --samples 40 -j 2 --out build/read_mismatch/$$corner \
+	  echo "signoff sim $(CONFIG) read_access --corner $$corner --samples 40 --at temp=-40,85 -j 2"; \
+	  signoff sim $(CONFIG) read_access --corner $$corner --samples 40 --at temp=-40,85 -j 2 --out build/read_mismatch/$$corner \
 	    > build/read_mismatch/$$corner.log 2>&1; \
 	done
-	tclsh scripts/read_mismatch.tcl build/read_mismatch 80 $(MISMATCH_CORNERS)
+	tclsh scripts/read_mismatch.tcl build/read_mismatch 82 $(MISMATCH_CORNERS)
 
 # CPU minutes of the last signoff run, from its run folders
 cpu:

@@ -2,7 +2,7 @@
 # Sums up the read_access mismatch runs under a folder (one signoff sim output folder per corner):
 # the worst SE margin, and every sample whose Q crossed twice, ended wrong or failed another check.
 # Usage: tclsh scripts/read_mismatch.tcl FOLDER RUNS CORNER...
-# where each corner must have RUNS runs (40 samples at two temperatures are 80).
+# where each corner must have RUNS runs (40 samples at two temperatures and the two nominal runs are 82).
 # Exits 1 when a corner has another count of runs, or any sample failed or left no figures.
 
 lassign $argv folder expected
@@ -67,7 +67,7 @@ foreach run $runs {
     }
 }
 
-puts [format "%-7s %8s %16s %-26s %14s %9s %13s %11s" corner samples "worst SE margin" "at" "worst access" "Q errors" "other errors" "unfinished"]
+puts [format "%-7s %8s %16s %-26s %14s %9s %13s %11s" corner runs "worst SE margin" "at" "worst access" "Q errors" "other errors" "unfinished"]
 foreach corner [lsort [dict keys $summary]] {
     set entry [dict get $summary $corner]
     set margin [expr {[dict get $entry margin] eq "" ? "-" : [format "%.3f ns" [dict get $entry margin]]}]
