@@ -9,6 +9,7 @@ set rise 100e-12
 # Near every edge ngspice's error control sets the step. A 1 ns cap against 200 ps moved power by
 # 0.03% and no Q edge by more than 1 ps, and saves about 8% of the run.
 set step 1n
+set loadEnd 2.5e-9
 set cycles [pattern::cycles]
 set count [llength $cycles]
 set stop [pattern::edge $count]
@@ -18,15 +19,20 @@ proc nanoseconds {seconds} {
 }
 
 # Next-state input of a launch register. A register launches cycle n's level at the bench clock
-# edge of cycle n - 1, so its D takes that level a quarter period before that edge.
+# edge of cycle n - 1, so its D takes that level at the falling edge before, or for cycle 1 at the
+# end of the loading pulse. Changes on clock edges add no time points of their own.
 proc source_line {name node levels} {
-    global rise
+    global rise loadEnd
     set points [list 0 [lindex $levels 0]]
     set previous [lindex $levels 0]
     set index 0
     foreach level $levels {
         if {$level ne $previous} {
-            set change [expr {[pattern::edge [expr {$index - 1}]] - $pattern::period / 4.0}]
+            if {$index == 1} {
+                set change $loadEnd
+            } else {
+                set change [expr {[pattern::edge [expr {$index - 1}]] - $pattern::period / 2.0}]
+            }
             lappend points [nanoseconds $change] $previous [nanoseconds [expr {$change + $rise}]] $level
             set previous $level
         }
@@ -77,10 +83,11 @@ Vio vio 0 {vdd}
 # Clocks through kit buffers. The bench clock has one extra pulse before the first edge, which
 # loads cycle 0 into the launch registers; the macro's clock does not see it.
 proc clock_line {name node pulse} {
-    global rise count
+    global rise count loadEnd
     set points [list 0 0]
     if {$pulse} {
-        lappend points 0.500n 0 [nanoseconds [expr {0.5e-9 + $rise}]] {{vdd}} 1.500n {{vdd}} [nanoseconds [expr {1.5e-9 + $rise}]] 0
+        lappend points 0.500n 0 [nanoseconds [expr {0.5e-9 + $rise}]] {{vdd}} \
+            [nanoseconds $loadEnd] {{vdd}} [nanoseconds [expr {$loadEnd + $rise}]] 0
     }
     for {set cycle 0} {$cycle <= $count} {incr cycle} {
         set edge [pattern::edge $cycle]
