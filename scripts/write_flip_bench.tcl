@@ -12,7 +12,7 @@ save v(vdd) v(wen) v(wden) v(wwl15) v(wbl15_15) v(wblb15_15)
 + v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14) v(q15) v(qb15)
 + v(qc0) v(qbc0) v(qc1) v(qbc1) v(qc2) v(qbc2) v(qc3) v(qbc3) v(qc4) v(qbc4) v(qc5) v(qbc5) v(qc6) v(qbc6) v(qc7) v(qbc7)
 + v(qc8) v(qbc8) v(qc9) v(qbc9) v(qc10) v(qbc10) v(qc11) v(qbc11) v(qc12) v(qbc12) v(qc13) v(qbc13) v(qc14) v(qbc14)
-tran 30p 8n
+tran 30p 6.8n
 
 let supply = v(vdd)[0]
 let half = 0.5*supply
@@ -23,9 +23,9 @@ let failures = 0
 * Each reading starts at mid-rail, so a measure that finds nothing reads as an unset cell.
 compose rowbit values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 compose colbit values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
-foreach when 0.9n 4.0n 4.9n 8.0n
+foreach when 0.7n 3.3n 4.1n 6.8n
   let written = 0
-  if ($when = 4.0n) | ($when = 4.9n)
+  if ($when = 3.3n) | ($when = 4.1n)
     let written = 1
   end
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -40,7 +40,7 @@ foreach when 0.9n 4.0n 4.9n 8.0n
     end
   end
 end
-foreach when 0.9n 4.0n 8.0n
+foreach when 0.7n 3.3n 6.8n
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let qnow = half
     let qbnow = half
@@ -162,10 +162,10 @@ proc deck {stuck path} {
     put ""
     put "* stimuli through kit buffers"
     put "* The row is a checkerboard, so even columns hold 1 and odd columns 0 before the first write."
-    put "Vdeven deven_in 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 4.2n 0 4.3n {vdd})"
-    put "Vdodd dodd_in 0 pwl(0 0 0.2n 0 0.3n {vdd} 4.2n {vdd} 4.3n 0)"
-    put "Vwden wden_in 0 pwl(0 0 0.4n 0 0.5n {vdd} 3.7n {vdd} 3.8n 0 4.4n 0 4.5n {vdd} 7.7n {vdd} 7.8n 0)"
-    put "Vwen wen_in 0 pwl(0 0 1.0n 0 1.1n {vdd} 3.2n {vdd} 3.3n 0 5.0n 0 5.1n {vdd} 7.2n {vdd} 7.3n 0)"
+    put "Vdeven deven_in 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 3.5n 0 3.6n {vdd})"
+    put "Vdodd dodd_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 3.5n {vdd} 3.6n 0)"
+    put "Vwden wden_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 3.0n {vdd} 3.1n 0 3.7n 0 3.8n {vdd} 6.4n {vdd} 6.5n 0)"
+    put "Vwen wen_in 0 pwl(0 0 0.8n 0 0.9n {vdd} 2.5n {vdd} 2.6n 0 4.2n 0 4.3n {vdd} 5.9n {vdd} 6.0n 0)"
     put "Xbwden wden_in 0 0 vio vio wden sky130_fd_sc_hd__buf_8"
     put "Xbwen wen_in 0 0 vio vio wen sky130_fd_sc_hd__buf_2"
     put "* One buffer drives the data of every even column and one every odd column. D settles well"
