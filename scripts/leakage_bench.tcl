@@ -80,14 +80,15 @@ for {set row 0} {$row < 16} {incr row} {
 }
 
 # ngspice takes a limited number of vectors on one save line. reset reads the circuit again, so the
-# states follow the new value of stored.
+# states follow the new value of stored. It also drops the KLU option, which is set again because
+# the second run would otherwise solve with Sparse.
 set saves {}
 for {set index 0} {$index < [llength $saved]} {incr index 64} {
     lappend saves "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
 }
 set saves [join $saves \n]
 puts $channel "\n.control\nset filetype=ascii\noption klu\n$saves"
-puts $channel "tran 0.2n 20n\nwrite leakage_ones.raw\nalterparam stored=0\nreset\n$saves"
+puts $channel "tran 0.2n 20n\nwrite leakage_ones.raw\nalterparam stored=0\nreset\noption klu\n$saves"
 puts $channel "tran 0.2n 20n\nwrite leakage_zeros.raw\nrusage\n.endc\n.end"
 close $channel
 }
