@@ -67,5 +67,8 @@ The macro deck wrote its source times with four significant digits, so 1000.0 ns
 ### Macro bench far over its time budget
 The first macro deck asked for a 20 ps step and an operating point. ngspice spent over six minutes in the operating point of the whole macro (its matrix load took 376 s in 81 iterations, against 16 ms an iteration in the transient), and the 20 ps step capped the transient at over 50,000 points, so a tt run had not finished after 30 minutes. The deck now starts from the stored states with `uic` and caps the step at 200 ps, leaving the step near each edge to ngspice's error control. Twelve nanoseconds of the macro then took 36 s in all, against 6.7 minutes before.
 
+### Leakage's second pattern solved with Sparse
+The log of the leakage bench showed "Using KLU" for the run storing ones and "Using SPARSE 1.3" for the run storing zeros. `reset` drops the solver option along with the circuit, so the deck sets `option klu` again after it. The figures did not move (0.18032 uA at ff either way).
+
 ### Macro runs near the memory limit
 A macro run holds about 3.2 GB, and one was killed for memory on a loaded machine. Saving fewer vectors does not help much: the 530 vectors of the first deck over its 9,000 time points are about 40 MB. The memory is in the kit's transistor models, because each instance of sky130_fd_pr__nfet_01v8 carries its own copy of the model bins. A plain ngspice deck of 500 such transistors with the tt models takes 404 MB, 0.77 MB each. Driving the inputs from 22 kit registers adds 528 kit transistors, so the registers that loaded Q were replaced by kit buf_1 cells, which have a similar input, and the 22 input buffers were removed. The bench now has 76 more kit transistors than before and peaks at the same 3.3 GB. The cell states for the check before the first edge come from a short first run, so the whole run keeps only CLK, WE, the 16 outputs and the supply current.
