@@ -25,7 +25,15 @@ At -40 C and 1.98 V the array's standby current falls to 4.6 nA, where the pull-
 
 ## Whole macro
 
-MACRO_SECTION
+The macro bench drives every input from a kit dfxtp_1 register on the bench clock, so the launch of each input moves with the corner and the macro's input registers must hold against it. Launch below is the time from CLK 50% to WE 50% at the macro's pins for the first write. Every run read its 50 words with no bit error, no second change of Q in a read and no change of Q in a write or idle cycle, and none took more than 3,230 MB in ngspice. CPU time is the user time of the whole `signoff sim` on a machine shared with other runs.
+
+| Run | Command | Bit errors | Average power | Launch | CPU time |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | `signoff sim signoff/butwing.toml macro --corner tt` | 0 | 0.335 mW | 0.246 ns | 15.7 min |
+| ss, 1.62 V, -40 C (slow and cold) | `signoff sim signoff/butwing.toml macro --corner ss` | 0 | 0.257 mW | 0.451 ns | 17.6 min |
+| ff, 1.98 V, -40 C (fast and cold at high supply) | `signoff sim signoff/butwing.toml macro --corner ff --at vdd=1.98 --at temp=-40` | 0 | 0.403 mW | 0.180 ns | 37.5 min |
+
+The run at ff, -40 C, 1.98 V is the hold race at its worst (the fastest launch against the fastest input registers), and it passed. It is also the slowest run of the macro, at 37.5 CPU minutes against the 45 minutes that the bench allows, which matters only if that crossing ever joins CI. The macro has not been run yet at ff, 85 C, 1.62 V.
 
 ## Read path under mismatch
 
