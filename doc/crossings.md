@@ -39,7 +39,7 @@ The run at ff, -40 C, 1.98 V is the hold race at its worst (the fastest launch a
 
 `make read-mismatch` runs read_access with 40 fixed-seed mismatch samples at -40 C and at 85 C at every corner (`signoff sim signoff/butwing.toml read_access --corner C --samples 40 --at temp=-40,85`), which is 82 runs a corner with the two nominal ones. scripts/read_mismatch.tcl then prints each corner's worst SE margin and worst access time, and counts every sample whose Q crosses VDD/2 twice, ends at the wrong level or fails another check of the bench. It fails when any sample fails or a corner has another count of runs.
 
-The whole set has not been run, because it costs far more than CI can carry. Ten runs (`signoff sim signoff/butwing.toml read_access --corner ss --samples 2` and `--corner ff --samples 2 --at temp=-40,85`) took 19.5 CPU minutes by scripts/cpu_sum.tcl, from 70 to 247 s a run and 117 s on average, with the runs at ff, -40 C the slowest. The 410 runs would then take about 800 CPU minutes, or about 6.7 hours on two cores. The estimate is for the deck as committed at the time of these runs.
+The whole set has not been run yet, because of its cost. Ten runs (`signoff sim signoff/butwing.toml read_access --corner ss --samples 2` and `--corner ff --samples 2 --at temp=-40,85`) took 19.5 CPU minutes by scripts/cpu_sum.tcl, from 70 to 247 s a run and 117 s on average, with the runs at ff, -40 C the slowest. The 410 runs would then take about 800 CPU minutes, or about 6.7 hours on two cores. The estimate is for the deck as committed at the time of these runs.
 
 The ten runs of the estimate all passed:
 
