@@ -181,22 +181,25 @@ proc deck {stuck path} {
         put "Xwd$c [expr {$c % 2 ? "dodd" : "deven"}] wden wbl${c}_n wblb${c}_n vdd 0 write_driver"
     }
     put ""
-    put "* row wire, one segment per cell"
+    put "* row wire, one resistor per cell"
+    put "* The extracted cells carry their own wiring capacitance but no resistance."
     set prev wwl_near
     for {set c 0} {$c < 16} {incr c} {
         put "Rwwl$c $prev wwl$c 3"
-        put "Cwwl$c wwl$c 0 0.45f"
         set prev wwl$c
     }
     put ""
-    put "* bitline wires, one segment per cell, with the written row at the far end"
-    put "* Only the far column carries the 15 other cells of its column. The other columns see their wire alone."
+    put "* bitline wires, one resistor per cell, with the written row at the far end"
+    put "* Only the far column carries the 15 other cells of its column. Elsewhere a missing cell leaves"
+    put "* its extracted line wiring and its pass gate's drain."
     for {set c 0} {$c < 16} {incr c} {
-        foreach side {wbl wblb} {
+        foreach side {wbl wblb} farads {1.0f 0.91f} {
             set prev ${side}${c}_n
             for {set r 0} {$r < 16} {incr r} {
                 put "R${side}${c}_$r $prev ${side}${c}_$r 2"
-                put "C${side}${c}_$r ${side}${c}_$r 0 0.3f"
+                if {$c < 15 && $r < 15} {
+                    put "C${side}${c}_$r ${side}${c}_$r 0 $farads"
+                }
                 set prev ${side}${c}_$r
             }
         }
