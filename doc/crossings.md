@@ -31,6 +31,7 @@ The macro bench drives every input from a kit dfxtp_1 register on the bench cloc
 |---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | `signoff sim signoff/butwing.toml macro --corner tt` | 0 | 0.335 mW | 0.246 ns | 15.7 min |
 | ss, 1.62 V, -40 C (slow and cold) | `signoff sim signoff/butwing.toml macro --corner ss` | 0 | 0.257 mW | 0.451 ns | 17.6 min |
+| ff, 1.98 V, 85 C | `signoff sim signoff/butwing.toml macro --corner ff` | 0 | 0.468 mW | 0.187 ns | 13.8 min |
 | ff, 1.98 V, -40 C (fast and cold at high supply) | `signoff sim signoff/butwing.toml macro --corner ff --at vdd=1.98 --at temp=-40` | 0 | 0.403 mW | 0.180 ns | 37.5 min |
 
 The run at ff, -40 C, 1.98 V is the hold race at its worst (the fastest launch against the fastest input registers), and it passed. It is also the slowest run of the macro, at 37.5 CPU minutes against the 45 minutes that the bench allows, which matters only if that crossing ever joins CI. The macro has not been run yet at ff, 85 C, 1.62 V.
