@@ -73,18 +73,20 @@ crossings: all
 	  done; \
 	done; exit $$status
 
-# Outside CI: read_access with 40 fixed-seed mismatch samples at both temperatures of every corner,
-# 82 runs a corner with the two nominal ones
-MISMATCH_CORNERS := tt ss ff sf fs
+# Outside CI: read_access with 40 fixed-seed mismatch samples at every corner, 41 runs a corner with
+# the nominal one. Each corner runs at the temperature end where its nominal SE margin is smaller,
+# because both ends would take about 500 CPU minutes.
+MISMATCH_POINTS := tt/-40 ss/85 ff/-40 sf/85 fs/-40
 
 read-mismatch: all
 	@mkdir -p build/read_mismatch
-	@for corner in $(MISMATCH_CORNERS); do \
-	  echo "signoff sim $(CONFIG) read_access --corner $$corner --samples 40 --at temp=-40,85 -j 2"; \
-	  signoff sim $(CONFIG) read_access --corner $$corner --samples 40 --at temp=-40,85 -j 2 --out build/read_mismatch/$$corner \
-	    > build/read_mismatch/$$corner.log 2>&1; \
-	done
-	tclsh scripts/read_mismatch.tcl build/read_mismatch 82 $(MISMATCH_CORNERS)
+	@for point in $(MISMATCH_POINTS); do \
+	  corner=$${point%%/*}; temp=$${point#*/}; \
+	  echo "signoff sim $(CONFIG) read_access --corner $$corner --samples 40 --at temp=$$temp"; \
+	  signoff sim $(CONFIG) read_access --corner $$corner --samples 40 --at temp=$$temp -j 1 --out build/read_mismatch/$$corner \
+	    > build/read_mismatch/$$corner.log 2>&1 & \
+	done; wait
+	tclsh scripts/read_mismatch.tcl build/read_mismatch 41 $(foreach point,$(MISMATCH_POINTS),$(firstword $(subst /, ,$(point))))
 
 # CPU minutes of the last signoff run, from its run folders
 cpu:

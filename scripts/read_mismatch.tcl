@@ -2,7 +2,7 @@
 # Sums up the read_access mismatch runs under a folder (one signoff sim output folder per corner):
 # the worst SE margin, and every sample whose Q crossed twice, ended wrong or failed another check.
 # Usage: tclsh scripts/read_mismatch.tcl FOLDER RUNS CORNER...
-# where each corner must have RUNS runs (40 samples at two temperatures and the two nominal runs are 82).
+# where each corner must have RUNS runs (40 samples and the nominal run are 41 at one temperature).
 # Exits 1 when a corner has another count of runs, or any sample failed or left no figures.
 
 lassign $argv folder expected
