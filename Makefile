@@ -88,9 +88,10 @@ read-mismatch: all
 	done; wait
 	tclsh scripts/read_mismatch.tcl build/read_mismatch 41 $(foreach point,$(MISMATCH_POINTS),$(firstword $(subst /, ,$(point))))
 
-# CPU minutes of the last signoff run, from its run folders
+# CPU minutes of every simulation run under build/signoff: the three sign-off runs and the test
+# suite's failing decks
 cpu:
-	tclsh scripts/cpu_sum.tcl build/signoff/butwing
+	tclsh scripts/cpu_sum.tcl build/signoff
 
 signoff: all
 	@echo "Open items (signoff/pending):"
@@ -98,6 +99,7 @@ signoff: all
 	signoff run signoff/bitcell8t.toml -j $(JOBS)
 	signoff run signoff/array16x16.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
+	@$(MAKE) --no-print-directory cpu
 
 test: all tests signoff
 
