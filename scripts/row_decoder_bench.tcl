@@ -98,7 +98,7 @@ put $save
 put "+ [join [lmap w $wwl {format v(%s) $w}] " "]"
 put "+ [join [lmap w $rwl {format v(%s) $w}] " "]"
 put "set filetype=ascii"
-put "tran 20p [format %gn $stop]"
+put "tran 50p [format %gn $stop]"
 put "write row_decoder.raw"
 put ".endc"
 put ".end"
