@@ -24,7 +24,7 @@ build/layout/array16x16.gds: build/layout/bitcell8t.gds
 
 # Magic exits 0 even when the script stops on an error, so the old layout is removed first and
 # the new one must exist afterwards.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@ build/layout/$*.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1

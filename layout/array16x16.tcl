@@ -8,18 +8,7 @@ set columns 16
 set wordlines {WWL {1.235 1.465} RWL {1.655 1.885}}
 set bitlines {WBL 1.57 WBLB 3.59 RBL 0.26}
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 index use} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-    port use $use
-    port class inout
-}
+source layout/draw.tcl
 
 file mkdir build/layout
 addpath build/layout

@@ -3,10 +3,7 @@
 set width 3.85
 set height 3.21
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/draw.tcl
 
 # contact cut of 0.17 um centred at (x, y)
 proc cut {layer x y} {
@@ -16,14 +13,6 @@ proc cut {layer x y} {
 # vertical gate poly of the given length, centred on x
 proc gate {x y1 y2 {length 0.15}} {
     rect poly [expr {$x - $length / 2}] $y1 [expr {$x + $length / 2}] $y2
-}
-
-proc pin {name layer x1 y1 x2 y2 index use} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-    port use $use
-    port class inout
 }
 
 file mkdir build/layout

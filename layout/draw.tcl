@@ -1,0 +1,14 @@
+# Drawing helpers shared by the layout scripts; dimensions in um
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2 index use} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+    port use $use
+    port class inout
+}
