@@ -4,6 +4,7 @@
 # measurement must refuse.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts standby_control.tcl]
 
 proc deck {path title up state} {
     global root
@@ -38,16 +39,7 @@ Vrbl rbl 0 {vdd}}
         }
     }
 
-    # ngspice takes a limited number of vectors on one save line. reset reads the circuit again, so
-    # the states follow the new value of stored.
-    set saves {}
-    for {set index 0} {$index < [llength $saved]} {incr index 64} {
-        lappend saves "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
-    }
-    set saves [join $saves \n]
-    puts $channel "\n.control\nset filetype=ascii\noption klu\n$saves"
-    puts $channel "tran 0.2n 20n\nwrite array_leakage_ones.raw\nalterparam stored=0\nreset\n$saves"
-    puts $channel "tran 0.2n 20n\nwrite array_leakage_zeros.raw\n.endc\n.end"
+    puts $channel [standby_control $saved array_leakage]
     close $channel
 }
 

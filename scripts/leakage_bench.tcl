@@ -5,6 +5,7 @@
 # measurement must refuse.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts standby_control.tcl]
 
 # The lone pull-up takes its size from the bitcell's schematic, so that the two cannot drift apart.
 set handle [open [file join $root xschem bitcell8t.sch]]
@@ -79,17 +80,7 @@ for {set row 0} {$row < 16} {incr row} {
     }
 }
 
-# ngspice takes a limited number of vectors on one save line. reset reads the circuit again, so the
-# states follow the new value of stored. It also drops the KLU option, which is set again because
-# the second run would otherwise solve with Sparse.
-set saves {}
-for {set index 0} {$index < [llength $saved]} {incr index 64} {
-    lappend saves "save [join [lrange $saved $index [expr {$index + 63}]] { }]"
-}
-set saves [join $saves \n]
-puts $channel "\n.control\nset filetype=ascii\noption klu\n$saves"
-puts $channel "tran 0.2n 20n\nwrite leakage_ones.raw\nalterparam stored=0\nreset\noption klu\n$saves"
-puts $channel "tran 0.2n 20n\nwrite leakage_zeros.raw\nrusage\n.endc\n.end"
+puts $channel [standby_control $saved leakage "rusage\n"]
 close $channel
 }
 
