@@ -74,11 +74,10 @@ crossings: all
 	done; exit $$status
 
 # Outside CI: read_access with 40 fixed-seed mismatch samples at every corner, 41 runs a corner with
-# the nominal one, at one temperature end, because both ends would take about 500 CPU minutes. ss,
-# sf and fs run at the end where their nominal SE margin is smaller. At tt and ff the two ends'
-# nominal margins lie within 4% of each other, and a run at -40 C takes 2.5 to 3 times as long, so
-# they run at 85 C.
-MISMATCH_POINTS := tt/85 ss/85 ff/85 sf/85 fs/-40
+# the nominal one, at one temperature end, because both ends would take about 500 CPU minutes. Every
+# corner runs at 85 C. ss and sf have their smaller nominal SE margin there; at tt, ff and fs the two
+# ends' nominal margins lie within 4% of each other, and a run at -40 C takes 2.5 to 3 times as long.
+MISMATCH_POINTS := tt/85 ss/85 ff/85 sf/85 fs/85
 
 read-mismatch: all
 	@mkdir -p build/read_mismatch
