@@ -151,8 +151,8 @@ The first cut was read and simulated as at a design review, with the read and wr
    * - 19
      - The read path had no mismatch run, though the replica timing depends on matching.
      - moderate
-     - 40 samples at every corner outside CI (make read-mismatch), recorded.
-     - doc/crossings.md
+     - 40 samples at every corner outside CI (make read-mismatch), at 85 C. All 205 runs passed, with a worst SE margin of 0.209 ns at ff. A partial set at -40 C passed too, down to 0.204 ns at ff.
+     - doc/crossings.md; the control bench's row sense_before_se (0.1 ns) at every corner in CI
    * - 20
      - Five macro runs of 3.3 GB each ran in parallel, and one was killed for memory on a loaded machine.
      - moderate
@@ -161,7 +161,7 @@ The first cut was read and simulated as at a design review, with the read and wr
    * - 21
      - The macro, leakage, sram6t and control benches were not run at the crossings, and the hold race at ff, -40 C, 1.98 V was not among them.
      - minor
-     - Run and recorded (make crossings).
+     - Run and recorded (make crossings). The macro at ff, -40 C, 1.98 V passed on the earlier design, and its rerun on the current one did not finish within the bench's 45-minute limit on a loaded machine, so that case stays on the open list.
      - doc/crossings.md
 
 Findings of the updated plan's review

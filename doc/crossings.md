@@ -9,7 +9,7 @@ Two sets of runs are recorded. The macro and control runs in the first table wer
 | Bench | Crossing | Figure | Corner figure for comparison |
 |---|---|---|---|
 | macro | ff, 85 C, 1.62 V | 0 errors in 50 reads, 0.351 mW, input launch 0.290 ns | tt: 0 errors, 0.404 mW, launch 0.287 ns |
-| macro | ff, -40 C, 1.98 V | see below | |
+| macro | ff, -40 C, 1.98 V | not finished: ngspice stopped at the bench's 45-minute limit, with the machine running 9 simulations on 8 cores | the earlier run below passed here |
 | control | ff, 85 C, 1.62 V | precharge after RWL 0.142 ns, write window after WE 0.173 ns, WLEN after WE 0.161 ns, release after WWL 0.240 ns, SE margin 0.288 ns, WBL droop 57.1 mV, 0 errors | ff, 1.98 V, 85 C: 0.095, 0.148, 0.137, 0.172, 0.228 ns and 74.1 mV |
 | control | ff, -40 C, 1.98 V | 0.112, 0.146, 0.138, 0.192, 0.218 ns and 87.1 mV, 0 errors | as above |
 
@@ -39,4 +39,16 @@ Passives against transistors do not apply: the macro has no kit resistor or capa
 
 ## Read path under mismatch
 
-`make read-mismatch` runs read_access with 40 fixed-seed mismatch samples at every corner (`signoff sim signoff/butwing.toml read_access --corner C --samples 40 --at temp=T`), 41 runs a corner with the nominal one, all five corners at once. Each corner runs at the temperature end where its nominal SE margin is smaller (tt -40 C, ss 85 C, ff -40 C, sf 85 C, fs -40 C), because both ends would cost about 500 CPU minutes. scripts/read_mismatch.tcl then prints each corner's worst SE margin and worst access time, and counts every sample whose Q crosses VDD/2 twice, ends at the wrong level or fails another check of the bench. It fails when any sample fails or a corner has another count of runs.
+`make read-mismatch` runs read_access with 40 fixed-seed mismatch samples at every corner (`signoff sim signoff/butwing.toml read_access --corner C --samples 40 --at temp=85`), 41 runs a corner with the nominal one, all five corners at once, on the current design (extracted cells in the critical row and column, REN, PCHB and SE through the real control and decoder). Both temperature ends would cost about 500 CPU minutes, so each corner runs at 85 C. ss and sf have their smaller nominal SE margin there. At tt, ff and fs the two ends' nominal margins lie within 4% of each other, and a run at -40 C takes 2.5 to 3 times as long. scripts/read_mismatch.tcl prints each corner's worst SE margin and worst access time, and counts every sample whose Q crosses VDD/2 twice, ends at the wrong level or fails another check of the bench. It fails when any sample fails or a corner has another count of runs.
+
+All 205 runs passed, with no Q error and no failed check:
+
+| Corner, 85 C | Runs | Worst SE margin | Worst access |
+|---|---|---|---|
+| tt | 41 | 0.266 ns (sample 8) | 0.854 ns |
+| ss | 41 | 0.376 ns (sample 32) | 1.289 ns |
+| ff | 41 | 0.209 ns (sample 8) | 0.626 ns |
+| sf | 41 | 0.310 ns (sample 32) | 0.974 ns |
+| fs | 41 | 0.320 ns (sample 12) | 1.120 ns |
+
+The same target was first started at -40 C for tt, ff and fs, and stopped for its run time. The runs it finished all passed: at ff the nominal run and 3 samples gave a worst SE margin of 0.204 ns (0.216 ns nominal), at tt the nominal run and 4 samples 0.260 ns, and at fs the nominal run and 11 samples 0.313 ns. The thinnest margin seen, 0.204 ns at ff, -40 C, is twice the 0.1 ns that the sense_before_se row of the control bench asks at every corner.
