@@ -233,6 +233,16 @@ proc nested::range {table first count mode} {
 # Crossings of curve A (points xsA, ysA) and curve B (points xsB, ysB), sorted by x. B's forced y never
 # falls, so each A segment is tried only against the B segments that span its own y range.
 proc nested::crossings {xsA ysA xsB ysB} {
+    # A stable point at a rail sits on the last forced point of one curve, where rounding can leave
+    # it a hair outside the other curve's segment. Each curve is held flat for 1% of its sweep past
+    # both ends, so such a crossing is still found.
+    set reach [expr {0.01 * ([lindex $xsA end] - [lindex $xsA 0])}]
+    set xsA [list [expr {[lindex $xsA 0] - $reach}] {*}$xsA [expr {[lindex $xsA end] + $reach}]]
+    set ysA [list [lindex $ysA 0] {*}$ysA [lindex $ysA end]]
+    set reach [expr {0.01 * ([lindex $ysB end] - [lindex $ysB 0])}]
+    set ysB [list [expr {[lindex $ysB 0] - $reach}] {*}$ysB [expr {[lindex $ysB end] + $reach}]]
+    set xsB [list [lindex $xsB 0] {*}$xsB [lindex $xsB end]]
+
     set found {}
     set lastA [expr {[llength $xsA] - 1}]
     set lastB [expr {[llength $ysB] - 1}]

@@ -53,4 +53,10 @@ test lobes-lost-high-state {the mirror: a lost Q-high state reads 0, the Q-low l
     both $fiveQ $fiveQb $weakQb $weakQ
 } -result {snm 0.0000 upper 0.1000 lower 0.0000}
 
+# Curve A ends at (1, 1e-8) and curve B rises from (1 + 1e-12, 0): the Q-high stable point sits on
+# the last forced point, a hair outside B's first segment. It must still count as a crossing.
+test lobes-stable-point-at-rail {a stable point on a curve's last point, off by rounding} -body {
+    both {0 0.45 0.55 0.9 1} {1 1 0 1e-8 1e-8} {1.000000000001 1.000000000001 0 0} {0 0.45 0.55 1}
+} -result {snm 0.4500 upper 0.4500 lower 0.4500}
+
 cleanupTests

@@ -13,6 +13,9 @@ With a gate-to-drain spot the SNM fell to 394 mV of 723 mV at 2.3 mA and then cl
 ### SNM lobes reached past the next crossing
 The diagonal measure took the widest gap between the two read curves over their whole shared range, and the nested search took the first two crossings without asking which side of Q = QB the first one lies on. The same-device 6T in read bias at sf crosses five times with no spot (stable points at Q = 0.29 V and 1.62 V, a third one at 0.76 V), so with an 8.9 uA n-source spot the lobe of the Q-high state was read as 22.9 mV, the width of the middle state's lobe, and past the halving point, where the Q-high state no longer exists, it still read about 22 mV. Each lobe now runs from its state's stable point to the next crossing, the stable point must lie on its own side of Q = QB, and a state with no such point reads 0. The same sf run (`signoff sim signoff/butwing.toml sram6t --corner sf`) now reads 16.8 mV at 8.9 uA, 1.8 mV at 10.8 uA and 0 from 15.8 uA on, and its halving current stays at 2.572 uA. tests/snm_lobes.test holds a single crossing, a lobe whose curves stop short of the rails, five crossings and a lost state of either polarity.
 
+### Stable point at a rail lost to rounding
+With the lobes bounded by their crossings, the first CI run on the drawn cell printed a halving current of 4.5 uA at ss and 6.6 uA at sf, both at the p-source, against 39.1 uA and 105.6 uA from the same curves. At one spot size the Q-high stable point sat on the last forced point of curve A, (1.62 V, 11 nV), and curve B's first segment ran at 1.62 V plus a rounding error, so the crossing fell just outside A's last segment, the Q-high state read as lost and the SNM as 0, and the sweep stopped there. The crossing search now holds each curve flat for 1% of its sweep past both ends. tests/snm_lobes.test holds the case, and fails without the fix.
+
 ### Spot grid too short
 The first grid stopped at 2 mA at VDD. The drain location halves only at 4.1 mA at ff, so the 8T grid runs from 0.5 uA to 50 mA. The 6T n-source spot halves the read SNM at 2.6 uA at sf, so the 6T grid starts at 0.05 uA.
 
