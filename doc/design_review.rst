@@ -156,8 +156,8 @@ The first cut was read and simulated as at a design review, with the read and wr
    * - 20
      - Five macro runs of 3.3 GB each ran in parallel, and one was killed for memory on a loaded machine.
      - moderate
-     - The macro deck saves only what its post reads.
-     - README records each run's memory and CPU
+     - The macro deck saves only what its post reads in its long run. A run still holds about 3.36 GB, almost all in the kit's per-instance model cards, so each Q pin is loaded by a kit buf_1 instead of a register to stay under 3.5 GB.
+     - README records the memory of a macro run
    * - 21
      - The macro, leakage, sram6t and control benches were not run at the crossings, and the hold race at ff, -40 C, 1.98 V was not among them.
      - minor
@@ -180,7 +180,7 @@ Findings of the updated plan's review
      - The CPU budget left out port timing, control, the model, both drawn configurations, the flow and the faults, about 210 CPU minutes, over 105 minutes on two cores.
      - serious
      - Port timing runs on block netlists, the write_flip and macro decks were trimmed, and the whole CI is held under 180 CPU minutes summed from its run folders.
-     - scripts/cpu_sum.tcl, printed by CI; README records the sum
+     - scripts/cpu_sum.tcl, printed by CI. The estimate is 186 to 190 CPU minutes, so the budget is not shown to be met yet.
    * - 23
      - The leakage bench probed a device inside the bitcell for the pull-up's share, and an extracted cell's devices are renumbered, so the locked leakage row would fail once the cell was drawn.
      - serious

@@ -44,46 +44,65 @@ The macro has no feedback amplifier and no self-biased block (the bitcell, the s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/butwing.toml` in CI on a clean clone (`make test`), and every one is from the schematic with estimated wire loads. None comes from an extracted layout, although the specification asks for the extracted cell in the first four rows. The bitcell and the array are now drawn (see Layout below), but signoff/butwing.toml does not simulate the drawn cell yet, so those rows stay on the open list.
+The figures below come from `signoff run` in .ci/run on a clean clone of commit 7bea0a3 (`make test`), read from its run folders, unless a row or paragraph says otherwise. That run had passed the test suite (101 passed, 0 failed), ended signoff/bitcell8t.toml and signoff/array16x16.toml in SIGNOFF PASS, and finished every bench of signoff/butwing.toml but the macro, port_timing and the planted fault when this was written, so its verdict, the macro at ss, ff, sf and fs, its wall time and its CPU sum are not recorded here. The bitcell is drawn, and signoff/butwing.toml gives bitcell8t its layout key, so every bench there simulates the cell that Magic extracts from the layout (capacitance only). The column "Netlist" says what each figure stands on:
+- extracted cell: one extracted bitcell8t in its bench;
+- extracted cells, SPICE periphery: the critical row and column of extracted cells (bench/critical_array.spice, the other rows and columns lumped), driven by the periphery's schematics with estimated wire loads;
+- extracted bitcells in a SPICE array: spice/array16x16.spice with 256 extracted cells and the periphery's schematics with estimated wire loads;
+- extracted array: the whole array extracted flat, in signoff/array16x16.toml.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Hold SNM at 1.62 V, mean - 3 sigma of 40 mismatch samples | at least 250 mV | 460.1 mV | sf, -40 C |
-| Halving spot current at VDD, worst location | at least 10 uA (stretch 25 uA) | 37.6 uA | ss, -40 C, n-source |
-| Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.087 ns | ss, -40 C |
-| Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.189 ns | ss, 85 C |
-| Whole macro at 100 MHz, bit errors (typical and every corner) | 0 | 0 of 800 bits read at each corner | all five corners |
-| Array standby leakage | at most 2.5 uA | 0.180 uA | ff, 1.98 V, 85 C |
-| Average supply power at 100 MHz | at most 0.6 mW | 0.332 mW | tt, 1.8 V, 27 C |
-| Hold SNM at 1.4 V, mean - 3 sigma (stretch) | at least 200 mV | 511.1 mV | tt |
-| Model read access against transistors | within 15% | not built | |
-| March C- controller: bench, reset, routing, slack | | not built | |
+signoff's own table labels the rows of signoff/butwing.toml "met on the schematic", because that configuration is of kind models and keeps the periphery schematic; each run's cells.spice shows that its bitcell8t is the extracted one.
 
-The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side.
+| Row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| Hold SNM at 1.62 V, mean - 3 sigma of 40 mismatch samples | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
+| Halving spot current at VDD, worst location | at least 10 uA (stretch 25 uA) | 39.1 uA | ss, -40 C, n-source | extracted cell |
+| Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.233 ns | ss, -40 C | extracted cells, SPICE periphery |
+| Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.285 ns | ss, -40 C | extracted cells, SPICE periphery |
+| Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt (`signoff sim signoff/butwing.toml macro --corner tt` on commit 8b46bd1's design) | extracted bitcells in a SPICE array |
+| Whole macro at 100 MHz, bit errors, every corner | 0 | see below | CI run of 7bea0a3, not finished when this was written | extracted bitcells in a SPICE array |
+| Array standby leakage at ff, 1.98 V, 85 C | at most 2.5 uA | 0.180 uA | ff | extracted bitcells in a SPICE array |
+| Array standby leakage, whole extracted array (signoff/array16x16.toml) | at most 2.5 uA | 0.180 uA | ff | extracted array |
+| Hold SNM of the extracted cell alone (signoff/bitcell8t.toml) | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
+| Average supply power at 100 MHz | at most 0.6 mW | 0.404 mW | tt, same run as the tt macro row | extracted bitcells in a SPICE array |
+| Hold SNM at 1.4 V, mean - 3 sigma (stretch) | at least 200 mV | 504.3 mV | tt | extracted cell |
+| Model read access against transistors | within 15% | not built | | |
+| March C- controller: bench, reset, routing, slack | | not built | | |
+
+The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side. The 8T figures are from the extracted cell, the 6T ones from the bitcell6t schematic, which is not drawn.
 
 | Corner | 8T hold SNM at 1.62 V, mean - 3 sigma | 8T spot-free hold SNM | 8T halving current, worst location | 6T read SNM | 6T halving current, worst location |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 570.2 mV | 722.7 mV | 126.7 uA, n-source | 291.1 mV | 23.6 uA, n-source |
-| ss, 1.62 V, -40 C | 600.2 mV | 704.1 mV | 37.6 uA, n-source | 327.3 mV | 3.2 uA, n-source |
-| ff, 1.98 V, 85 C | 513.4 mV | 688.1 mV | 259.5 uA, p-source | 209.7 mV | 47.8 uA, n-source |
-| sf, 1.62 V, -40 C | 460.1 mV | 571.3 mV | 101.1 uA, n-source | 208.5 mV | 2.6 uA, n-source |
-| fs, 1.62 V, 85 C | 589.0 mV | 656.0 mV | 54.8 uA, n-source | 359.4 mV | 28.2 uA, n-source |
+| tt, 1.8 V, 27 C | 563.9 mV | 724.3 mV | 134.5 uA, n-source | 291.1 mV | 23.6 uA, n-source |
+| ss, 1.62 V, -40 C | 595.7 mV | 704.2 mV | 39.1 uA, n-source | 327.3 mV | 3.2 uA, n-source |
+| ff, 1.98 V, 85 C | 507.0 mV | 693.8 mV | 284.7 uA, p-source | 209.7 mV | 47.8 uA, n-source |
+| sf, 1.62 V, -40 C | 454.3 mV | 571.4 mV | 105.6 uA, n-source | 208.5 mV | 2.6 uA, n-source |
+| fs, 1.62 V, 85 C | 570.6 mV | 656.8 mV | 59.1 uA, n-source | 359.4 mV | 28.2 uA, n-source |
 
-The decoupled read port is what the comparison shows. At ss the 6T cell's read margin halves at 3.2 uA, while the 8T cell holding its data needs 37.6 uA, and at sf the ratio is 2.6 uA against 101 uA.
+The decoupled read port is what the comparison shows. At ss the 6T cell's read margin halves at 3.2 uA, while the 8T cell holding its data needs 39.1 uA, and at sf the ratio is 2.6 uA against 105.6 uA.
 
-| Corner | Read access at -40 C / 85 C | Slowest write flip at -40 C / 85 C |
-|---|---|---|
-| tt | 0.690 / 0.699 ns | 0.113 / 0.119 ns |
-| ss | 1.087 / 1.045 ns | 0.187 / 0.189 ns |
-| ff | 0.494 / 0.516 ns | 0.078 / 0.084 ns |
-| sf | 0.865 / 0.790 ns | 0.128 / 0.121 ns |
-| fs | 0.904 / 0.906 ns | 0.176 / 0.184 ns |
+| Corner | Read access at -40 C / 85 C | CLK to Q at -40 C / 85 C | Slowest write flip of 40 samples at -40 C / 85 C |
+|---|---|---|---|
+| tt | 0.784 / 0.798 ns | 1.744 / 1.792 ns | 0.170 / 0.180 ns |
+| ss | 1.233 / 1.190 ns | 2.680 / 2.612 ns | 0.285 / 0.284 ns |
+| ff | 0.563 / 0.591 ns | 1.287 / 1.356 ns | 0.116 / 0.126 ns |
+| sf | 0.985 / 0.906 ns | 2.191 / 2.039 ns | 0.194 / 0.180 ns |
+| fs | 1.025 / 1.031 ns | 2.229 / 2.258 ns | 0.265 / 0.276 ns |
 
-The macro bench writes the checkerboard and reads it back word by word, then the same with its inverse, then writes every word with its own address in each nibble and reads all 16. It ends with a read of mixed data, an idle cycle, a WE = RE = 1 write, another idle cycle and a read-back. Errors count every wrong bit of every read, a second change of Q within a read cycle, and any change of Q in a write, idle or WE = RE = 1 cycle. Power is averaged over the 64 alternating write and read cycles.
+| Corner | Setup | Hold | Precharge after RWL | Write window after WE | Write release after WWL | SE margin | WBL droop |
+|---|---|---|---|---|---|---|---|
+| tt | 0.171 ns | -0.052 ns | 0.153 ns | 0.178 ns | 0.254 ns | 0.286 ns | 67.1 mV |
+| ss | 0.288 ns | -0.067 ns | 0.292 ns | 0.241 ns | 0.436 ns | 0.419 ns | 62.4 mV |
+| ff | 0.128 ns | -0.035 ns | 0.095 ns | 0.148 ns | 0.172 ns | 0.228 ns | 74.1 mV |
+| sf | 0.293 ns | -0.129 ns | 0.261 ns | 0.189 ns | 0.386 ns | 0.357 ns | 77.5 mV |
+| fs | 0.216 ns | -0.055 ns | 0.163 ns | 0.222 ns | 0.280 ns | 0.355 ns | 44.6 mV |
 
-The leakage bench prints the pull-up's share of the array's standby current (89% storing ones, 93% storing zeros at ff) and the periphery's own standby current (5.8 uA, with no limit), which runs from a supply of its own in that bench.
+The control gaps at tt, ss and ff are from the CI run of 7bea0a3, at sf and fs from `signoff sim signoff/butwing.toml control --corner C` on the same design. Setup and hold are from `signoff sim signoff/butwing.toml port_timing --corner C` on control as it now stands (the bench holds no bitcell). Setup and hold are measured on control's input registers with their clock buffer and real loads (bench port_timing), CLK to Q on the read path of read_access with control and the decoder in front. The control bench drives a write, a read right after it and an idle cycle through the whole top with the critical row and column, and its gaps are held to rows of the project's own (at least 0.05 ns, SE margin at least 0.1 ns, droop at most 160 mV). The row decoder's bench writes and reads every address, and its own row counts wrong, overlapping or glitching wordlines (0 at every corner).
 
-The open list (signoff/pending) holds everything that is not built yet: the model, the March C- controller, the layouts and the extracted critical paths, port timing, the planted faults, the macro's crossing runs and the datasheet.
+The macro bench drives every input from a kit dfxtp_1 register on the bench clock, so the launch follows the corner and the macro's hold is exercised at every corner. Each Q pin is loaded by a kit buf_1 rather than a register, because 16 more registers would take a run past 3.5 GB. The bench writes the checkerboard and reads it back word by word, then the same with its inverse, then writes every word with its own address in each nibble and reads all 16. It ends with a read of mixed data, an idle cycle, a WE = RE = 1 write, another idle cycle and a read-back. Errors count every wrong bit of every read, a second change of Q within a read cycle, and any change of Q in a write, idle or WE = RE = 1 cycle. Power is averaged over the 64 alternating write and read cycles.
+
+The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times 256 (about 90% at ff), and the periphery's own standby current (5.8 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
+
+The open list (signoff/pending) holds the model, the March C- controller, their two planted faults, the datasheet, and the macro's rerun at fast and cold with high supply on the current design (doc/crossings.md).
 
 ## Layout
 
@@ -137,17 +156,14 @@ make test
 
 ## CI and run times
 
-The last CI run on a clean clone took 1,623 s of wall time on 8 cores, with the tcltest suite at 50 passed, 0 failed and a verdict of SIGNOFF OPEN (every miss on the open list). The spec check took 1,589 s of that, and the five macro runs set its length, since they run in parallel, one ngspice thread each, with about 3.3 GB apiece.
+CI runs the tcltest suite and then `signoff run` on the three configurations, and ends by printing the CPU minutes of every simulation run under build/signoff (`make cpu`, scripts/cpu_sum.tcl, which takes each run from the creation of its run.log to its last write, because neither signoff nor ngspice writes a CPU time into a run folder). The CI run of 7bea0a3 on a clean clone had not finished when this was written, so its wall time and its CPU sum are not recorded yet. The plan holds CI under 180 CPU minutes, and the estimate from the benches' own runs is about 186 to 190 (write_flip about 33, the five macro runs about 75 to 80, port_timing about 14, control about 10, row_decoder about 9, read_access and its planted fault about 24, the mismatch rows and the two drawn configurations the rest), so that budget is not shown to be met.
 
-| Corner | Macro run (102 cycles, ngspice) | Average power over the 64 write and read cycles |
+Each macro run holds about 3.36 GB in ngspice (`signoff sim signoff/butwing.toml macro --corner tt`, 0 errors, 0.404 mW), almost all of it in the kit's per-instance model cards, not in saved vectors. The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
+
+| Run, on the current design | Bit errors | Average power |
 |---|---|---|
-| tt | 13 min 21 s | 0.332 mW |
-| ss | 13 min 40 s | 0.255 mW |
-| ff | 13 min 17 s | 0.470 mW |
-| sf | 21 min 6 s | 0.251 mW |
-| fs | 11 min 47 s | 0.291 mW |
-
-Only the typical corner's power is a row of the specification. The others are printed by the same runs and have no limit.
+| tt, 1.8 V, 27 C | 0 of 50 reads | 0.404 mW |
+| ff, 85 C, 1.62 V (crossing) | 0 of 50 reads | 0.351 mW |
 
 ## Documents
 
