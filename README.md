@@ -138,7 +138,7 @@ These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 56 s of
 
 ## Set-up and tests
 
-The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Tcl 8.6 with tcltest, make, and `signoff`, the sign-off command installed on the project's machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
+The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Netgen, KLayout, Tcl 8.6 with tcltest, make, and `signoff`, the sign-off command installed on the project's machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
 
 Build everything and run the macro's main bench at the typical corner:
 
