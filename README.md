@@ -59,7 +59,7 @@ signoff's own table labels the rows of signoff/butwing.toml "met on the schemati
 | Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.233 ns | ss, -40 C | extracted cells, SPICE periphery |
 | Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.285 ns | ss, -40 C | extracted cells, SPICE periphery |
 | Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt (`signoff sim signoff/butwing.toml macro --corner tt` on commit 8b46bd1's design) | extracted bitcells in a SPICE array |
-| Whole macro at 100 MHz, bit errors, every corner | 0 | see below | CI run of 7bea0a3, not finished when this was written | extracted bitcells in a SPICE array |
+| Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at tt, ss, ff and fs; sf still running when this was written | CI run of 7bea0a3 | extracted bitcells in a SPICE array |
 | Array standby leakage at ff, 1.98 V, 85 C | at most 2.5 uA | 0.180 uA | ff | extracted bitcells in a SPICE array |
 | Array standby leakage, whole extracted array (signoff/array16x16.toml) | at most 2.5 uA | 0.180 uA | ff | extracted array |
 | Hold SNM of the extracted cell alone (signoff/bitcell8t.toml) | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
@@ -162,8 +162,12 @@ Each macro run holds about 3.36 GB in ngspice (`signoff sim signoff/butwing.toml
 
 | Run, on the current design | Bit errors | Average power |
 |---|---|---|
-| tt, 1.8 V, 27 C | 0 of 50 reads | 0.404 mW |
-| ff, 85 C, 1.62 V (crossing) | 0 of 50 reads | 0.351 mW |
+| tt, 1.8 V, 27 C (CI run of 7bea0a3) | 0 of 50 reads | 0.404 mW |
+| ss, 1.62 V, -40 C (CI run of 7bea0a3) | 0 of 50 reads | 0.310 mW |
+| ff, 1.98 V, 85 C (CI run of 7bea0a3) | 0 of 50 reads | 0.576 mW |
+| fs, 1.62 V, 85 C (CI run of 7bea0a3) | 0 of 50 reads | 0.353 mW |
+| sf, 1.62 V, -40 C (CI run of 7bea0a3) | still running when this was written | |
+| ff, 85 C, 1.62 V (crossing, `signoff sim`) | 0 of 50 reads | 0.351 mW |
 
 ## Documents
 
