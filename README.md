@@ -44,7 +44,7 @@ The macro has no feedback amplifier and no self-biased block (the bitcell, the s
 
 ## Results
 
-The figures below come from `signoff run` in .ci/run on a clean clone of commit 7bea0a3 (`make test`), read from its run folders, unless a row or paragraph says otherwise. That run had passed the test suite (101 passed, 0 failed), ended signoff/bitcell8t.toml and signoff/array16x16.toml in SIGNOFF PASS, and finished every bench of signoff/butwing.toml but the macro, port_timing and the planted fault when this was written, so its verdict, the macro at ss, ff, sf and fs, its wall time and its CPU sum are not recorded here. The bitcell is drawn, and signoff/butwing.toml gives bitcell8t its layout key, so every bench there simulates the cell that Magic extracts from the layout (capacitance only). The column "Netlist" says what each figure stands on:
+The figures below come from `signoff run` in .ci/run on a clean clone of commit 7bea0a3 (`make test`), read from its run folders, unless a row or paragraph says otherwise. That run had passed the test suite (101 passed, 0 failed), ended signoff/bitcell8t.toml and signoff/array16x16.toml in SIGNOFF PASS, and finished every bench of signoff/butwing.toml, the macro at all five corners included, but was still running its planted-fault check when this was written, so its verdict, wall time and CPU sum are not recorded here. The bitcell is drawn, and signoff/butwing.toml gives bitcell8t its layout key, so every bench there simulates the cell that Magic extracts from the layout (capacitance only). The column "Netlist" says what each figure stands on:
 - extracted cell: one extracted bitcell8t in its bench;
 - extracted cells, SPICE periphery: the critical row and column of extracted cells (bench/critical_array.spice, the other rows and columns lumped), driven by the periphery's schematics with estimated wire loads;
 - extracted bitcells in a SPICE array: spice/array16x16.spice with 256 extracted cells and the periphery's schematics with estimated wire loads;
@@ -59,7 +59,7 @@ signoff's own table labels the rows of signoff/butwing.toml "met on the schemati
 | Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.233 ns | ss, -40 C | extracted cells, SPICE periphery |
 | Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.285 ns | ss, -40 C | extracted cells, SPICE periphery |
 | Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt (`signoff sim signoff/butwing.toml macro --corner tt` on commit 8b46bd1's design) | extracted bitcells in a SPICE array |
-| Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at tt, ss, ff and fs; sf still running when this was written | CI run of 7bea0a3 | extracted bitcells in a SPICE array |
+| Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at all five corners | CI run of 7bea0a3 | extracted bitcells in a SPICE array |
 | Array standby leakage at ff, 1.98 V, 85 C | at most 2.5 uA | 0.180 uA | ff | extracted bitcells in a SPICE array |
 | Array standby leakage, whole extracted array (signoff/array16x16.toml) | at most 2.5 uA | 0.180 uA | ff | extracted array |
 | Hold SNM of the extracted cell alone (signoff/bitcell8t.toml) | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
@@ -166,7 +166,7 @@ Each macro run holds about 3.36 GB in ngspice (`signoff sim signoff/butwing.toml
 | ss, 1.62 V, -40 C (CI run of 7bea0a3) | 0 of 50 reads | 0.310 mW |
 | ff, 1.98 V, 85 C (CI run of 7bea0a3) | 0 of 50 reads | 0.576 mW |
 | fs, 1.62 V, 85 C (CI run of 7bea0a3) | 0 of 50 reads | 0.353 mW |
-| sf, 1.62 V, -40 C (CI run of 7bea0a3) | still running when this was written | |
+| sf, 1.62 V, -40 C (CI run of 7bea0a3) | 0 of 50 reads | 0.299 mW |
 | ff, 85 C, 1.62 V (crossing, `signoff sim`) | 0 of 50 reads | 0.351 mW |
 
 ## Documents
