@@ -51,6 +51,9 @@ Once read_access held control and the decoder, its DC sweep of the spare sense s
 ### Bench nodes named like control variables
 read_access tied its inputs to nodes named high and low, which are also the names of its threshold vectors. After each transient the node vectors shadowed them, and every state check failed. The tie nodes are now tiehigh and tielow.
 
+### Planted read fault that signoff does not count
+The first planted read_access fault put the Q buffer of read_sense on the latch's feedback node. Every read_access run then stopped with its own Error lines and printed no access time, and the CI run of 7bea0a3 failed its faults check, because signoff counts a run with no value as no catch, not as a row going from pass to fail. The entry was taken out of signoff/butwing.toml and the fault is on the open list until it is replaced by a slip that moves access_ns past its limit.
+
 ## Write path and decoder
 
 ### Write drivers opened in the cycle after a write
