@@ -122,7 +122,7 @@ The first cut was read and simulated as at a design review, with the read and wr
      - The replica ran ahead of the real row. Its wordline driver was lighter loaded than REN, so SE rose about 100 ps earlier against the far-end RWL in the macro than in read_access.
      - moderate
      - The replica's wordlines come from a wl_driver on the decoder's own REN and WEN, loaded by a full row. read_access now runs through control and the decoder, so its SE margin is the macro's.
-     - read_access through control; control bench row sense_before_se; the read path's mismatch run (make read-mismatch, doc/crossings.md)
+     - read_access through control; rows sense_before_se (control) and read_sense_before_se (read_access); the planted fault tests/faults/replica_unloaded.patch, a replica without its dummy loads, which read_sense_before_se catches; the read path's mismatch run (make read-mismatch, doc/crossings.md)
    * - 14
      - The WDEN release after the far-end WWL fell was only 61 ps at ff, 85 C.
      - minor
@@ -210,4 +210,4 @@ Findings of the updated plan's review
      - spice/replica.spice kept its estimated RWL and RBL loads once its cells were extracted, so its RBL was about 24% heavier than a real one.
      - moderate
      - The cell-segment loads come out of the array script, the benches and the replica together.
-     - read_access through control; control bench row sense_before_se
+     - read_access through control; rows sense_before_se (control) and read_sense_before_se (read_access); the planted fault tests/faults/replica_unloaded.patch, a replica without its dummy loads, which read_sense_before_se catches

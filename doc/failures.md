@@ -52,7 +52,7 @@ Once read_access held control and the decoder, its DC sweep of the spare sense s
 read_access tied its inputs to nodes named high and low, which are also the names of its threshold vectors. After each transient the node vectors shadowed them, and every state check failed. The tie nodes are now tiehigh and tielow.
 
 ### Planted read fault that signoff does not count
-The first planted read_access fault put the Q buffer of read_sense on the latch's feedback node. Every read_access run then stopped with its own Error lines and printed no access time, and the CI run of 7bea0a3 failed its faults check, because signoff counts a run with no value as no catch, not as a row going from pass to fail. The entry was taken out of signoff/butwing.toml and the fault is on the open list until it is replaced by a slip that moves access_ns past its limit.
+The first planted read_access fault put the Q buffer of read_sense on the latch's feedback node. Every read_access run then stopped with its own Error lines and printed no access time, and the CI run of 7bea0a3 failed its faults check, because signoff counts a run with no value as no catch, not as a row going from pass to fail. The entry was taken out of signoff/butwing.toml, and the patch stays in tests/faults as a listed miss on the open list. The planted read fault is now a replica that has lost its dummy row and dummy column (tests/faults/replica_unloaded.patch). Its SE then runs ahead of the real read but still after the sense output, so every run gives a value, and the row read_sense_before_se (at least 0.1 ns) fails by value. `signoff sim signoff/butwing.toml read_access --corner C` on a patched copy gave SE margins from 0.017 ns (fs, -40 C) to 0.040 ns (ss, 85 C) at all five corners and both temperatures, against 0.216 to 0.418 ns on the design.
 
 ## Write path and decoder
 
