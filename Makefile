@@ -6,7 +6,7 @@ CONFIG := signoff/butwing.toml
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout pictures generated tests macro signoff test crossings read-mismatch cpu clean
+.PHONY: all netlists layout pictures generated tests macro signoff test crossings read-mismatch cpu clean bist-flow bist-corners
 
 all: netlists layout generated
 
@@ -93,6 +93,26 @@ read-mismatch: all
 # suite's failing decks
 cpu:
 	tclsh scripts/cpu_sum.tcl build/signoff
+
+# March C- controller through the stock flow from a clean folder, two threads. The flow's own output goes to
+# its log, because signoff would read every "name = number" line in it as a figure. HOME points into the
+# build folder because Yosys writes its command history there.
+BIST_FLOW := build/bist_flow
+BIST_RESULTS := $(BIST_FLOW)/results/sky130hd/march_c/base
+BIST_LOGS := $(BIST_FLOW)/logs/sky130hd/march_c/base
+
+bist-flow:
+	@rm -rf $(BIST_FLOW) && mkdir -p $(BIST_FLOW)/home
+	@HOME=$(CURDIR)/$(BIST_FLOW)/home $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk PROJECT_DIR=$(CURDIR) \
+	    WORK_HOME=$(CURDIR)/$(BIST_FLOW) NUM_CORES=2 route > $(BIST_FLOW)/flow.log 2>&1 \
+	  || { tail -n 40 $(BIST_FLOW)/flow.log; echo "the flow failed, see $(BIST_FLOW)/flow.log"; exit 1; }
+	@MARCH_C_RESULTS=$(BIST_RESULTS) MARCH_C_LOGS=$(BIST_LOGS) \
+	  SLOW_LIB_FILES=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+	  FAST_LIB_FILES=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib \
+	  RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules \
+	  HOME=$(CURDIR)/$(BIST_FLOW)/home openroad -exit -no_init -threads 2 flow/figures.tcl > $(BIST_FLOW)/figures.log 2>&1 \
+	  || { tail -n 40 $(BIST_FLOW)/figures.log; echo "the figures could not be read, see $(BIST_FLOW)/figures.log"; exit 1; }
+	@grep -E '^(slow|fast): |^(violations|setup_slack_ns|hold_slack_ns) = ' $(BIST_FLOW)/figures.log
 
 signoff: all
 	@echo "Open items (signoff/pending):"
