@@ -24,7 +24,7 @@ module march_c_tb;
     } fault_t;
 
     logic        clk = 1'b0;
-    logic        reset_n = 1'b0;
+    logic        reset_n = 1'b1;
     logic        start = 1'b0;
     logic [15:0] Q;
 
@@ -173,6 +173,8 @@ module march_c_tb;
     endtask
 
     initial begin
+        // reset falls after time zero, so that the controller's registers see the edge
+        #1ns;
         run_case("clean memory", '{NONE, 0, 0, 0, 0}, 1'b1, 0, 0);
         run_case("stuck-at 0, word 1 bit 15", '{STUCK_AT_0, 1, 15, 0, 0}, 1'b0, 1, 15);
         run_case("stuck-at 1, word 15 bit 2", '{STUCK_AT_1, 15, 2, 0, 0}, 1'b0, 15, 2);
