@@ -9,18 +9,18 @@ module march_c_tb;
     localparam int TIMEOUT_CYCLES = 400;
     localparam int WORD_ACCESSES = 80;
 
-    typedef enum {
-        NONE, STUCK_AT_0, STUCK_AT_1, RISE_FAILS, FALL_FAILS, COUPLING_RISE_SETS, COUPLING_FALL_CLEARS, ALIAS
-    } fault_kind_t;
+    typedef enum {NONE, STUCK_AT_0, STUCK_AT_1, RISE_FAILS, FALL_FAILS, COUPLING, ALIAS} fault_kind_t;
 
-    // coupling: the victim is (address, bit_index) and the aggressor (other_address, other_bit);
-    // alias: address and other_address share one word
+    // A coupling fault forces the victim (address, bit_index) to forced when the aggressor (other_address,
+    // other_bit) rises, or falls if rises is 0. An alias makes address and other_address share one word.
     typedef struct packed {
         fault_kind_t kind;
         logic [3:0]  address;
         logic [3:0]  bit_index;
         logic [3:0]  other_address;
         logic [3:0]  other_bit;
+        logic        rises;
+        logic        forced;
     } fault_t;
 
     logic        clk = 1'b0;
@@ -73,16 +73,10 @@ module march_c_tb;
                     if (cell_before === 1'b1) macro.mem[fault.address][fault.bit_index] = 1'b1;
                     cell_before = macro.mem[fault.address][fault.bit_index];
                 end
-            COUPLING_RISE_SETS:
+            COUPLING:
                 if (macro.last_write_addr == fault.other_address) begin
-                    if (cell_before === 1'b0 && macro.mem[fault.other_address][fault.other_bit] === 1'b1)
-                        macro.mem[fault.address][fault.bit_index] = 1'b1;
-                    cell_before = macro.mem[fault.other_address][fault.other_bit];
-                end
-            COUPLING_FALL_CLEARS:
-                if (macro.last_write_addr == fault.other_address) begin
-                    if (cell_before === 1'b1 && macro.mem[fault.other_address][fault.other_bit] === 1'b0)
-                        macro.mem[fault.address][fault.bit_index] = 1'b0;
+                    if (cell_before === !fault.rises && macro.mem[fault.other_address][fault.other_bit] === fault.rises)
+                        macro.mem[fault.address][fault.bit_index] = fault.forced;
                     cell_before = macro.mem[fault.other_address][fault.other_bit];
                 end
             ALIAS:
@@ -163,10 +157,10 @@ module march_c_tb;
             problem = $sformatf("Q unknown after %0d reads", unknown_reads);
 
         if (problem == "") begin
-            $display("%-40s %s after %0d cycles", name, verdict, cycles);
+            $display("%-44s %s after %0d cycles", name, verdict, cycles);
         end else begin
             failures++;
-            $display("%-40s %s after %0d cycles: WRONG, %s", name, verdict, cycles, problem);
+            $display("%-44s %s after %0d cycles: WRONG, %s", name, verdict, cycles, problem);
         end
 
         fault.kind = NONE;
@@ -175,15 +169,20 @@ module march_c_tb;
     initial begin
         // reset falls after time zero, so that the controller's registers see the edge
         #1ns;
-        run_case("clean memory", '{NONE, 0, 0, 0, 0}, 1'b1, 0, 0);
-        run_case("stuck-at 0, word 1 bit 15", '{STUCK_AT_0, 1, 15, 0, 0}, 1'b0, 1, 15);
-        run_case("stuck-at 1, word 15 bit 2", '{STUCK_AT_1, 15, 2, 0, 0}, 1'b0, 15, 2);
-        run_case("0 to 1 fails, word 6 bit 9", '{RISE_FAILS, 6, 9, 0, 0}, 1'b0, 6, 9);
-        run_case("1 to 0 fails, word 11 bit 3", '{FALL_FAILS, 11, 3, 0, 0}, 1'b0, 11, 3);
-        run_case("rise of word 2 bit 5 sets word 9 bit 12", '{COUPLING_RISE_SETS, 9, 12, 2, 5}, 1'b0, 9, 12);
-        run_case("fall of word 13 bit 1 clears word 4 bit 14", '{COUPLING_FALL_CLEARS, 4, 14, 13, 1}, 1'b0, 4, 14);
-        run_case("words 5 and 10 aliased", '{ALIAS, 5, 0, 10, 0}, 1'b0, 10, 0);
-        run_case("clean memory again", '{NONE, 0, 0, 0, 0}, 1'b1, 0, 0);
+        run_case("clean memory", '{NONE, 0, 0, 0, 0, 0, 0}, 1'b1, 0, 0);
+        run_case("stuck-at 0, word 1 bit 15", '{STUCK_AT_0, 1, 15, 0, 0, 0, 0}, 1'b0, 1, 15);
+        run_case("stuck-at 1, word 15 bit 2", '{STUCK_AT_1, 15, 2, 0, 0, 0, 0}, 1'b0, 15, 2);
+        run_case("0 to 1 fails, word 6 bit 9", '{RISE_FAILS, 6, 9, 0, 0, 0, 0}, 1'b0, 6, 9);
+        run_case("1 to 0 fails, word 11 bit 3", '{FALL_FAILS, 11, 3, 0, 0, 0, 0}, 1'b0, 11, 3);
+
+        // the four idempotent couplings, each first seen in a different element
+        run_case("rise of word 2 bit 5 sets word 9 bit 12", '{COUPLING, 9, 12, 2, 5, 1, 1}, 1'b0, 9, 12);
+        run_case("rise of word 14 bit 0 clears word 7 bit 4", '{COUPLING, 7, 4, 14, 0, 1, 0}, 1'b0, 7, 4);
+        run_case("fall of word 13 bit 1 clears word 4 bit 14", '{COUPLING, 4, 14, 13, 1, 0, 0}, 1'b0, 4, 14);
+        run_case("fall of word 3 bit 7 sets word 12 bit 10", '{COUPLING, 12, 10, 3, 7, 0, 1}, 1'b0, 12, 10);
+
+        run_case("words 5 and 10 aliased", '{ALIAS, 5, 0, 10, 0, 0, 0}, 1'b0, 10, 0);
+        run_case("clean memory again", '{NONE, 0, 0, 0, 0, 0, 0}, 1'b1, 0, 0);
 
         $display("failures = %0d", failures);
         $finish;
