@@ -112,7 +112,19 @@ bist-flow:
 	  RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules \
 	  HOME=$(CURDIR)/$(BIST_FLOW)/home openroad -exit -no_init -threads 2 flow/figures.tcl > $(BIST_FLOW)/figures.log 2>&1 \
 	  || { tail -n 40 $(BIST_FLOW)/figures.log; echo "the figures could not be read, see $(BIST_FLOW)/figures.log"; exit 1; }
-	@grep -E '^(slow|fast): |^(violations|setup_slack_ns|hold_slack_ns) = ' $(BIST_FLOW)/figures.log
+	@grep -E '^(route|slow|fast): |^(violations|setup_slack_ns|hold_slack_ns) = ' $(BIST_FLOW)/figures.log
+
+# Outside CI: the March C- testbench against the model at each corner's table. A missing table fails.
+BIST_CORNERS := tt ss ff sf fs
+
+bist-corners:
+	@mkdir -p build/bist
+	@status=0; for corner in $(BIST_CORNERS); do \
+	  log=build/bist/march_$$corner.log; \
+	  tclsh scripts/bist_sim.tcl march model/tables/$$corner.txt > $$log 2>&1 || status=1; \
+	  grep -q '^failures = 0$$' $$log || status=1; \
+	  echo "$$corner: $$(grep -E '^failures = |WRONG|^bist_sim:' $$log | tr '\n' ' ')"; \
+	done; exit $$status
 
 signoff: all
 	@echo "Open items (signoff/pending):"

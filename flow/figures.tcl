@@ -16,14 +16,19 @@ foreach file [list $routed $metrics] {
     if {![file readable $file]} { fail "$file is missing" }
 }
 
-# violations left by the detailed router
+# DRC violations and antenna violations left by the detailed router; the antenna count is printed
+# before and after the antenna repair, and the last one stands
 set channel [open $metrics]
 set text [read $channel]
 close $channel
 if {[regexp -all {"detailedroute__route__drc_errors"} $text] != 1
-    || ![regexp {"detailedroute__route__drc_errors":\s*(\d+)} $text -> violations]} {
+    || ![regexp {"detailedroute__route__drc_errors":\s*(\d+)} $text -> drc]} {
     fail "no single count of routing violations in $metrics"
 }
+set antenna [regexp -all -inline {"detailedroute__antenna__violating__nets":\s*(\d+)} $text]
+if {![llength $antenna]} { fail "no count of antenna violations in $metrics" }
+set violations [expr {$drc + [lindex $antenna end]}]
+puts "route: $drc DRC violations, [lindex $antenna end] nets with antenna violations"
 
 # both corners in one session
 define_corners slow fast
