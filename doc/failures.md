@@ -122,3 +122,11 @@ Magic's rules passed the cell, and the kit's KLayout deck in `signoff run signof
 
 ### Magic exits 0 when its script stops
 A Magic batch run whose script stops on a Tcl error still exits 0, so a make rule that only checked for its output would have kept the previous GDS. The rule removes the old layout before Magic runs and fails when none is written.
+
+## March C- controller and its benches
+
+### Every access counted as unknown
+The first run of the March C- testbench gave the right verdict for every fault but failed every case with "0 reads and 0 writes". The testbench classified each access with `$isunknown({macro_we, macro_re})`, and Icarus Verilog 13 returns 1 for a concatenation even when both bits are known (a two-line test printed 1 for `$isunknown({c, d})` with c = 1 and d = 0, and 0 for each signal alone). The testbench now tests each signal by itself, and the reset test tests one bit of a declared vector at a time.
+
+### Controls unknown at the first clock edge
+The model reported WE and RE unknown at the first rising edge, 5 ns into the testbench. Reset was declared as 0, which is no falling edge, so the controller's asynchronous reset did not act until that clock edge sampled it, and its registers were unknown until then. The testbench now declares reset high and lowers it at 1 ns.
