@@ -1,9 +1,10 @@
 // March C- self-test controller for the Butwing macro.
-// After start it walks the six March C- elements over the 16 words, solid backgrounds only (0 is 0x0000 and
-// 1 is 0xFFFF), and issues one access a clock from registered A, D, WE and RE. A read's Q is compared at the
-// second rising edge after the read was issued, which is the first edge after the macro registered it, and the
-// first failing address and lowest failing bit are kept. done and pass are raised together once the last
-// compare is made; reset is asynchronous and active low.
+// After a start it walks the six March C- elements over the 16 words with solid backgrounds (0 is 0x0000 and
+// 1 is 0xFFFF), one access a clock from registered A, D, WE and RE. The macro registers each access on the next
+// edge, so a read's Q is compared on the edge after that, and the first failing word and its lowest failing bit
+// are kept. done and pass rise together once the last read has been compared, and the asynchronous reset
+// clears every output.
+
 module march_c (
     input  logic        clk,
     input  logic        reset_n,
