@@ -100,15 +100,15 @@ cpu:
 BIST_FLOW := build/bist_flow
 BIST_RESULTS := $(BIST_FLOW)/results/sky130hd/march_c/base
 BIST_LOGS := $(BIST_FLOW)/logs/sky130hd/march_c/base
+BIST_LIBERTY := SLOW_LIB_FILES=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+  FAST_LIB_FILES=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 bist-flow:
 	@rm -rf $(BIST_FLOW) && mkdir -p $(BIST_FLOW)/home
 	@HOME=$(CURDIR)/$(BIST_FLOW)/home $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk PROJECT_DIR=$(CURDIR) \
-	    WORK_HOME=$(CURDIR)/$(BIST_FLOW) NUM_CORES=2 route > $(BIST_FLOW)/flow.log 2>&1 \
+	    WORK_HOME=$(CURDIR)/$(BIST_FLOW) NUM_CORES=2 $(BIST_LIBERTY) route > $(BIST_FLOW)/flow.log 2>&1 \
 	  || { tail -n 40 $(BIST_FLOW)/flow.log; echo "the flow failed, see $(BIST_FLOW)/flow.log"; exit 1; }
-	@MARCH_C_RESULTS=$(BIST_RESULTS) MARCH_C_LOGS=$(BIST_LOGS) \
-	  SLOW_LIB_FILES=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
-	  FAST_LIB_FILES=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib \
+	@MARCH_C_RESULTS=$(BIST_RESULTS) MARCH_C_LOGS=$(BIST_LOGS) $(BIST_LIBERTY) \
 	  RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules \
 	  HOME=$(CURDIR)/$(BIST_FLOW)/home openroad -exit -no_init -threads 2 flow/figures.tcl > $(BIST_FLOW)/figures.log 2>&1 \
 	  || { tail -n 40 $(BIST_FLOW)/figures.log; echo "the figures could not be read, see $(BIST_FLOW)/figures.log"; exit 1; }

@@ -92,11 +92,11 @@ The figures are read after parasitic extraction of the routed nets (OpenRCX with
 | Figure | Value |
 |---|---|
 | routing violations (DRC and antenna, after detailed routing) | 0 |
-| worst setup slack | 3.392 ns (slow corner; 6.123 ns at fast) |
-| worst hold slack | 0.233 ns (fast corner; 0.752 ns at slow) |
+| worst setup slack | 3.414 ns (slow corner, 6.141 ns at fast) |
+| worst hold slack | 0.234 ns (fast corner, 0.753 ns at slow) |
 | cells after synthesis | 220, 2,032 um2 |
 | die | 6,114 um2 at 35% core utilisation |
-| wall time | 2 minutes 2 s |
-| CPU time | 175 s (167 s user, 8 s system), on 2 threads |
+| wall time | 1 minute 51 s |
+| CPU time | 152 s (143 s user, 9 s system), on 2 threads |
 
-The worst setup path runs from Q through the compare to fail_bit, and the worst hold path is between two of the controller's own registers. The run writes only under build/, including its HOME, because Yosys keeps a command history there.
+The worst setup path runs from Q through the compare to fail_bit, and the worst hold path is between two of the controller's own registers (A to check_address). The run writes only under build/, including its HOME, because Yosys keeps a command history there.
