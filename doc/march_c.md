@@ -75,7 +75,7 @@ verif/march_c_reset_tb.sv holds reset from time zero with start and Q unknown, r
 
 ## Flow
 
-`make bist-flow` takes the controller through the stock OpenROAD flow for sky130hd from an empty build folder, up to detailed routing and fill, and then reads the figures from the routed layout in one OpenROAD session (flow/figures.tcl). The flow repairs the slow and fast Liberty corners together (sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95) with a hold margin of 50 ps. Timing repair waits until the clock tree is built, and then reads the SDC again, so that the port budgets count from the mean clock arrival at the registers, as though the macro's CLK pin were one more sink of the tree.
+`make bist-flow` takes the controller through the stock OpenROAD flow for sky130hd from an empty build folder, up to detailed routing and fill, and then reads the figures from the routed layout in one OpenROAD session (flow/figures.tcl). The flow repairs the slow and fast Liberty corners together (sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95) with a hold margin of 50 ps. The repair after clock tree synthesis runs only once the SDC has been read again on the built tree, so that the port budgets count from the mean clock arrival at the registers, as though the macro's CLK pin were one more sink of the tree.
 
 | Constraint | Value | Source |
 |---|---|---|
