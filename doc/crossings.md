@@ -9,7 +9,7 @@ Two sets of runs are recorded. The macro and control runs in the first table wer
 | Bench | Crossing | Figure | Corner figure for comparison |
 |---|---|---|---|
 | macro | ff, 85 C, 1.62 V | 0 errors in 50 reads, 0.351 mW, input launch 0.290 ns | tt: 0 errors, 0.404 mW, launch 0.287 ns |
-| macro | ff, -40 C, 1.98 V | not finished: ngspice stopped at the bench's 45-minute limit, with the machine running 9 simulations on 8 cores | the earlier run below passed here |
+| macro | ff, -40 C, 1.98 V | 0 errors, 0.493 mW (`signoff sim signoff/butwing.toml macro --corner ff --at vdd=1.98 --at temp=-40 -j 1`, 42.0 CPU minutes, 3.29 GB, on commit 12de161's design with extracted bitcells) | the earlier run below passed here too; an earlier rerun stopped at the bench's 45-minute limit with the machine running 9 simulations on 8 cores |
 | control | ff, 85 C, 1.62 V | precharge after RWL 0.142 ns, write window after WE 0.173 ns, WLEN after WE 0.161 ns, release after WWL 0.240 ns, SE margin 0.288 ns, WBL droop 57.1 mV, 0 errors | ff, 1.98 V, 85 C: 0.095, 0.148, 0.137, 0.172, 0.228 ns and 74.1 mV |
 | control | ff, -40 C, 1.98 V | 0.112, 0.146, 0.138, 0.192, 0.218 ns and 87.1 mV, 0 errors | as above |
 
