@@ -33,7 +33,7 @@ The macro runs drive every input from a kit dfxtp_1 register on the bench clock,
 | sram6t | ff, -40 C, 1.98 V | read SNM 253.7 mV, halving current 33.9 uA at the n-source | as above |
 | macro | tt, ss, ff and ff at -40 C, 1.98 V | 0 errors at each, 0.335, 0.257, 0.468 and 0.403 mW | |
 
-At -40 C and 1.98 V the array's standby current falls to 4.6 nA, where the pull-up carries only 45% of it, so the leakage row is set by the hot corner alone. The earlier macro runs already had the registered input launch, but neither the drawn cell nor the control changes. The run at ff, -40 C, 1.98 V took 37.5 CPU minutes against the bench's 45-minute limit, which matters only if that crossing ever joins CI.
+At -40 C and 1.98 V the array's standby current falls to 4.6 nA, where the pull-up carries only 45% of it, so the leakage row is set by the hot corner alone. The earlier macro runs already had the registered input launch, but neither the drawn cell nor the control changes. The earlier run at ff, -40 C, 1.98 V took 37.5 CPU minutes and the rerun on the current design 42.0, against the bench's 45-minute limit, which matters only if that crossing ever joins CI.
 
 Passives against transistors do not apply: the macro has no kit resistor or capacitor, and its estimated wire loads are plain R and C that no corner moves.
 
