@@ -69,6 +69,8 @@ The couplings are idempotent, and each victim lies in a different word from its 
 
 `make bist-corners` runs the same testbench with each of the five corner tables (model/tables/CORNER.txt), outside CI, and fails when a table is missing or a run has failures. Only the typical table exists so far, so it passes at tt and fails at ss, ff, sf and fs for want of their tables.
 
+The planted logic fault (tests/faults/march_down_order.patch) drives the word index straight onto A, so the two down elements run up. March C- then misses the couplings that only a descending pass shows, and on a patched copy `signoff sim signoff/butwing.toml bist --corner tt` printed `failures = 2`.
+
 ## Reset test
 
 verif/march_c_reset_tb.sv holds reset from time zero with start and Q unknown, releases it and idles for 8 cycles with Q still unknown, because nothing has been read yet, then starts a run and asserts reset again between clock edges in the middle of it. All 32 output bits are sampled 25 times over these phases, and the figure `unknowns` counts the bits that were X or Z in any sample. `signoff sim signoff/butwing.toml bist_reset --corner tt` printed `unknowns = 0`.
