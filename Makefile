@@ -6,7 +6,7 @@ CONFIG := signoff/butwing.toml
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout pictures generated tests macro signoff test crossings read-mismatch cpu clean bist-flow bist-corners
+.PHONY: all netlists layout pictures plots generated tests macro signoff test crossings read-mismatch cpu clean bist-flow bist-corners
 
 all: netlists layout generated
 
@@ -34,6 +34,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitcell8t.gds doc/bitcell8t.png 600
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/array16x16.gds doc/array16x16.png 800
+
+# Datasheet plots from the run folders of a whole `signoff run signoff/butwing.toml` (RUN), outside CI.
+# matplotlib goes into a virtual environment of its own under build/.
+RUN ?= build/signoff/butwing
+RUN_NAME ?= $(RUN)
+plots: build/venv/bin/python
+	tclsh scripts/datasheet_curves.tcl $(RUN) build/plots
+	build/venv/bin/python scripts/datasheet_plots.py build/plots doc "$(RUN_NAME)"
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
 
 # The generated netlists and decks are committed; they must equal what their scripts write now.
 generated:

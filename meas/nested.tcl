@@ -4,6 +4,8 @@ namespace eval nested {
     # grid pitch of the square's side and corner, in volts
     variable pitch 0.001
     variable huge 1e9
+    variable corner {}
+    variable square {}
 }
 
 # Same arguments and result as snm::butterfly. The measure along the diagonal that snm::butterfly uses
@@ -109,7 +111,35 @@ proc nested::lobe {xsA ysA xsB ysB} {
             set bad $side
         }
     }
+
+    # where the square sits, for nested::squares
+    if {$good > 0 && [nested::fits $good $topTable $leftTable $columns $rows $xLow $my]} {
+        variable corner
+        variable square [list {*}$corner [expr {$good * $pitch}]]
+    }
     return [expr {$good * $pitch}]
+}
+
+# The largest square of each lobe as {x y side}, its lower left corner in the plot's (Q, QB) plane,
+# or {} where the lobe has none. Same arguments as nested::butterfly.
+proc nested::squares {qForcedA qbReadA qReadB qbForcedB} {
+    variable square
+    nested::check $qForcedA $qbReadA
+    nested::check $qbForcedB $qReadB
+
+    set square {}
+    nested::lobe $qForcedA $qbReadA $qReadB $qbForcedB
+    set upper $square
+
+    # the lower lobe is searched mirrored, so its corner comes back with x and y swapped
+    set square {}
+    nested::lobe $qbForcedB $qReadB $qbReadA $qForcedA
+    set lower {}
+    if {[llength $square] == 3} {
+        lassign $square y x side
+        set lower [list $x $y $side]
+    }
+    return [dict create upper $upper lower $lower]
 }
 
 # Does a square of the given side (in steps) fit? Its top edge must stay under the tops over its
@@ -120,12 +150,19 @@ proc nested::fits {side topTable leftTable columns rows xLow yLow} {
 
     # smallest left edge that a square needs with its bottom at this row or any lower one
     set needed {}
+    set bottoms {}
     set best $huge
+    set bottom 0
     for {set row 0} {$row <= $rows} {incr row} {
         if {$row + $side <= $rows} {
-            set best [expr {min($best, [nested::range $leftTable $row $side max])}]
+            set left [nested::range $leftTable $row $side max]
+            if {$left < $best} {
+                set best $left
+                set bottom $row
+            }
         }
         lappend needed $best
+        lappend bottoms $bottom
     }
 
     for {set column 0} {$column + $side <= $columns} {incr column} {
@@ -136,6 +173,7 @@ proc nested::fits {side topTable leftTable columns rows xLow yLow} {
         }
         set row [expr {min($row, $rows)}]
         if {[lindex $needed $row] <= $xLow + $column * $pitch + 1e-12} {
+            variable corner [list [expr {$xLow + $column * $pitch}] [expr {$yLow + [lindex $bottoms $row] * $pitch}]]
             return 1
         }
     }

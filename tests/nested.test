@@ -77,4 +77,36 @@ test nested-forced-falls {a forced node that falls fails} -body {
     nested::butterfly {0 0.6 0.5 1} {1 0.5 0.4 0} {1 0.5 0.4 0} {0 0.5 0.6 1}
 } -returnCodes error -match glob -result {*falls*}
 
+# Each square must lie inside its lobe's box and have the lobe's side, within two pitches.
+proc inside {square xLow xHigh yLow yHigh side} {
+    lassign $square x y found
+    set slack [expr {2 * $nested::pitch + 1e-9}]
+    if {abs($found - $side) > $slack} {
+        return "side $found, not $side"
+    }
+    if {$x < $xLow - $slack || $x + $found > $xHigh + $slack || $y < $yLow - $slack || $y + $found > $yHigh + $slack} {
+        return "square $square outside Q $xLow..$xHigh, QB $yLow..$yHigh"
+    }
+    return ok
+}
+
+test nested-squares-unequal {each square sits in its own lobe, lower lobe smaller} -body {
+    set squares [nested::squares {0 0.4 0.4 1} {1 1 0 0} {1 1 0 0} {0 0.3 0.3 1}]
+    list [inside [dict get $squares upper] 0 0.4 0.3 1 0.4] [inside [dict get $squares lower] 0.4 1 0 0.3 0.3]
+} -result {ok ok}
+
+test nested-squares-unequal-swapped {each square sits in its own lobe, upper lobe smaller} -body {
+    set squares [nested::squares {0 0.3 0.3 1} {1 1 0 0} {1 1 0 0} {0 0.4 0.4 1}]
+    list [inside [dict get $squares upper] 0 0.3 0.4 1 0.3] [inside [dict get $squares lower] 0.3 1 0 0.4 0.4]
+} -result {ok ok}
+
+test nested-squares-rising {a rising curve pins the square between the stable point and the trip point} -body {
+    set upper [dict get [nested::squares $risingQ $risingQb $risingQb $risingQ] upper]
+    inside $upper [expr {4 / 15.0}] 0.5 0.5 [expr {11 / 15.0}] [expr {7 / 30.0}]
+} -result ok
+
+test nested-squares-lost-state {a lost state has no square} -body {
+    dict get [nested::squares {0 0.5 0.5 1} {0.2 0.2 0 0} {1 1 0 0} {0 0.5 0.5 1}] upper
+} -result {}
+
 cleanupTests
