@@ -58,7 +58,7 @@ Findings of the plan's review
    * - 9
      - The RBL keeper had no gate signal in rbl_precharge, and is needed only when CLK stops high during a read.
      - minor
-     - The keeper is a weak long-channel feedback PMOS in read_sense (0.42/1.0). A single-device DC run outside the benches gave 6.3 uA for it against 128 uA of read current at ss, 85 C. With CLK held high through a read of a 0, the keeper holds RBL within a few uV of VDD, settled, so the datasheet lets CLK stay high for any time.
+     - The keeper is a weak long-channel feedback PMOS in read_sense (0.42/1.0). A single-device DC run outside the benches gave 6.3 uA for it against 128 uA of read current at ss, 85 C. With CLK held high through a read of a 0, the keeper holds RBL within 0.02 mV of VDD at ff, 85 C, settled, so the datasheet lets CLK stay high for any time.
      - read_access at fs and ss, 85 C; bench keeper with rows keeper_holds_rbl and keeper_settled at every corner and both temperatures
    * - 10
      - A skewed inverter cannot trip above VDD - Vtp, and the pfet threshold is 0.8 V or more at ss, cold, so a trip at 0.65 VDD is out of reach at 1.62 V.
