@@ -22,6 +22,8 @@ module butwing (
     logic [3:0]  last_write_addr;
 
     // internal wordline events, 50% points at the far-end cell
+    // Both wordlines of a row come from one wl_driver with equal drivers and loads, so they share
+    // the measured CLK-to-wordline delay.
     event        rwl_rise;
     event        wwl_rise;
     realtime     rwl_time;
@@ -29,8 +31,8 @@ module butwing (
 
     // corner table
     real vdd_v;
-    real clk_to_rwl_ns;
-    real clk_to_wwl_ns;
+    real clk_to_wordline_ns;
+    real wordline_lag_ns;
     real rbl_cap_f;
     real read_current_a;
     real trip_v;
@@ -55,7 +57,7 @@ module butwing (
     // table reader
     localparam int PARAMETERS = 13;
     string parameter_names [PARAMETERS] = '{
-        "vdd_v", "clk_to_rwl_ns", "clk_to_wwl_ns", "rbl_cap_f", "read_current_a", "trip_v",
+        "vdd_v", "clk_to_wordline_ns", "wordline_lag_ns", "rbl_cap_f", "read_current_a", "trip_v",
         "sense_ns", "enable_ns", "latch_one_ns", "latch_zero_ns", "write_ns", "setup_ns", "hold_ns"
     };
 
@@ -103,8 +105,8 @@ module butwing (
             if (!found[i])
                 $fatal(1, "butwing: %s has no %s", path, parameter_names[i]);
         vdd_v = values[0];
-        clk_to_rwl_ns = values[1];
-        clk_to_wwl_ns = values[2];
+        clk_to_wordline_ns = values[1];
+        wordline_lag_ns = values[2];
         rbl_cap_f = values[3];
         read_current_a = values[4];
         trip_v = values[5];
@@ -122,13 +124,15 @@ module butwing (
 
     // read access from RWL 50%: the bitline falls to the sense trip, the replica's sense output
     // follows, sense_enable raises SE, and the latch passes the bit to Q
+    // The read stack's gate is the wordline, which is still rising at its 50% point, so the
+    // bitline starts its fall wordline_lag_ns later than a step on the gate would start it.
     initial begin
         read_table();
-        bitline_ns = rbl_cap_f * (vdd_v - trip_v) / read_current_a * 1.0e9;
+        bitline_ns = wordline_lag_ns + rbl_cap_f * (vdd_v - trip_v) / read_current_a * 1.0e9;
         access_one_ns = bitline_ns + sense_ns + enable_ns + latch_one_ns;
         access_zero_ns = bitline_ns + sense_ns + enable_ns + latch_zero_ns;
         access_ns = access_one_ns > access_zero_ns ? access_one_ns : access_zero_ns;
-        clk_to_q_ns = clk_to_rwl_ns + access_ns;
+        clk_to_q_ns = clk_to_wordline_ns + access_ns;
         $display("butwing: vdd %.3f V, bitline %.4f ns, access_ns %.4f (one %.4f, zero %.4f), write_ns %.4f, clk_to_q_ns %.4f",
                  vdd_v, bitline_ns, access_ns, access_one_ns, access_zero_ns, write_ns, clk_to_q_ns);
     end
@@ -286,7 +290,7 @@ module butwing (
         logic [15:0] data;
         logic        enable;
 
-        #(clk_to_wwl_ns);
+        #(clk_to_wordline_ns);
         if (we_reg === 1'b0)
             return;
         address = a_reg;
@@ -320,7 +324,7 @@ module butwing (
         bit          reading;
         bit          spoiled;
 
-        #(clk_to_rwl_ns);
+        #(clk_to_wordline_ns);
         reading = we_reg === 1'b0 && re_reg === 1'b1;
         spoiled = violation || unknown({we_reg, re_reg});
         if (!reading && !spoiled)
