@@ -6,7 +6,7 @@ CONFIG := signoff/butwing.toml
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout pictures generated tests macro signoff test crossings read-mismatch cpu clean
+.PHONY: all netlists layout pictures generated tests macro signoff test crossings read-mismatch model-tables cpu clean
 
 all: netlists layout generated
 
@@ -88,6 +88,18 @@ read-mismatch: all
 	    > build/read_mismatch/$$corner.log 2>&1 & \
 	done; wait
 	tclsh scripts/read_mismatch.tcl build/read_mismatch 41 $(foreach point,$(MISMATCH_POINTS),$(firstword $(subst /, ,$(point))))
+
+# Outside CI: the timed model's corner tables in model/tables, from the model bench at each corner in
+# turn, with the transistors reading both polarities. The March C- testbench reads them. The tables
+# come from simulation, so make generated does not compare them.
+MODEL_CORNERS := tt ss ff sf fs
+
+model-tables: all
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "signoff sim $(CONFIG) model --corner $$corner -j 1"; \
+	  BUTWING_MODEL_POLARITIES=both signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model_tables/$$corner || exit 1; \
+	  cp build/model_tables/$$corner/spec/model/$$corner/table.txt model/tables/$$corner.txt || exit 1; \
+	done
 
 # CPU minutes of every simulation run under build/signoff: the three sign-off runs and the test
 # suite's failing decks

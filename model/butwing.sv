@@ -223,8 +223,8 @@ module butwing (
     endfunction
 
     // clock edges
-    // A rise from 0 to 1 starts an access. A move into or out of X or Z may or may not be an edge,
-    // so it is taken as an access with unknown WE and RE.
+    // A rise from 0 to 1 starts an access. A move from 0 into X or Z, or from X or Z to 1, may or
+    // may not be an edge.
     logic    clk_last = 1'b0;
     realtime fall_time = -1.0e9;
 
@@ -240,11 +240,23 @@ module butwing (
 
     task automatic start_access(bit clock_unknown);
         edge_time = $realtime;
-        a_reg = A;
-        d_reg = D;
-        we_reg = WE;
-        re_reg = RE;
         violation = 0;
+
+        // On an unknown clock each register may have kept its value or taken its input, so it is X
+        // where the two differ, and Q is X because no one can tell whether a read took place.
+        if (clock_unknown) begin
+            a_reg = unknown_where_moved({12'b0, a_reg}, {12'b0, A});
+            d_reg = unknown_where_moved(d_reg, D);
+            we_reg = unknown_where_moved({15'b0, we_reg}, {15'b0, WE});
+            re_reg = unknown_where_moved({15'b0, re_reg}, {15'b0, RE});
+            violation = 1;
+            $display("butwing: %t CLK is %b at an edge", $realtime, CLK);
+        end else begin
+            a_reg = A;
+            d_reg = D;
+            we_reg = WE;
+            re_reg = RE;
+        end
 
         if (in_window(a_changed, edge_time)) begin
             a_reg = 'x;
@@ -266,11 +278,6 @@ module butwing (
             violation = 1;
             $display("butwing: %t setup violation on RE", $realtime);
         end
-        if (clock_unknown) begin
-            we_reg = 1'bx;
-            re_reg = 1'bx;
-            $display("butwing: %t CLK is %b at an edge", $realtime, CLK);
-        end
         if (unknown({WE, RE}))
             $display("butwing: %t WE or RE is unknown at the clock edge", $realtime);
 
@@ -281,10 +288,10 @@ module butwing (
     endtask
 
     // write
-    // The registers are read at the wordline, after the hold window has closed. An unknown WE, A or
-    // D writes X into the bits it could have changed: every word the address can reach, in the
-    // unknown bits of D, or in all bits when WE is unknown. CLK falling before the cell has flipped
-    // leaves those words unknown too.
+    // The registers are read at the wordline, after the hold window has closed. When the write may
+    // or may not reach a word (WE or an address bit unknown, or CLK falling before the cell has
+    // flipped), that word keeps its bits where D agrees with it and is X where D would change it.
+    // X bits of D are written as X.
     task automatic write_cycle(realtime started);
         logic [3:0]  address;
         logic [15:0] data;
@@ -309,7 +316,7 @@ module butwing (
                 if (enable === 1'b1 && !unknown(address))
                     mem[row] = data;
                 else
-                    mem[row] = unknown_where_moved(mem[row], enable === 1'b1 ? data : ~mem[row]);
+                    mem[row] = unknown_where_moved(mem[row], data);
             end
         last_write_addr = address;
         -> write_done;

@@ -1,8 +1,8 @@
 # Corner table of the timed model from block runs, and the model against the extracted transistors
 #
-# Run by signoff as the model bench, once a corner. Optional arguments:
-#   -table PATH      also copy the corner's table to PATH (make model-tables)
-#   -polarities both run the transistor read of both polarities, not only the model's worse one
+# Run by signoff as the model bench, once a corner. The table goes to table.txt in the run's
+# folder. With BUTWING_MODEL_POLARITIES=both in the environment (make model-tables) the transistors
+# read both polarities, not only the one that the model finds slower.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas rawfile.tcl]
@@ -13,15 +13,12 @@ proc fail {message} {
     exit 1
 }
 
-set options [dict create -table "" -polarities worse]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        fail "model_bench: unknown option $key"
-    }
-    dict set options $key $value
+set polarity_mode worse
+if {[info exists env(BUTWING_MODEL_POLARITIES)]} {
+    set polarity_mode $env(BUTWING_MODEL_POLARITIES)
 }
-if {[dict get $options -polarities] ni {worse both}} {
-    fail "model_bench: -polarities is worse or both"
+if {$polarity_mode ni {worse both}} {
+    fail "model_bench: BUTWING_MODEL_POLARITIES is worse or both, not $polarity_mode"
 }
 foreach name {CORNER VDD TEMP DIR HEADER NETLIST} {
     if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
@@ -226,13 +223,14 @@ Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 
 * control's input registers with their clock buffer and wires, each input on its own kit buffer
-* The register clock rises at 1, 3, 5, 7, 9 and 11 ns. The first two edges capture 1 and 0 with
-* 1 ns of setup for reference. The third and fourth capture 1 and 0 with the data of register k
-* arriving (0.02 k - 0.01) ns before the edge, and the last two hold 1 and 0 with the data of
-* register k leaving (0.12 - 0.02 k) ns after it, so a register short of setup has hold to spare.
+* The register clock rises every 2 ns from 1 ns. The first edge clears every register, and the
+* next two capture 1 and 0 with 1 ns of setup for reference. The fourth and fifth capture 1 and 0
+* with the data of register k arriving (0.02 k - 0.01) ns before the edge, and the last two hold
+* 1 and 0 with the data of register k leaving (0.12 - 0.02 k) ns after it, so a register short of
+* setup has hold to spare.
 }
     set clock "0 0"
-    foreach rise {1 3 5 7 9 11} {
+    foreach rise {1 3 5 7 9 11 13} {
         append clock " ${rise}n 0 {${rise}n+edge} {vdd} [expr {$rise + 1}]n {vdd} {[expr {$rise + 1}]n+edge} 0"
     }
     append text "Vrclk rclk_in 0 pwl($clock)\nXbrclk rclk_in 0 0 vio vio rclk sky130_fd_sc_hd__buf_4\n"
@@ -241,7 +239,7 @@ Vio vio 0 {vdd}
         set setup [expr {0.02 * $k - 0.01}]
         set hold [expr {0.12 - 0.02 * $k}]
         set edges {}
-        foreach {at level} [list 0.2 1 2.0 0 [expr {5 - $setup}] 1 [expr {7 - $setup}] 0 8.0 1 [expr {9 + $hold}] 0 [expr {11 + $hold}] 1] {
+        foreach {at level} [list 2.0 1 4.0 0 [expr {7 - $setup}] 1 [expr {9 - $setup}] 0 10.0 1 [expr {11 + $hold}] 0 [expr {13 + $hold}] 1] {
             set at [format %.3f $at]
             set before [expr {$level ? 0 : "{vdd}"}]
             set after [expr {$level ? "{vdd}" : 0}]
@@ -261,7 +259,7 @@ Vio vio 0 {vdd}
 option klu
 set filetype=ascii
 save [join $saved]
-tran 20p 12.5n
+tran 20p 14.5n
 write registers.raw
 .endc
 "
@@ -310,20 +308,26 @@ set times [vector $registers time]
 set clock [vector $registers v(rclk)]
 set edges {}
 set from 0
-for {set n 0} {$n < 6} {incr n} {
+for {set n 0} {$n < 7} {incr n} {
     set from [measure {model::crossing $times $clock $half rise $from}]
     lappend edges $from
     set from [expr {$from + 1e-9}]
 }
-lassign $edges e1 e2 e3 e4 e5 e6
+lassign $edges e0 e1 e2 e3 e4 e5 e6
 set end [lindex $times end]
 set offsets [dict create]
 set passes [dict create]
 foreach input $inputs output $outputs {
     set in [vector $registers v($input)]
     set q [vector $registers v($output)]
+    if {[measure {model::at $times $q [expr {$e1 - 1e-12}]}] > $tenth} {
+        fail "register $output is not cleared by the first clock edge"
+    }
     set rise_cq [expr {[measure {model::crossing $times $q $half rise $e1}] - $e1}]
     set fall_cq [expr {[measure {model::crossing $times $q $half fall $e2}] - $e2}]
+    if {$rise_cq > 1e-9 || $fall_cq > 1e-9} {
+        fail "register $output does not capture with 1 ns of setup"
+    }
 
     # a capture passes when Q crosses VDD/2 within 110% of its reference clock-to-Q and is within
     # 10% of its rail just before the next edge
@@ -372,7 +376,7 @@ if {$split < 0} {
 }
 set circuit [absolute_includes [string range $source [expr {[string first "\n" $source] + 1}] $split] [file join $root bench]]
 
-set polarities [expr {[dict get $options -polarities] eq "both" ? {1 0} : $worse}]
+set polarities [expr {$polarity_mode eq "both" ? {1 0} : $worse}]
 foreach bit $polarities {
     set levels [measure {model::ic_levels $circuit $bit $vdd}]
     set probes {v(clk) v(q15) v(xdut.xarray.rwl_15_15)}
@@ -466,10 +470,6 @@ foreach bit $polarities {
     }
 }
 set transistor_worse $transistor($transistor_bit)
-
-if {[dict get $options -table] ne ""} {
-    file copy -force $table [dict get $options -table]
-}
 
 puts [format "access_error_pct = %.3f" [model::error_pct $model_worse $transistor_worse]]
 puts [format "model_access_ns = %.4f" $model_worse]

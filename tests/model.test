@@ -136,6 +136,38 @@ test model-capacitance-sign {a current taken with the wrong sign fails} -body {
     model::capacitance $times $volts [lmap i $currents {expr {-$i}}] $dcVolts [lmap i $dcCurrents {expr {-$i}}] 0.8 1.8
 } -returnCodes error -match glob -result {model: the bitline capacitance comes out at -*}
 
+# stack current as its wordline rises: a step 30 ps after the wordline's 50% point, and a ramp
+# over 100 ps from it, each settling at 200 uA by the end of a 1 ns run
+proc stack_current {shape} {
+    set times {}
+    set currents {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        lappend times $t
+        if {$shape eq "step"} {
+            lappend currents [expr {$t >= 130e-12 ? 2e-4 : 0.0}]
+        } else {
+            lappend currents [expr {2e-4 * min(1.0, max(0.0, ($t - 100e-12) / 100e-12))}]
+        }
+    }
+    list $times $currents
+}
+
+test model-lag-step {a current that starts late by 30 ps lags by 30 ps} -body {
+    lassign [stack_current step] times currents
+    near [model::lag $times $currents 100e-12] 30e-12 0.02
+} -result 1
+
+test model-lag-ramp {a current that ramps over 100 ps lags by half of it} -body {
+    lassign [stack_current ramp] times currents
+    near [model::lag $times $currents 100e-12] 50e-12 0.01
+} -result 1
+
+test model-lag-none {a current that never flows fails} -body {
+    lassign [stack_current ramp] times currents
+    model::lag $times [lmap i $currents {expr {-$i}}] 100e-12
+} -returnCodes error -result {model: the stack current ends at -0.0002 A, not positive}
+
 test model-bound {least offset above which every register captures} -body {
     model::bound {0.4 0.3 0.2 0.1 0.0} {1 1 1 0 0}
 } -result 0.2
