@@ -154,13 +154,20 @@ module butwing (
     logic        re_reg;
     logic        violation;
 
-    // A late change leaves the register bits that moved unknown, since either value can be caught.
+    // A change inside the window leaves the register bits that moved unknown, since either value
+    // can be caught. a_moved and d_moved gather the bits moved by changes close enough together to
+    // fall in one window.
+    logic [3:0]  a_seen = 'x, a_moved = 0;
+    logic [15:0] d_seen = 'x, d_moved = 0;
+
     always @(A) begin
         if (in_window($realtime, edge_time)) begin
             a_reg = unknown_where_moved({12'b0, a_reg}, {12'b0, A});
             violation = 1;
             $display("butwing: %t hold violation on A", $realtime);
         end
+        a_moved = ($realtime - a_changed < setup_ns + hold_ns ? a_moved : 4'b0) | moved(a_seen, A);
+        a_seen = A;
         a_changed = $realtime;
     end
     always @(D) begin
@@ -169,6 +176,8 @@ module butwing (
             violation = 1;
             $display("butwing: %t hold violation on D", $realtime);
         end
+        d_moved = ($realtime - d_changed < setup_ns + hold_ns ? d_moved : 16'b0) | moved(d_seen, D);
+        d_seen = D;
         d_changed = $realtime;
     end
     always @(WE) begin
@@ -193,11 +202,25 @@ module butwing (
         return ^value === 1'bx;
     endfunction
 
+    function automatic logic [15:0] moved(logic [15:0] earlier, logic [15:0] later);
+        logic [15:0] mask;
+        for (int i = 0; i < 16; i++)
+            mask[i] = earlier[i] !== later[i];
+        return mask;
+    endfunction
+
     function automatic logic [15:0] unknown_where_moved(logic [15:0] held, logic [15:0] now);
         for (int i = 0; i < 16; i++)
             if (held[i] !== now[i])
                 held[i] = 1'bx;
         return held;
+    endfunction
+
+    function automatic logic [15:0] unknown_in(logic [15:0] value, logic [15:0] mask);
+        for (int i = 0; i < 16; i++)
+            if (mask[i])
+                value[i] = 1'bx;
+        return value;
     endfunction
 
     // word read through an address that may hold X: bits on which every reachable word agrees
@@ -259,12 +282,12 @@ module butwing (
         end
 
         if (in_window(a_changed, edge_time)) begin
-            a_reg = 'x;
+            a_reg = unknown_in({12'b0, a_reg}, {12'b0, a_moved});
             violation = 1;
             $display("butwing: %t setup violation on A", $realtime);
         end
         if (in_window(d_changed, edge_time)) begin
-            d_reg = 'x;
+            d_reg = unknown_in(d_reg, d_moved);
             violation = 1;
             $display("butwing: %t setup violation on D", $realtime);
         end

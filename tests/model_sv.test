@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 set model [file join $here .. model butwing.sv]
-set work [file join [pwd] build tests model_sv]
+set work [file normalize [file join $here .. build tests model_sv]]
 file mkdir $work
 
 # the model with the bench's own testbench, and with the rules testbench

@@ -136,6 +136,20 @@ module model_rules_tb;
         #5;
         expect_q(16'heeee, "read after an unknown CLK");
 
+        // setup violation on A in a write: only the rows that either address reaches are touched
+        @(negedge clk);
+        we = 1;
+        re = 0;
+        address = 4'd9;
+        data = 16'h8888;
+        #4.9;
+        address = 4'd8;
+        @(posedge clk);
+        #4;
+        expect_word(8, 16'h8888, "write with a late A");
+        expect_word(9, 16'b100x_100x_100x_100x, "write with a late A");
+        expect_word(11, 16'hbbbb, "write with a late A, other row");
+
         $display("model_rule_errors = %0d", errors);
         $finish;
     end
