@@ -96,7 +96,7 @@ MODEL_CORNERS := tt ss ff sf fs
 
 model-tables: all
 	@for corner in $(MODEL_CORNERS); do \
-	  echo "signoff sim $(CONFIG) model --corner $$corner -j 1"; \
+	  echo "BUTWING_MODEL_POLARITIES=both signoff sim $(CONFIG) model --corner $$corner -j 1"; \
 	  BUTWING_MODEL_POLARITIES=both signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model_tables/$$corner || exit 1; \
 	  cp build/model_tables/$$corner/spec/model/$$corner/table.txt model/tables/$$corner.txt || exit 1; \
 	done

@@ -106,6 +106,23 @@ The log of the leakage bench showed "Using KLU" for the run storing ones and "Us
 ### Macro runs near the memory limit
 A macro run holds about 3.2 GB, and one was killed for memory on a loaded machine. Saving fewer vectors does not help much: the 530 vectors of the first deck over its 9,000 time points are about 40 MB. The memory is in the kit's transistor models, because each instance of sky130_fd_pr__nfet_01v8 carries its own copy of the model bins. A plain ngspice deck of 500 such transistors with the tt models takes 404 MB, 0.77 MB each. Driving the inputs from 22 kit registers adds 528 kit transistors, so the registers that loaded Q were replaced by kit buf_1 cells, which have a similar input, and the 22 input buffers were removed. The bench now has 76 more kit transistors than before and peaks at the same 3.3 GB. The cell states for the check before the first edge come from a short first run, so the whole run keeps only CLK, WE, the 16 outputs and the supply current.
 
+## Timed model
+
+### Block runs in one deck took five minutes
+The first model bench put the replica column, the forced read columns and control's input registers in one deck. Its DC sweep of the forced bitline solved all three circuits at each of 181 points and took 4 minutes 20 s at tt, and the transient of 12.5 ns added 50 s. A deck loads the kit's models in under half a second, so the three circuits now run as three decks (column 7 s, replica 7 s, registers 17 s at tt).
+
+### Sense trip read from the latch output
+The column deck's spare sense had its third port, the latched Q, taken as its inverter output, so the trip search found three crossings and stopped the run. The trip is taken from the skewed inverter's own output (`xsense_a.so`).
+
+### Bitline term without the wordline's rise
+With C_RBL (VDD - V_trip) / I_read alone, the bitline took 0.089 ns at tt against 0.166 ns for the replica's own bitline from its RWL 50% to the trip, and the model's access was 11.8% short of the transistors' (0.698 ns against 0.791 ns). The read stack's gate is the wordline, which is only at 50% then and reaches 90% 0.14 ns later, while I_read is the current with the gate at VDD. A cell on the far end of the dummy RWL with its RBL held at VDD now gives the stack current as the wordline rises, and the model adds wordline_lag_ns, the time by which that current falls behind a step at RWL 50% (0.082 ns at tt). The model's bitline is then 0.171 ns and its access 1.4% short at tt (`signoff sim signoff/butwing.toml model --corner tt`).
+
+### Input registers came up holding 1
+At ff, sf and fs the register deck's first reference capture found no rising Q, because some registers came out of the operating point holding 1, and the bench stopped on a time outside the run. The clock now has a first edge that clears every register, and the bench checks each Q is low before the reference captures and that both come within 1 ns.
+
+### $isunknown on a concatenation
+Icarus 13 returned 1 for `$isunknown({WE, RE})` with both at 0, so every clean read of the first model was reported as an unknown WE or RE. The model has its own check, a reduction XOR compared with X.
+
 ## Layout
 
 ### Cell saved under its path

@@ -1,0 +1,97 @@
+# Timed model
+
+model/butwing.sv is a behavioural SystemVerilog model of the macro for logic simulation in Icarus Verilog (`iverilog -g2012`). It has the macro's ports and does what the macro does, one access per clock, with every delay computed from a corner table of real numbers. The March C- controller's testbench runs against it, and the model bench holds its read access to the extracted transistors at every corner.
+
+## Ports and operation
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | A, D, WE and RE are registered on its rising edge |
+| WE | in | write enable, has priority over RE |
+| RE | in | read enable |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held until the next read |
+
+A write (WE = 1, whatever RE is) stores D in word A `write_ns` after the write wordline rises, and Q holds. A read (WE = 0, RE = 1) moves Q once, to the addressed word, at CLK + `clk_to_wordline_ns` + access. Each bit moves at its own latch delay, so bits that fall move `latch_one_ns - latch_zero_ns` apart from bits that rise. Q holds through idle cycles.
+
+The model must be given its table, as in
+
+    iverilog -g2012 -o sim.vvp model/butwing.sv my_tb.sv
+    vvp -n sim.vvp +butwing_table=model/tables/tt.txt
+
+A missing table, a missing or unknown parameter, or a line that is not `name value` stops the simulation with `$fatal`. Lines that start with `#` are comments.
+
+Testbenches can reach these from outside:
+
+| Name | Kind | Meaning |
+|---|---|---|
+| mem | `logic [15:0] mem [0:15]` | the stored words |
+| write_done | event | raised after each write has updated mem |
+| last_write_addr | `logic [3:0]` | the address of that write |
+| rwl_rise, rwl_time | event, realtime | the read wordline's 50% point at the far-end cell |
+| wwl_rise, wwl_time | event, realtime | the same for the write wordline |
+| access_ns, access_one_ns, access_zero_ns | real | RWL 50% to Q 50%, worse and each polarity |
+| write_ns, clk_to_q_ns | real | flip after WWL 50%, and CLK to Q |
+
+A fault can be planted by changing mem on write_done, for example `always @(dut.write_done) if (dut.last_write_addr == 5) dut.mem[5][3] = 1'b0;` for a stuck-at-0 bit. The model has no fault switch of its own.
+
+## Read access
+
+The read access, from RWL 50% to Q 50%, follows the read path:
+
+    access = wordline_lag_ns + rbl_cap_f * (vdd_v - trip_v) / read_current_a + sense_ns + enable_ns + latch_ns
+
+The bitline falls from VDD to the sense trip at the read current. The read stack's gate is the wordline, which is still rising at its 50% point, so the fall starts later than a step would start it, by the wordline lag. The replica column's sense output follows the trip (sense_ns), sense_enable raises SE across the 16 columns (enable_ns), and the output latch and buffer pass the bit to the Q pin (latch_one_ns rising, latch_zero_ns falling). The SE term starts at the replica's own sense output, so the bitline is counted once. CLK to Q adds clk_to_wordline_ns.
+
+## Corner table
+
+The model bench (`tclsh scripts/model_bench.tcl`, bench `model` in signoff/butwing.toml) writes one table a corner from short block runs, each simulated through signoff's header and netlist, on the extracted bitcell and the schematic periphery:
+
+| Parameter | Unit | Block run that gives it |
+|---|---|---|
+| vdd_v | V | the corner's supply |
+| clk_to_wordline_ns | ns | CLK 50% to the far-end RWL 50% in read_access's circuit (control, decoder, critical row and column) |
+| wordline_lag_ns | ns | replica column on its wl_driver: a cell on the far end of the dummy RWL, RBL held at VDD; the time by which its stack current falls behind a step at RWL 50% |
+| rbl_cap_f | F | a read column of 16 extracted cells with precharge and sense, RBL forced from VDD down in 200 ps; the charge less the DC current, over VDD down to the trip |
+| read_current_a | A | the same column with its far-end cell selected, RBL swept in DC; the harmonic mean of the net current (stack, leakage and keeper) over the swing |
+| trip_v | V | the same sweep; where the sense's skewed inverter output crosses its input |
+| sense_ns | ns | replica column: its dummy RBL at trip_v to its sense output (RDONE) at 50% |
+| enable_ns | ns | the same run: RDONE 50% to SE 50% at the far column, with the SE wire and 16 latches |
+| latch_one_ns, latch_zero_ns | ns | the same run: SE 50% to a Q pin at 50% through the pin wire and a kit register, rising and falling |
+| write_ns | ns | write_flip's circuit, nominal: the far-end cell's slower flip after WWL 50% |
+| setup_ns, hold_ns | ns | control's input registers with their clock buffer and wires, one transient with each of the 22 registers at its own data offset in 20 ps steps; the least offset above which every register captures within 110% of its clock-to-Q |
+
+The clock-to-wordline delay comes from read_access's circuit because a block run of control and the decoder with their loads costs as much as that circuit. It does not enter the RWL-to-Q figure that is compared. The write figure is the write_flip circuit's own nominal flip, so the model's write time equals the transistors' by construction, and the bench shows only that the model applies it. The setup and hold sweep uses one transient, so its figures are not the worst over the input classes. At tt it gave 0.157 ns and -0.087 ns, where the port_timing bench, which searches each class and adds a 20 ps guard, gave 0.171 ns and -0.052 ns (`signoff sim signoff/butwing.toml port_timing --corner tt`, schematic).
+
+`make model-tables` runs the bench at every corner in turn, with the transistors reading both polarities, and copies the tables to model/tables/CORNER.txt. Each table begins with a line that says it is generated and from what.
+
+## X and timing violations
+
+An input that changes inside the window from setup_ns before a clock edge to hold_ns after it leaves the register bits that moved unknown. An X or Z on WE, RE or CLK at an edge does the same for that register, and a move of CLK from 0 into X, or from X to 1, may or may not be an edge, so every register is X where its input differs from what it held. After any of these Q goes X at the time it would have moved. A write that may or may not reach a word (WE or an address bit unknown, or CLK falling before the cell has flipped) keeps that word's bits where D agrees with them and makes the others X, in every word that the address can reach. X bits of D are written as X. For example, a write of 0xcccc with A = 110x leaves word 12 at 0xcccc and sets word 13 from 0xdddd to 110x in every nibble.
+
+## Agreement with the transistors
+
+The model bench compares the model's read access in Icarus (model/access_tb.sv, timed from the rwl_rise event to the change of Q[15]) with the same figure in read_access's circuit at that corner, the far-end cell with control, the decoder and the critical row and column, from CLK's rise until it falls. It prints access_error_pct = 100 |model - transistors| / transistors for the worse polarity. In CI the transistors read only the polarity that the model finds slower, which is the read of a 0 at every corner. `make model-tables` reads both and confirms that the transistors' worse polarity is the same.
+
+The figures below come from `signoff sim signoff/butwing.toml model --corner C -j 1` at each corner's own temperature. The model's figures are from Icarus, with a table from block runs on the extracted bitcell and the schematic periphery. The transistors' figures are from read_access's circuit and write_flip's circuit, on the extracted bitcell with the schematic periphery. CPU is the whole bench at that corner, on a machine shared with other runs.
+
+| Corner | access_error_pct | Access, model | Access, transistors | Write, model | Write, transistors | CLK to Q, model | CLK to Q, transistors | Bench CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.43% | 0.780 ns | 0.791 ns | 0.144 ns | 0.144 ns | 1.760 ns | 1.771 ns | 1.2 min |
+| ss, 1.62 V, -40 C | 0.22% | 1.236 ns | 1.233 ns | 0.232 ns | 0.232 ns | 2.684 ns | 2.681 ns | 0.9 min |
+| ff, 1.98 V, 85 C | 1.75% | 0.581 ns | 0.591 ns | 0.105 ns | 0.105 ns | 1.345 ns | 1.356 ns | 1.0 min |
+| sf, 1.62 V, -40 C | 0.41% | 0.981 ns | 0.985 ns | 0.154 ns | 0.154 ns | 2.187 ns | 2.191 ns | 2.0 min |
+| fs, 1.62 V, 85 C | 1.61% | 1.014 ns | 1.031 ns | 0.218 ns | 0.218 ns | 2.241 ns | 2.258 ns | 1.5 min |
+
+The read of a 1, from `make model-tables`, which runs the same bench with both polarities:
+
+| Corner | Read of a 1, model | Read of a 1, transistors | Error |
+|---|---|---|---|
+| tt | 0.747 ns | 0.767 ns | 2.5% |
+| ss | 1.168 ns | 1.172 ns | 0.4% |
+| ff | 0.562 ns | 0.579 ns | 2.9% |
+| sf | 0.932 ns | 0.944 ns | 1.3% |
+| fs | 0.963 ns | 0.990 ns | 2.7% |
+
+The read of a 0 is the slower one in the model and in the transistors at every corner, so the figure in CI is the same as with both polarities. The limit is 15% at every corner. The bitline term is where the model and the transistors part most. The equation gives 0.171 ns at tt where the replica's own bitline, from its RWL 50% to the trip, takes 0.166 ns, and 0.212 ns against 0.197 ns at sf. Most of the CPU is the transistor read, from 23 s at ss to 83 s at sf. The three block decks take 24 to 31 s and write_flip 5 s. The five corners sum to 6.6 CPU minutes.
