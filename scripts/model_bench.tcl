@@ -117,15 +117,16 @@ set outputs {wer rer ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr1
 # Three short decks, since a deck holds the kit's models in well under a second: each circuit then
 # takes only the time steps of its own edges.
 proc column_deck {} {
-    global root
     set text {.csparam vsup={vdd}
 
 Vdd vdd 0 {vdd}
 
 * two read columns on one forced RBL, each through its own ammeter
-* Column a has every read wordline low, for the bitline capacitance; column b has its far-end
-* cell selected, for the read current. Every cell stores 1 (Q tied high), the leakiest case for
-* the unselected ones. The forced RBL is swept in DC, then falls from VDD to 0 in 200 ps.
+* Column a has every read wordline low and gives the bitline capacitance. Column b has its far-end
+* cell selected and gives the read current. Every cell stores 1 (Q tied high), the leakiest case
+* for the unselected ones. The forced RBL is swept in DC, then falls from VDD to 0 in 200 ps. The
+* RBL wire's resistors are left out, since the cells carry the wire's capacitance and nothing
+* here depends on where along the line the charge sits.
 Vforce rbl 0 dc {vdd} pwl(0 {vdd} 0.2n {vdd} 0.4n 0)
 Vcola rbl rbla 0
 Vcolb rbl rblb 0

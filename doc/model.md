@@ -13,7 +13,7 @@ model/butwing.sv is a behavioural SystemVerilog model of the macro for logic sim
 | D[15:0] | in | write data |
 | Q[15:0] | out | read data, held until the next read |
 
-A write (WE = 1, whatever RE is) stores D in word A `write_ns` after the write wordline rises, and Q holds. A read (WE = 0, RE = 1) moves Q once, to the addressed word, at CLK + `clk_to_wordline_ns` + access. Each bit moves at its own latch delay, so bits that fall move `latch_one_ns - latch_zero_ns` apart from bits that rise. Q holds through idle cycles.
+A write (WE = 1, whatever RE is) stores D in word A `write_ns` after the write wordline rises, and Q holds. A read (WE = 0, RE = 1) moves Q once, to the addressed word, at CLK + `clk_to_wordline_ns` + access. Each bit moves at its own latch delay, so falling bits move `latch_zero_ns - latch_one_ns` after rising ones (33 ps at tt). Q holds through idle cycles. The memory and Q start at X, as the cells and the latches do at power-up.
 
 The model must be given its table, as in
 
@@ -52,19 +52,37 @@ The model bench (`tclsh scripts/model_bench.tcl`, bench `model` in signoff/butwi
 |---|---|---|
 | vdd_v | V | the corner's supply |
 | clk_to_wordline_ns | ns | CLK 50% to the far-end RWL 50% in read_access's circuit (control, decoder, critical row and column) |
-| wordline_lag_ns | ns | replica column on its wl_driver: a cell on the far end of the dummy RWL, RBL held at VDD; the time by which its stack current falls behind a step at RWL 50% |
-| rbl_cap_f | F | a read column of 16 extracted cells with precharge and sense, RBL forced from VDD down in 200 ps; the charge less the DC current, over VDD down to the trip |
-| read_current_a | A | the same column with its far-end cell selected, RBL swept in DC; the harmonic mean of the net current (stack, leakage and keeper) over the swing |
-| trip_v | V | the same sweep; where the sense's skewed inverter output crosses its input |
+| wordline_lag_ns | ns | replica column on its wl_driver, with one more cell on the far end of the dummy RWL and its RBL held at VDD, the time by which that cell's stack current falls behind a step at RWL 50% |
+| rbl_cap_f | F | a read column of 16 extracted cells with precharge and sense, its RBL forced from VDD down in 200 ps, the charge less what the DC current carries, from VDD down to the trip |
+| read_current_a | A | the same column with its far-end cell selected and RBL swept in DC, the harmonic mean of the net current (stack, leakage and keeper) over the swing |
+| trip_v | V | the same sweep, where the sense's skewed inverter output crosses its input |
 | sense_ns | ns | replica column: its dummy RBL at trip_v to its sense output (RDONE) at 50% |
 | enable_ns | ns | the same run: RDONE 50% to SE 50% at the far column, with the SE wire and 16 latches |
 | latch_one_ns, latch_zero_ns | ns | the same run: SE 50% to a Q pin at 50% through the pin wire and a kit register, rising and falling |
-| write_ns | ns | write_flip's circuit, nominal: the far-end cell's slower flip after WWL 50% |
-| setup_ns, hold_ns | ns | control's input registers with their clock buffer and wires, one transient with each of the 22 registers at its own data offset in 20 ps steps; the least offset above which every register captures within 110% of its clock-to-Q |
+| write_ns | ns | write_flip's circuit, nominal, the far-end cell's slower flip after WWL 50% |
+| setup_ns, hold_ns | ns | control's input registers with their clock buffer and wires in one transient, each of the 22 at its own data offset in 20 ps steps, the least offset above which every register captures within 110% of its clock-to-Q |
 
 The clock-to-wordline delay comes from read_access's circuit because a block run of control and the decoder with their loads costs as much as that circuit. It does not enter the RWL-to-Q figure that is compared. The write figure is the write_flip circuit's own nominal flip, so the model's write time equals the transistors' by construction, and the bench shows only that the model applies it. The setup and hold sweep uses one transient, so its figures are not the worst over the input classes. At tt it gave 0.157 ns and -0.087 ns, where the port_timing bench, which searches each class and adds a 20 ps guard, gave 0.171 ns and -0.052 ns (`signoff sim signoff/butwing.toml port_timing --corner tt`, schematic).
 
 `make model-tables` runs the bench at every corner in turn, with the transistors reading both polarities, and copies the tables to model/tables/CORNER.txt. Each table begins with a line that says it is generated and from what.
+
+The committed tables hold these figures:
+
+| Parameter | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| vdd_v | 1.8 V | 1.62 V | 1.98 V | 1.62 V | 1.62 V |
+| clk_to_wordline_ns | 0.980 ns | 1.448 ns | 0.764 ns | 1.206 ns | 1.227 ns |
+| wordline_lag_ns | 0.082 ns | 0.138 ns | 0.059 ns | 0.124 ns | 0.098 ns |
+| rbl_cap_f | 21.69 fF | 22.38 fF | 21.35 fF | 20.23 fF | 23.38 fF |
+| read_current_a | 221.4 uA | 162.3 uA | 291.2 uA | 218.8 uA | 133.6 uA |
+| trip_v | 0.893 V | 0.783 V | 0.987 V | 0.675 V | 0.943 V |
+| sense_ns | 0.212 ns | 0.332 ns | 0.152 ns | 0.241 ns | 0.299 ns |
+| enable_ns | 0.175 ns | 0.267 ns | 0.148 ns | 0.241 ns | 0.196 ns |
+| latch_one_ns | 0.189 ns | 0.316 ns | 0.130 ns | 0.238 ns | 0.251 ns |
+| latch_zero_ns | 0.222 ns | 0.384 ns | 0.148 ns | 0.287 ns | 0.302 ns |
+| write_ns | 0.144 ns | 0.232 ns | 0.105 ns | 0.154 ns | 0.218 ns |
+| setup_ns | 0.157 ns | 0.283 ns | 0.126 ns | 0.287 ns | 0.215 ns |
+| hold_ns | -0.087 ns | -0.111 ns | -0.070 ns | -0.176 ns | -0.084 ns |
 
 ## X and timing violations
 
