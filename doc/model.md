@@ -96,11 +96,11 @@ The figures below come from `signoff sim signoff/butwing.toml model --corner C -
 
 | Corner | access_error_pct | Access, model | Access, transistors | Write, model | Write, transistors | CLK to Q, model | CLK to Q, transistors | Bench CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.43% | 0.780 ns | 0.791 ns | 0.144 ns | 0.144 ns | 1.760 ns | 1.771 ns | 1.2 min |
-| ss, 1.62 V, -40 C | 0.22% | 1.236 ns | 1.233 ns | 0.232 ns | 0.232 ns | 2.684 ns | 2.681 ns | 0.9 min |
-| ff, 1.98 V, 85 C | 1.75% | 0.581 ns | 0.591 ns | 0.105 ns | 0.105 ns | 1.345 ns | 1.356 ns | 1.0 min |
-| sf, 1.62 V, -40 C | 0.41% | 0.981 ns | 0.985 ns | 0.154 ns | 0.154 ns | 2.187 ns | 2.191 ns | 2.0 min |
-| fs, 1.62 V, 85 C | 1.61% | 1.014 ns | 1.031 ns | 0.218 ns | 0.218 ns | 2.241 ns | 2.258 ns | 1.5 min |
+| tt, 1.8 V, 27 C | 1.43% | 0.780 ns | 0.791 ns | 0.144 ns | 0.144 ns | 1.760 ns | 1.771 ns | 1.4 min |
+| ss, 1.62 V, -40 C | 0.22% | 1.236 ns | 1.233 ns | 0.232 ns | 0.232 ns | 2.684 ns | 2.681 ns | 1.1 min |
+| ff, 1.98 V, 85 C | 1.75% | 0.581 ns | 0.591 ns | 0.105 ns | 0.105 ns | 1.345 ns | 1.356 ns | 1.1 min |
+| sf, 1.62 V, -40 C | 0.41% | 0.981 ns | 0.985 ns | 0.154 ns | 0.154 ns | 2.187 ns | 2.191 ns | 1.4 min |
+| fs, 1.62 V, 85 C | 1.61% | 1.014 ns | 1.031 ns | 0.218 ns | 0.218 ns | 2.241 ns | 2.258 ns | 1.2 min |
 
 The read of a 1, from `make model-tables`, which runs the same bench with both polarities:
 
@@ -112,4 +112,4 @@ The read of a 1, from `make model-tables`, which runs the same bench with both p
 | sf | 0.932 ns | 0.944 ns | 1.3% |
 | fs | 0.963 ns | 0.990 ns | 2.7% |
 
-The read of a 0 is the slower one in the model and in the transistors at every corner, so the figure in CI is the same as with both polarities. The limit is 15% at every corner. The bitline term is where the model and the transistors part most. The equation gives 0.171 ns at tt where the replica's own bitline, from its RWL 50% to the trip, takes 0.166 ns, and 0.212 ns against 0.197 ns at sf. Most of the CPU is the transistor read, from 23 s at ss to 83 s at sf. The three block decks take 24 to 31 s and write_flip 5 s. The five corners sum to 6.6 CPU minutes.
+The read of a 0 is the slower one in the model and in the transistors at every corner, so the figure in CI is the same as with both polarities. The limit is 15% at every corner. The bitline term is where the model and the transistors part most. The equation gives 0.171 ns at tt where the replica's own bitline, from its RWL 50% to the trip, takes 0.166 ns, and 0.212 ns against 0.197 ns at sf. The five corners sum to 6.1 CPU minutes. The same bench on a busier machine took 0.9 to 2.0 minutes a corner (sf the longest), 6.6 in all. Most of it is the transistor read, from 23 s at ss to 83 s at sf, and at sf about 60 s of that is its operating point, which ngspice reaches only by gmin stepping. The three block decks take 24 to 31 s and write_flip 5 s.
