@@ -154,13 +154,20 @@ module butwing (
     logic        re_reg;
     logic        violation;
 
-    // A late change leaves the register bits that moved unknown, since either value can be caught.
+    // A change inside the window leaves the register bits that moved unknown, since either value
+    // can be caught. a_moved and d_moved gather the bits moved by changes close enough together to
+    // fall in one window.
+    logic [3:0]  a_seen = 'x, a_moved = 0;
+    logic [15:0] d_seen = 'x, d_moved = 0;
+
     always @(A) begin
         if (in_window($realtime, edge_time)) begin
             a_reg = unknown_where_moved({12'b0, a_reg}, {12'b0, A});
             violation = 1;
             $display("butwing: %t hold violation on A", $realtime);
         end
+        a_moved = ($realtime - a_changed < setup_ns + hold_ns ? a_moved : 4'b0) | moved(a_seen, A);
+        a_seen = A;
         a_changed = $realtime;
     end
     always @(D) begin
@@ -169,6 +176,8 @@ module butwing (
             violation = 1;
             $display("butwing: %t hold violation on D", $realtime);
         end
+        d_moved = ($realtime - d_changed < setup_ns + hold_ns ? d_moved : 16'b0) | moved(d_seen, D);
+        d_seen = D;
         d_changed = $realtime;
     end
     always @(WE) begin
@@ -193,11 +202,25 @@ module butwing (
         return ^value === 1'bx;
     endfunction
 
+    function automatic logic [15:0] moved(logic [15:0] earlier, logic [15:0] later);
+        logic [15:0] mask;
+        for (int i = 0; i < 16; i++)
+            mask[i] = earlier[i] !== later[i];
+        return mask;
+    endfunction
+
     function automatic logic [15:0] unknown_where_moved(logic [15:0] held, logic [15:0] now);
         for (int i = 0; i < 16; i++)
             if (held[i] !== now[i])
                 held[i] = 1'bx;
         return held;
+    endfunction
+
+    function automatic logic [15:0] unknown_in(logic [15:0] value, logic [15:0] mask);
+        for (int i = 0; i < 16; i++)
+            if (mask[i])
+                value[i] = 1'bx;
+        return value;
     endfunction
 
     // word read through an address that may hold X: bits on which every reachable word agrees
@@ -223,8 +246,8 @@ module butwing (
     endfunction
 
     // clock edges
-    // A rise from 0 to 1 starts an access. A move into or out of X or Z may or may not be an edge,
-    // so it is taken as an access with unknown WE and RE.
+    // A rise from 0 to 1 starts an access. A move from 0 into X or Z, or from X or Z to 1, may or
+    // may not be an edge.
     logic    clk_last = 1'b0;
     realtime fall_time = -1.0e9;
 
@@ -240,19 +263,31 @@ module butwing (
 
     task automatic start_access(bit clock_unknown);
         edge_time = $realtime;
-        a_reg = A;
-        d_reg = D;
-        we_reg = WE;
-        re_reg = RE;
         violation = 0;
 
+        // On an unknown clock each register may have kept its value or taken its input, so it is X
+        // where the two differ, and Q is X because no one can tell whether a read took place.
+        if (clock_unknown) begin
+            a_reg = unknown_where_moved({12'b0, a_reg}, {12'b0, A});
+            d_reg = unknown_where_moved(d_reg, D);
+            we_reg = unknown_where_moved({15'b0, we_reg}, {15'b0, WE});
+            re_reg = unknown_where_moved({15'b0, re_reg}, {15'b0, RE});
+            violation = 1;
+            $display("butwing: %t CLK is %b at an edge", $realtime, CLK);
+        end else begin
+            a_reg = A;
+            d_reg = D;
+            we_reg = WE;
+            re_reg = RE;
+        end
+
         if (in_window(a_changed, edge_time)) begin
-            a_reg = 'x;
+            a_reg = unknown_in({12'b0, a_reg}, {12'b0, a_moved});
             violation = 1;
             $display("butwing: %t setup violation on A", $realtime);
         end
         if (in_window(d_changed, edge_time)) begin
-            d_reg = 'x;
+            d_reg = unknown_in(d_reg, d_moved);
             violation = 1;
             $display("butwing: %t setup violation on D", $realtime);
         end
@@ -266,11 +301,6 @@ module butwing (
             violation = 1;
             $display("butwing: %t setup violation on RE", $realtime);
         end
-        if (clock_unknown) begin
-            we_reg = 1'bx;
-            re_reg = 1'bx;
-            $display("butwing: %t CLK is %b at an edge", $realtime, CLK);
-        end
         if (unknown({WE, RE}))
             $display("butwing: %t WE or RE is unknown at the clock edge", $realtime);
 
@@ -281,10 +311,10 @@ module butwing (
     endtask
 
     // write
-    // The registers are read at the wordline, after the hold window has closed. An unknown WE, A or
-    // D writes X into the bits it could have changed: every word the address can reach, in the
-    // unknown bits of D, or in all bits when WE is unknown. CLK falling before the cell has flipped
-    // leaves those words unknown too.
+    // The registers are read at the wordline, after the hold window has closed. When the write may
+    // or may not reach a word (WE or an address bit unknown, or CLK falling before the cell has
+    // flipped), that word keeps its bits where D agrees with it and is X where D would change it.
+    // X bits of D are written as X.
     task automatic write_cycle(realtime started);
         logic [3:0]  address;
         logic [15:0] data;
@@ -309,7 +339,7 @@ module butwing (
                 if (enable === 1'b1 && !unknown(address))
                     mem[row] = data;
                 else
-                    mem[row] = unknown_where_moved(mem[row], enable === 1'b1 ? data : ~mem[row]);
+                    mem[row] = unknown_where_moved(mem[row], data);
             end
         last_write_addr = address;
         -> write_done;
