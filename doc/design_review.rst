@@ -54,7 +54,7 @@ Findings of the plan's review
      - Once the bitcell is drawn, the macro, power and leakage rows, defined on the schematic, run with extracted bitcells, and a leakage row moved to the array's configuration would leave the locked row without a bench.
      - moderate
      - The locked rows stay in signoff/butwing.toml with their benches, and their figures say they come from extracted bitcells in a SPICE array. The array's own configuration gets a leakage row of its own.
-     - not built yet: the layouts are on the pending list
+     - signoff/butwing.toml with bitcell8t's layout key; signoff/array16x16.toml with its leakage row; the README and the datasheet name each figure's netlist
    * - 9
      - The RBL keeper had no gate signal in rbl_precharge, and is needed only when CLK stops high during a read.
      - minor
@@ -87,7 +87,7 @@ Cases of the second reading
      - Port setup, hold and CLK-to-Q are neither defined nor tested, so a controller whose address changes 0.2 ns after the edge can meet an internal clock that arrives 0.4 ns late.
      - moderate
      - Port setup, hold and CLK-to-Q are to be measured at each corner, the macro bench run at those input limits, and the figures given to the model and the controller's flow.
-     - not built yet: on the pending list with the model and the March C- controller
+     - port_timing rows (setup_time, hold_time) and clock_to_q at every corner; the macro bench driven by kit dfxtp_1 registers; the model's table and the controller's flow take the figures
    * - 3
      - No bench checks that Q holds in write, idle and WE = RE = 1 cycles, so a replica gated by NOT WE alone loses the word after an idle cycle.
      - moderate
@@ -161,7 +161,7 @@ The first cut was read and simulated as at a design review, with the read and wr
    * - 21
      - The macro, leakage, sram6t and control benches were not run at the crossings, and the hold race at ff, -40 C, 1.98 V was not among them.
      - minor
-     - Run and recorded (make crossings). The macro at ff, -40 C, 1.98 V passed on the earlier design, and its rerun on the current one did not finish within the bench's 45-minute limit on a loaded machine, so that case stays on the open list.
+     - Run and recorded (make crossings). The macro at ff, -40 C, 1.98 V passed on the earlier design and again on the current one (0 errors).
      - doc/crossings.md
 
 Findings of the updated plan's review
@@ -200,7 +200,7 @@ Findings of the updated plan's review
      - A model with only the macro's ports shows CLK to Q, and a replica term from the dummy RWL to SE counts the bitline twice.
      - moderate
      - The model exposes its RWL event and starts its replica term at the replica's sense output.
-     - not built yet: the model is on the open list
+     - model_access_agreement at every corner (the model bench), and replica_tracks_bitline with its planted fault (a second replica cell)
    * - 27
      - Mirrored rows give eight separate VDD rails, which LVS reports open unless they are strapped.
      - moderate

@@ -114,6 +114,12 @@ The read of a 1, from `make model-tables`, which runs the same bench with both p
 
 The read of a 0 is the slower one in the model and in the transistors at every corner, so the figure in CI is the same as with both polarities. The limit is 15% at every corner. The bitline term is where the model and the transistors part most. The equation gives 0.171 ns at tt where the replica's own bitline, from its RWL 50% to the trip, takes 0.166 ns, and 0.212 ns against 0.197 ns at sf. The five corners sum to 6.1 CPU minutes. The same bench on a busier machine took 0.9 to 2.0 minutes a corner (sf the longest), 6.6 in all. Most of it is the transistor read, from 23 s at ss to 83 s at sf, and at sf about 60 s of that is its operating point, which ngspice reaches only by gmin stepping. The three block decks take 24 to 31 s and write_flip 5 s.
 
+## Replica tracking
+
+The model takes the real column's bitline for the replica's, because SE is timed by the replica. The bench prints both, the equation's bitline term (model_bitline_ns) and the replica's own, from its RWL 50% to its RBL at the trip (replica_bitline_ns), and their difference as replica_tracking_pct, which the row replica_tracks_bitline holds to at most 15% at every corner. On the design it is 0.2% (fs) to 7.1% (sf) in the runs above.
+
+The planted circuit fault for the model (tests/faults/replica_two_cells.patch) puts a second replica cell on the dummy RBL. The dummy bitline then reaches the trip 41% sooner than the real one at ff and 37% sooner at sf (`signoff sim signoff/butwing.toml model --corner C` on a patched copy), so replica_tracks_bitline fails, while the access error only grows to 6.5% and 5.8%.
+
 ## Tests
 
 tests/model.test holds the bench's measurements to known answers: crossings of a ramp each way, the trip of a clipped linear inverter (0.9 V), the harmonic mean of a current proportional to voltage (100 uA / ln 3, where a plain mean would give 100 uA), a 20 fF ramp with a keeper current to subtract, the wordline lag of a late step and of a ramp (half its length), the setup bound in both orders and with a stray pass, the .ic levels of a read of either polarity, and the table text. A current or charge of the wrong sign, a garbled or unknown .ic value, a missing figure and a transistor figure of zero each fail with their own message. tests/model_sv.test compiles the model in Icarus, checks the equation on round figures (tests/cases/model_table_good.txt gives 0.620 ns and 0.600 ns), runs tests/cases/model_rules_tb.sv for the rules above, and checks that a missing table, a missing or unknown parameter and a line with a unit after its value each stop the model with their own message.
