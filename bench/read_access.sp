@@ -13,6 +13,10 @@ read_access: critical column and row through control and the decoder, read of a 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 
+* KLU is set on the netlist because reset brings back the netlist's options, and the default sparse
+* solver spends most of each operating point clamping the .ic nodes.
+.option klu
+
 * clock and inputs: a read of row 15, whose far-end cell sits at the far end of RWL and RBL
 Vclk clk_in 0 pwl(0 0 {tclk} 0 {tclk+edge} {vdd} {tfall} {vdd} {tfall+edge} 0)
 Xbufclk clk_in 0 0 vio vio clk sky130_fd_sc_hd__buf_4
@@ -64,7 +68,6 @@ Xtrip tripin vdd tripq vdd 0 read_sense
 .control
 save v(tripin) v(xtrip.so) v(clk) v(q15) v(xdut.xarray.rwl_15_15) v(xdut.se3) v(xdut.rbl15) v(xdut.xcolumn15.xsense.so) v(xdut.pchb3) v(xdut.xarray.rbl_15_15) v(xdut.xcolumn15.xsense.lb) v(xdut.xarray.qb_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.q_15_15) v(xdut.xcolumn15.xsense.lf) v(q15) v(xdut.xarray.q_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.q_15_12)
 save v(xdut.xarray.qb_15_13) v(xdut.xarray.q_15_14) v(xdut.xarray.qb_15_15) v(xdut.xarray.q_0_15) v(xdut.xarray.q_1_15) v(xdut.xarray.q_2_15) v(xdut.xarray.q_3_15) v(xdut.xarray.q_4_15) v(xdut.xarray.q_5_15) v(xdut.xarray.q_6_15) v(xdut.xarray.q_7_15) v(xdut.xarray.q_8_15) v(xdut.xarray.q_9_15) v(xdut.xarray.q_10_15) v(xdut.xarray.q_11_15) v(xdut.xarray.q_12_15) v(xdut.xarray.q_13_15) v(xdut.xarray.q_14_15) v(xdut.xarray.qb_0_15) v(xdut.xarray.qb_1_15) v(xdut.xarray.qb_2_15) v(xdut.xarray.qb_3_15) v(xdut.xarray.qb_4_15) v(xdut.xarray.qb_5_15) v(xdut.xarray.qb_6_15) v(xdut.xarray.qb_7_15) v(xdut.xarray.qb_8_15) v(xdut.xarray.qb_9_15) v(xdut.xarray.qb_10_15) v(xdut.xarray.qb_11_15) v(xdut.xarray.qb_12_15) v(xdut.xarray.qb_13_15) v(xdut.xarray.qb_14_15)
-option klu
 let half = vsup/2
 let high = 0.9*vsup
 let low = 0.1*vsup
