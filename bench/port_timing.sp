@@ -6,7 +6,7 @@ port_timing: setup and hold of A, D, WE and RE at control's input registers with
 .param t1_d=1n t2_d=3n t3_d=9n
 .param t1_we=1n t2_we=3n t3_we=9n
 .param t1_re=1n t2_re=3n t3_re=9n
-.csparam vsup={vdd} e2c={e2} e3c={e3} tstopc={tstop}
+.csparam vsup={vdd} e2c={e2} e3c={e3} tstopc={tstop} edgec={edge}
 
 .include ../spice/control.spice
 
@@ -123,7 +123,6 @@ Xwrite15 dcol15 0 wbl15 wblb15 vdd 0 write_driver
 
 .control
 save v(clk) v(a0) v(d15) v(we) v(re) v(ar0) v(ar1) v(ar2) v(ar3) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dr7) v(dr8) v(dr9) v(dr10) v(dr11) v(dr12) v(dr13) v(dr14) v(dr15) v(wer) v(rer)
-option klu
 let half = vsup/2
 let high = 0.9*vsup
 let low = 0.1*vsup
@@ -166,6 +165,9 @@ foreach mode 0 1
         let probe_$var = fail_$var
       end
     end
+
+    * Each source's PWL is altered in place. alterparam would need a reset, which sets the whole
+    * netlist up again and took as long as the transient.
     foreach class a d we re
       let t1 = e2c - probe_{$class}2
       let t2 = e3c - probe_{$class}3
@@ -175,11 +177,11 @@ foreach mode 0 1
         let t2 = e2c + probe_{$class}2
         let t3 = e3c + probe_{$class}3
       end
-      alterparam t1_$class = $&t1
-      alterparam t2_$class = $&t2
-      alterparam t3_$class = $&t3
+      let p1 = t1 + edgec
+      let p2 = t2 + edgec
+      let p3 = t3 + edgec
+      alter @v{$class}[pwl] = [ 0 0 $&t1 0 $&p1 $&vsup $&t2 $&vsup $&p2 0 $&t3 0 $&p3 $&vsup ]
     end
-    reset
     tran 20p $&tstopc
     meas tran clock2 when v(clk)=$&half rise=2
     meas tran clock3 when v(clk)=$&half rise=3
