@@ -169,8 +169,12 @@ puts $channel "tran $step [nanoseconds [expr {[pattern::edge 0] - 0.5e-9}]] uic"
 puts $channel [join $checks \n]
 puts $channel "destroy all\ndelete all"
 
+# Device bypass skips the evaluation of a device whose terminal voltages have not moved since the
+# last iteration, which is most of the array in any cycle. It takes over a quarter off the run at ss.
+# It is set after the state check, which then reads the same levels as without it.
 puts $channel "\n* the whole pattern"
-puts $channel "save v(clk) v(we) [join $probes { }] i(vdd)
+puts $channel "option bypass=1
+save v(clk) v(we) [join $probes { }] i(vdd)
 tran $step [nanoseconds $stop] uic
 meas tran supply_current avg i(vdd) from=$from to=$to
 let power_mw = -supply_current * supply * 1e3
