@@ -98,6 +98,11 @@ put $save
 put "+ [join [lmap w $wwl {format v(%s) $w}] " "]"
 put "+ [join [lmap w $rwl {format v(%s) $w}] " "]"
 put "set filetype=ascii"
+
+# Only the addressed row's driver and the predecoders switch in a cycle, so device bypass, which
+# skips a device whose terminal voltages have not moved, takes a quarter off the run.
+put "option klu"
+put "option bypass=1"
 put "tran 50p [format %gn $stop]"
 put "write row_decoder.raw"
 put ".endc"
