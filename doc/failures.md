@@ -48,6 +48,9 @@ The replica's dummy RWL had its own driver on a gate of its own, lighter loaded 
 ### Trip sweep of the whole read_access bench was slow
 Once read_access held control and the decoder, its DC sweep of the spare sense solved the whole bench at every point with gmin stepping and took longer than both transients. The spare sense is now ramped slowly inside each transient, down in the read of a 0 and up in the read of a 1, and trip_v is the mean of the two crossings. At ss (`signoff sim signoff/butwing.toml read_access --corner ss`, schematic) it reads 0.7821 V against 0.7832 V from the DC sweep at -40 C, and 0.8536 V against 0.8557 V at 85 C. A run at both temperatures takes about 2 minutes, as before.
 
+### read_access solved with Sparse after its reset
+The read_access deck set `option klu` in its control block, but `reset` before each of its two transients brings back the netlist's options, so both ran on Sparse. Sparse spends most of the operating point clamping the .ic nodes (10 s of a 14 s analysis at ss, -40 C). The deck now sets `.option klu` on the netlist. The figures moved by at most 1.6 ps at ss and ff, and a run at ss took 117 s of CPU for both temperatures against 171 s before.
+
 ### Bench nodes named like control variables
 read_access tied its inputs to nodes named high and low, which are also the names of its threshold vectors. After each transient the node vectors shadowed them, and every state check failed. The tie nodes are now tiehigh and tielow.
 
@@ -67,6 +70,9 @@ The first port_timing runs (`signoff sim signoff/butwing.toml port_timing`, sche
 
 ### Port timing search lost its state between runs
 In the first port_timing deck the clock-to-Q of each register was stored with `let` after the reference transient, so it lived in that transient's plot, and the next run's checks read nothing. Vectors that a search keeps must exist in the constant plot before the first analysis, so they are created at the top of the control block.
+
+### Port timing reset the netlist before every transient
+The setup and hold searches moved the input edges with `alterparam`, which takes effect only after a `reset`, and each reset set the whole netlist up again before the next of 21 transients. The same `reset` also dropped `option klu`, so every transient ran on Sparse. The deck now alters each input source's PWL in place and runs with Sparse, as it always did. The figures are unchanged at ss and ff, and a run at ss took 150 s of CPU against 186 s before.
 
 ### write_flip flagged every cell of the far column as unset
 The first tt run failed 45 state checks on the 15 cells that share the far column with the written row. The cells held their data. The expected-bit vector of the checks had the wrong parity for that column. It was fixed, and the same checks catch the unwritable cell of tests/cases/write_flip_stuck.sp.
