@@ -154,6 +154,14 @@ foreach bit 0 1
     if margin le 0
       echo "Error: SE rose $&margin ns before the sense output settled"
     end
+
+    * read waveform for the datasheet's plot
+    let rwl = v(xdut.xarray.rwl_15_15)
+    let rbl = v(xdut.rbl15)
+    let se = v(xdut.se3)
+    let q = v(q15)
+    set filetype=ascii
+    write read_one.raw rwl rbl se q
     set access_one = "$&access"
     set se_to_q_one = "$&setoq"
     set clock_to_q_one = "$&clocktoq"

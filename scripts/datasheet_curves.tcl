@@ -93,8 +93,8 @@ set corner ss_temp_-40
 set path [file join $spec read_access $corner read_one.raw]
 set plot [rawfile::read_last $path]
 set rows {}
-foreach time [rawfile::vector $plot time] rwl [rawfile::vector $plot rwl] rbl [rawfile::vector $plot rbl] \
-        se [rawfile::vector $plot se] q [rawfile::vector $plot q] {
+foreach time [rawfile::vector $plot time] rwl [rawfile::vector $plot v(rwl)] rbl [rawfile::vector $plot v(rbl)] \
+        se [rawfile::vector $plot v(se)] q [rawfile::vector $plot v(q)] {
     lappend rows [list $time $rwl $rbl $se $q]
 }
 write_table [file join $out read_waveform.csv] {time_s rwl_v rbl_v se_v q_v} $rows

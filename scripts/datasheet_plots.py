@@ -73,7 +73,7 @@ def read_waveform(tables, out, run):
     for key, label in (("rwl_v", "RWL, far-end cell"), ("rbl_v", "RBL at the sense"),
                        ("se_v", "SE, far column"), ("q_v", "Q pin")):
         axes.plot(time, [float(r[key]) for r in rows], label=label)
-    axes.set_xlim(0.5, 7.5)
+    axes.set_xlim(0.5, 9.0)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
     axes.set_title("Read of a 1 at the far-end cell, ss, -40 C, 1.62 V\n"
