@@ -67,7 +67,7 @@ The couplings are idempotent, and each victim lies in a different word from its 
 
 `signoff sim signoff/butwing.toml bist --corner tt` (Icarus, the model with its typical table) printed `failures = 0`: both clean runs passed, and each of the nine faults was caught at the word and bit above.
 
-`make bist-corners` runs the same testbench with each of the five corner tables (model/tables/CORNER.txt), outside CI, and fails when a table is missing or a run has failures. Only the typical table exists so far, so it passes at tt and fails at ss, ff, sf and fs for want of their tables.
+`make bist-corners` runs the same testbench with each of the five corner tables (model/tables/CORNER.txt), outside CI, and fails when a table is missing or a run has failures. With the five tables that `make model-tables` wrote, it printed `failures = 0` at tt, ss, ff, sf and fs.
 
 The planted logic fault (tests/faults/march_down_order.patch) drives the word index straight onto A, so the two down elements run up. March C- then misses the couplings that only a descending pass shows, and on a patched copy `signoff sim signoff/butwing.toml bist --corner tt` printed `failures = 2`.
 
