@@ -15,9 +15,12 @@ if {![file isdirectory $folder]} {
     exit 1
 }
 
+# A run folder sits at spec/BENCH/CORNER and holds run.log (a deck) or command.log (a command bench).
+# A planted fault's own run.log spans its whole nested signoff run, whose runs are counted in its spec/.
 proc run_folders {folder} {
     set found {}
-    if {[file exists [file join $folder run.log]]} {
+    if {[file tail [file dirname [file dirname $folder]]] eq "spec" &&
+            ([file exists [file join $folder run.log]] || [file exists [file join $folder command.log]])} {
         lappend found $folder
     }
     foreach child [glob -nocomplain -types d -directory $folder *] {
@@ -38,7 +41,11 @@ proc span {path} {
 
 # Seconds of a run and its post, and ngspice's peak size in MB or ""
 proc run_time {run} {
-    set seconds [span [file join $run run.log]]
+    set log [file join $run run.log]
+    if {![file exists $log]} {
+        return [list [span [file join $run command.log]] ""]
+    }
+    set seconds [span $log]
     if {[file exists [file join $run post.log]]} {
         set seconds [expr {$seconds + [span [file join $run post.log]]}]
     }
@@ -52,11 +59,10 @@ proc run_time {run} {
 
 set runs [run_folders $folder]
 if {[llength $runs] == 0} {
-    puts stderr "cpu_sum: no run.log under $folder"
+    puts stderr "cpu_sum: no run.log or command.log under a spec folder of $folder"
     exit 1
 }
 
-# A run folder sits at spec/BENCH/CORNER under the signoff run's folder.
 set benches [dict create]
 foreach run $runs {
     lassign [run_time $run] seconds peak
