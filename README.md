@@ -138,7 +138,7 @@ These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 56 s of
 
 ## Set-up and tests
 
-The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Netgen, KLayout, Tcl 8.6 with tcltest, make, and `signoff`, the sign-off command installed on the project's machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
+The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), Yosys, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME` (platform sky130hd), Tcl 8.6 with tcltest, make, and `signoff`, the sign-off command installed on the project's machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
 
 Build everything and run the macro's main bench at the typical corner:
 
@@ -152,7 +152,7 @@ Build everything and run the tests, which is what CI runs (.ci/run installs what
 make test
 ```
 
-`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and CI does not draw them. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
+`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and the datasheet's plots need matplotlib, which `make plots RUN=build/signoff/butwing` installs into a virtual environment under build/ from PyPI before it draws them from a whole run's folders. CI draws neither. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
 
 ## CI and run times
 
