@@ -44,11 +44,13 @@ The macro has no feedback amplifier and no self-biased block (the bitcell, the s
 
 ## Results
 
-The figures below come from `signoff run` in .ci/run on a clean clone of commit 7bea0a3 (`make test`), read from its run folders, unless a row or paragraph says otherwise. That run had passed the test suite (101 passed, 0 failed), ended signoff/bitcell8t.toml and signoff/array16x16.toml in SIGNOFF PASS, and finished every bench of signoff/butwing.toml, the macro at all five corners included, and then failed its planted-fault check, because the read_access fault voids its runs rather than moving a figure. That fault is now off the faults check and on the open list, and this change has not been through CI yet, so no verdict, wall time or CPU sum is recorded here. The bitcell is drawn, and signoff/butwing.toml gives bitcell8t its layout key, so every bench there simulates the cell that Magic extracts from the layout (capacitance only). The column "Netlist" says what each figure stands on:
+The figures below come from `signoff run` in .ci/run on a clean clone of commit ffd1aef (`make test`) with an empty HOME, read from its run folders, unless a row or paragraph says otherwise. That run passed the test suite (147 passed, 0 failed) and ended all three configurations in SIGNOFF PASS, with every row of signoff/butwing.toml met at every corner and the three planted faults of that configuration caught. The bitcell is drawn, and signoff/butwing.toml gives bitcell8t its layout key, so every bench there simulates the cell that Magic extracts from the layout (capacitance only). The column "Netlist" says what each figure stands on:
 - extracted cell: one extracted bitcell8t in its bench;
 - extracted cells, SPICE periphery: the critical row and column of extracted cells (bench/critical_array.spice, the other rows and columns lumped), driven by the periphery's schematics with estimated wire loads;
 - extracted bitcells in a SPICE array: spice/array16x16.spice with 256 extracted cells and the periphery's schematics with estimated wire loads;
-- extracted array: the whole array extracted flat, in signoff/array16x16.toml.
+- extracted array: the whole array extracted flat, in signoff/array16x16.toml;
+- model: model/butwing.sv in Icarus, with the table that the same run's block simulations wrote;
+- logic: rtl/march_c.sv in Icarus or through the OpenROAD flow.
 
 signoff's own table labels the rows of signoff/butwing.toml "met on the schematic", because that configuration is of kind models and keeps the periphery schematic; each run's cells.spice shows that its bitcell8t is the extracted one.
 
@@ -56,19 +58,45 @@ signoff's own table labels the rows of signoff/butwing.toml "met on the schemati
 |---|---|---|---|---|
 | Hold SNM at 1.62 V, mean - 3 sigma of 40 mismatch samples | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
 | Halving spot current at VDD, worst location | at least 10 uA (stretch 25 uA) | 39.1 uA | ss, -40 C, n-source | extracted cell |
+| 6T read-selected halving current (printed, no limit) | | 2.6 uA | sf, n-source | bitcell6t schematic |
 | Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.233 ns | ss, -40 C | extracted cells, SPICE periphery |
 | Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.285 ns | ss, -40 C | extracted cells, SPICE periphery |
-| Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt (`signoff sim signoff/butwing.toml macro --corner tt` on commit 8b46bd1's design) | extracted bitcells in a SPICE array |
-| Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at all five corners | CI run of 7bea0a3 | extracted bitcells in a SPICE array |
+| Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt | extracted bitcells in a SPICE array |
+| Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at all five corners | | extracted bitcells in a SPICE array |
 | Array standby leakage at ff, 1.98 V, 85 C | at most 2.5 uA | 0.180 uA | ff | extracted bitcells in a SPICE array |
 | Array standby leakage, whole extracted array (signoff/array16x16.toml) | at most 2.5 uA | 0.180 uA | ff | extracted array |
 | Hold SNM of the extracted cell alone (signoff/bitcell8t.toml) | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
-| Average supply power at 100 MHz | at most 0.6 mW | 0.404 mW | tt, same run as the tt macro row | extracted bitcells in a SPICE array |
+| Average supply power at 100 MHz | at most 0.6 mW | 0.404 mW | tt | extracted bitcells in a SPICE array |
 | Hold SNM at 1.4 V, mean - 3 sigma (stretch) | at least 200 mV | 504.3 mV | tt | extracted cell |
-| Model read access against transistors | within 15% | not built | | |
-| March C- controller: bench, reset, routing, slack | | not built | | |
+| Model read access against the transistors, RWL 50% to Q 50% | within 15% | 1.75% | ff | model against extracted cells, SPICE periphery |
+| March C- testbench against the model, wrong verdicts | 0 | 0 | tt table | logic, model |
+| March C- reset test, unknown output bits | 0 | 0 | | logic |
+| March C- flow, routing violations | 0 | 0 | | logic, sky130_fd_sc_hd |
+| March C- flow, worst setup slack, slow and fast with 5% derate | at least 0 | 3.368 ns | slow | logic, sky130_fd_sc_hd |
+| March C- flow, worst hold slack, slow and fast with 5% derate | at least 0 | 0.233 ns | fast | logic, sky130_fd_sc_hd |
 
-The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side. The 8T figures are from the extracted cell, the 6T ones from the bitcell6t schematic, which is not drawn.
+The flow's slacks are from `signoff sim signoff/butwing.toml bist_flow --corner tt` on the final constraints, which take the macro's worst CLK-to-Q and setup from this CI run rounded up (2.682 ns and 0.294 ns). The CI run itself used 2.680 ns and 0.293 ns and gave 3.414 ns and 0.234 ns.
+
+The project's own rows, which hold the design's timing rules and its own checks, were met at every corner in the same run:
+
+| Row | Bench | Limit | Worst figure |
+|---|---|---|---|
+| precharge_after_rwl: far-end RWL below 10% to PCHB below 90% | control | at least 0.05 ns | 0.095 ns (ff) |
+| write_window_after_we: registered WE settled to the write window | control | at least 0.05 ns | 0.148 ns (ff) |
+| wlen_after_we: registered WE settled to WLEN | control | at least 0.05 ns | 0.137 ns (ff) |
+| write_release_after_wwl: far-end WWL below 10% to WDEN release | control | at least 0.05 ns | 0.172 ns (ff) |
+| sense_before_se: sense output settled to SE | control | at least 0.1 ns | 0.228 ns (ff) |
+| read_sense_before_se: the same in read_access, both temperatures | read_access | at least 0.1 ns | 0.216 ns (ff, -40 C) |
+| write_bitlines_held: lowest WBL or WBLB in read and idle cycles | control | at most 160 mV below VDD | 77.6 mV (sf) |
+| control_function, decoder_function: errors | control, row_decoder | 0 | 0 |
+| setup_time at the pins | port_timing | at most 0.5 ns | 0.293 ns (sf) |
+| hold_time at the pins | port_timing | at most 0.1 ns | -0.035 ns (ff) |
+| clock_to_q, both temperatures | read_access | at most 4.5 ns | 2.681 ns (ss, -40 C) |
+| keeper_holds_rbl: RBL droop with CLK high for 200 ns in a read of a 0 | keeper | at most 100 mV | 0.021 mV (sf, 85 C) |
+| keeper_settled: RBL drift over the last 100 ns | keeper | within 1 mV/us | 0 |
+| replica_tracks_bitline: replica's bitline time against the model's | model | at most 15% | 7.1% (sf) |
+
+The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side. The 8T figures are from the extracted cell, the 6T ones from the bitcell6t schematic, which is not drawn. doc/datasheet.md gives every location.
 
 | Corner | 8T hold SNM at 1.62 V, mean - 3 sigma | 8T spot-free hold SNM | 8T halving current, worst location | 6T read SNM | 6T halving current, worst location |
 |---|---|---|---|---|---|
@@ -80,29 +108,44 @@ The 8T hold figures sit beside the 6T cell's read-selected figures below, per co
 
 The decoupled read port is what the comparison shows. At ss the 6T cell's read margin halves at 3.2 uA, while the 8T cell holding its data needs 39.1 uA, and at sf the ratio is 2.6 uA against 105.6 uA.
 
-| Corner | Read access at -40 C / 85 C | CLK to Q at -40 C / 85 C | Slowest write flip of 40 samples at -40 C / 85 C |
-|---|---|---|---|
-| tt | 0.784 / 0.798 ns | 1.744 / 1.792 ns | 0.170 / 0.180 ns |
-| ss | 1.233 / 1.190 ns | 2.680 / 2.612 ns | 0.285 / 0.284 ns |
-| ff | 0.563 / 0.591 ns | 1.287 / 1.356 ns | 0.116 / 0.126 ns |
-| sf | 0.985 / 0.906 ns | 2.191 / 2.039 ns | 0.194 / 0.180 ns |
-| fs | 1.025 / 1.031 ns | 2.229 / 2.258 ns | 0.265 / 0.276 ns |
+| Corner | Read access at -40 C / 85 C | CLK to Q at -40 C / 85 C | Slowest write flip of 40 samples at -40 C / 85 C | Model against transistors |
+|---|---|---|---|---|
+| tt | 0.784 / 0.798 ns | 1.744 / 1.792 ns | 0.170 / 0.180 ns | 1.43% |
+| ss | 1.233 / 1.190 ns | 2.681 / 2.612 ns | 0.285 / 0.284 ns | 0.22% |
+| ff | 0.563 / 0.591 ns | 1.287 / 1.356 ns | 0.116 / 0.126 ns | 1.75% |
+| sf | 0.985 / 0.906 ns | 2.191 / 2.039 ns | 0.194 / 0.180 ns | 0.41% |
+| fs | 1.025 / 1.031 ns | 2.229 / 2.258 ns | 0.265 / 0.276 ns | 1.61% |
 
 | Corner | Setup | Hold | Precharge after RWL | Write window after WE | Write release after WWL | SE margin | WBL droop |
 |---|---|---|---|---|---|---|---|
 | tt | 0.171 ns | -0.052 ns | 0.153 ns | 0.178 ns | 0.254 ns | 0.286 ns | 67.1 mV |
 | ss | 0.288 ns | -0.067 ns | 0.292 ns | 0.241 ns | 0.436 ns | 0.419 ns | 62.4 mV |
-| ff | 0.128 ns | -0.035 ns | 0.095 ns | 0.148 ns | 0.172 ns | 0.228 ns | 74.1 mV |
-| sf | 0.293 ns | -0.129 ns | 0.261 ns | 0.189 ns | 0.386 ns | 0.357 ns | 77.5 mV |
-| fs | 0.216 ns | -0.055 ns | 0.163 ns | 0.222 ns | 0.280 ns | 0.355 ns | 44.6 mV |
+| ff | 0.128 ns | -0.035 ns | 0.095 ns | 0.148 ns | 0.172 ns | 0.228 ns | 74.0 mV |
+| sf | 0.293 ns | -0.129 ns | 0.261 ns | 0.189 ns | 0.386 ns | 0.357 ns | 77.6 mV |
+| fs | 0.216 ns | -0.055 ns | 0.163 ns | 0.222 ns | 0.280 ns | 0.355 ns | 44.7 mV |
 
-The control gaps at tt, ss and ff are from the CI run of 7bea0a3, at sf and fs from `signoff sim signoff/butwing.toml control --corner C` on the same design. Setup and hold are from `signoff sim signoff/butwing.toml port_timing --corner C` on control as it now stands (the bench holds no bitcell). Setup and hold are measured on control's input registers with their clock buffer and real loads (bench port_timing), CLK to Q on the read path of read_access with control and the decoder in front. The control bench drives a write, a read right after it and an idle cycle through the whole top with the critical row and column, and its gaps are held to rows of the project's own (at least 0.05 ns, SE margin at least 0.1 ns, droop at most 160 mV). The row decoder's bench writes and reads every address, and its own row counts wrong, overlapping or glitching wordlines (0 at every corner).
+Setup and hold are measured on control's input registers with their clock buffer and real loads (bench port_timing, which holds no bitcell), CLK to Q on the read path of read_access with control and the decoder in front. The control bench drives a write, a read right after it and an idle cycle through the whole top with the critical row and column. The row decoder's bench writes and reads every address, and its own row counts wrong, overlapping or glitching wordlines.
 
 The macro bench drives every input from a kit dfxtp_1 register on the bench clock, so the launch follows the corner and the macro's hold is exercised at every corner. Each Q pin is loaded by a kit buf_1 rather than a register, because 16 more registers would take a run past 3.5 GB. The bench writes the checkerboard and reads it back word by word, then the same with its inverse, then writes every word with its own address in each nibble and reads all 16. It ends with a read of mixed data, an idle cycle, a WE = RE = 1 write, another idle cycle and a read-back. Errors count every wrong bit of every read, a second change of Q within a read cycle, and any change of Q in a write, idle or WE = RE = 1 cycle. Power is averaged over the 64 alternating write and read cycles.
 
-The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times 256 (about 90% at ff), and the periphery's own standby current (5.8 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
+The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times 256 (89.9% at ff), and the periphery's own standby current (6.0 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
 
-The open list (signoff/pending) holds the model, the March C- controller, their two planted faults, the planted read_access fault (its runs stop with errors, which signoff does not count as a catch), the datasheet, and the macro's rerun at fast and cold with high supply on the current design (doc/crossings.md).
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy, and each was caught in the CI run of ffd1aef.
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| replica_unloaded.patch: the replica column without its dummy row and column, so SE runs ahead of a real read | butwing | read_sense_before_se, SE margin 0.017 to 0.040 ns against at least 0.1 ns |
+| replica_two_cells.patch: a second replica cell on the dummy RBL, so the replica no longer tracks the real bitline | butwing | replica_tracks_bitline on the model bench (37% at sf, 41% at ff against at most 15%) |
+| march_down_order.patch: the down elements of March C- run up | butwing | bist_bench, 2 faults missed |
+| pass_gate_contact.patch: the WBLB pass gate's poly contact left out of the bitcell layout | bitcell8t | LVS |
+
+tests/faults/read_output_polarity.patch, which puts the Q buffer on the latch's feedback node, is kept as a listed miss: every read_access run stops with its own Error lines under it, and signoff counts a run that gives no value as no catch.
+
+## Open list
+
+signoff/pending holds no part of the specification as not built. It lists the read_output_polarity fault above as a miss, and the CI CPU budget of the plan, which is not met (see below).
 
 ## Layout
 
@@ -156,18 +199,36 @@ make test
 
 ## CI and run times
 
-CI runs the tcltest suite and then `signoff run` on the three configurations, and ends by printing the CPU minutes of every simulation run under build/signoff (`make cpu`, scripts/cpu_sum.tcl, which takes each run from the creation of its run.log to its last write, because neither signoff nor ngspice writes a CPU time into a run folder). The CI run of 7bea0a3 on a clean clone had not finished when this was written, so its wall time and its CPU sum are not recorded yet. The plan holds CI under 180 CPU minutes, and the estimate from the benches' own runs is about 186 to 190 (write_flip about 33, the five macro runs about 75 to 80, port_timing about 14, control about 10, row_decoder about 9, read_access and its planted fault about 24, the mismatch rows and the two drawn configurations the rest), so that budget is not shown to be met.
+CI runs the tcltest suite and then `signoff run` on the three configurations, and ends by printing the CPU minutes of every simulation run under build/signoff (`make cpu`, scripts/cpu_sum.tcl, which takes each run from the creation of its run.log or command.log to its last write, because neither signoff nor ngspice writes a CPU time into a run folder). The CI run of ffd1aef on a clean clone took 2,239 s of wall time on 8 cores and summed 222.1 CPU minutes. The plan holds CI under 180 CPU minutes, so that budget is not met, and it stands on the open list.
 
-Each macro run holds about 3.36 GB in ngspice (`signoff sim signoff/butwing.toml macro --corner tt`, 0 errors, 0.404 mW), almost all of it in the kit's per-instance model cards, not in saved vectors. The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| macro | 5 | 88.5 |
+| write_flip | 400 | 36.0 |
+| read_access, with its planted fault | 20 | 22.2 |
+| model, with its planted fault | 10 | 16.5 |
+| port_timing | 5 | 16.1 |
+| control | 5 | 10.8 |
+| hold_snm (butwing and bitcell8t) | 440 | 7.6 |
+| row_decoder | 5 | 6.9 |
+| sram6t, breakdown | 10 | 10.9 |
+| leakage, keeper, bist, bist_reset, bist_flow and the rest | 19 | 6.6 |
+
+The macro, read_access, write_flip, port_timing, control and row_decoder benches were trimmed from a measured 266 CPU minutes (the CI run of 7bea0a3, on a loaded machine) by their solver settings (KLU kept across each reset, input edges moved without a reset) and device bypass, with every figure kept within 1 ps or 0.1%. Larger time steps and looser tolerances were tried and dropped, because they moved figures by 5 to 380 ps. What is left would need fewer runs or shorter patterns, which would drop coverage.
+
+Each macro run holds 3.29 GB in ngspice, the largest of any run, almost all of it in the kit's per-instance model cards, not in saved vectors. The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
 
 | Run, on the current design | Bit errors | Average power |
 |---|---|---|
-| tt, 1.8 V, 27 C (CI run of 7bea0a3) | 0 of 50 reads | 0.404 mW |
-| ss, 1.62 V, -40 C (CI run of 7bea0a3) | 0 of 50 reads | 0.310 mW |
-| ff, 1.98 V, 85 C (CI run of 7bea0a3) | 0 of 50 reads | 0.576 mW |
-| fs, 1.62 V, 85 C (CI run of 7bea0a3) | 0 of 50 reads | 0.353 mW |
-| sf, 1.62 V, -40 C (CI run of 7bea0a3) | 0 of 50 reads | 0.299 mW |
+| tt, 1.8 V, 27 C | 0 of 50 reads | 0.404 mW |
+| ss, 1.62 V, -40 C | 0 of 50 reads | 0.311 mW |
+| ff, 1.98 V, 85 C | 0 of 50 reads | 0.576 mW |
+| fs, 1.62 V, 85 C | 0 of 50 reads | 0.353 mW |
+| sf, 1.62 V, -40 C | 0 of 50 reads | 0.299 mW |
 | ff, 85 C, 1.62 V (crossing, `signoff sim`) | 0 of 50 reads | 0.351 mW |
+| ff, -40 C, 1.98 V (crossing, `signoff sim`) | 0 of 50 reads | 0.493 mW |
+
+The five corner rows are from the CI run of ffd1aef, the crossings from doc/crossings.md.
 
 ## Documents
 
@@ -176,6 +237,9 @@ Each macro run holds about 3.36 GB in ngspice (`signoff sim signoff/butwing.toml
 | doc/design_review.rst | the review of the plan: each failing case, its fix and the test or run that covers it |
 | doc/failures.md | each design failure met so far, with its cause and fix |
 | doc/crossings.md | the block benches at the crossings of the specification's ranges |
+| doc/datasheet.md | the datasheet: pins, operating conditions, timing, power, stability, area and the controller's interface |
+| doc/model.md | the timed model, its corner table and its agreement with the transistors |
+| doc/march_c.md | the March C- controller, its testbench, reset test and flow |
 | signoff/pending | the open list that CI prints |
 
 The design rests on "The Impact of Gate Oxide Breakdown on SRAM Stability" (IBM Research Report), Sections II and III, for the power-law spot I = K V^5, its three locations and the butterfly SNM, and on "Effect of oxide breakdown on RS latches" (Microelectronics Reliability 47, 2007), Sections 2 and 3, for the drain breakdown path.

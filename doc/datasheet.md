@@ -56,18 +56,18 @@ The low phase precharges the read bitlines, so a read needs at least the 5 ns hi
 
 ## Timing
 
-Inputs are registered by control's input registers on the rising edge of CLK. Setup and hold are the worst over A, D, WE and RE and over capturing 1 and 0, measured on control's input registers with their clock buffer and real wire loads (bench port_timing). CLK-to-Q runs from CLK 50% at the macro pin to Q 50% at the pin for the far-end cell of the far column, through control and the decoder, worse of reading 1 and 0 (bench read_access). Read access runs from the far-end RWL 50% to Q 50%, and the write flip from WWL 50% at the far-end cell to the cell's flip, the slower direction, worst of 40 mismatch samples (bench write_flip). All of these come from the CI run of 7bea0a3, on the extracted bitcell with the periphery's schematics and estimated wire loads, except setup and hold, which are from `signoff sim signoff/butwing.toml port_timing --corner C` on the same design (that bench holds no bitcell).
+Inputs are registered by control's input registers on the rising edge of CLK. Setup and hold are the worst over A, D, WE and RE and over capturing 1 and 0, measured on control's input registers with their clock buffer and real wire loads (bench port_timing). CLK-to-Q runs from CLK 50% at the macro pin to Q 50% at the pin for the far-end cell of the far column, through control and the decoder, worse of reading 1 and 0 (bench read_access). Read access runs from the far-end RWL 50% to Q 50%, and the write flip from WWL 50% at the far-end cell to the cell's flip, the slower direction, worst of 40 mismatch samples (bench write_flip). All of these come from the CI run of ffd1aef, on the extracted bitcell with the periphery's schematics and estimated wire loads. The setup and hold bench holds no bitcell.
 
 | Corner | Setup | Hold | CLK to Q, -40 C / 85 C | Read access, -40 C / 85 C | Write flip, 40 samples, -40 C / 85 C |
 |---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | 0.171 ns | -0.052 ns | 1.744 / 1.792 ns | 0.784 / 0.798 ns | 0.170 / 0.180 ns |
-| ss, 1.62 V, -40 C | 0.288 ns | -0.067 ns | 2.680 / 2.612 ns | 1.233 / 1.190 ns | 0.285 / 0.284 ns |
+| ss, 1.62 V, -40 C | 0.288 ns | -0.067 ns | 2.681 / 2.612 ns | 1.233 / 1.190 ns | 0.285 / 0.284 ns |
 | ff, 1.98 V, 85 C | 0.128 ns | -0.035 ns | 1.287 / 1.356 ns | 0.563 / 0.591 ns | 0.116 / 0.126 ns |
 | sf, 1.62 V, -40 C | 0.293 ns | -0.129 ns | 2.191 / 2.039 ns | 0.985 / 0.906 ns | 0.194 / 0.180 ns |
 | fs, 1.62 V, 85 C | 0.216 ns | -0.055 ns | 2.229 / 2.258 ns | 1.025 / 1.031 ns | 0.265 / 0.276 ns |
 | Limit | | at most 0.1 ns | at most 4.5 ns | at most 3.0 ns | at most 1.5 ns |
 
-A controller must hold its inputs stable from 0.293 ns before the rising edge, and may change them right after it, since the worst hold is negative (-0.035 ns at ff). Q is valid 2.680 ns after the rising edge at the slowest corner, so a controller clocked by the same CLK samples it at the next rising edge.
+A controller must hold its inputs stable from 0.294 ns before the rising edge, and may change them right after it, since the worst hold is negative (-0.035 ns at ff). Q is valid 2.681 ns after the rising edge at the slowest corner, so a controller clocked by the same CLK samples it at the next rising edge.
 
 The figure below shows a read of a 1 at the far-end cell at ss, -40 C (`make plots` from the read_access run of that CI run). RWL rises, RBL falls through the sense trip, the replica column raises SE, and Q moves once.
 
@@ -75,23 +75,23 @@ The figure below shows a read of a 1 at the far-end cell at ss, -40 C (`make plo
 
 ### CLK held high
 
-While CLK is high in a read, a column whose cell reads 0 keeps its RBL precharged only through the keeper in read_sense, against the leakage of its 15 unselected read stacks, which all store 1 in the worst case. The keeper bench holds CLK high for 200 ns with the latch open. RBL settles 0.02 mV below VDD at ff, 85 C, and drifts by less than 1 mV/us at every corner and both temperatures, so CLK may stay high for any time (`signoff sim signoff/butwing.toml keeper --corner C`, extracted cells, rows keeper_holds_rbl and keeper_settled).
+While CLK is high in a read, a column whose cell reads 0 keeps its RBL precharged only through the keeper in read_sense, against the leakage of its 15 unselected read stacks, which all store 1 in the worst case. The keeper bench holds CLK high for 200 ns with the latch open. RBL settles at most 0.021 mV below VDD (sf, 85 C), and drifts by less than 1 mV/us at every corner and both temperatures, so CLK may stay high for any time (`signoff sim signoff/butwing.toml keeper --corner C`, extracted cells, rows keeper_holds_rbl and keeper_settled).
 
 ## Power and standby leakage
 
 | Figure | Corner | Value | Limit | Run and netlist |
 |---|---|---|---|---|
-| Average supply power, 100 MHz, alternating write and read of the checkerboard and its inverse | tt, 1.8 V, 27 C | 0.404 mW | at most 0.6 mW | macro bench, CI run of 7bea0a3, extracted bitcells in a SPICE array |
+| Average supply power, 100 MHz, alternating write and read of the checkerboard and its inverse | tt, 1.8 V, 27 C | 0.404 mW | at most 0.6 mW | macro bench, CI run of ffd1aef, extracted bitcells in a SPICE array |
 | The same | ss / ff / sf / fs | 0.310 / 0.576 / 0.299 / 0.353 mW | | same run |
 | Array standby leakage | ff, 1.98 V, 85 C | 0.180 uA | at most 2.5 uA | leakage bench, same run, extracted bitcells in a SPICE array |
 | Array standby leakage, whole array extracted | ff, 1.98 V, 85 C | 0.180 uA | at most 2.5 uA | signoff/array16x16.toml, extracted array |
-| Periphery standby current | ff, 1.98 V, 85 C | 5.8 uA | none | leakage bench, schematic |
+| Periphery standby current | ff, 1.98 V, 85 C | 6.0 uA | none | leakage bench, schematic |
 
 About 90% of the array's standby current flows through the pull-ups (0.42/0.18 pfet_01v8), measured on a lone device of that size.
 
 ## Stability
 
-Hold SNM is the side of the largest square nested in the smaller lobe of the hold butterfly, at 1.62 V. The figure shows the spot-free butterfly of the extracted cell at sf, -40 C, the corner with the smallest margin, with both squares (`make plots` from the breakdown run of the CI run of 7bea0a3).
+Hold SNM is the side of the largest square nested in the smaller lobe of the hold butterfly, at 1.62 V. The figure shows the spot-free butterfly of the extracted cell at sf, -40 C, the corner with the smallest margin, with both squares (`make plots` from the breakdown run of the CI run of ffd1aef).
 
 ![Hold butterfly at sf](butterfly.png)
 
@@ -104,9 +104,9 @@ Hold SNM is the side of the largest square nested in the smaller lobe of the hol
 | fs, 85 C | 570.6 mV | 656.8 mV |
 | Limit | at least 250 mV | |
 
-At 1.4 V and tt the hold SNM is 504.3 mV (mean - 3 sigma, stretch limit 200 mV). All of these are from the CI run of 7bea0a3 on the extracted cell.
+At 1.4 V and tt the hold SNM is 504.3 mV (mean - 3 sigma, stretch limit 200 mV). All of these are from the CI run of ffd1aef on the extracted cell.
 
-A gate-oxide breakdown spot is modelled as I = K V^5 between a gate and the drain, p-source or n-source of the inverter below it, on either side of the cell. The halving current is the spot current at VDD (K VDD^5) that halves the spot-free SNM, the worse of the two sides. The 6T cell has the same pull-up, pull-down and pass-gate devices, a cell ratio of 1, and is swept in its read-selected bias (wordline high, bitlines precharged), because that is where a 6T cell is weakest. The 8T figures are from the extracted cell, the 6T figures from the bitcell6t schematic, both from the CI run of 7bea0a3.
+A gate-oxide breakdown spot is modelled as I = K V^5 between a gate and the drain, p-source or n-source of the inverter below it, on either side of the cell. The halving current is the spot current at VDD (K VDD^5) that halves the spot-free SNM, the worse of the two sides. The 6T cell has the same pull-up, pull-down and pass-gate devices, a cell ratio of 1, and is swept in its read-selected bias (wordline high, bitlines precharged), because that is where a 6T cell is weakest. The 8T figures are from the extracted cell, the 6T figures from the bitcell6t schematic, both from the CI run of ffd1aef.
 
 | Corner | 8T hold, drain | 8T hold, p-source | 8T hold, n-source | 6T read, drain | 6T read, p-source | 6T read, n-source |
 |---|---|---|---|---|---|---|
@@ -137,6 +137,16 @@ The bitcell and the array are drawn in Magic under the kit's ordinary logic rule
 
 model/butwing.sv is a timed real-number SystemVerilog model with the macro's pins, for logic simulation. It reads one corner table (model/tables/CORNER.txt) and computes its read access as the wordline lag plus C_RBL (VDD - V_trip) / I_read plus the replica's sense, SE and output latch delays. doc/model.md describes it and its agreement with the transistors.
 
+| Corner | Read access, model | Read access, extracted cells | Error (limit 15%) |
+|---|---|---|---|
+| tt | 0.780 ns | 0.791 ns | 1.43% |
+| ss | 1.236 ns | 1.233 ns | 0.22% |
+| ff | 0.581 ns | 0.591 ns | 1.75% |
+| sf | 0.981 ns | 0.985 ns | 0.41% |
+| fs | 1.014 ns | 1.031 ns | 1.61% |
+
+These are RWL 50% to Q 50% for the read of a 0, the slower polarity, at each corner's own temperature, from the model bench in the CI run of ffd1aef (the model in Icarus with the table that the same run's block simulations wrote, against read_access's circuit).
+
 ## March C- self-test controller
 
 rtl/march_c.sv runs March C- over the 16 words through the macro's pins at 100 MHz with solid backgrounds (0x0000 and 0xFFFF), and reports the first failing word and bit. doc/march_c.md describes it.
@@ -151,4 +161,4 @@ rtl/march_c.sv runs March C- over the 16 words through the macro's pins at 100 M
 | done, pass | out | 1, 1 | rise together at the end of a run |
 | fail_addr, fail_bit | out | 4, 4 | the first failing word and the lowest failing bit of that read |
 
-The elements are up(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up(r0), 160 accesses, and done rises 163 clock edges after start. Through the sky130_fd_sc_hd OpenROAD flow at a 10 ns clock, with the macro's worst CLK-to-Q as the input delay of Q and its worst setup and hold on the outputs, it routes with no violation and has 3.414 ns of setup slack and 0.234 ns of hold slack at the slow and fast Liberty corners with a 5% derate (`signoff sim signoff/butwing.toml bist_flow --corner tt`).
+The elements are up(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up(r0), 160 accesses, and done rises 163 clock edges after start. Through the sky130_fd_sc_hd OpenROAD flow at a 10 ns clock, with the macro's worst CLK-to-Q as the input delay of Q and its worst setup and hold on the outputs, it routes with no violation and has 3.368 ns of setup slack and 0.233 ns of hold slack at the slow and fast Liberty corners with a 5% derate (`signoff sim signoff/butwing.toml bist_flow --corner tt`).
