@@ -112,8 +112,8 @@ proc nested::lobe {xsA ysA xsB ysB} {
         }
     }
 
-    # where the square sits, for nested::squares
-    if {$good > 0 && [nested::fits $good $topTable $leftTable $columns $rows $xLow $my]} {
+    # where the square sits, for nested::squares: the last fit that succeeded was the one for good
+    if {$good > 0} {
         variable corner
         variable square [list {*}$corner [expr {$good * $pitch}]]
     }

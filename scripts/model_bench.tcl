@@ -479,7 +479,7 @@ puts [format "model_clk_to_q_ns = %.4f" [dict get $simulated model_clk_to_q_ns]]
 puts [format "transistor_clk_to_q_ns = %.4f" $transistor_clk_to_q($transistor_bit)]
 puts [format "model_bitline_ns = %.4f" $model_bitline_ns]
 puts [format "replica_bitline_ns = %.4f" $replica_bitline_ns]
-puts [format "replica_tracking_pct = %.3f" [expr {100.0 * abs($replica_bitline_ns - $model_bitline_ns) / $model_bitline_ns}]]
+puts [format "replica_tracking_pct = %.3f" [model::error_pct $replica_bitline_ns $model_bitline_ns]]
 foreach name $names {
     puts "table_$name = [format %.6g [dict get $figures $name]]"
 }
