@@ -57,6 +57,9 @@ read_access tied its inputs to nodes named high and low, which are also the name
 ### Planted read fault that signoff does not count
 The first planted read_access fault put the Q buffer of read_sense on the latch's feedback node. Every read_access run then stopped with its own Error lines and printed no access time, and the CI run of 7bea0a3 failed its faults check, because signoff counts a run with no value as no catch, not as a row going from pass to fail. The entry was taken out of signoff/butwing.toml, and the patch stays in tests/faults as a listed miss on the open list. The planted read fault is now a replica that has lost its dummy row and dummy column (tests/faults/replica_unloaded.patch). Its SE then runs ahead of the real read but still after the sense output, so every run gives a value, and the row read_sense_before_se (at least 0.1 ns) fails by value. `signoff sim signoff/butwing.toml read_access --corner C` on a patched copy gave SE margins from 0.017 ns (fs, -40 C) to 0.040 ns (ss, 85 C) at all five corners and both temperatures, against 0.216 to 0.418 ns on the design.
 
+### Keeper droop read as a missing unit prefix
+The keeper bench prints the read bitline's droop in mV, and at every corner it is a few hundredths of a millivolt (0.021 mV at sf, 85 C). The CI run of 0b8ca38 failed the keeper_holds_rbl row because signoff took a figure that small against a 100 mV limit for one printed without its unit's prefix. The figure is right, so the bench now lists it under as_printed, and the CI run of ffd1aef passed the row.
+
 ## Write path and decoder
 
 ### Write drivers opened in the cycle after a write
