@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes spice/array16x16.spice and the stored-state files in spice/states/.
 # Row 0 and column 0 sit next to the periphery, so cell (15,15) is at the far end of every line.
+# The dummy row is row 16 and the replica column is column 16, past the far ends.
 
 set rows 16
 set columns 16
@@ -19,13 +20,14 @@ proc ports {prefix count} {
 # netlist
 set channel [open [file join $root spice array16x16.spice] w]
 puts $channel $banner
-puts $channel "* 16x16 bitcell8t array. Each cell connects straight to its lines, because the extracted cell carries its own wire segments."
+puts $channel "* The 16x16 core: bitcell8t array, dummy row and replica column. Each cell connects straight to"
+puts $channel "* its lines, because the extracted cell carries its own wire segments."
 set wwl [ports WWL $rows]
 set rwl [ports RWL $rows]
 set wbl [ports WBL $columns]
 set wblb [ports WBLB $columns]
 set rbl [ports RBL $columns]
-puts $channel ".subckt array16x16 [join [concat $wwl $rwl $wbl $wblb $rbl] { }] VDD VSS"
+puts $channel ".subckt array16x16 [join [concat $wwl $rwl $wbl $wblb $rbl] { }] DWWL DRWL DRBL VDD VSS"
 
 puts $channel "\n* cells"
 for {set row 0} {$row < $rows} {incr row} {
@@ -34,13 +36,37 @@ for {set row 0} {$row < $rows} {incr row} {
         puts $channel "Xcell_${row}_$column [join $nodes { }] bitcell8t"
     }
 }
+
+puts $channel "\n* dummy row on the replica's wordlines, its bitline contacts left out"
+for {set column 0} {$column < $columns} {incr column} {
+    set nodes [list DWWL DRWL WBL$column WBLB$column RBL$column q_${rows}_$column qb_${rows}_$column VDD VSS]
+    puts $channel "Xdummy_${rows}_$column [join $nodes { }] bitcell8t_dummy"
+}
+
+puts $channel "\n* replica column, gates on VSS and storing 1, its write bitlines tied high and low"
+for {set row 0} {$row < $rows} {incr row} {
+    set nodes [list VDD VSS DRBL q_${row}_$columns qb_${row}_$columns VDD VSS]
+    puts $channel "Xreplica_${row}_$columns [join $nodes { }] bitcell8t_replica"
+}
+
+puts $channel "\n* replica cell where the dummy row meets the replica column; every write cycle writes it to 1"
+puts $channel "Xreplica_${rows}_$columns DWWL DRWL VDD VSS DRBL q_${rows}_$columns qb_${rows}_$columns VDD VSS bitcell8t"
 puts $channel ".ends array16x16"
 close $channel
 
-# stored states: bit (row, column) of each pattern
+# stored states: bit (row, column) of each pattern for the 16x16 cells
 proc checkerboard {row column} { expr {($row + $column) % 2} }
 proc inverse {row column} { expr {1 - ($row + $column) % 2} }
 proc stored {row column} { return stored }
+
+# The dummy row holds a checkerboard and the replica column and cell hold 1 in every pattern.
+proc fixed {row column} {
+    global rows columns
+    if {$column == $columns} {
+        return 1
+    }
+    checkerboard $row $column
+}
 
 # .ic for the transient and .nodeset for its operating point, so no cell starts metastable
 proc state {name prefix pattern} {
@@ -48,10 +74,14 @@ proc state {name prefix pattern} {
     set channel [open [file join $root spice states $name.ic] w]
     puts $channel $banner
     foreach card {.ic .nodeset} {
-        for {set row 0} {$row < $rows} {incr row} {
+        for {set row 0} {$row <= $rows} {incr row} {
             set values {}
-            for {set column 0} {$column < $columns} {incr column} {
-                set bit [$pattern $row $column]
+            for {set column 0} {$column <= $columns} {incr column} {
+                if {$row < $rows && $column < $columns} {
+                    set bit [$pattern $row $column]
+                } else {
+                    set bit [fixed $row $column]
+                }
                 lappend values "v(${prefix}q_${row}_$column)='vdd*$bit'"
                 lappend values "v(${prefix}qb_${row}_$column)='vdd*(1-$bit)'"
             }
