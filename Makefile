@@ -59,7 +59,7 @@ generated:
 	tclsh scripts/array_leakage_bench.tcl
 	tclsh scripts/critical_array.tcl
 	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp bench/write_flip.sp bench/row_decoder.sp \
-	    bench/array_leakage.sp bench/critical_array.spice \
+	    bench/array_leakage.sp bench/critical_array.spice bench/critical_states.ic \
 	    tests/cases/leakage_no_state.sp tests/cases/write_flip_stuck.sp tests/cases/array_leakage_no_state.sp; do \
 	  cmp -s $$file build/generated/$$file || { echo "$$file differs from what its script writes now"; exit 1; }; \
 	done

@@ -6,6 +6,7 @@ control: a write, a read right after it and an idle cycle through control, decod
 .include ../spice/replica.spice
 .include ../spice/column_io.spice
 .include ../bench/critical_array.spice
+.include ../bench/critical_states.ic
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}

@@ -9,6 +9,7 @@ read_access: critical column and row through control and the decoder, read of a 
 .include ../spice/replica.spice
 .include ../spice/column_io.spice
 .include ../bench/critical_array.spice
+.include ../bench/critical_states.ic
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}

@@ -1,7 +1,27 @@
 # Array standby current, the pull-up's share of it and the stored-state checks
 
+# The core holds 256 cells, the dummy row's 16 and the replica column's 17, each with one off pull-up.
 namespace eval standby {
-    variable cells 256
+    variable cells [expr {256 + 16 + 17}]
+}
+
+# Every storage node of the core with the rail it must hold: the 16x16 cells hold level, the dummy
+# row a checkerboard and the replica column and cell a 1.
+proc standby::core_levels {level} {
+    set levels {}
+    for {set row 0} {$row <= 16} {incr row} {
+        for {set column 0} {$column <= 16} {incr column} {
+            if {$row < 16 && $column < 16} {
+                set bit $level
+            } elseif {$column == 16} {
+                set bit 1
+            } else {
+                set bit [expr {$column % 2}]
+            }
+            lappend levels q_${row}_$column $bit qb_${row}_$column [expr {1 - $bit}]
+        }
+    }
+    return $levels
 }
 
 # Time average of a sampled waveform from start to its last point (trapezoids).
@@ -38,19 +58,11 @@ proc standby::average {times values start} {
 # that of metastable cells and means nothing.
 proc standby::check_states {plot pattern level vdd start} {
     set times [rawfile::vector $plot time]
-    set unresolved {}
-    for {set row 0} {$row < 16} {incr row} {
-        for {set column 0} {$column < 16} {incr column} {
-            foreach node {q qb} rail [list $level [expr {1 - $level}]] {
-                foreach time $times value [rawfile::vector $plot v(xarray.${node}_${row}_$column)] {
-                    if {$time >= $start && abs($value - $rail * $vdd) > 0.1 * $vdd} {
-                        lappend unresolved "${node}_${row}_$column=[format %.3f $value]V"
-                        break
-                    }
-                }
-            }
-        }
+    set checks {}
+    foreach {name rail} [standby::core_levels $level] {
+        lappend checks [list $name [rawfile::vector $plot v(xarray.$name)] $rail]
     }
+    set unresolved [standby::unresolved $times $checks $vdd $start]
     if {[llength $unresolved] > 0} {
         error "storing $pattern, [llength $unresolved] storage nodes are not within 10% of a rail, e.g. [lrange $unresolved 0 3]"
     }
@@ -67,6 +79,7 @@ proc standby::array_current {plot start} {
             set current [expr {$current + [standby::average $times [rawfile::vector $plot i(vsense_$kind$column)] $start]}]
         }
     }
+    set current [expr {$current + [standby::average $times [rawfile::vector $plot i(vsense_drbl)] $start]}]
     if {$current <= 0} {
         error "standby: array current is [format %.4g $current] A, not positive"
     }

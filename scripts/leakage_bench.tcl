@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts standby_control.tcl]
+source [file join $root meas standby.tcl]
 
 # The lone pull-up takes its size from the bitcell's schematic, so that the two cannot drift apart.
 set handle [open [file join $root xschem bitcell8t.sch]]
@@ -24,7 +25,8 @@ puts $channel "$title
 .param vdd=1.98 stored=1
 .include $up/spice/array16x16.spice
 .include $up/spice/column_io.spice
-.include $up/spice/row_decoder.spice"
+.include $up/spice/row_decoder.spice
+.include $up/spice/replica.spice"
 if {$state} {
     puts $channel ".include $up/spice/states/leakage.ic"
 }
@@ -48,8 +50,8 @@ foreach kind {WBL WBLB RBL} {
         lappend bitlines ${kind}$column
     }
 }
-puts $channel "\nXdecoder low low low low low low low [join $wordlines { }] dummy_wwl dummy_rwl vperiphery 0 row_decoder"
-puts $channel "Xarray [join $wordlines { }] [join $bitlines { }] varray 0 array16x16"
+puts $channel "\nXdecoder low low low low low low low [join $wordlines { }] DWWL DRWL vperiphery 0 row_decoder"
+puts $channel "Xarray [join $wordlines { }] [join $bitlines { }] DWWL DRWL DRBL varray 0 array16x16"
 puts $channel "\n* each bitline's current into the array"
 for {set column 0} {$column < 16} {incr column} {
     foreach kind {WBL WBLB RBL} {
@@ -57,6 +59,8 @@ for {set column 0} {$column < 16} {incr column} {
     }
     puts $channel "Xcolumn$column low low low low periphery_WBL$column periphery_WBLB$column periphery_RBL$column q$column vperiphery 0 column_io"
 }
+puts $channel "Vsense_DRBL periphery_DRBL DRBL 0"
+puts $channel "Xreplica periphery_DRBL low low se vperiphery 0 replica"
 
 # An off pull-up in standby has its gate and source at VDD and its drain at the low node. One such
 # device on its own stands for the pull-up's share, because no bench may probe inside the bitcell.
@@ -74,10 +78,9 @@ foreach kind {wbl wblb rbl} {
         lappend saved i(vsense_$kind$column)
     }
 }
-for {set row 0} {$row < 16} {incr row} {
-    for {set column 0} {$column < 16} {incr column} {
-        lappend saved v(xarray.q_${row}_$column) v(xarray.qb_${row}_$column)
-    }
+lappend saved i(vsense_drbl)
+foreach {name rail} [standby::core_levels 1] {
+    lappend saved v(xarray.$name)
 }
 
 puts $channel [standby_control $saved leakage "rusage\n"]

@@ -159,25 +159,39 @@ proc replica_deck {} {
     global root
     set text {.param edge=100p
 .include ../spice/replica.spice
+.include ../bench/critical_array.spice
+.include ../bench/critical_states.ic
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 
-* replica column on its own row driver, as the decoder's dummy row
+* the core with every real wordline low and every bitline high, its dummy row on its own row
+* driver as the decoder drives it, and its replica column on the replica's precharge and sense
 * CLK is high and precharge is released before REN rises, so the replica runs through to SE.
-Vclk clk_in 0 pwl(0 0 0.2n 0 {0.2n+edge} {vdd})
+.subckt replica_core DWWL DRWL DRBL VDD VSS
+}
+    append text "Xarray [lrepeat 32 VSS] [lrepeat 48 VDD] DWWL DRWL DRBL VDD VSS array16x16\n.ends replica_core\n"
+
+    # the stand-in's real cells store 1
+    for {set index 0} {$index < 16} {incr index} {
+        foreach {row column} [list 15 $index $index 15] {
+            append text ".ic v(xdut.xarray.q_${row}_$column)=\{vdd\} v(xdut.xarray.qb_${row}_$column)=0\n"
+        }
+    }
+    append text {Vclk clk_in 0 pwl(0 0 0.2n 0 {0.2n+edge} {vdd})
 Vpchb pchb_in 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd})
 Vren ren_in 0 pwl(0 0 1n 0 {1n+edge} {vdd})
 Xbclk clk_in 0 0 vio vio clk sky130_fd_sc_hd__buf_4
 Xbpchb pchb_in 0 0 vio vio pchb sky130_fd_sc_hd__buf_4
 Xbren ren_in 0 0 vio vio ren sky130_fd_sc_hd__buf_4
 Xdriver vdd vdd 0 ren dwwl drwl vdd 0 wl_driver
-Xreplica drwl dwwl pchb clk se rwlend wwlend vdd 0 replica
+Xdut dwwl drwl drbl vdd 0 replica_core
+Xreplica drbl pchb clk se vdd 0 replica
 
 * one more cell on the far end of the dummy RWL, its RBL held at VDD through an ammeter, for the
-* stack current as the wordline rises (it adds a 17th cell's gate to a row of 16)
+* stack current as the wordline rises (it adds an 18th cell's gate to the dummy row of 17)
 Vstack vdd rblp 0
-Xprobe 0 rwlend vdd vdd rblp vdd 0 vdd 0 bitcell8t
+Xprobe 0 xdut.xarray.drwl_16_16 vdd vdd rblp vdd 0 vdd 0 bitcell8t
 
 * SE wire across the 16 columns and their latches, as in the top
 * Column 14 reads a 0 with its RBL precharged and column 15 a 1 with its RBL discharged, each
@@ -203,7 +217,7 @@ Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
 .control
 option klu
 set filetype=ascii
-save i(vstack) v(drwl) v(rwlend) v(xreplica.drbl0) v(xreplica.rdone) v(se3) v(q14) v(q15) v(xsense14.lb) v(xsense14.lf) v(xsense15.lb) v(xsense15.lf)
+save i(vstack) v(drwl) v(xdut.xarray.drwl_16_16) v(drbl) v(xreplica.rdone) v(se3) v(q14) v(q15) v(xsense14.lb) v(xsense14.lf) v(xsense15.lb) v(xsense15.lf)
 tran 10p 3n
 write replica.raw
 .endc
@@ -279,7 +293,7 @@ set capacitance [measure {model::capacitance [vector $ramp time] [vector $ramp v
 
 # replica, sense enable and output latch
 set times [vector $tran time]
-set rwl_time [measure {model::crossing $times [vector $tran v(rwlend)] $half rise}]
+set rwl_time [measure {model::crossing $times [vector $tran v(xdut.xarray.drwl_16_16)] $half rise}]
 foreach {node level} [list xsense14.lb 0 xsense14.lf $vdd q14 $vdd xsense15.lb $vdd xsense15.lf 0 q15 0] {
     set now [measure {model::at $times [vector $tran v($node)] $rwl_time}]
     if {abs($now - $level) > $tenth} {
@@ -287,7 +301,7 @@ foreach {node level} [list xsense14.lb 0 xsense14.lf $vdd q14 $vdd xsense15.lb $
     }
 }
 set lag [measure {model::lag $times [vector $tran i(vstack)] $rwl_time}]
-set trip_time [measure {model::crossing $times [vector $tran v(xreplica.drbl0)] $trip fall $rwl_time}]
+set trip_time [measure {model::crossing $times [vector $tran v(drbl)] $trip fall $rwl_time}]
 set done_time [measure {model::crossing $times [vector $tran v(xreplica.rdone)] $half rise $rwl_time}]
 set se_time [measure {model::crossing $times [vector $tran v(se3)] $half rise $rwl_time}]
 set one_time [measure {model::crossing $times [vector $tran v(q15)] $half rise $rwl_time}]

@@ -107,7 +107,7 @@ Xhold_re RE re_held VDD VSS hold_delay
 Xregister_re re_held clk_c2 RER VDD VSS dff
 .ends control_registers
 
-.subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL VDD VSS
+.subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL DRBL VDD VSS
 
 Xregisters CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER clki VDD VSS control_registers
 
@@ -128,18 +128,20 @@ Xdelay12 delay11 delay12 VDD VSS inv
 Xwlen_gate clki delay12 wlen_n VDD VSS nand2
 Xwlen wlen_n WLEN VDD VSS inv_4
 
-* read bitline precharge, off while CLK is high and until the replica's RWL has fallen at its far end
+* read bitline precharge, off while CLK is high and until the dummy row's RWL has fallen
 * The two inverters cover the fall of the far-end RWL from the gate threshold to 10% of VDD.
-Xrwl_late_a RWLEND rwl_late_n VDD VSS inv
+* The dummy row is drawn in the core, whose extraction carries no line resistance, so its
+* far end is the DRWL net itself.
+Xrwl_late_a DRWL rwl_late_n VDD VSS inv
 Xrwl_late_b rwl_late_n rwl_late VDD VSS inv
 Xprecharge_gate clki rwl_late precharge_n VDD VSS nor2
 Xprecharge_a precharge_n PCHB VDD VSS inv_4
 Xprecharge_b precharge_n PCHB VDD VSS inv_4
 
-* write drivers, on in a write cycle from WLEN until the replica's WWL has fallen at its far end
+* write drivers, on in a write cycle from WLEN until the dummy row's WWL has fallen
 * The window opens with WLEN, which comes after the registered WE has settled, so a read or idle
 * cycle right after a write never opens the drivers.
-Xwwl_late_a WWLEND wwl_late_a VDD VSS inv
+Xwwl_late_a DWWL wwl_late_a VDD VSS inv
 Xwwl_late_b wwl_late_a wwl_late_b VDD VSS inv
 Xwwl_late_c wwl_late_b wwl_late_n VDD VSS inv
 Xwrite_window wlen_n wwl_late_n write_window VDD VSS nand2
@@ -147,7 +149,7 @@ Xwrite_gate WER write_window wden_n VDD VSS nand2
 Xwrite_a wden_n WDEN VDD VSS inv_4
 Xwrite_b wden_n WDEN VDD VSS inv_4
 
-* replica read: its row is driven by the decoder's REN, which rises only in a read cycle
+* replica read: the dummy row is driven by the decoder's REN, which rises only in a read cycle
 * (WE has priority), so SE never rises in a write or idle cycle
-Xreplica DRWL DWWL PCHB clki SE RWLEND WWLEND VDD VSS replica
+Xreplica DRBL PCHB clki SE VDD VSS replica
 .ends control

@@ -20,11 +20,9 @@ proc standby_plot {level vdd supply bitline {extra {}}} {
             lappend columns i(vsense_$kind$column) [lrepeat 4 $value]
         }
     }
-    for {set row 0} {$row < 16} {incr row} {
-        for {set column 0} {$column < 16} {incr column} {
-            lappend columns v(xarray.q_${row}_$column) [lrepeat 4 [expr {$level * $vdd}]]
-            lappend columns v(xarray.qb_${row}_$column) [lrepeat 4 [expr {(1 - $level) * $vdd}]]
-        }
+    lappend columns i(vsense_drbl) {0 0 0 0}
+    foreach {name rail} [standby::core_levels $level] {
+        lappend columns v(xarray.$name) [lrepeat 4 [expr {$rail * $vdd}]]
     }
     dict set columns i(vpullup_drain) {5e-10 5e-10 5e-10 5e-10}
     foreach {name values} $extra {
@@ -88,12 +86,12 @@ test standby-worst-ones {storing ones leaks more: standby and share come from on
     lmap name {standby_ua pullup_share_pct ones_pullup_share_pct zeros_pullup_share_pct pullup_na periphery_ua} {
         format %.4g [dict get $figures $name]
     }
-} -result {0.2 64 64 128 0.5 3}
+} -result {0.2 72.25 72.25 144.5 0.5 3}
 
 test standby-worst-zeros {storing zeros leaks more: standby and share come from zeros} -body {
     set figures [standby::figures {ones 1e-7 zeros 2e-7} 5e-10 {ones 3e-6 zeros 1e-6}]
     lmap name {standby_ua pullup_share_pct periphery_ua} {format %.4g [dict get $figures $name]}
-} -result {0.2 64 3}
+} -result {0.2 72.25 3}
 
 test standby-average-known {a ramp and a step average to their known value} -body {
     list [standby::average {0 1 2 3 4} {0 0 2 2 4} 2] [standby::average {0 2 4} {0 2 4} 1]
