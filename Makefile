@@ -6,7 +6,7 @@ CONFIG := signoff/butwing.toml
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout pictures plots generated tests macro signoff test crossings read-mismatch model-tables cpu clean bist-flow bist-corners
+.PHONY: all netlists layout pictures plots generated tests macro signoff test crossings read-mismatch model-tables clean bist-flow bist-corners
 
 all: netlists layout generated
 
@@ -113,11 +113,6 @@ model-tables: all
 	  cp build/model_tables/$$corner/spec/model/$$corner/table.txt model/tables/$$corner.txt || exit 1; \
 	done
 
-# CPU minutes of every simulation run under build/signoff: the three sign-off runs and the test
-# suite's failing decks
-cpu:
-	tclsh scripts/cpu_sum.tcl build/signoff
-
 # March C- controller through the stock flow from a clean folder, two threads. The flow's own output goes to
 # its log, because signoff would read every "name = number" line in it as a figure. HOME points into the
 # build folder because Yosys writes its command history there.
@@ -156,7 +151,6 @@ signoff: all
 	signoff run signoff/bitcell8t.toml -j $(JOBS)
 	signoff run signoff/array16x16.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
-	@$(MAKE) --no-print-directory cpu
 
 test: all tests signoff
 
