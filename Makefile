@@ -18,7 +18,7 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-layout: build/layout/bitcell8t.gds build/layout/array16x16.gds
+layout: build/layout/bitcell8t.gds build/layout/array16x16.gds build/layout/wl_driver.gds
 
 build/layout/array16x16.gds: build/layout/bitcell8t.gds
 
