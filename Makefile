@@ -155,6 +155,7 @@ signoff: all
 	@cat signoff/pending
 	signoff run signoff/bitcell8t.toml -j $(JOBS)
 	signoff run signoff/array16x16.toml -j $(JOBS)
+	signoff run signoff/wl_driver.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 	@$(MAKE) --no-print-directory cpu
 

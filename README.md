@@ -168,6 +168,7 @@ In the array, odd rows are flipped, so each pair of rows shares a VDD rail and i
 |---|---|---|---|
 | signoff/bitcell8t.toml | clean, match | hold SNM at 1.62 V, mean - 3 sigma of 40 samples | 454.3 mV at sf, -40 C (limit 250 mV) |
 | signoff/array16x16.toml | clean, match | standby leakage at ff, 1.98 V, 85 C | 0.180 uA storing ones, 0.172 uA storing zeros (limit 2.5 uA) |
+| signoff/wl_driver.toml | clean, match | RWL rise into 16 extracted cells, REN 50% to the far-end RWL at 90% of VDD | 0.465 ns at sf (limit 0.5 ns); tt 0.288, ss 0.451, ff 0.214, fs 0.300 ns |
 
 | Corner | Hold SNM of the extracted cell at 1.62 V, mean - 3 sigma |
 |---|---|
@@ -195,7 +196,7 @@ Build everything and run the tests, which is what CI runs (.ci/run installs what
 make test
 ```
 
-`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and the datasheet's plots need matplotlib, which `make plots RUN=build/signoff/butwing` installs into a virtual environment under build/ from PyPI before it draws them from a whole run's folders. CI draws neither. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
+`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml, signoff/wl_driver.toml and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and the datasheet's plots need matplotlib, which `make plots RUN=build/signoff/butwing` installs into a virtual environment under build/ from PyPI before it draws them from a whole run's folders. CI draws neither. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
 
 ## CI and run times
 

@@ -149,6 +149,9 @@ Magic's rules passed the cell, and the kit's KLayout deck in `signoff run signof
 ### Magic exits 0 when its script stops
 A Magic batch run whose script stops on a Tcl error still exits 0, so a make rule that only checked for its output would have kept the previous GDS. The rule removes the old layout before Magic runs and fails when none is written.
 
+### Row driver's gate contacts too near its p-diffusion
+The first wl_driver put every gate contact 0.19 um from both diffusions, and Magic asked 0.235 um on the p-side (licon.9 with the psdm enclosure), the rule the bitcell had already met. The 1.26 um NAND3 stack leaves no height to spare, so the p-tap was first run down to the bottom edge to lower the stack by 40 nm. That passed DRC, but the tap's psdm then reached 0.125 um below the cell, and LVS measured 34.117 um2, a cell 10.23 um wide and 3.335 um tall instead of 3.21 um. The p-tap went back under the VSS rail, the NAND3 p-diffusion moved up 40 nm instead, and each inverter's gate contact moved to the side of its 0.5 um p-fingers, 0.235 um clear of them.
+
 ## March C- controller and its benches
 
 ### Every access counted as unknown
