@@ -18,7 +18,7 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-layout: build/layout/bitcell8t.gds build/layout/array16x16.gds
+layout: build/layout/bitcell8t.gds build/layout/array16x16.gds build/layout/wl_driver.gds
 
 build/layout/array16x16.gds: build/layout/bitcell8t.gds
 
@@ -150,6 +150,7 @@ signoff: all
 	@cat signoff/pending
 	signoff run signoff/bitcell8t.toml -j $(JOBS)
 	signoff run signoff/array16x16.toml -j $(JOBS)
+	signoff run signoff/wl_driver.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: all tests signoff
