@@ -6,7 +6,7 @@ set height 3.21
 set rows 16
 set columns 16
 set wordlines {WWL {1.235 1.465} RWL {1.655 1.885}}
-set bitlines {WBL 1.57 WBLB 3.59 RBL 0.26}
+set bitlines {WBL 1.57 WBLB 3.59 RBL 1.05}
 
 source layout/draw.tcl
 

@@ -23,11 +23,13 @@ erase *
 
 # column centres: read stack on the left, then the latch and its write pass gates. Each storage
 # node contact sits 0.34 um from the opposite inverter's gate, so that the node's strap clears the
-# contact on that gate.
-set rbl 0.26
-set mra 0.475
-set mrd 0.835
-set readVss 1.05
+# contact on that gate. The read stack's source faces the cell's left edge and its drain faces
+# WBL, so that RBL runs between a VSS shield and its own column's WBL and every coupling of RBL
+# lies inside the cell.
+set readVss 0.26
+set mrd 0.475
+set mra 0.835
+set rbl 1.05
 set wbl 1.57
 set pg1 1.785
 set q 2.0
@@ -58,11 +60,11 @@ rect ndiff 0.135 0.655 1.175 1.495
 rect ndiff 1.445 0.655 3.715 1.075
 rect pdiff 1.875 2.09 3.285 2.51
 
-# read stack gates, bent out to their contacts
+# read stack gates: MRA bent out to its RWL contact, MRD carried up past it to a contact above
 gate $mra 0.525 1.935
-rect poly 0.125 1.605 0.55 1.935
-gate $mrd 0.525 1.935
 rect poly 0.76 1.605 1.04 1.935
+gate $mrd 0.525 2.15
+rect poly 0.34 2.15 0.61 2.48
 
 # pass gates, bent out over the bitline contacts to WWL
 gate $pg1 0.525 1.515
@@ -79,8 +81,8 @@ rect poly 2.685 1.185 2.955 1.515
 gate $inv2 1.96 2.64 0.18
 
 # poly contacts: RWL, MRD gate, WWL at both pass gates, and the cross-coupled gates
-cut polycont $rbl 1.77
 cut polycont 0.905 1.77
+cut polycont $mrd 2.315
 cut polycont $wbl 1.35
 cut polycont $wblb 1.35
 cut polycont $inv1 1.77
@@ -99,8 +101,8 @@ foreach x [list $q $vss $qb] {
 }
 
 # bitline landings and the two VSS sources down to the p-tap
-rect li 0.175 0.655 0.345 1.325
-rect li 0.965 0.175 1.135 1.325
+rect li 0.175 0.175 0.345 1.325
+rect li 0.965 0.655 1.135 1.325
 rect li 1.405 0.78 1.735 0.95
 rect li 2.495 0.175 2.665 1.03
 rect li 3.425 0.78 3.755 0.95
@@ -111,12 +113,12 @@ rect li 3.075 0.70 3.245 2.465
 rect li 2.495 2.135 2.665 2.99
 
 # wordline contacts
-rect li 0.155 1.605 0.365 1.935
+rect li 0.735 1.685 1.075 1.855
 rect li 1.465 1.185 1.675 1.515
 rect li 3.485 1.185 3.695 1.515
 
 # Q to the MRD gate and the QB side gates, QB to the Q side gates
-rect li 0.73 1.685 2.085 1.855
+rect li 0.31 2.23 2.085 2.40
 rect li 1.915 1.265 2.905 1.435
 rect li 2.735 1.185 2.905 1.515
 rect li 2.255 1.685 3.245 1.855
@@ -127,7 +129,7 @@ rect metal1 0 0 $width 0.375
 rect metal1 0 2.79 $width $height
 rect metal1 0 1.235 $width 1.465
 rect metal1 0 1.655 $width 1.885
-cut mcon $rbl 1.77
+cut mcon 0.905 1.77
 cut mcon $wbl 1.35
 cut mcon $wblb 1.35
 foreach x [list $rbl $wbl $wblb] {
@@ -139,11 +141,15 @@ foreach x [list $q $qb] {
     cut mcon $x 0.865
 }
 
-# metal2 bitlines
+# metal2 bitlines, and the VSS shield between RBL and the WBLB of the column on the left. The
+# shield's via stays 0.115 um off the cell edge, so that it keeps its spacing from the via of the
+# mirrored row below.
 foreach x [list $rbl $wbl $wblb] {
     rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
     rect via1 [expr {$x - 0.13}] 0.735 [expr {$x + 0.13}] 0.995
 }
+rect metal2 [expr {$readVss - 0.13}] 0 [expr {$readVss + 0.13}] $height
+rect via1 [expr {$readVss - 0.13}] 0.115 [expr {$readVss + 0.13}] 0.375
 
 # ports in the order of the schematic
 pin WWL metal1 0 1.235 $width 1.465 1 signal
