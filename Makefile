@@ -18,9 +18,12 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-layout: build/layout/bitcell8t.gds build/layout/array16x16.gds
+CELLS := bitcell8t bitcell8t_dummy bitcell8t_replica
 
-build/layout/array16x16.gds: build/layout/bitcell8t.gds
+layout: $(patsubst %,build/layout/%.gds,$(CELLS)) build/layout/array16x16.gds
+
+build/layout/bitcell8t_dummy.gds build/layout/bitcell8t_replica.gds: layout/bitcell8t.tcl
+build/layout/array16x16.gds: $(patsubst %,build/layout/%.gds,$(CELLS))
 
 # Magic exits 0 even when the script stops on an error, so the old layout is removed first and
 # the new one must exist afterwards.

@@ -1,4 +1,11 @@
-# bitcell8t drawn under ordinary logic rules; run by `make layout`
+# bitcell8t drawn under ordinary logic rules; run by `make layout`, also for its two variants
+
+# The dummy-row cell (variant dummy) leaves out its bitline vias and ties each pass gate to its own
+# node. The replica-column cell (variant replica) cuts its wordlines short and ties them to VSS.
+if {![info exists variant]} {
+    set variant ""
+}
+set cell [expr {$variant eq "" ? "bitcell8t" : "bitcell8t_$variant"}]
 
 set width 3.85
 set height 3.21
@@ -16,7 +23,7 @@ proc gate {x y1 y2 {length 0.15}} {
 }
 
 file mkdir build/layout
-load bitcell8t -silent
+load $cell -silent
 box values 0 0 0 0
 select top cell
 erase *
@@ -127,8 +134,14 @@ rect li 2.255 1.605 2.425 1.935
 # metal1: rails and wordlines across, bitline landings and the storage node pads
 rect metal1 0 0 $width 0.375
 rect metal1 0 2.79 $width $height
-rect metal1 0 1.235 $width 1.465
-rect metal1 0 1.655 $width 1.885
+if {$variant eq "replica"} {
+    rect metal1 0.14 1.235 3.75 1.465
+    rect metal1 0.14 1.655 3.75 1.885
+    rect metal1 0.14 0 0.40 1.885
+} else {
+    rect metal1 0 1.235 $width 1.465
+    rect metal1 0 1.655 $width 1.885
+}
 cut mcon 0.905 1.77
 cut mcon $wbl 1.35
 cut mcon $wblb 1.35
@@ -146,25 +159,37 @@ foreach x [list $q $qb] {
 # mirrored row below.
 foreach x [list $rbl $wbl $wblb] {
     rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
-    rect via1 [expr {$x - 0.13}] 0.735 [expr {$x + 0.13}] 0.995
+    if {$variant ne "dummy"} {
+        rect via1 [expr {$x - 0.13}] 0.735 [expr {$x + 0.13}] 0.995
+    }
 }
 rect metal2 [expr {$readVss - 0.13}] 0 [expr {$readVss + 0.13}] $height
 rect via1 [expr {$readVss - 0.13}] 0.115 [expr {$readVss + 0.13}] 0.375
 
+# dummy row: each write pass gate's bitline landing joined to its own storage node
+if {$variant eq "dummy"} {
+    rect metal1 [expr {$wbl - 0.13}] 0.695 [expr {$q + 0.115}] 1.035
+    rect metal1 [expr {$qb - 0.115}] 0.695 [expr {$wblb + 0.13}] 1.035
+}
+
 # ports in the order of the schematic
-pin WWL metal1 0 1.235 $width 1.465 1 signal
-pin RWL metal1 0 1.655 $width 1.885 2 signal
-pin WBL metal2 [expr {$wbl - 0.13}] 0 [expr {$wbl + 0.13}] $height 3 signal
-pin WBLB metal2 [expr {$wblb - 0.13}] 0 [expr {$wblb + 0.13}] $height 4 signal
-pin RBL metal2 [expr {$rbl - 0.13}] 0 [expr {$rbl + 0.13}] $height 5 signal
-pin Q metal1 [expr {$q - 0.115}] 0.675 [expr {$q + 0.115}] 1.055 6 signal
-pin QB metal1 [expr {$qb - 0.115}] 0.675 [expr {$qb + 0.115}] 1.055 7 signal
-pin VDD metal1 0 2.79 $width $height 8 power
-pin VSS metal1 0 0 $width 0.375 9 ground
+set index 1
+if {$variant ne "replica"} {
+    pin WWL metal1 0 1.235 $width 1.465 $index signal
+    pin RWL metal1 0 1.655 $width 1.885 [incr index] signal
+    incr index
+}
+pin WBL metal2 [expr {$wbl - 0.13}] 0 [expr {$wbl + 0.13}] $height $index signal
+pin WBLB metal2 [expr {$wblb - 0.13}] 0 [expr {$wblb + 0.13}] $height [incr index] signal
+pin RBL metal2 [expr {$rbl - 0.13}] 0 [expr {$rbl + 0.13}] $height [incr index] signal
+pin Q metal1 [expr {$q - 0.115}] 0.675 [expr {$q + 0.115}] 1.055 [incr index] signal
+pin QB metal1 [expr {$qb - 0.115}] 0.675 [expr {$qb + 0.115}] 1.055 [incr index] signal
+pin VDD metal1 0 2.79 $width $height [incr index] power
+pin VSS metal1 0 0 $width 0.375 [incr index] ground
 
 # write
 cd build/layout
-save bitcell8t
-gds write bitcell8t
+save $cell
+gds write $cell
 cd ../..
 quit -noprompt
