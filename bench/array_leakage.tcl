@@ -1,4 +1,4 @@
-# Standby current of the drawn array from the rawfiles that bench/array_leakage.sp writes
+# Standby current of the drawn core from the rawfiles that bench/array_leakage.sp writes
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas rawfile.tcl]
@@ -12,11 +12,19 @@ foreach pattern {ones zeros} level {1 0} {
     set start [expr {[lindex $times end] / 2.0}]
 
     # A cell left between its rails draws tens of microamps, so every storage node must sit
-    # within 10% of its rail over the whole averaging window.
+    # within 10% of its rail over the whole averaging window. The dummy row (row 16) holds a
+    # checkerboard and the replica column (column 16) holds 1, whatever the array stores.
     set checks {}
-    for {set row 0} {$row < 16} {incr row} {
-        for {set column 0} {$column < 16} {incr column} {
-            foreach node {q qb} rail [list $level [expr {1 - $level}]] {
+    for {set row 0} {$row <= 16} {incr row} {
+        for {set column 0} {$column <= 16} {incr column} {
+            if {$column == 16} {
+                set bit 1
+            } elseif {$row == 16} {
+                set bit [expr {($row + $column) % 2}]
+            } else {
+                set bit $level
+            }
+            foreach node {q qb} rail [list $bit [expr {1 - $bit}]] {
                 set name ${node}_${row}_$column
                 lappend checks [list $name [rawfile::vector $plot v(xarray.$name)] $rail]
             }

@@ -138,6 +138,28 @@ rect via1 [expr {$wbl - 0.13}] [expr {$edge - 0.13}] [expr {$wbl + 0.13}] [expr 
 set wblb [expr {$replica + [dict get $bitlines WBLB]}]
 rect via1 [expr {$wblb - 0.13}] [expr {$bottom - 0.13}] [expr {$wblb + 0.13}] [expr {$bottom + 0.13}]
 
+# The dummy row's cells and the replica column's cells each have the same connections as the rest
+# of their row or column, so the storage nodes are named here for the stored states to reach them.
+# Each name sits on a copy of the node's metal1 pad, because Magic labels only paint of its own cell.
+proc node {name row column x y} {
+    global height
+    if {$row % 2} {
+        set y [expr {$height - $y}]
+    }
+    set x [expr {[columnX $column] + $x}]
+    set y [expr {[rowY $row] + $y}]
+    rect metal1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    label $name c metal1
+}
+for {set column 0} {$column < $columns} {incr column} {
+    node q_${rows}_$column $rows $column 2.0 0.865
+    node qb_${rows}_$column $rows $column 3.16 0.865
+}
+for {set row 0} {$row < $rows} {incr row} {
+    node q_${row}_$columns $row $columns 2.0 0.865
+    node qb_${row}_$columns $row $columns 3.16 0.865
+}
+
 # ports in the schematic's order: wordlines on the left edge, bitlines on the bottom edge
 set index 1
 foreach {name line} $wordlines {

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes bench/array_leakage.sp: the drawn array alone in standby, storing all ones and then all zeros.
+# Writes bench/array_leakage.sp: the drawn core alone in standby, storing all ones and then all zeros.
 # Also writes tests/cases/array_leakage_no_state.sp, the same deck with no stored state, which the
 # measurement must refuse.
 
@@ -17,8 +17,8 @@ proc deck {path title up state} {
         puts $channel ".include $up/spice/states/leakage.ic"
     }
     puts $channel {
-* Standby: every wordline low and every bitline held at VDD. The bitline sources' currents are
-* counted with the array's own supply.
+* Standby: every wordline low, the dummy row's too, and every bitline held at VDD, DRBL with the
+* read bitlines. The bitline sources' currents are counted with the array's own supply.
 Varray varray 0 {vdd}
 Vwordlines wordlines 0 0
 Vwbl wbl 0 {vdd}
@@ -26,15 +26,15 @@ Vwblb wblb 0 {vdd}
 Vrbl rbl 0 {vdd}}
 
     set ports {}
-    foreach {count node} {32 wordlines 16 wbl 16 wblb 16 rbl} {
+    foreach {count node} {32 wordlines 16 wbl 16 wblb 16 rbl 2 wordlines 1 rbl} {
         lappend ports {*}[lrepeat $count $node]
     }
     puts $channel "Xarray [join $ports { }] varray 0 array16x16"
 
-    # currents and every storage node for bench/array_leakage.tcl
+    # currents and every storage node, the dummy row's and replica column's too, for bench/array_leakage.tcl
     set saved {i(varray) i(vwbl) i(vwblb) i(vrbl)}
-    for {set row 0} {$row < 16} {incr row} {
-        for {set column 0} {$column < 16} {incr column} {
+    for {set row 0} {$row <= 16} {incr row} {
+        for {set column 0} {$column <= 16} {incr column} {
             lappend saved v(xarray.q_${row}_$column) v(xarray.qb_${row}_$column)
         }
     }
