@@ -34,7 +34,7 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
 | dff, inv, inv_4, nand2, nand3, nor2 | leaf (xschem), used by control and row_decoder | xschem/ |
 | row_decoder, control, replica, column_io, butwing | SPICE | spice/ |
 | array16x16 and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
-| bitcell8t and array16x16 layouts | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl, layout/array16x16.tcl |
+| bitcell8t, its dummy-row and replica-column variants, and the array16x16 core layouts | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl (with layout/bitcell8t_dummy.tcl, layout/bitcell8t_replica.tcl), layout/array16x16.tcl |
 
 Generated files say so in their first lines, and the scripts that write them are in scripts/ beside the Makefile that checks them.
 
@@ -149,25 +149,47 @@ signoff/pending holds no part of the specification as not built. It lists the re
 
 ## Layout
 
-The bitcell is drawn in Magic Tcl under the kit's ordinary logic rules, and a second script tiles it 16 by 16. `make layout` writes both into build/layout/, and `make pictures` draws doc/bitcell8t.png and doc/array16x16.png from the built GDS.
+The bitcell and its two variants are drawn by one Magic Tcl script under the kit's ordinary logic rules, and a second script draws the core from them. `make layout` writes all four into build/layout/, and `make pictures` draws doc/bitcell8t.png and doc/array16x16.png from the built GDS.
 
 ![bitcell8t](doc/bitcell8t.png)
 
-The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom edge over a p-tap and VDD along its top edge over an n-tap, with WWL and RWL crossing between them. The read stack has its own diffusion on the left, and the latch with its pass gates sits on the right, with the two pull-ups in an n-well island under VDD. Every contact and via lies inside the cell, and only the rails, the n-well and the lines that run edge to edge meet the neighbouring cells.
+The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom edge over a p-tap and VDD along its top edge over an n-tap, with WWL and RWL crossing between them. The read stack has its own diffusion on the left, with its VSS source at the cell's left edge and its RBL drain next to WBL, and the latch with its pass gates sits on the right, with the two pull-ups in an n-well island under VDD. MRD's gate is carried up past the RWL contact to a contact above it, where a strap from Q reaches it. Every contact and via lies inside the cell, and only the rails, the n-well and the lines that run edge to edge meet the neighbouring cells. Magic extracts 5.58 fF of wiring from the cell.
 
-| Port | Layer | Direction in the array |
+| Port | Layer | x in the cell | Direction in the array |
+|---|---|---|---|
+| WWL, RWL | metal 1 | | across, edge to edge |
+| RBL | metal 2 | 1.05 um | down, edge to edge |
+| WBL, WBLB | metal 2 | 1.57 um, 3.59 um | down, edge to edge |
+| VDD, VSS | metal 1, on the top and bottom edges | | across, shared with the next row |
+| Q, QB | metal 1 pad on the storage node | | none (ports for the benches) |
+
+A metal 2 VSS shield runs down the cell at x = 0.26 um, with a via onto the VSS rail. RBL therefore lies between the shield and its own column's WBL, and the WBLB of the column on the left faces the shield, so every coupling of RBL is inside the cell's own extraction. The metal 2 lines are 0.26 um wide. RBL is 0.26 um from its own WBL and 0.53 um from the shield, and a WBLB is 0.26 um from the next column's shield.
+
+The same script draws two variants with the same devices, each a leaf with its own schematic (xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch). The dummy-row cell leaves out its three bitline vias, so WBL, WBLB and RBL pass over it as plain wires, and each write pass gate's bitline landing is joined in metal 1 to its own storage node. Its read stack's drain is left on a floating pad. The replica-column cell keeps all its contacts, but its wordline bands stop 0.14 um inside its left edge and 0.1 um inside its right edge, and a metal 1 strip over the read stack's source ties both bands to the VSS rail, so its three gates are off.
+
+![array16x16](doc/array16x16.png)
+
+The core (layout/array16x16.tcl) holds the 16 by 16 array of bitcell8t, the dummy row above row 15 and the replica column past column 15. Odd rows are flipped, so each pair of rows shares a VDD rail and its n-well islands, and neighbouring pairs share a VSS rail. The dummy row (row 16) is not flipped and shares the VSS rail of row 15. Columns repeat without a flip, because the islands of neighbouring columns stay 2.08 um apart.
+
+| Part | Cells | Lines |
 |---|---|---|
-| WWL, RWL | metal 1 | across, edge to edge |
-| WBL, WBLB, RBL | metal 2 | down, edge to edge |
-| VDD, VSS | metal 1, on the top and bottom edges | across, shared with the next row |
-| Q, QB | metal 1 pad on the storage node | none (ports for the benches) |
+| array, rows 0 to 15, columns 0 to 15 | bitcell8t | WWLr, RWLr, WBLc, WBLBc, RBLc |
+| dummy row, row 16 | bitcell8t_dummy | DWWL, DRWL; the real bitlines pass over it |
+| replica column, column 16, rows 0 to 15 | bitcell8t_replica | RBL is DRBL, WBL tied to VDD, WBLB tied to VSS |
+| replica cell, row 16, column 16 | bitcell8t | DWWL, DRWL, DRBL |
 
-In the array, odd rows are flipped, so each pair of rows shares a VDD rail and its n-well islands, and neighbouring pairs share a VSS rail. Columns repeat without a flip, because the islands of neighbouring columns stay 2.08 um apart. The eight VDD rails and nine VSS rails are strapped in metal 2 past column 15, and every line is labelled at its end next to the periphery: wordlines on the left edge, next to column 0, and bitlines on the bottom edge, next to row 0. The array is 63.0 um by 51.36 um (3,235.7 um2), of which the straps take 1.4 um of the width.
+The replica column lies past the far end of every real wordline. Its WBL has a via onto the VDD rail on the core's top edge and its WBLB a via onto the VSS rail on the bottom edge. The storage nodes of the dummy row and of the replica column are labelled in the core (q_16_c, q_r_16 and their qb), because their cells have the same connections as the rest of their row or column and LVS could not name them otherwise.
+
+Four strap columns, each 1.8 um wide, carry a 0.6 um metal 2 VDD strap and a 0.6 um VSS strap over the full height. They sit at the left edge, between columns 7 and 8, between column 15 and the replica column, and past the replica column. Every rail crosses each strap column, with a via onto its own strap. The real wordlines cross the left and middle strap columns, and only DWWL and DRWL cross the one before the replica column. Full-width metal 1 rails on the bottom (VSS) and top (VDD) edges make the first and last rows' rails as wide as a shared inner rail (0.75 um and 0.84 um).
+
+Every pin faces the periphery. The wordlines, DWWL and DRWL end on the left edge next to column 0, and the bitlines and DRBL on the bottom edge next to row 0. VDD and VSS each have a pin on the left edge (on the rails at the first VDD and the second VSS row edge) and one on the bottom edge (the middle strap column's straps). The core is 72.65 um by 55.365 um (4,022.3 um2), of which the straps take 7.2 um of the width and the edge rails 0.795 um of the height.
 
 | Configuration | DRC, LVS | Row | Figure (extracted) |
 |---|---|---|---|
 | signoff/bitcell8t.toml | clean, match | hold SNM at 1.62 V, mean - 3 sigma of 40 samples | 454.3 mV at sf, -40 C (limit 250 mV) |
-| signoff/array16x16.toml | clean, match | standby leakage at ff, 1.98 V, 85 C | 0.180 uA storing ones, 0.172 uA storing zeros (limit 2.5 uA) |
+| signoff/array16x16.toml (core, bitcell8t and both variants) | clean, match | standby leakage of the whole core, 289 cells, at ff, 1.98 V, 85 C | 0.202 uA storing ones, 0.195 uA storing zeros (limit 2.5 uA) |
+| signoff/array16x16.toml | | RBL7 of the core against 16 tiled cells | 2.49% at sf, worst corner (limit 5%) |
+| signoff/array16x16.toml | | WBL7 of the core against 16 tiled cells | 2.67% at sf, worst corner (limit 5%) |
 
 | Corner | Hold SNM of the extracted cell at 1.62 V, mean - 3 sigma |
 |---|---|
@@ -177,7 +199,19 @@ In the array, odd rows are flipped, so each pair of rows shares a VDD rail and i
 | sf, -40 C | 454.3 mV |
 | fs, 85 C | 570.6 mV |
 
-These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 56 s of wall time) and `signoff run signoff/array16x16.toml -j 2` (32 s) on this tree, both ending in SIGNOFF PASS. The leakage bench (bench/array_leakage.sp, written by scripts/array_leakage_bench.tcl) holds the extracted array alone, with its wordlines low and its bitlines held at VDD by sources whose current is counted with the array's supply, and it fails unless every storage node sits within 10% of its rail. The planted layout fault (tests/faults/pass_gate_contact.patch) leaves out the poly contact of the WBLB pass gate, and LVS catches it.
+The bitline capacitance bench (bench/bitline_cap.sp) ramps RBL7 and then WBL7 of the extracted core from VDD to 0, with every other line held, and divides the charge each line gives up by VDD. It does the same for a column of 16 extracted bitcell8t in the same deck, with every cell storing 1.
+
+| Corner | RBL7, core | RBL, 16 tiled cells | WBL7, core | WBL, 16 tiled cells |
+|---|---|---|---|---|
+| tt | 24.66 fF | 24.09 fF | 18.70 fF | 18.23 fF |
+| ss | 25.50 fF | 24.93 fF | 19.14 fF | 18.67 fF |
+| ff | 23.71 fF | 23.15 fF | 18.20 fF | 17.74 fF |
+| sf | 23.22 fF | 22.66 fF | 17.94 fF | 17.48 fF |
+| fs | 26.30 fF | 25.73 fF | 19.55 fF | 19.08 fF |
+
+The core's lines also carry the dummy row's cell and a stub through the bottom rail, which the tiled column leaves out. The difference is the same at every corner (0.56 fF on RBL, 0.47 fF on WBL), so it is wire and not junction, and it is less than the 0.72 fF and 0.66 fF that the dummy cell extracted alone puts on those lines. No coupling of either line is left outside the cells.
+
+These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 10 s of wall time) and `signoff run signoff/array16x16.toml -j 2` (1 min 47 s) on this tree, both ending in SIGNOFF PASS. The leakage bench (bench/array_leakage.sp, written by scripts/array_leakage_bench.tcl) holds the extracted core alone, with every wordline low, DWWL and DRWL too, and every bitline and DRBL held at VDD by sources whose current is counted with the core's supply. It fails unless every storage node sits within 10% of its rail, the dummy row's checkerboard and the replica column's 1 included. The planted layout fault (tests/faults/pass_gate_contact.patch) leaves out the poly contact of the WBLB pass gate, and LVS catches it.
 
 ## Set-up and tests
 

@@ -115,6 +115,9 @@ The log of the leakage bench showed "Using KLU" for the run storing ones and "Us
 ### Macro runs near the memory limit
 A macro run holds about 3.2 GB, and one was killed for memory on a loaded machine. Saving fewer vectors does not help much: the 530 vectors of the first deck over its 9,000 time points are about 40 MB. The memory is in the kit's transistor models, because each instance of sky130_fd_pr__nfet_01v8 carries its own copy of the model bins. A plain ngspice deck of 500 such transistors with the tt models takes 404 MB, 0.77 MB each. Driving the inputs from 22 kit registers adds 528 kit transistors, so the registers that loaded Q were replaced by kit buf_1 cells, which have a similar input, and the 22 input buffers were removed. The bench now has 76 more kit transistors than before and peaks at the same 3.3 GB. The cell states for the check before the first edge come from a short first run, so the whole run keeps only CLK, WE, the 16 outputs and the supply current.
 
+### Bitline capacitance read half
+The first bitline capacitance deck raised RBL back to VDD from 3 ns and integrated its current up to 3.5 ns, so half the ramp's charge came back and RBL7 read 11.9 fF in place of 24.7 fF at tt. Each line now only falls, and its window closes before the next line moves.
+
 ## Timed model
 
 ### Block runs in one deck took five minutes
@@ -148,6 +151,9 @@ Magic's rules passed the cell, and the kit's KLayout deck in `signoff run signof
 
 ### Magic exits 0 when its script stops
 A Magic batch run whose script stops on a Tcl error still exits 0, so a make rule that only checked for its output would have kept the previous GDS. The rule removes the old layout before Magic runs and fails when none is written.
+
+### Dummy and replica storage nodes had no names
+The first drawn core passed LVS, but its extracted netlist named the storage nodes of the dummy row and the replica column by their position (net_61_9_52_39), and the leakage bench stopped on an .ic syntax error for q_16_0. Each dummy cell connects only to DWWL, DRWL and the rails, and each replica cell only to VDD, VSS and DRBL, so any two of them can be exchanged and LVS cannot tell which schematic node a layout node is. Labels placed in the core were moved to space, because Magic attaches a label only to paint of its own cell. The core now paints a small copy of each node's metal 1 pad and labels it q_16_c, qb_16_c, q_r_16 or qb_r_16.
 
 ## March C- controller and its benches
 
