@@ -1,4 +1,4 @@
-control: a read of row 0, a write of row 15, a read right after it and an idle cycle through control, decoder and the row and column loads
+control: a write of row 15, a read right after it, an idle cycle and a read of row 0 through control, decoder and the row and column loads
 .param vdd=1.8
 .include ../spice/butwing.spice
 .include ../spice/control.spice
@@ -12,19 +12,20 @@ Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 
 * clock
-* A short first pulse loads the registers with an idle cycle at address 15. Then a read of row 0
-* at 5 ns, a write of row 15 at 15 ns, a read of it at 25 ns and an idle cycle at 35 ns. Every
-* address bit falls into the read of row 0 and rises into the write of row 15, which races the
-* registered address against WLEN both ways.
+* A short first pulse loads the registers with an idle cycle at address 0. Then a write of row 15
+* at 5 ns, a read of it at 15 ns, an idle cycle at 25 ns and a read of row 0 at 35 ns. Every
+* address bit rises into the write of row 15 and falls into the read of row 0, which races the
+* registered address against WLEN both ways. The read of row 0 comes last, so that every sense
+* latch still holds the inverse of the word when row 15 is read.
 Vclk clk_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 2.5n {vdd} 2.6n 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 35n 0 35.1n {vdd} 40n {vdd} 40.1n 0)
 Xclk clk_in 0 0 vio vio clk sky130_fd_sc_hd__buf_4
 
 * inputs, changed in the middle of each low phase
-Vwe we_in 0 pwl(0 0 13.5n 0 13.6n {vdd} 22.5n {vdd} 22.6n 0)
-Vre re_in 0 pwl(0 0 3.5n 0 3.6n {vdd} 12.5n {vdd} 12.6n 0 22.5n 0 22.6n {vdd} 32.5n {vdd} 32.6n 0)
-Va a_in 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0 13.5n 0 13.6n {vdd})
-Vd d_in 0 pwl(0 0 13.5n 0 13.6n {vdd} 22.5n {vdd} 22.6n 0 32.5n 0 32.6n {vdd})
-Vdb db_in 0 pwl(0 {vdd} 13.5n {vdd} 13.6n 0 22.5n 0 22.6n {vdd} 32.5n {vdd} 32.6n 0)
+Vwe we_in 0 pwl(0 0 3.5n 0 3.6n {vdd} 12.5n {vdd} 12.6n 0)
+Vre re_in 0 pwl(0 0 12.5n 0 12.6n {vdd} 22.5n {vdd} 22.6n 0 32.5n 0 32.6n {vdd})
+Va a_in 0 pwl(0 0 3.5n 0 3.6n {vdd} 32.5n {vdd} 32.6n 0)
+Vd d_in 0 pwl(0 0 3.5n 0 3.6n {vdd} 12.5n {vdd} 12.6n 0 22.5n 0 22.6n {vdd})
+Vdb db_in 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0 12.5n 0 12.6n {vdd} 22.5n {vdd} 22.6n 0)
 Xbuf_we we_in 0 0 vio vio we sky130_fd_sc_hd__buf_2
 Xbuf_re re_in 0 0 vio vio re sky130_fd_sc_hd__buf_2
 Xbuf_a a_in 0 0 vio vio a sky130_fd_sc_hd__buf_2
@@ -104,7 +105,7 @@ let low = 0.1*vsup
 let errors = 0
 
 * stored states before the write, each within 10% of the rail its .ic set
-meas tran tcheck when v(clk)=$&half rise=3
+meas tran tcheck when v(clk)=$&half rise=2
 let k = 0
 while time[k] lt tcheck
   let k = k + 1
@@ -125,7 +126,7 @@ foreach node xdut.xarray.qb_15_0 xdut.xarray.q_15_1 xdut.xarray.qb_15_2 xdut.xar
 end
 
 * the write took: row 15 holds the new word at the read's clock edge
-meas tran tread when v(clk)=$&half rise=4
+meas tran tread when v(clk)=$&half rise=3
 let k = 0
 while time[k] lt tread
   let k = k + 1
@@ -145,18 +146,22 @@ foreach node xdut.xarray.q_15_0 xdut.xarray.q_15_2 xdut.xarray.q_15_4 xdut.xarra
   end
 end
 
-* Q shows the word read at the end of the read and of the idle cycle
-meas tran tidle when v(clk)=$&half rise=5
+* Q shows the word read at the end of the read and of the idle cycle, before the read of row 0
+meas tran tidle when v(clk)=$&half rise=4
 let k = 0
 while time[k] lt tidle
   let k = k + 1
 end
-let m = length(time) - 1
+meas tran tlast when v(clk)=$&half rise=5
+let m = k
+while time[m] lt tlast
+  let m = m + 1
+end
 foreach node q1 q3 q5 q7 q9 q11 q13 q15
   let level = v($node)[k]
   let last = v($node)[m]
   if level lt high or last lt high
-    echo "Error: $node is at $&level V after the read and $&last V at the end, not at VDD"
+    echo "Error: $node is at $&level V after the read and $&last V after the idle cycle, not at VDD"
     let errors = errors + 1
   end
 end
@@ -164,14 +169,14 @@ foreach node q0 q2 q4 q6 q8 q10 q12 q14
   let level = v($node)[k]
   let last = v($node)[m]
   if level gt low or last gt low
-    echo "Error: $node is at $&level V after the read and $&last V at the end, not at 0"
+    echo "Error: $node is at $&level V after the read and $&last V after the idle cycle, not at 0"
     let errors = errors + 1
   end
 end
 
 * SE rises in the read cycle alone
-meas tran se_write max v(xdut.se3) from=15n to=25n
-meas tran se_idle max v(xdut.se3) from=35n to=44n
+meas tran se_write max v(xdut.se3) from=5n to=15n
+meas tran se_idle max v(xdut.se3) from=25n to=34n
 if se_write gt low or se_idle gt low
   echo "Error: SE reached $&se_write V in the write cycle and $&se_idle V in the idle cycle"
   let errors = errors + 1
@@ -180,18 +185,18 @@ end
 * precharge returns after the far-end RWL of the read is below 10% of VDD
 * PCHB is taken at 90% of VDD, where the precharge device may start to conduct, and at control's output,
 * the first column to see it.
-meas tran rwl_off when v(xdut.xarray.rwl_15_15)=$&low fall=1 td=25n
-meas tran precharge_on when v(xdut.pchb)=$&high fall=1 td=30n
+meas tran rwl_off when v(xdut.xarray.rwl_15_15)=$&low fall=1 td=15n
+meas tran precharge_on when v(xdut.pchb)=$&high fall=1 td=20n
 let precharge_gap = (precharge_on - rwl_off)*1e9
 
 * the registered WE has settled (within 10% of its rail) before the write window and WLEN open,
 * in the write and in the read right after it
-meas tran wer_up when v(xdut.wer)=$&high rise=1 td=15n
-meas tran wer_down when v(xdut.wer)=$&low fall=1 td=25n
-meas tran window_write when v(xdut.xcontrol.write_window)=$&low rise=1 td=15n
-meas tran window_read when v(xdut.xcontrol.write_window)=$&low rise=1 td=25n
-meas tran wlen_write when v(xdut.wlen)=$&low rise=1 td=15n
-meas tran wlen_read when v(xdut.wlen)=$&low rise=1 td=25n
+meas tran wer_up when v(xdut.wer)=$&high rise=1 td=5n
+meas tran wer_down when v(xdut.wer)=$&low fall=1 td=15n
+meas tran window_write when v(xdut.xcontrol.write_window)=$&low rise=1 td=5n
+meas tran window_read when v(xdut.xcontrol.write_window)=$&low rise=1 td=15n
+meas tran wlen_write when v(xdut.wlen)=$&low rise=1 td=5n
+meas tran wlen_read when v(xdut.wlen)=$&low rise=1 td=15n
 let wden_open_gap = (window_write - wer_up)*1e9
 let gap = (window_read - wer_down)*1e9
 if gap lt wden_open_gap
@@ -203,17 +208,17 @@ if gap lt wer_to_wlen
   let wer_to_wlen = gap
 end
 
-* the registered address has settled (within 10% of its rail) before WLEN opens, every bit falling
-* into the read of row 0 and rising into the write of row 15
-meas tran wlen_row0 when v(xdut.wlen)=$&low rise=1 td=5n
-meas tran ar0_fall when v(xdut.ar0)=$&low fall=1 td=5n
-meas tran ar1_fall when v(xdut.ar1)=$&low fall=1 td=5n
-meas tran ar2_fall when v(xdut.ar2)=$&low fall=1 td=5n
-meas tran ar3_fall when v(xdut.ar3)=$&low fall=1 td=5n
-meas tran ar0_rise when v(xdut.ar0)=$&high rise=1 td=15n
-meas tran ar1_rise when v(xdut.ar1)=$&high rise=1 td=15n
-meas tran ar2_rise when v(xdut.ar2)=$&high rise=1 td=15n
-meas tran ar3_rise when v(xdut.ar3)=$&high rise=1 td=15n
+* the registered address has settled (within 10% of its rail) before WLEN opens, every bit rising
+* into the write of row 15 and falling into the read of row 0
+meas tran wlen_row0 when v(xdut.wlen)=$&low rise=1 td=35n
+meas tran ar0_fall when v(xdut.ar0)=$&low fall=1 td=35n
+meas tran ar1_fall when v(xdut.ar1)=$&low fall=1 td=35n
+meas tran ar2_fall when v(xdut.ar2)=$&low fall=1 td=35n
+meas tran ar3_fall when v(xdut.ar3)=$&low fall=1 td=35n
+meas tran ar0_rise when v(xdut.ar0)=$&high rise=1 td=5n
+meas tran ar1_rise when v(xdut.ar1)=$&high rise=1 td=5n
+meas tran ar2_rise when v(xdut.ar2)=$&high rise=1 td=5n
+meas tran ar3_rise when v(xdut.ar3)=$&high rise=1 td=5n
 let ar_to_wlen = (wlen_row0 - ar0_fall)*1e9
 let gap = (wlen_row0 - ar1_fall)*1e9
 if gap lt ar_to_wlen
@@ -246,142 +251,142 @@ end
 
 * the write drivers let go after the far-end WWL is below 10% of VDD
 * WDEN is taken at 90% of VDD at control's output, where the bitline pull-ups may start to conduct.
-meas tran wwl_off when v(xdut.xarray.wwl_15_15)=$&low fall=1 td=20n
-meas tran wden_off when v(xdut.wden)=$&high fall=1 td=20n
+meas tran wwl_off when v(xdut.xarray.wwl_15_15)=$&low fall=1 td=10n
+meas tran wden_off when v(xdut.wden)=$&high fall=1 td=10n
 let wden_release_gap = (wden_off - wwl_off)*1e9
 
 * SE rises after the far column's sense output has settled
-meas tran sense_settled when v(xdut.xcolumn15.xsense.so)=$&high rise=1 td=25n
-meas tran se_rise when v(xdut.se3)=$&half rise=1 td=25n
+meas tran sense_settled when v(xdut.xcolumn15.xsense.so)=$&high rise=1 td=15n
+meas tran se_rise when v(xdut.se3)=$&half rise=1 td=15n
 let se_margin = (se_rise - sense_settled)*1e9
 
 * lowest write bitline in the read and idle cycles
 let wbl_low = vsup
-meas tran lowest min v(xdut.wbl0) from=25n to=44n
+meas tran lowest min v(xdut.wbl0) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb0) from=25n to=44n
+meas tran lowest min v(xdut.wblb0) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl1) from=25n to=44n
+meas tran lowest min v(xdut.wbl1) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb1) from=25n to=44n
+meas tran lowest min v(xdut.wblb1) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl2) from=25n to=44n
+meas tran lowest min v(xdut.wbl2) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb2) from=25n to=44n
+meas tran lowest min v(xdut.wblb2) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl3) from=25n to=44n
+meas tran lowest min v(xdut.wbl3) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb3) from=25n to=44n
+meas tran lowest min v(xdut.wblb3) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl4) from=25n to=44n
+meas tran lowest min v(xdut.wbl4) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb4) from=25n to=44n
+meas tran lowest min v(xdut.wblb4) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl5) from=25n to=44n
+meas tran lowest min v(xdut.wbl5) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb5) from=25n to=44n
+meas tran lowest min v(xdut.wblb5) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl6) from=25n to=44n
+meas tran lowest min v(xdut.wbl6) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb6) from=25n to=44n
+meas tran lowest min v(xdut.wblb6) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl7) from=25n to=44n
+meas tran lowest min v(xdut.wbl7) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb7) from=25n to=44n
+meas tran lowest min v(xdut.wblb7) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl8) from=25n to=44n
+meas tran lowest min v(xdut.wbl8) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb8) from=25n to=44n
+meas tran lowest min v(xdut.wblb8) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl9) from=25n to=44n
+meas tran lowest min v(xdut.wbl9) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb9) from=25n to=44n
+meas tran lowest min v(xdut.wblb9) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl10) from=25n to=44n
+meas tran lowest min v(xdut.wbl10) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb10) from=25n to=44n
+meas tran lowest min v(xdut.wblb10) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl11) from=25n to=44n
+meas tran lowest min v(xdut.wbl11) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb11) from=25n to=44n
+meas tran lowest min v(xdut.wblb11) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl12) from=25n to=44n
+meas tran lowest min v(xdut.wbl12) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb12) from=25n to=44n
+meas tran lowest min v(xdut.wblb12) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl13) from=25n to=44n
+meas tran lowest min v(xdut.wbl13) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb13) from=25n to=44n
+meas tran lowest min v(xdut.wblb13) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl14) from=25n to=44n
+meas tran lowest min v(xdut.wbl14) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb14) from=25n to=44n
+meas tran lowest min v(xdut.wblb14) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wbl15) from=25n to=44n
+meas tran lowest min v(xdut.wbl15) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end
-meas tran lowest min v(xdut.wblb15) from=25n to=44n
+meas tran lowest min v(xdut.wblb15) from=15n to=34n
 if lowest lt wbl_low
   let wbl_low = lowest
 end

@@ -16,16 +16,17 @@ set wordlineOhms 3
 # kit's junction figures.
 set cells 15
 set rowGateFarads [expr {31.0 * $cells / 16}]
-set writeRowFarads [expr {$cells * 1.37 + $rowGateFarads}]
+set writeRowFarads [expr {$cells * 1.38 + $rowGateFarads}]
 set readRowFarads [expr {$cells * 1.08 + $rowGateFarads}]
-set writeColumnFarads [expr {$cells * (0.70 + 0.3)}]
-set readColumnFarads [expr {$cells * (0.64 + 0.55)}]
+set wblFarads [expr {$cells * (0.83 + 0.3)}]
+set wblbFarads [expr {$cells * (0.61 + 0.3)}]
+set rblFarads [expr {$cells * (0.905 + 0.55)}]
 
 # Supply path of each real cell, at the kit's high metal sheet resistance of 0.145 ohm/sq.
 # VSS: each column's 0.26 um metal2 shield, via'd onto every VSS rail, down to the core's bottom rail.
 # In a read of 0xFFFF each shield carries its own cell's stack current, so a cell sees its own
 # shield. VDD: the shared 0.84 um metal1 rail to the nearest strap column (every eight columns and
-# at both edges), then the 0.4 um metal2 strap down to the bottom edge.
+# at both edges), then the 0.6 um metal2 strap down to the bottom edge.
 set sheetOhms 0.145
 set cellHeight 3.21
 set cellWidth 3.85
@@ -43,7 +44,7 @@ proc vddOhms {row column} {
     set offset [expr {$column % 8}]
     set across [expr {(min($offset, 7 - $offset) + 0.5) * $cellWidth}]
     set height [expr {($row % 2 ? $row : $row + 1) * $cellHeight}]
-    expr {$sheetOhms * ($across / 0.84 + $height / 0.4)}
+    expr {$sheetOhms * ($across / 0.84 + $height / 0.6)}
 }
 
 proc ports {prefix} {
@@ -97,7 +98,7 @@ for {set row 0} {$row < 15} {incr row} {
     put "Crwl_$row RWL$row VSS [format %.1f $readRowFarads]f"
 }
 for {set column 0} {$column < 15} {incr column} {
-    foreach kind {wbl wblb rbl} port {WBL WBLB RBL} farads [list $writeColumnFarads $writeColumnFarads $readColumnFarads] {
+    foreach kind {wbl wblb rbl} port {WBL WBLB RBL} farads [list $wblFarads $wblbFarads $rblFarads] {
         put "R${kind}_${column}_15 $port$column ${kind}_${column}_15 [expr {16 * $bitlineOhms}]"
         put "C${kind}_${column}_15 ${kind}_${column}_15 VSS [format %.1f $farads]f"
     }

@@ -42,72 +42,75 @@ Xren RENN REN VDD VSS inv_4
 * predecoded and enable lines up the driver column
 * Estimated as metal2 at minimum width, 0.9 ohm/um (0.125 ohm/sq over 0.14 um) and 0.18 fF/um
 * (the kit's Magic figures of 17.5 aF/um2 area, 38 aF/um fringe and 50 aF/um to each neighbour).
-* Every line runs the 16 rows of 3.0 um, 48 um, lumped in four 12 um segments of 11 ohm and 2.2 fF
-* with each driver on the far node of its group. WEN and REN go on one more row to the replica's driver.
+* Every line runs the 16 rows of 3.0 um, 48 um, lumped in four 12 um segments of 11 ohm with each
+* driver on the far node of its group. The drawn wl_driver carries the 3.2 um of its own PA and PB
+* lines, so each predecoded line keeps 2.2 fF a segment less its four drivers' share, 1.6 fF.
+* WEN and REN keep their whole 2.2 fF a segment until control is drawn, which counts the drivers'
+* own 0.9 fF of each a second time. WEN and REN go on one more row to the replica's driver.
 Rpa0_0 PA0 PA0_0 11
-Cpa0_0 PA0_0 VSS 2.2f
+Cpa0_0 PA0_0 VSS 1.6f
 Rpa0_1 PA0_0 PA0_1 11
-Cpa0_1 PA0_1 VSS 2.2f
+Cpa0_1 PA0_1 VSS 1.6f
 Rpa0_2 PA0_1 PA0_2 11
-Cpa0_2 PA0_2 VSS 2.2f
+Cpa0_2 PA0_2 VSS 1.6f
 Rpa0_3 PA0_2 PA0_3 11
-Cpa0_3 PA0_3 VSS 2.2f
+Cpa0_3 PA0_3 VSS 1.6f
 Rpa1_0 PA1 PA1_0 11
-Cpa1_0 PA1_0 VSS 2.2f
+Cpa1_0 PA1_0 VSS 1.6f
 Rpa1_1 PA1_0 PA1_1 11
-Cpa1_1 PA1_1 VSS 2.2f
+Cpa1_1 PA1_1 VSS 1.6f
 Rpa1_2 PA1_1 PA1_2 11
-Cpa1_2 PA1_2 VSS 2.2f
+Cpa1_2 PA1_2 VSS 1.6f
 Rpa1_3 PA1_2 PA1_3 11
-Cpa1_3 PA1_3 VSS 2.2f
+Cpa1_3 PA1_3 VSS 1.6f
 Rpa2_0 PA2 PA2_0 11
-Cpa2_0 PA2_0 VSS 2.2f
+Cpa2_0 PA2_0 VSS 1.6f
 Rpa2_1 PA2_0 PA2_1 11
-Cpa2_1 PA2_1 VSS 2.2f
+Cpa2_1 PA2_1 VSS 1.6f
 Rpa2_2 PA2_1 PA2_2 11
-Cpa2_2 PA2_2 VSS 2.2f
+Cpa2_2 PA2_2 VSS 1.6f
 Rpa2_3 PA2_2 PA2_3 11
-Cpa2_3 PA2_3 VSS 2.2f
+Cpa2_3 PA2_3 VSS 1.6f
 Rpa3_0 PA3 PA3_0 11
-Cpa3_0 PA3_0 VSS 2.2f
+Cpa3_0 PA3_0 VSS 1.6f
 Rpa3_1 PA3_0 PA3_1 11
-Cpa3_1 PA3_1 VSS 2.2f
+Cpa3_1 PA3_1 VSS 1.6f
 Rpa3_2 PA3_1 PA3_2 11
-Cpa3_2 PA3_2 VSS 2.2f
+Cpa3_2 PA3_2 VSS 1.6f
 Rpa3_3 PA3_2 PA3_3 11
-Cpa3_3 PA3_3 VSS 2.2f
+Cpa3_3 PA3_3 VSS 1.6f
 Rpb0_0 PB0 PB0_0 11
-Cpb0_0 PB0_0 VSS 2.2f
+Cpb0_0 PB0_0 VSS 1.6f
 Rpb0_1 PB0_0 PB0_1 11
-Cpb0_1 PB0_1 VSS 2.2f
+Cpb0_1 PB0_1 VSS 1.6f
 Rpb0_2 PB0_1 PB0_2 11
-Cpb0_2 PB0_2 VSS 2.2f
+Cpb0_2 PB0_2 VSS 1.6f
 Rpb0_3 PB0_2 PB0_3 11
-Cpb0_3 PB0_3 VSS 2.2f
+Cpb0_3 PB0_3 VSS 1.6f
 Rpb1_0 PB1 PB1_0 11
-Cpb1_0 PB1_0 VSS 2.2f
+Cpb1_0 PB1_0 VSS 1.6f
 Rpb1_1 PB1_0 PB1_1 11
-Cpb1_1 PB1_1 VSS 2.2f
+Cpb1_1 PB1_1 VSS 1.6f
 Rpb1_2 PB1_1 PB1_2 11
-Cpb1_2 PB1_2 VSS 2.2f
+Cpb1_2 PB1_2 VSS 1.6f
 Rpb1_3 PB1_2 PB1_3 11
-Cpb1_3 PB1_3 VSS 2.2f
+Cpb1_3 PB1_3 VSS 1.6f
 Rpb2_0 PB2 PB2_0 11
-Cpb2_0 PB2_0 VSS 2.2f
+Cpb2_0 PB2_0 VSS 1.6f
 Rpb2_1 PB2_0 PB2_1 11
-Cpb2_1 PB2_1 VSS 2.2f
+Cpb2_1 PB2_1 VSS 1.6f
 Rpb2_2 PB2_1 PB2_2 11
-Cpb2_2 PB2_2 VSS 2.2f
+Cpb2_2 PB2_2 VSS 1.6f
 Rpb2_3 PB2_2 PB2_3 11
-Cpb2_3 PB2_3 VSS 2.2f
+Cpb2_3 PB2_3 VSS 1.6f
 Rpb3_0 PB3 PB3_0 11
-Cpb3_0 PB3_0 VSS 2.2f
+Cpb3_0 PB3_0 VSS 1.6f
 Rpb3_1 PB3_0 PB3_1 11
-Cpb3_1 PB3_1 VSS 2.2f
+Cpb3_1 PB3_1 VSS 1.6f
 Rpb3_2 PB3_1 PB3_2 11
-Cpb3_2 PB3_2 VSS 2.2f
+Cpb3_2 PB3_2 VSS 1.6f
 Rpb3_3 PB3_2 PB3_3 11
-Cpb3_3 PB3_3 VSS 2.2f
+Cpb3_3 PB3_3 VSS 1.6f
 Rwen_0 WEN WEN_0 11
 Cwen_0 WEN_0 VSS 2.2f
 Rwen_1 WEN_0 WEN_1 11
