@@ -55,3 +55,14 @@ proc tapstrip {tap x1 x2 y} {
         cut mcon $x $y
     }
 }
+
+# Start an empty cell. The search path is cut to the working folder first, because the kit's
+# SRAM macros hold cells of the same names (write_driver among them), and Magic would load one of
+# those and later write its GDS in place of the drawing.
+proc newcell {name} {
+    path search .
+    load $name -silent
+    box values 0 0 0 0
+    select top cell
+    erase *
+}

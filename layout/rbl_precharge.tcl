@@ -6,10 +6,7 @@ set height 2.4
 source layout/draw.tcl
 
 file mkdir build/layout
-load rbl_precharge -silent
-box values 0 0 0 0
-select top cell
-erase *
+newcell rbl_precharge
 
 # column lines, as they leave the bitcell
 set rbl 1.05
