@@ -18,7 +18,8 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-layout: build/layout/bitcell8t.gds build/layout/array16x16.gds
+layout: build/layout/bitcell8t.gds build/layout/array16x16.gds build/layout/rbl_precharge.gds build/layout/write_driver.gds \
+  build/layout/read_sense.gds
 
 build/layout/array16x16.gds: build/layout/bitcell8t.gds
 
