@@ -7,11 +7,11 @@ source layout/draw.tcl
 
 newcell read_sense
 
-# Three tiers from the bottom edge up, sharing their rails:
-#   output: SEB, LF and Q inverters (n-row on the bottom VSS rail)
-#   latch: the input and hold tristates around LB (p-row on the shared VDD rail)
-#   sense: the RBL inverter and its keeper (p-row on the top VDD rail)
-# Metal2 carries the nets between tiers. D passes straight through.
+# Three tiers share their rails: the SEB, LF and Q inverters at the bottom, the latch's two
+# tristates around LB in the middle, and the RBL inverter with its keeper at the top. Metal2
+# carries the nets between the tiers, and D passes straight through.
+
+# metal2 tracks
 set rbl 1.05
 set data 2.6
 set qLine 2.20
@@ -31,11 +31,12 @@ rect metal1 0 3.19 $width 3.69
 tapstrip ptap 0.2 3.65 7.415
 rect metal1 0 7.165 $width 7.665
 tapstrip ntap 0.2 3.65 10.74
-rect metal1 0 10.6 $width $height
+# The top VDD rail stays 0.14 um below the edge, because write_driver above ends in VSS.
+rect metal1 0 10.46 $width 10.96
 rect nwell 0 2.02 $width 4.86
-rect nwell 0 9.16 $width $height
+rect nwell 0 9.16 $width 11.05
 
-# ---- output tier
+# output tier
 # n-row 0.655 to 1.075, p-row up to 3.04; Q's pull-up is 0.84 wide, the others 0.42
 set seb 0.35
 set gateE 0.565
@@ -98,7 +99,7 @@ rect metal1 2.04 0.735 2.36 0.995
 via $qLine 0.865
 rect metal2 [expr {$qLine - 0.13}] 0 [expr {$qLine + 0.13}] 1.025
 
-# ---- latch tier
+# latch tier
 # p-row 3.84 up (input tristate 0.84 wide, hold tristate 0.42), n-row 6.60 to 7.02; poly contacts
 # on three levels between them, 0.65 um apart for the NPC spacing. The middle gates are cut: the
 # input tristate takes SEB below and SE above, the hold tristate SE below and SEB above.
@@ -166,7 +167,7 @@ cut mcon $gateH1 $level3
 rect metal1 1.91 [expr {$level3 - 0.13}] 3.21 [expr {$level3 + 0.13}]
 via $lfLine $level3
 
-# ---- sense tier
+# sense tier
 # n-row 7.81 to 8.23, p-row 9.34 to 10.34; the keeper (0.42/1.0) shares the inverter's VDD contact
 set rblDrain 0.45
 set vddS 1.73
@@ -206,7 +207,7 @@ cut mcon 1.2 $levelK
 rect metal1 0.14 [expr {$levelK - 0.13}] 1.345 [expr {$levelK + 0.13}]
 via $soLine $levelK
 
-# ---- metal2 lines
+# metal2 lines
 rect metal2 [expr {$rbl - 0.13}] [expr {$levelS - 0.16}] [expr {$rbl + 0.13}] $height
 rect metal2 [expr {$data - 0.13}] 0 [expr {$data + 0.13}] $height
 rect metal2 [expr {$soLine - 0.13}] [expr {$level2 - 0.16}] [expr {$soLine + 0.13}] [expr {$levelK + 0.16}]
@@ -218,12 +219,12 @@ rect metal2 [expr {$lfLine - 0.13}] 2.67 [expr {$lfLine + 0.13}] [expr {$level3 
 
 # the two VSS rails and the two VDD rails joined on metal2
 rect metal2 [expr {$vssStrap - 0.07}] 0.05 [expr {$vssStrap + 0.07}] 7.575
-rect metal2 [expr {$vddStrap - 0.13}] 3.28 [expr {$vddStrap + 0.13}] 10.9
+rect metal2 [expr {$vddStrap - 0.13}] 3.28 [expr {$vddStrap + 0.13}] 10.86
 foreach y {0.21 7.415} {
     via $vssStrap $y
     rect metal2 [expr {$vssStrap - 0.13}] [expr {$y - 0.16}] [expr {$vssStrap + 0.13}] [expr {$y + 0.16}]
 }
-foreach y {3.44 10.85} {
+foreach y {3.44 10.70} {
     via $vddStrap $y
     rect metal2 [expr {$vddStrap - 0.13}] [expr {$y - 0.16}] [expr {$vddStrap + 0.13}] [expr {$y + 0.16}]
 }
@@ -240,7 +241,7 @@ label LF c metal2
 pin RBL metal2 [expr {$rbl - 0.13}] [expr {$levelS - 0.16}] [expr {$rbl + 0.13}] $height 1 signal
 pin SE metal1 0 [expr {$level1 - 0.13}] $width [expr {$level1 + 0.13}] 2 signal
 pin Q metal2 [expr {$qLine - 0.13}] 0 [expr {$qLine + 0.13}] 1.025 3 signal
-pin VDD metal1 0 10.6 $width $height 4 power
+pin VDD metal1 0 10.46 $width 10.96 4 power
 pin VSS metal1 0 0 $width 0.42 5 ground
 
 # write

@@ -60,6 +60,9 @@ The first planted read_access fault put the Q buffer of read_sense on the latch'
 ### Keeper droop read as a missing unit prefix
 The keeper bench prints the read bitline's droop in mV, and at every corner it is a few hundredths of a millivolt (0.021 mV at sf, 85 C). The CI run of 0b8ca38 failed the keeper_holds_rbl row because signoff took a figure that small against a 100 mV limit for one printed without its unit's prefix. The figure is right, so the bench now lists it under as_printed, and the CI run of ffd1aef passed the row.
 
+### Sense trip lost after the transient
+read_sense's bench found its trip point with a DC sweep and then ran the transient, where `$&trip` no longer found the vector, because the transient had made its own plot current. The trip is now kept in a shell variable, as read_access keeps its own.
+
 ## Write path and decoder
 
 ### Write drivers opened in the cycle after a write
@@ -91,6 +94,9 @@ bench/row_decoder.tcl stopped with `Error: trace vdd missing from the rawfile`, 
 
 ### Decode and wordline slower than budgeted at ss, -40 C
 CLK to the last predecoded line is 0.73 ns at ss, -40 C in bench/control.sp, and the wordline rises 1.38 ns after CLK, against the 1.0 ns of the budget. The 5 ns high phase still leaves room, because the cell flips within 0.19 ns of WWL at every corner. This is still open. A larger WEN/REN driver or a faster register output stage are the levers.
+
+### WBLB dip taken for a driver fault
+The first write_driver bench failed at tt because WBLB fell to 1.17 V in a write of 0, where it checked that WBLB stayed above 90% of VDD. The written cell holds 0 on its QB side, and when its wordline opens, its pull-down and pass gate pull WBLB down against the single 0.84 um pull-up of the driver until the cell flips. The dip is the write itself, so the bench now checks that the cell flipped and the other 15 kept their data, and no longer holds WBLB high.
 
 ## Array, macro and their benches
 
@@ -148,6 +154,15 @@ Magic's rules passed the cell, and the kit's KLayout deck in `signoff run signof
 
 ### Magic exits 0 when its script stops
 A Magic batch run whose script stops on a Tcl error still exits 0, so a make rule that only checked for its output would have kept the previous GDS. The rule removes the old layout before Magic runs and fails when none is written.
+
+### write_driver written out as the kit's SRAM cell
+The first write_driver layout passed Magic's DRC, but signoff's LVS found none of its port labels and an area of 40.6 um2 instead of 19.25 um2. The kit's SRAM macros, which the start-up file puts on Magic's search path, hold a cell named write_driver. `load write_driver` read that cell, whose GDS_FILE property made `gds write` copy the kit's GDS in place of our drawing. The column leaves now start through `newcell` in layout/draw.tcl, which cuts the search path to the working folder before it loads the cell.
+
+### Poly contact between two gates at 0.48 um pitch
+In read_sense the LB contact that feeds the LF and Q inverters sat on a 0.15 um poly bridge between their gates, and its 0.27 um pad left 0.03 um notches to each gate, which Magic reported as poly.2. The bridge is now as tall as the pad and runs from gate to gate.
+
+### Column leaves stacked VSS against VDD
+read_sense was first drawn with its VDD rail on its top edge, where it would meet the VSS rail on the bottom edge of write_driver in the column stack. The rail now stops 0.14 um below the edge.
 
 ## March C- controller and its benches
 
