@@ -156,6 +156,9 @@ signoff: all
 	@cat signoff/pending
 	signoff run signoff/bitcell8t.toml -j $(JOBS)
 	signoff run signoff/array16x16.toml -j $(JOBS)
+	signoff run signoff/rbl_precharge.toml -j $(JOBS)
+	signoff run signoff/write_driver.toml -j $(JOBS)
+	signoff run signoff/read_sense.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 	@$(MAKE) --no-print-directory cpu
 

@@ -35,6 +35,7 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
 | row_decoder, control, replica, column_io, butwing | SPICE | spice/ |
 | array16x16 and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
 | bitcell8t and array16x16 layouts | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl, layout/array16x16.tcl |
+| rbl_precharge, write_driver and read_sense layouts | Magic Tcl, built into build/layout/ | layout/rbl_precharge.tcl, layout/write_driver.tcl, layout/read_sense.tcl |
 
 Generated files say so in their first lines, and the scripts that write them are in scripts/ beside the Makefile that checks them.
 
@@ -179,6 +180,35 @@ In the array, odd rows are flipped, so each pair of rows shares a VDD rail and i
 
 These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 56 s of wall time) and `signoff run signoff/array16x16.toml -j 2` (32 s) on this tree, both ending in SIGNOFF PASS. The leakage bench (bench/array_leakage.sp, written by scripts/array_leakage_bench.tcl) holds the extracted array alone, with its wordlines low and its bitlines held at VDD by sources whose current is counted with the array's supply, and it fails unless every storage node sits within 10% of its rail. The planted layout fault (tests/faults/pass_gate_contact.patch) leaves out the poly contact of the WBLB pass gate, and LVS catches it.
 
+### Column periphery
+
+The three column leaves are drawn in the same manner, one column (3.85 um) wide, so that each stacks under a column of the array. The stack runs from the array down: rbl_precharge (2.40 um tall), write_driver (5.00 um) and read_sense (11.10 um), 18.5 um in all, with D and Q leaving on the bottom edge of read_sense. Every contact and via lies inside its leaf, each leaf ties its own wells with its own taps, and every port is labelled on metal in the top cell. The layout scripts share their drawing helpers through layout/draw.tcl, whose `newcell` cuts Magic's search path before it loads a cell, because the kit's SRAM macros hold a write_driver of their own.
+
+The column's bitlines land on the top edge of each leaf in metal 2, at the x positions of the redrawn cell, and lines that a leaf does not use pass straight through it. Horizontal lines run edge to edge in metal 1, so that 16 leaves side by side join them.
+
+| Line | Layer | x from the left edge | rbl_precharge | write_driver | read_sense |
+|---|---|---|---|---|---|
+| VSS shield | metal 2 | 0.13 to 0.39 um | kept free | kept free | kept free on the top edge |
+| RBL | metal 2 | 0.92 to 1.18 um | edge to edge, precharge drain | edge to edge | from the top edge to the sense gate and keeper |
+| WBL | metal 2 | 1.44 to 1.70 um | edge to edge | from the top edge to the drivers | none |
+| WBLB | metal 2 | 3.46 to 3.72 um | edge to edge | from the top edge to the drivers | none |
+| D | metal 2 | 2.47 to 2.73 um | none | from the inverter and NAND gates to the bottom edge | edge to edge |
+| Q | metal 2 | 2.07 to 2.33 um | none | none | from the output inverter to the bottom edge |
+| PCHB, WDEN, SE | metal 1 | across | PCHB | WDEN | SE |
+| VDD, VSS | metal 1 rails | across | VDD on the bottom edge | VSS on the bottom edge, VDD on the top edge | VSS on the bottom edge, VDD and VSS between the tiers, VDD 0.14 um below the top edge |
+
+rbl_precharge is one p-device under its VDD rail and n-tap, with its drain on RBL and PCHB across above it. write_driver has an n-row above its VSS rail and a p-row below its VDD rail, with five gate columns: the data inverter, the WBL NAND (DB, WDEN) and the WBLB NAND (WDEN, D). The two WDEN gates face each other and share one poly bridge, which takes WDEN from its metal 1 line, and D reaches the inverter and the WBLB NAND on a metal 1 strap between the rows. read_sense is three tiers sharing their rails: the Q, LF and SEB inverters at the bottom, the input and hold tristates of the latch around LB in the middle, and the RBL inverter with its keeper at the top, next to RBL. The latch's middle gates are cut between its rows, and their six poly contacts sit on three levels 0.65 um apart for the NPC spacing. Metal 2 carries SO, SE, SEB, LB and LF between the tiers and joins the two VSS rails and the two VDD rails. SO, LB and LF are labelled on metal (SO on metal 1, LB and LF on metal 2), so the extracted leaf keeps them for the benches that preset or read them.
+
+Each leaf has a configuration of kind analog with its own row on the extracted leaf, with 16 extracted cells on its bitline and every input fed through a kit buffer. Each bench sets the cells' states (and the latch's, in read_sense) with .ic and fails unless they are within 10% of their rails before it measures and after it.
+
+| Configuration | Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| signoff/rbl_precharge.toml | RBL from 0 V, PCHB 50% to RBL 90% | at most 1.0 ns | 0.361 ns | 0.586 ns | 0.265 ns | 0.535 ns | 0.389 ns |
+| signoff/write_driver.toml | WDEN 50% to WBL 10%, D low before WDEN | at most 0.5 ns | 0.230 ns | 0.363 ns | 0.177 ns | 0.286 ns | 0.311 ns |
+| signoff/read_sense.toml | RBL through the sense's trip to Q 50%, SE high | at most 0.6 ns | 0.248 ns | 0.394 ns | 0.177 ns | 0.287 ns | 0.349 ns |
+
+All three end in SIGNOFF PASS, DRC clean and LVS matched. The precharge at ss (0.586 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.07 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. The estimated PCHB, WDEN and SE wire loads in spice/butwing.spice are still in place.
+
 ## Set-up and tests
 
 The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), Yosys, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME` (platform sky130hd), Tcl 8.6 with tcltest, make, and `signoff`, the sign-off command installed on the project's machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
@@ -195,7 +225,7 @@ Build everything and run the tests, which is what CI runs (.ci/run installs what
 make test
 ```
 
-`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and the datasheet's plots need matplotlib, which `make plots RUN=build/signoff/butwing` installs into a virtual environment under build/ from PyPI before it draws them from a whole run's folders. CI draws neither. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
+`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml, the three column leaves' configurations (signoff/rbl_precharge.toml, signoff/write_driver.toml, signoff/read_sense.toml) and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and the datasheet's plots need matplotlib, which `make plots RUN=build/signoff/butwing` installs into a virtual environment under build/ from PyPI before it draws them from a whole run's folders. CI draws neither. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
 
 ## CI and run times
 
