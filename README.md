@@ -207,7 +207,7 @@ Each leaf has a configuration of kind analog with its own row on the extracted l
 | signoff/write_driver.toml | WDEN 50% to WBL 10%, D low before WDEN | at most 0.5 ns | 0.230 ns | 0.363 ns | 0.177 ns | 0.286 ns | 0.311 ns |
 | signoff/read_sense.toml | RBL through the sense's trip to Q 50%, SE high | at most 0.6 ns | 0.248 ns | 0.394 ns | 0.177 ns | 0.287 ns | 0.349 ns |
 
-All three end in SIGNOFF PASS, DRC clean and LVS matched. The precharge at ss (0.586 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.07 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. The estimated PCHB, WDEN and SE wire loads in spice/butwing.spice are still in place. The macro's read and write benches at tt, from `signoff sim signoff/butwing.toml BENCH --corner tt -j 2` with the schematic leaves (before the keys) and the extracted ones, are below. The write flip is the slowest of 40 samples.
+All three end in SIGNOFF PASS, DRC clean and LVS matched. The precharge at ss (0.586 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.06 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. The estimated PCHB, WDEN and SE wire loads in spice/butwing.spice are still in place. The macro's read and write benches at tt, from `signoff sim signoff/butwing.toml BENCH --corner tt -j 2` with the schematic leaves (before the keys) and the extracted ones, are below. The write flip is the slowest of 40 samples.
 
 | Figure at tt, -40 C / 85 C | Schematic leaves | Extracted leaves |
 |---|---|---|
