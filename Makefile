@@ -20,7 +20,9 @@ build/netlist/%.spice: xschem/%.sch
 
 CELLS := bitcell8t bitcell8t_dummy bitcell8t_replica
 
-layout: $(patsubst %,build/layout/%.gds,$(CELLS)) build/layout/array16x16.gds build/layout/wl_driver.gds
+LEAVES := wl_driver rbl_precharge write_driver read_sense
+
+layout: $(patsubst %,build/layout/%.gds,$(CELLS) $(LEAVES)) build/layout/array16x16.gds
 
 build/layout/bitcell8t_dummy.gds build/layout/bitcell8t_replica.gds: layout/bitcell8t.tcl
 build/layout/array16x16.gds: $(patsubst %,build/layout/%.gds,$(CELLS))
@@ -154,6 +156,9 @@ signoff: all
 	signoff run signoff/bitcell8t.toml -j $(JOBS)
 	signoff run signoff/array16x16.toml -j $(JOBS)
 	signoff run signoff/wl_driver.toml -j $(JOBS)
+	signoff run signoff/rbl_precharge.toml -j $(JOBS)
+	signoff run signoff/write_driver.toml -j $(JOBS)
+	signoff run signoff/read_sense.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: all tests signoff
