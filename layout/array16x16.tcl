@@ -133,7 +133,7 @@ for {set column 0} {$column <= $columns} {incr column} {
 set replica [columnX $columns]
 set wbl [expr {$replica + [dict get $bitlines WBL]}]
 set edge [rowY [expr {$rows + 1}]]
-rect metal2 [expr {$wbl - 0.13}] $edge [expr {$wbl + 0.13}] $top
+rect metal2 [expr {$wbl - 0.13}] [expr {$edge - 0.215}] [expr {$wbl + 0.13}] $top
 rect via1 [expr {$wbl - 0.13}] [expr {$edge - 0.13}] [expr {$wbl + 0.13}] [expr {$edge + 0.13}]
 set wblb [expr {$replica + [dict get $bitlines WBLB]}]
 rect via1 [expr {$wblb - 0.13}] [expr {$bottom - 0.13}] [expr {$wblb + 0.13}] [expr {$bottom + 0.13}]

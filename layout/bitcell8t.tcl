@@ -156,10 +156,15 @@ foreach x [list $q $qb] {
 
 # metal2 bitlines, and the VSS shield between RBL and the WBLB of the column on the left. The
 # shield's via stays 0.115 um off the cell edge, so that it keeps its spacing from the via of the
-# mirrored row below.
-foreach x [list $rbl $wbl $wblb] {
-    rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
+# mirrored row below. RBL and WBL narrow to 0.14 um on the far sides of their vias, 0.5 um apart,
+# because a read of 1 swings RBL rail to rail beside a WBL that must stay within 160 mV of VDD.
+set lines [dict create $rbl [list [expr {$rbl - 0.13}] [expr {$rbl + 0.01}]] \
+    $wbl [list [expr {$wbl - 0.01}] [expr {$wbl + 0.13}]] \
+    $wblb [list [expr {$wblb - 0.13}] [expr {$wblb + 0.13}]]]
+dict for {x extent} $lines {
+    rect metal2 [lindex $extent 0] 0 [lindex $extent 1] $height
     if {$variant ne "dummy"} {
+        rect metal2 [expr {$x - 0.13}] 0.65 [expr {$x + 0.13}] 1.08
         rect via1 [expr {$x - 0.13}] 0.735 [expr {$x + 0.13}] 0.995
     }
 }
@@ -179,10 +184,12 @@ if {$variant ne "replica"} {
     pin RWL metal1 0 1.655 $width 1.885 [incr index] signal
     incr index
 }
-pin WBL metal2 [expr {$wbl - 0.13}] 0 [expr {$wbl + 0.13}] $height $index signal
-pin WBLB metal2 [expr {$wblb - 0.13}] 0 [expr {$wblb + 0.13}] $height [incr index] signal
-pin RBL metal2 [expr {$rbl - 0.13}] 0 [expr {$rbl + 0.13}] $height [incr index] signal
-pin Q metal1 [expr {$q - 0.115}] 0.675 [expr {$q + 0.115}] 1.055 [incr index] signal
+foreach {name x} [list WBL $wbl WBLB $wblb RBL $rbl] {
+    lassign [dict get $lines $x] left right
+    pin $name metal2 $left 0 $right $height $index signal
+    incr index
+}
+pin Q metal1 [expr {$q - 0.115}] 0.675 [expr {$q + 0.115}] 1.055 $index signal
 pin QB metal1 [expr {$qb - 0.115}] 0.675 [expr {$qb + 0.115}] 1.055 [incr index] signal
 pin VDD metal1 0 2.79 $width $height [incr index] power
 pin VSS metal1 0 0 $width 0.375 [incr index] ground

@@ -17,10 +17,10 @@ set wordlineOhms 3
 set cells 15
 set rowGateFarads [expr {31.0 * $cells / 16}]
 set writeRowFarads [expr {$cells * 1.38 + $rowGateFarads}]
-set readRowFarads [expr {$cells * 1.08 + $rowGateFarads}]
-set wblFarads [expr {$cells * (0.83 + 0.3)}]
+set readRowFarads [expr {$cells * 1.07 + $rowGateFarads}]
+set wblFarads [expr {$cells * (0.74 + 0.3)}]
 set wblbFarads [expr {$cells * (0.61 + 0.3)}]
-set rblFarads [expr {$cells * (0.905 + 0.55)}]
+set rblFarads [expr {$cells * (0.81 + 0.55)}]
 
 # Supply path of each real cell, at the kit's high metal sheet resistance of 0.145 ohm/sq.
 # VSS: each column's 0.26 um metal2 shield, via'd onto every VSS rail, down to the core's bottom rail.
