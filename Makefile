@@ -39,6 +39,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitcell8t.gds doc/bitcell8t.png 600
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/array16x16.gds doc/array16x16.png 800
+	for leaf in $(LEAVES); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$leaf.gds doc/$$leaf.png 500 || exit 1; done
 
 # Datasheet plots from the run folders of a whole `signoff run signoff/butwing.toml` (RUN), outside CI.
 # matplotlib goes into a virtual environment of its own under build/.
