@@ -122,7 +122,7 @@ The first cut was read and simulated as at a design review, with the read and wr
      - The replica ran ahead of the real row. Its wordline driver was lighter loaded than REN, so SE rose about 100 ps earlier against the far-end RWL in the macro than in read_access.
      - moderate
      - The replica's wordlines come from a wl_driver on the decoder's own REN and WEN, loaded by a full row. read_access now runs through control and the decoder, so its SE margin is the macro's.
-     - read_access through control; rows sense_before_se (control) and read_sense_before_se (read_access); the planted fault tests/faults/replica_unloaded.patch, a replica without its dummy loads, which read_sense_before_se catches; the read path's mismatch run (make read-mismatch, doc/crossings.md)
+     - read_access through control; rows sense_before_se (control) and read_sense_before_se (read_access); the planted fault tests/faults/replica_unloaded.patch, the replica column off the replica RBL, which replica_tracks_bitline catches (read_sense_before_se no longer does, a listed miss on the open list); the read path's mismatch run (make read-mismatch, doc/crossings.md)
    * - 14
      - The WDEN release after the far-end WWL fell was only 61 ps at ff, 85 C.
      - minor
@@ -180,7 +180,7 @@ Findings of the updated plan's review
      - The CPU budget left out port timing, control, the model, both drawn configurations, the flow and the faults, about 210 CPU minutes, over 105 minutes on two cores.
      - serious
      - Port timing runs on block netlists, the write_flip and macro decks were trimmed, and the whole CI is held under 180 CPU minutes summed from its run folders.
-     - scripts/cpu_sum.tcl, printed by CI. The estimate is 186 to 190 CPU minutes, so the budget is not shown to be met yet.
+     - CI's own accounting: .ci/run runs the whole check under /usr/bin/time -v and prints the kernel's user and system time and the largest process, and the README records them with the wall time of a whole run on two cores (finding 37).
    * - 23
      - The leakage bench probed a device inside the bitcell for the pull-up's share, and an extracted cell's devices are renumbered, so the locked leakage row would fail once the cell was drawn.
      - serious
@@ -210,4 +210,62 @@ Findings of the updated plan's review
      - spice/replica.spice kept its estimated RWL and RBL loads once its cells were extracted, so its RBL was about 24% heavier than a real one.
      - moderate
      - The cell-segment loads come out of the array script, the benches and the replica together.
-     - read_access through control; rows sense_before_se (control) and read_sense_before_se (read_access); the planted fault tests/faults/replica_unloaded.patch, a replica without its dummy loads, which read_sense_before_se catches
+     - read_access through control; rows sense_before_se (control) and read_sense_before_se (read_access); the planted fault tests/faults/replica_unloaded.patch, the replica column off the replica RBL, which replica_tracks_bitline catches (read_sense_before_se no longer does, a listed miss on the open list)
+
+Findings of the drawn core's review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Each RBL ran 0.26 um from the WBLB of the column on its left, 5.3 fF of its 13.4 fF of wire, outside the cell's own extraction, so every bench read the bitline light. A read of 1 pulled the neighbour's WBLB down 195 mV at sf, -40 C.
+     - serious
+     - The read stack is mirrored, so RBL lies between a metal 2 VSS shield at the cell's left edge and its own column's WBL. RBL and WBL narrow to 0.14 um beside their vias, 0.5 um apart, because a read of 1 then pulls the column's own WBL down instead, 136 mV at tt with 0.26 um lines.
+     - rows rbl_tiled_mismatch and wbl_tiled_mismatch in signoff/array16x16.toml (the core's RBL7 and WBL7 against 16 tiled extracted cells, at most 5%); write_bitlines_held in the control bench; read_access and control on the redrawn cell
+   * - 30
+     - The replica column, its dummy row and dummy column existed only in spice/replica.spice, and a dummy row or replica column tiled from the cell would sit on the real bitlines or wordlines.
+     - serious
+     - Two variants drawn by the cell's own script: a dummy-row cell with its bitline vias left out and its pass gates on its own nodes, and a replica-column cell with its gates on VSS. The core holds the dummy row, the replica column and the replica cell, its netlist (spice/array16x16.spice) holds them for LVS, and spice/replica.spice keeps only the replica's precharge, sense and sense enable.
+     - signoff/array16x16.toml, DRC and LVS of the core and both variants, with the planted fault tests/faults/dummy_rbl_contact.patch that LVS catches; read_access, control, the model and the macro through the extracted dummy row and replica column; replica_tracks_bitline with its two planted faults
+   * - 31
+     - The core took its supply through one metal 2 strap past column 15 and 0.375 um edge rails, and every bench had ideal rails.
+     - serious
+     - Strap columns at both edges, between columns 7 and 8 and before the replica column, full-width edge rails, VDD and VSS pins on the left and bottom edges, and the VSS shield of every column via'd onto every VSS rail. The critical array carries each real cell's rail resistance at the kit's high sheet resistance.
+     - the core's LVS; bench/critical_array.spice (scripts/critical_array.tcl), used by read_access, control and the model
+   * - 32
+     - CLK to the wordline misses the plan's 1.0 ns budget at ss, -40 C, and the open list did not hold it.
+     - minor
+     - Listed with its figures from the model's corner tables (1.448 ns at ss, 1.227 ns at fs, 1.206 ns at sf).
+     - signoff/pending, decode_to_wordline_budget
+   * - 33
+     - Nothing checked the race between a new registered address and WLEN, and the control bench kept the address fixed.
+     - moderate
+     - The control bench raises every address bit into the write of row 15 and drops it into a read of row 0 at the end, and a row of the project's own holds the registered address settled before WLEN.
+     - row wlen_after_address (control), at least 0.05 ns at every corner
+   * - 34
+     - The hold_time row's reason put a kit register's launch at 0.12 ns after CLK at ff, while the macro bench's own registers launch 0.231 ns after CLK there.
+     - minor
+     - The reason states both launches and holds the macro against the earliest one a controller can make.
+     - hold_time (port_timing)
+   * - 35
+     - The control bench wrote no rawfile, so its waveforms could not be read at a review.
+     - minor
+     - It writes control.raw with the nodes behind its rows.
+     - control
+   * - 36
+     - Hold SNM and the halving current ran at one temperature a corner, and the critical array took 15 cells' gate load as 22.3 fF where 15/16 of 31 fF is 29.1 fF.
+     - minor
+     - Rows of the project's own run both temperature ends at every corner with the specification's limits, and the gate load is 31 fF times 15/16.
+     - rows hold_snm_both_ends and halving_current_both_ends; scripts/critical_array.tcl
+   * - 37
+     - CI's CPU was summed from each run folder's wall time, which grows with the machine's load.
+     - moderate
+     - .ci/run runs the whole check under /usr/bin/time -v and prints the kernel's CPU and the largest process. The README records them with the wall time of a whole run on two cores (taskset -c 0,1), whose bar is 100 minutes.
+     - README, CI and run times

@@ -12,16 +12,6 @@ set height 3.21
 
 source layout/draw.tcl
 
-# contact cut of 0.17 um centred at (x, y)
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# vertical gate poly of the given length, centred on x
-proc gate {x y1 y2 {length 0.15}} {
-    rect poly [expr {$x - $length / 2}] $y1 [expr {$x + $length / 2}] $y2
-}
-
 file mkdir build/layout
 load $cell -silent
 box values 0 0 0 0

@@ -5,16 +5,6 @@ set height 3.21
 
 source layout/draw.tcl
 
-# contact cut of 0.17 um centred at (x, y)
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# vertical gate poly of 0.15 um, centred on x
-proc gate {x y1 y2} {
-    rect poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2
-}
-
 # vertical li strip over a contact column
 proc strip {x y1 y2} {
     rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2

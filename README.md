@@ -154,17 +154,18 @@ The bitcell and its two variants are drawn by one Magic Tcl script under the kit
 
 ![bitcell8t](doc/bitcell8t.png)
 
-The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom edge over a p-tap and VDD along its top edge over an n-tap, with WWL and RWL crossing between them. The read stack has its own diffusion on the left, with its VSS source at the cell's left edge and its RBL drain next to WBL, and the latch with its pass gates sits on the right, with the two pull-ups in an n-well island under VDD. MRD's gate is carried up past the RWL contact to a contact above it, where a strap from Q reaches it. Every contact and via lies inside the cell, and only the rails, the n-well and the lines that run edge to edge meet the neighbouring cells. Magic extracts 5.58 fF of wiring from the cell.
+The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom edge over a p-tap and VDD along its top edge over an n-tap, with WWL and RWL crossing between them. The read stack has its own diffusion on the left, with its VSS source at the cell's left edge and its RBL drain next to WBL, and the latch with its pass gates sits on the right, with the two pull-ups in an n-well island under VDD. MRD's gate is carried up past the RWL contact to a contact above it, where a strap from Q reaches it. Every contact and via lies inside the cell, and only the rails, the n-well and the lines that run edge to edge meet the neighbouring cells. Magic extracts 5.46 fF of wiring from the cell.
 
-| Port | Layer | x in the cell | Direction in the array |
+| Port | Layer | Via at x | Direction in the array |
 |---|---|---|---|
 | WWL, RWL | metal 1 | | across, edge to edge |
-| RBL | metal 2 | 1.05 um | down, edge to edge |
-| WBL, WBLB | metal 2 | 1.57 um, 3.59 um | down, edge to edge |
+| RBL | metal 2, 0.92 to 1.06 um, widening to 1.18 um at its via | 1.05 um | down, edge to edge |
+| WBL | metal 2, 1.56 to 1.70 um, widening to 1.44 um at its via | 1.57 um | down, edge to edge |
+| WBLB | metal 2, 3.46 to 3.72 um | 3.59 um | down, edge to edge |
 | VDD, VSS | metal 1, on the top and bottom edges | | across, shared with the next row |
 | Q, QB | metal 1 pad on the storage node | | none (ports for the benches) |
 
-A metal 2 VSS shield runs down the cell at x = 0.26 um, with a via onto the VSS rail. RBL therefore lies between the shield and its own column's WBL, and the WBLB of the column on the left faces the shield, so every coupling of RBL is inside the cell's own extraction. The metal 2 lines are 0.26 um wide. RBL is 0.26 um from its own WBL and 0.53 um from the shield, and a WBLB is 0.26 um from the next column's shield.
+A metal 2 VSS shield runs down the cell at x = 0.26 um, with a via onto the VSS rail. RBL therefore lies between the shield and its own column's WBL, and the WBLB of the column on the left faces the shield, so every coupling of RBL is inside the cell's own extraction. RBL and WBL narrow to 0.14 um away from their vias, 0.5 um apart, because a read of 1 swings RBL rail to rail beside a WBL that must stay within 160 mV of VDD. With 0.26 um lines 0.26 um apart, a read of 1 in the far column pulled WBL15 down 136 mV at tt in the control bench. Narrowed, the coupling is 0.26 fF a cell and the droop 110 mV at tt and 120 mV at ff. A WBLB is 0.26 um from the next column's shield. The periphery lands its 0.26 um lines on the narrow ones at the via's x.
 
 The same script draws two variants with the same devices, each a leaf with its own schematic (xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch). The dummy-row cell leaves out its three bitline vias, so WBL, WBLB and RBL pass over it as plain wires, and each write pass gate's bitline landing is joined in metal 1 to its own storage node. Its read stack's drain is left on a floating pad. The replica-column cell keeps all its contacts, but its wordline bands stop 0.14 um inside its left edge and 0.1 um inside its right edge, and a metal 1 strip over the read stack's source ties both bands to the VSS rail, so its three gates are off.
 
@@ -189,8 +190,8 @@ Every pin faces the periphery. The wordlines, DWWL and DRWL end on the left edge
 |---|---|---|---|
 | signoff/bitcell8t.toml | clean, match | hold SNM at 1.62 V, mean - 3 sigma of 40 samples | 454.3 mV at sf, -40 C (limit 250 mV) |
 | signoff/array16x16.toml (core, bitcell8t and both variants) | clean, match | standby leakage of the whole core, 289 cells, at ff, 1.98 V, 85 C | 0.202 uA storing ones, 0.195 uA storing zeros (limit 2.5 uA) |
-| signoff/array16x16.toml | | RBL7 of the core against 16 tiled cells | 2.49% at sf, worst corner (limit 5%) |
-| signoff/array16x16.toml | | WBL7 of the core against 16 tiled cells | 2.67% at sf, worst corner (limit 5%) |
+| signoff/array16x16.toml | | RBL7 of the core against 16 tiled cells | 2.40% at sf, worst corner (limit 5%) |
+| signoff/array16x16.toml | | WBL7 of the core against 16 tiled cells | 2.57% at sf, worst corner (limit 5%) |
 | signoff/wl_driver.toml | clean, match | RWL rise into 16 extracted cells, REN 50% to the far-end RWL at 90% of VDD | 0.465 ns at sf (limit 0.5 ns); tt 0.288, ss 0.451, ff 0.214, fs 0.300 ns |
 
 | Corner | Hold SNM of the extracted cell at 1.62 V, mean - 3 sigma |
@@ -205,15 +206,15 @@ The bitline capacitance bench (bench/bitline_cap.sp) ramps RBL7 and then WBL7 of
 
 | Corner | RBL7, core | RBL, 16 tiled cells | WBL7, core | WBL, 16 tiled cells |
 |---|---|---|---|---|
-| tt | 24.66 fF | 24.09 fF | 18.70 fF | 18.23 fF |
-| ss | 25.50 fF | 24.93 fF | 19.14 fF | 18.67 fF |
-| ff | 23.71 fF | 23.15 fF | 18.20 fF | 17.74 fF |
-| sf | 23.22 fF | 22.66 fF | 17.94 fF | 17.48 fF |
-| fs | 26.30 fF | 25.73 fF | 19.55 fF | 19.08 fF |
+| tt | 23.11 fF | 22.60 fF | 17.15 fF | 16.73 fF |
+| ss | 23.95 fF | 23.44 fF | 17.59 fF | 17.18 fF |
+| ff | 22.17 fF | 21.66 fF | 16.65 fF | 16.24 fF |
+| sf | 21.68 fF | 21.17 fF | 16.39 fF | 15.98 fF |
+| fs | 24.75 fF | 24.24 fF | 18.00 fF | 17.59 fF |
 
-The core's lines also carry the dummy row's cell and a stub through the bottom rail, which the tiled column leaves out. The difference is the same at every corner (0.56 fF on RBL, 0.47 fF on WBL), so it is wire and not junction, and it is less than the 0.72 fF and 0.66 fF that the dummy cell extracted alone puts on those lines. No coupling of either line is left outside the cells.
+The core's lines also carry the dummy row's cell and a stub through the bottom rail, which the tiled column leaves out. The difference is the same at every corner (0.51 fF on RBL, 0.41 fF on WBL), so it is wire and not junction, and it is less than the wire that the dummy cell extracted alone puts on those lines. The worst differences are 2.40% on RBL and 2.57% on WBL, both at sf. No coupling of either line is left outside the cells.
 
-These figures come from `signoff run signoff/bitcell8t.toml -j 2` (1 min 10 s of wall time) and `signoff run signoff/array16x16.toml -j 2` (1 min 47 s) on this tree, both ending in SIGNOFF PASS. The leakage bench (bench/array_leakage.sp, written by scripts/array_leakage_bench.tcl) holds the extracted core alone, with every wordline low, DWWL and DRWL too, and every bitline and DRBL held at VDD by sources whose current is counted with the core's supply. It fails unless every storage node sits within 10% of its rail, the dummy row's checkerboard and the replica column's 1 included. The planted layout fault (tests/faults/pass_gate_contact.patch) leaves out the poly contact of the WBLB pass gate, and LVS catches it.
+These figures come from `signoff run signoff/bitcell8t.toml` and `signoff run signoff/array16x16.toml` on commit ad448f6, both ending in SIGNOFF PASS. The leakage bench (bench/array_leakage.sp, written by scripts/array_leakage_bench.tcl) holds the extracted core alone, with every wordline low, DWWL and DRWL too, and every bitline and DRBL held at VDD by sources whose current is counted with the core's supply. It fails unless every storage node sits within 10% of its rail, the dummy row's checkerboard and the replica column's 1 included. Two planted layout faults are caught by LVS: tests/faults/pass_gate_contact.patch leaves out the poly contact of the WBLB pass gate (signoff/bitcell8t.toml), and tests/faults/dummy_rbl_contact.patch keeps the dummy-row cell's via from its read drain to RBL, so that every column's RBL would carry one more read stack (signoff/array16x16.toml).
 
 ### Column periphery
 

@@ -63,6 +63,12 @@ The keeper bench prints the read bitline's droop in mV, and at every corner it i
 ### Sense trip lost after the transient
 read_sense's bench found its trip point with a DC sweep and then ran the transient, where `$&trip` no longer found the vector, because the transient had made its own plot current. The trip is now kept in a shell variable, as read_access keeps its own.
 
+### Replica fast with its variants on their schematics
+Once the dummy row and the replica column moved into the core, their cells were simulated from the variants' schematics until the variants had layout keys, so the replica RBL and the dummy wordlines carried no wire. SE came early: read_access's SE margin fell to 0.153 ns at tt and the replica's bitline time read 27.7% under the model's (`signoff sim signoff/butwing.toml read_access` and `model --corner tt`). With both variants extracted the margin is 0.297 ns and the tracking 1.6% at tt.
+
+### Replica fault no longer seen by the SE margin
+The planted replica fault first left the replica column's cells off the replica RBL and was aimed at read_sense_before_se as before. On patched copies the margin stayed at 0.225 ns at ff and 0.350 ns at ss, and still 0.143 ns at ff with the dummy row tied off as well, because the extracted sense leaf's latch and buffer in the replica path keep SE that far behind the far column's sense output even with no load on the replica. The fault is now aimed at replica_tracks_bitline, which reads 59.9% at sf under it, and the miss stays on the open list.
+
 ## Write path and decoder
 
 ### Write drivers opened in the cycle after a write
@@ -93,7 +99,7 @@ When the 16 data buffers of write_flip were replaced by two shared ones, every s
 bench/row_decoder.tcl stopped with `Error: trace vdd missing from the rawfile`, because the deck did not save v(vdd). The script failed as it should, and v(vdd) is now saved.
 
 ### Decode and wordline slower than budgeted at ss, -40 C
-CLK to the last predecoded line is 0.73 ns at ss, -40 C in bench/control.sp, and the wordline rises 1.38 ns after CLK, against the 1.0 ns of the budget. The 5 ns high phase still leaves room, because the cell flips within 0.19 ns of WWL at every corner. This is still open. A larger WEN/REN driver or a faster register output stage are the levers.
+CLK to the last predecoded line is 0.73 ns at ss, -40 C in bench/control.sp, and the wordline rises 1.38 ns after CLK, against the 1.0 ns of the budget. The 5 ns high phase still leaves room, because the cell flips within 0.19 ns of WWL at every corner. It stands on the open list (decode_to_wordline_budget) with the model tables' figures. A larger WEN/REN driver or a faster register output stage are the levers.
 
 ### WBLB dip taken for a driver fault
 The first write_driver bench failed at tt because WBLB fell to 1.17 V in a write of 0, where it checked that WBLB stayed above 90% of VDD. The written cell holds 0 on its QB side, and when its wordline opens, its pull-down and pass gate pull WBLB down against the single 0.84 um pull-up of the driver until the cell flips. The dip is the write itself, so the bench now checks that the cell flipped and the other 15 kept their data, and no longer holds WBLB high.
@@ -120,6 +126,9 @@ The log of the leakage bench showed "Using KLU" for the run storing ones and "Us
 
 ### Macro runs near the memory limit
 A macro run holds about 3.2 GB, and one was killed for memory on a loaded machine. Saving fewer vectors does not help much: the 530 vectors of the first deck over its 9,000 time points are about 40 MB. The memory is in the kit's transistor models, because each instance of sky130_fd_pr__nfet_01v8 carries its own copy of the model bins. A plain ngspice deck of 500 such transistors with the tt models takes 404 MB, 0.77 MB each. Driving the inputs from 22 kit registers adds 528 kit transistors, so the registers that loaded Q were replaced by kit buf_1 cells, which have a similar input, and the 22 input buffers were removed. The bench now has 76 more kit transistors than before and peaks at the same 3.3 GB. The cell states for the check before the first edge come from a short first run, so the whole run keeps only CLK, WE, the 16 outputs and the supply current.
+
+### Redrawn RBL pulled its own WBL down
+With RBL moved between the VSS shield and its own WBL, both 0.26 um wide and 0.26 um apart, a read of 1 in the far column pulled WBL15 down 136 mV at tt in the control bench, against the 160 mV of write_bitlines_held, through 0.33 fF of coupling a cell. RBL and WBL now narrow to 0.14 um away from their vias, 0.5 um apart, which leaves 0.26 fF a cell and a droop of 110 mV at tt and 120 mV at ff (`signoff sim signoff/butwing.toml control`).
 
 ### Bitline capacitance read half
 The first bitline capacitance deck raised RBL back to VDD from 3 ns and integrated its current up to 3.5 ns, so half the ramp's charge came back and RBL7 read 11.9 fF in place of 24.7 fF at tt. Each line now only falls, and its window closes before the next line moves.
