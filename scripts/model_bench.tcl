@@ -218,7 +218,7 @@ Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
 option klu
 set filetype=ascii
 save i(vstack) v(drwl) v(xdut.xarray.drwl_16_16) v(drbl) v(xreplica.rdone) v(se3) v(q14) v(q15) v(xsense14.lb) v(xsense14.lf) v(xsense15.lb) v(xsense15.lf)
-tran 10p 3n
+tran 10p 5n
 write replica.raw
 .endc
 }

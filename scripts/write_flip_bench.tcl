@@ -168,7 +168,7 @@ proc deck {stuck path} {
     put "Vdeven deven_in 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 3.5n 0 3.6n {vdd})"
     put "Vdodd dodd_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 3.5n {vdd} 3.6n 0)"
     put "Vwden wden_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 3.0n {vdd} 3.1n 0 3.7n 0 3.8n {vdd} 6.4n {vdd} 6.5n 0)"
-    put "Vwen wen_in 0 pwl(0 0 0.8n 0 0.9n {vdd} 2.5n {vdd} 2.6n 0 4.2n 0 4.3n {vdd} 5.9n {vdd} 6.0n 0)"
+    put "Vwen wen_in 0 pwl(0 0 0.8n 0 0.9n {vdd} 2.0n {vdd} 2.1n 0 4.2n 0 4.3n {vdd} 5.4n {vdd} 5.5n 0)"
     put "Xbwden wden_in 0 0 vio vio wden sky130_fd_sc_hd__buf_8"
     put "Xbwen wen_in 0 0 vio vio wen sky130_fd_sc_hd__buf_2"
     put "* One buffer drives the data of every even column and one every odd column. D settles well"

@@ -122,16 +122,26 @@ The worst 8T location is the n-source at ss (39.1 uA, limit at least 10 uA, stre
 
 ## Area and layout
 
-The bitcell and the array are drawn in Magic under the kit's ordinary logic rules, clean in DRC and matched in LVS (signoff/bitcell8t.toml and signoff/array16x16.toml). The periphery is not drawn.
+The bitcell, its dummy-row and replica-column variants, the core and the periphery's row driver and three column leaves are drawn in Magic under the kit's ordinary logic rules, each clean in DRC and matched in LVS in its own configuration (signoff/bitcell8t.toml, signoff/array16x16.toml, signoff/wl_driver.toml, signoff/rbl_precharge.toml, signoff/write_driver.toml and signoff/read_sense.toml). Control and the predecoders are still schematic, and the periphery leaves are checked alone, not yet assembled around the core.
 
 | Block | Size | Area |
 |---|---|---|
-| bitcell8t | 3.85 x 3.21 um | 12.36 um2 |
-| array16x16, with the rail straps | 63.0 x 51.36 um | 3,235.7 um2 |
+| bitcell8t, and each variant | 3.85 x 3.21 um | 12.36 um2 |
+| core: 16 x 16 cells, dummy row, replica column, four strap columns, edge rails | 72.65 x 55.365 um | 4,022.3 um2 |
+| wl_driver, one a row | 10.33 x 3.21 um | 33.16 um2 |
+| rbl_precharge, one a column | 3.85 x 2.40 um | 9.24 um2 |
+| write_driver, one a column | 3.85 x 5.00 um | 19.25 um2 |
+| read_sense, one a column | 3.85 x 11.10 um | 42.74 um2 |
+
+With the 17 row drivers beside the core and a column stack 18.5 um tall under it, the core and its row and column periphery fit in about 83.0 x 73.9 um (6,130 um2), control and the predecoders aside. That is an estimate from the drawn leaves' sizes, since the macro is not assembled.
 
 ![bitcell8t](bitcell8t.png)
 
-![array16x16](array16x16.png)
+![core](array16x16.png)
+
+| Row driver | Column leaves, from the core down |
+|---|---|
+| ![wl_driver](wl_driver.png) | ![rbl_precharge](rbl_precharge.png) ![write_driver](write_driver.png) ![read_sense](read_sense.png) |
 
 ## Timed model
 
