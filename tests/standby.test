@@ -65,6 +65,16 @@ test standby-pullup-missing {a rawfile without the lone pull-up fails on that ve
     standby::pullup_current $plot 0
 } -returnCodes error -match glob -result {*no vector i(vpullup_drain)*}
 
+test standby-core-levels {the core's storage nodes: the 16x16 at the pattern, the dummy row a checkerboard, the replica column and cell 1} -body {
+    set levels [standby::core_levels 0]
+    list [expr {[llength $levels] / 2}] [dict get $levels q_3_4] [dict get $levels qb_3_4] [dict get $levels q_16_1] \
+        [dict get $levels q_16_2] [dict get $levels q_5_16] [dict get $levels q_16_16] [dict get $levels qb_16_16]
+} -result {578 0 1 1 0 1 1 0}
+
+test standby-states-dummy-lost {a dummy-row cell off its checkerboard fails and is named} -body {
+    standby::check_states [standby_plot 1 1.98 2e-7 0 {v(xarray.q_16_3) {0 0 0 0}}] ones 1 1.98 0
+} -returnCodes error -match glob -result {storing ones, 1 storage nodes *q_16_3=0.000V*}
+
 test standby-states-held {cells holding their pattern pass} -body {
     standby::check_states [standby_plot 0 1.98 2e-7 0] zeros 0 1.98 0
 } -result {}
