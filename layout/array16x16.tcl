@@ -199,8 +199,4 @@ pin VDD metal2 [expr {$middle + [lindex $vddStrap 0]}] 0 [expr {$middle + [linde
 pin VSS metal2 [expr {$middle + [lindex $vssStrap 0]}] 0 [expr {$middle + [lindex $vssStrap 1]}] $bottom $vss ground
 
 # write
-cd build/layout
-save array16x16
-gds write array16x16
-cd ../..
-quit -noprompt
+writecell array16x16

@@ -185,8 +185,4 @@ pin VDD metal1 0 2.79 $width $height [incr index] power
 pin VSS metal1 0 0 $width 0.375 [incr index] ground
 
 # write
-cd build/layout
-save $cell
-gds write $cell
-cd ../..
-quit -noprompt
+writecell $cell

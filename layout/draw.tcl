@@ -66,3 +66,12 @@ proc newcell {name} {
     select top cell
     erase *
 }
+
+# Save the cell and write its GDS into build/layout/, then end the batch run.
+proc writecell {name} {
+    cd build/layout
+    save $name
+    gds write $name
+    cd ../..
+    quit -noprompt
+}

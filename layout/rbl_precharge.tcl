@@ -52,8 +52,4 @@ pin RBL metal2 [expr {$rbl - 0.13}] 0 [expr {$rbl + 0.13}] $height 2 signal
 pin VDD metal1 0 0 $width 0.5 3 power
 
 # write
-cd build/layout
-save rbl_precharge
-gds write rbl_precharge
-cd ../..
-quit -noprompt
+writecell rbl_precharge

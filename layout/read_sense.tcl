@@ -245,8 +245,4 @@ pin VDD metal1 0 10.46 $width 10.96 4 power
 pin VSS metal1 0 0 $width 0.42 5 ground
 
 # write
-cd build/layout
-save read_sense
-gds write read_sense
-cd ../..
-quit -noprompt
+writecell read_sense

@@ -189,8 +189,4 @@ pin VDD metal1 0 2.79 $width $height 7 power
 pin VSS metal1 0 0 $width 0.375 8 ground
 
 # write
-cd build/layout
-save wl_driver
-gds write wl_driver
-cd ../..
-quit -noprompt
+writecell wl_driver

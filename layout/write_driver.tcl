@@ -126,8 +126,4 @@ pin VDD metal1 0 4.5 $width $height 5 power
 pin VSS metal1 0 0 $width 0.42 6 ground
 
 # write
-cd build/layout
-save write_driver
-gds write write_driver
-cd ../..
-quit -noprompt
+writecell write_driver

@@ -47,6 +47,15 @@ proc vddOhms {row column} {
     expr {$sheetOhms * ($across / 0.84 + $height / 0.6)}
 }
 
+# the bitline nodes of a cell in the given column at the given row: column 15 is a chain of real
+# cells, and every other column's cells sit on its lumped far end
+proc bitlineNodes {column row} {
+    if {$column == 15} {
+        return "wbl_15_$row wblb_15_$row rbl_15_$row"
+    }
+    return "wbl_${column}_15 wblb_${column}_15 rbl_${column}_15"
+}
+
 proc ports {prefix} {
     set names {}
     for {set index 0} {$index < 16} {incr index} {lappend names $prefix$index}
@@ -122,19 +131,17 @@ foreach cell $supplied {
 put ""
 put "* cells of row 15, on the far ends of their columns"
 for {set column 0} {$column < 16} {incr column} {
-    set bitlines [expr {$column == 15 ? "wbl_15_15 wblb_15_15 rbl_15_15" : "wbl_${column}_15 wblb_${column}_15 rbl_${column}_15"}]
-    put "Xcell_15_$column wwl_15_$column rwl_15_$column $bitlines q_15_$column qb_15_$column vdd_15_$column $vss(15,$column) bitcell8t"
+    put "Xcell_15_$column wwl_15_$column rwl_15_$column [bitlineNodes $column 15] q_15_$column qb_15_$column vdd_15_$column $vss(15,$column) bitcell8t"
 }
 put ""
 put "* cells of column 15 in the other rows"
 for {set row 0} {$row < 15} {incr row} {
-    put "Xcell_${row}_15 WWL$row RWL$row wbl_15_$row wblb_15_$row rbl_15_$row q_${row}_15 qb_${row}_15 vdd_${row}_15 $vss($row,15) bitcell8t"
+    put "Xcell_${row}_15 WWL$row RWL$row [bitlineNodes 15 $row] q_${row}_15 qb_${row}_15 vdd_${row}_15 $vss($row,15) bitcell8t"
 }
 put ""
 put "* dummy row past row 15, its bitline contacts left out"
 for {set column 0} {$column < 16} {incr column} {
-    set bitlines [expr {$column == 15 ? "wbl_15_16 wblb_15_16 rbl_15_16" : "wbl_${column}_15 wblb_${column}_15 rbl_${column}_15"}]
-    put "Xdummy_16_$column dwwl_16_$column drwl_16_$column $bitlines q_16_$column qb_16_$column VDD VSS bitcell8t_dummy"
+    put "Xdummy_16_$column dwwl_16_$column drwl_16_$column [bitlineNodes $column 16] q_16_$column qb_16_$column VDD VSS bitcell8t_dummy"
 }
 put ""
 put "* replica column past column 15, and the replica cell at the far end of the dummy row"
