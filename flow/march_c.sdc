@@ -19,7 +19,7 @@ set outside [at_mean_arrival clk]
 
 # Q from the macro: its worst CLK-to-Q over the five corners. The table gives no earliest change, so the
 # hold check takes Q as changing right at the macro's clock edge.
-set_input_delay {*}$outside -max 2.682 [get_ports {Q[*]}]
+set_input_delay {*}$outside -max 3.335 [get_ports {Q[*]}]
 set_input_delay {*}$outside -min 0.0 [get_ports {Q[*]}]
 
 # into the macro: its worst setup (sf) and hold (ff, -0.035 ns) over the five corners

@@ -11,31 +11,37 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
                  |                        |
         +--------v------------------------v---------+
         | control: input registers (dff), WLEN      |
-        | delay, PCHB, WDEN, replica column -> SE    |
+        | delay, PCHB, WDEN, replica sense -> SE     |
         +---+---------------+----------+--------+---+
-            | AR, WLEN,     | PCHB     | WDEN   | SE
-            | WER, RER      |          | DR     |
-   +--------v-------+  +----v----------v--------v------------------+
-   | row_decoder    |  | 16 x column_io:                            |
-   | 2 predecoders, |  |   write_driver (WBL, WBLB from DR)         |
-   | 16 wl_driver   |  |   rbl_precharge (RBL)                      |
-   +---+--------+---+  |   read_sense (skewed inverter, keeper,     |
-       | WWL    | RWL  |   latch open while SE, output buffer -> Q) |
-   +---v--------v------+----+------+------+--------------------------+
-   | array16x16: 256 bitcell8t  |  WBL WBLB RBL per column
-   | with estimated wire loads  |
-   +----------------------------+
+            | AR, WLEN,     | PCHB     | WDEN   | SE        ^ DRBL
+            | WER, RER      |          | DR     |           |
+   +--------v-------+  +----v----------v--------v-----------+-----+
+   | row_decoder    |  | 16 x column_io:                          |
+   | 2 predecoders, |  |   rbl_precharge (RBL)                    |
+   | 16 wl_driver   |  |   write_driver (WBL, WBLB from DR)       |
+   | + dummy row's  |  |   read_sense (skewed inverter, keeper,   |
+   |   wl_driver    |  |   latch open while SE, buffer -> Q)      |
+   +---+--------+---+  +-----------------+------------------------+
+       | WWL,   | RWL,                   | WBL WBLB RBL per column, DRBL
+       | DWWL   | DRWL                   |
+   +---v--------v------------------------v--+
+   | array16x16 core: 16 x 16 bitcell8t,     |
+   | dummy row, replica column, straps       |
+   +-----------------------------------------+
 ```
 
 | Block | Kind | File |
 |---|---|---|
 | bitcell8t, bitcell6t | leaf (xschem) | xschem/bitcell8t.sch, xschem/bitcell6t.sch |
+| bitcell8t_dummy, bitcell8t_replica | leaf (xschem), the dummy-row and replica-column variants of bitcell8t | xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch |
 | wl_driver, rbl_precharge, read_sense, sense_enable, write_driver | leaf (xschem) | xschem/ |
-| dff, inv, inv_4, nand2, nand3, nor2 | leaf (xschem), used by control and row_decoder | xschem/ |
-| row_decoder, control, replica, column_io, butwing | SPICE | spice/ |
-| array16x16 and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
-| bitcell8t, its dummy-row and replica-column variants, and the array16x16 core layouts | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl (with layout/bitcell8t_dummy.tcl, layout/bitcell8t_replica.tcl), layout/array16x16.tcl |
-| wl_driver, rbl_precharge, write_driver and read_sense layouts | Magic Tcl, built into build/layout/ | layout/wl_driver.tcl, layout/rbl_precharge.tcl, layout/write_driver.tcl, layout/read_sense.tcl |
+| dff, inv, inv_4, nand2, nand3, nor2, hold_delay | leaf (xschem), used by control and row_decoder | xschem/ |
+| row_decoder, control, replica (the replica's precharge, sense and sense enable), column_io, butwing | SPICE | spice/ |
+| array16x16, the core, and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
+| bitcell8t, its two variants and the array16x16 core | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl (with layout/bitcell8t_dummy.tcl, layout/bitcell8t_replica.tcl), layout/array16x16.tcl |
+| wl_driver, rbl_precharge, write_driver and read_sense | Magic Tcl, built into build/layout/ | layout/wl_driver.tcl, layout/rbl_precharge.tcl, layout/write_driver.tcl, layout/read_sense.tcl |
+
+The replica that times SE, the precharge return and the write release is drawn in the core. Its dummy row lies past row 15 on the real bitlines without touching them, and it is driven by the decoder's own row driver at the far end of WEN and REN, so its wordlines rise and fall with the real ones. Its replica column lies past column 15, 16 cells storing 1 on a read bitline of their own (DRBL) with their gates off, and the replica cell where the two meet discharges DRBL in every read. DRBL then reaches the same rbl_precharge and read_sense leaves that a real column has, and control opens SE once that sense has seen DRBL fall. Note that the replica column holds 16 cells and the replica cell, one drain more than a real column's 16, and the dummy row 16 cells and the replica cell, one gate more than a real row's 16, so the replica errs on the late side.
 
 Generated files say so in their first lines, and the scripts that write them are in scripts/ beside the Makefile that checks them.
 
@@ -45,108 +51,120 @@ The macro has no feedback amplifier and no self-biased block (the bitcell, the s
 
 ## Results
 
-The figures below come from `signoff run` in .ci/run on a clean clone of commit ffd1aef (`make test`) with an empty HOME, read from its run folders, unless a row or paragraph says otherwise. That run passed the test suite (147 passed, 0 failed) and ended all three configurations in SIGNOFF PASS, with every row of signoff/butwing.toml met at every corner and the three planted faults of that configuration caught. The bitcell is drawn, and signoff/butwing.toml gives bitcell8t its layout key, so every bench there simulates the cell that Magic extracts from the layout (capacitance only). The column "Netlist" says what each figure stands on:
+The figures below come from `signoff run` in .ci/run on a clean clone of commit 59baa9c (`make test`) with an empty HOME, pinned to two cores, read from its run folders, unless a row or paragraph says otherwise. That run passed the test suite and ended all seven configurations in SIGNOFF PASS, with every row met at every corner and every planted fault caught. Every drawn leaf has its layout key in signoff/butwing.toml, so every bench there simulates what Magic extracts from the layouts (capacitance only): bitcell8t, its dummy-row and replica-column variants, wl_driver, rbl_precharge, write_driver and read_sense. Control, the predecoders, sense_enable and the registers are still schematic, with estimated wire loads on PCHB, WDEN and SE across the columns, on the predecoded lines, WEN and REN along the rows, on CLK and on D and Q. The column "Netlist" says what each figure stands on:
 - extracted cell: one extracted bitcell8t in its bench;
-- extracted cells, SPICE periphery: the critical row and column of extracted cells (bench/critical_array.spice, the other rows and columns lumped), driven by the periphery's schematics with estimated wire loads;
-- extracted bitcells in a SPICE array: spice/array16x16.spice with 256 extracted cells and the periphery's schematics with estimated wire loads;
-- extracted array: the whole array extracted flat, in signoff/array16x16.toml;
+- extracted core and leaves, SPICE control: the critical row and column of extracted cells with the extracted dummy row and replica column and each real cell's rail resistance (bench/critical_array.spice, the other rows and columns lumped), the extracted row driver and column leaves, and control and predecoders from their schematics;
+- extracted cells and leaves in SPICE levels: spice/array16x16.spice with its 289 extracted cells, the extracted row drivers and column leaves, and control and predecoders from their schematics;
+- extracted core: the whole core extracted flat, in signoff/array16x16.toml;
+- extracted leaf: the leaf in its own configuration, with 16 extracted cells on its line;
 - model: model/butwing.sv in Icarus, with the table that the same run's block simulations wrote;
 - logic: rtl/march_c.sv in Icarus or through the OpenROAD flow.
 
-signoff's own table labels the rows of signoff/butwing.toml "met on the schematic", because that configuration is of kind models and keeps the periphery schematic; each run's cells.spice shows that its bitcell8t is the extracted one.
+signoff's own table labels the rows of signoff/butwing.toml "met on the schematic", because that configuration is of kind models and keeps control schematic; each run's cells.spice shows which leaves are the extracted ones.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
 | Hold SNM at 1.62 V, mean - 3 sigma of 40 mismatch samples | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
 | Halving spot current at VDD, worst location | at least 10 uA (stretch 25 uA) | 39.1 uA | ss, -40 C, n-source | extracted cell |
 | 6T read-selected halving current (printed, no limit) | | 2.6 uA | sf, n-source | bitcell6t schematic |
-| Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.233 ns | ss, -40 C | extracted cells, SPICE periphery |
-| Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.285 ns | ss, -40 C | extracted cells, SPICE periphery |
-| Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt | extracted bitcells in a SPICE array |
-| Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at all five corners | | extracted bitcells in a SPICE array |
-| Array standby leakage at ff, 1.98 V, 85 C | at most 2.5 uA | 0.180 uA | ff | extracted bitcells in a SPICE array |
-| Array standby leakage, whole extracted array (signoff/array16x16.toml) | at most 2.5 uA | 0.180 uA | ff | extracted array |
+| Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.809 ns | ss, -40 C | extracted core and leaves, SPICE control |
+| Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.280 ns | ss, -40 C | extracted cells and leaves, SPICE bench |
+| Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt | extracted cells and leaves in SPICE levels |
+| Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at all five corners | | extracted cells and leaves in SPICE levels |
+| Array standby leakage at ff, 1.98 V, 85 C, 289 cells with the dummy row and replica column | at most 2.5 uA | 0.202 uA | ff | extracted cells and leaves in SPICE levels |
+| Array standby leakage, whole extracted core (signoff/array16x16.toml), the same 289 cells | at most 2.5 uA | 0.202 uA | ff | extracted core |
 | Hold SNM of the extracted cell alone (signoff/bitcell8t.toml) | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
-| Average supply power at 100 MHz | at most 0.6 mW | 0.404 mW | tt | extracted bitcells in a SPICE array |
+| Average supply power at 100 MHz | at most 0.6 mW | 0.462 mW | tt | extracted cells and leaves in SPICE levels |
 | Hold SNM at 1.4 V, mean - 3 sigma (stretch) | at least 200 mV | 504.3 mV | tt | extracted cell |
-| Model read access against the transistors, RWL 50% to Q 50% | within 15% | 1.75% | ff | model against extracted cells, SPICE periphery |
+| Model read access against the transistors, RWL 50% to Q 50% | within 15% | 2.71% | ff | model against extracted core and leaves, SPICE control |
 | March C- testbench against the model, wrong verdicts | 0 | 0 | tt table | logic, model |
 | March C- reset test, unknown output bits | 0 | 0 | | logic |
 | March C- flow, routing violations | 0 | 0 | | logic, sky130_fd_sc_hd |
-| March C- flow, worst setup slack, slow and fast with 5% derate | at least 0 | 3.368 ns | slow | logic, sky130_fd_sc_hd |
-| March C- flow, worst hold slack, slow and fast with 5% derate | at least 0 | 0.233 ns | fast | logic, sky130_fd_sc_hd |
+| March C- flow, worst setup slack, slow and fast with 5% derate | at least 0 | 2.768 ns | slow | logic, sky130_fd_sc_hd |
+| March C- flow, worst hold slack, slow and fast with 5% derate | at least 0 | 0.230 ns | fast | logic, sky130_fd_sc_hd |
 
-The flow's slacks are from `signoff sim signoff/butwing.toml bist_flow --corner tt` on the final constraints, which take the macro's worst CLK-to-Q and setup from this CI run rounded up (2.682 ns and 0.294 ns). The CI run itself used 2.680 ns and 0.293 ns and gave 3.414 ns and 0.234 ns.
+The flow's slacks are from `signoff sim signoff/butwing.toml bist_flow --corner tt` on the final constraints, which take this CI run's worst CLK-to-Q and setup rounded up (3.335 ns at ss, -40 C, and 0.294 ns). The CI run itself used the constraints of the CI run of ffd1aef (2.682 ns and 0.294 ns) and gave 3.368 ns and 0.233 ns.
 
-The project's own rows, which hold the design's timing rules and its own checks, were met at every corner in the same run:
+The project's own rows hold the design's timing rules and its own checks, every one met at every corner in the same run:
 
 | Row | Bench | Limit | Worst figure |
 |---|---|---|---|
-| precharge_after_rwl: far-end RWL below 10% to PCHB below 90% | control | at least 0.05 ns | 0.095 ns (ff) |
+| precharge_after_rwl: far-end RWL below 10% to PCHB below 90% | control | at least 0.05 ns | 0.104 ns (ff) |
 | write_window_after_we: registered WE settled to the write window | control | at least 0.05 ns | 0.148 ns (ff) |
 | wlen_after_we: registered WE settled to WLEN | control | at least 0.05 ns | 0.137 ns (ff) |
-| write_release_after_wwl: far-end WWL below 10% to WDEN release | control | at least 0.05 ns | 0.172 ns (ff) |
-| sense_before_se: sense output settled to SE | control | at least 0.1 ns | 0.228 ns (ff) |
-| read_sense_before_se: the same in read_access, both temperatures | read_access | at least 0.1 ns | 0.216 ns (ff, -40 C) |
-| write_bitlines_held: lowest WBL or WBLB in read and idle cycles | control | at most 160 mV below VDD | 77.6 mV (sf) |
+| wlen_after_address: registered address settled to WLEN, rising into a write and falling into a read | control | at least 0.05 ns | 0.134 ns (ff) |
+| write_release_after_wwl: far-end WWL below 10% to WDEN release | control | at least 0.05 ns | 0.178 ns (ff) |
+| sense_before_se: sense output settled to SE | control | at least 0.1 ns | 0.344 ns (ff) |
+| read_sense_before_se: the same in read_access, both temperatures | read_access | at least 0.1 ns | 0.339 ns (ff, -40 C) |
+| write_bitlines_held: lowest WBL or WBLB in read and idle cycles | control | at most 160 mV below VDD | 132.3 mV (sf) |
 | control_function, decoder_function: errors | control, row_decoder | 0 | 0 |
 | setup_time at the pins | port_timing | at most 0.5 ns | 0.293 ns (sf) |
 | hold_time at the pins | port_timing | at most 0.1 ns | -0.035 ns (ff) |
-| clock_to_q, both temperatures | read_access | at most 4.5 ns | 2.681 ns (ss, -40 C) |
-| keeper_holds_rbl: RBL droop with CLK high for 200 ns in a read of a 0 | keeper | at most 100 mV | 0.021 mV (sf, 85 C) |
+| clock_to_q, both temperatures | read_access | at most 4.5 ns | 3.335 ns (ss, -40 C) |
+| keeper_holds_rbl: RBL droop with CLK high for 200 ns in a read of a 0 | keeper | at most 100 mV | 0.020 mV (sf, 85 C) |
 | keeper_settled: RBL drift over the last 100 ns | keeper | within 1 mV/us | 0 |
-| replica_tracks_bitline: replica's bitline time against the model's | model | at most 15% | 7.1% (sf) |
+| replica_tracks_bitline: replica's bitline time against the model's | model | at most 15% | 4.2% (sf) |
+| hold_snm_both_ends: hold SNM at -40 C and 85 C at every corner | hold_snm | at least 250 mV | 454.3 mV (sf, -40 C) |
+| halving_current_both_ends: halving current at -40 C and 85 C at every corner | breakdown | at least 10 uA | 39.1 uA (ss, -40 C) |
+| rbl_tiled_mismatch, wbl_tiled_mismatch: the core's RBL7 and WBL7 against 16 tiled cells (signoff/array16x16.toml) | bitline_cap | at most 5% | 2.40% and 2.57% (sf) |
+| rwl_rise_extracted: REN 50% to the far-end RWL at 90% into 16 cells (signoff/wl_driver.toml) | wl_driver | at most 0.5 ns | 0.465 ns (sf) |
+| precharge of a 16-cell RBL, PCHB 50% to RBL 90% (signoff/rbl_precharge.toml) | rbl_precharge | at most 1.0 ns | 0.586 ns (ss) |
+| WDEN 50% to WBL 10% into 16 cells (signoff/write_driver.toml) | write_driver | at most 0.5 ns | 0.363 ns (ss) |
+| RBL through the sense's trip to Q 50% (signoff/read_sense.toml) | read_sense | at most 0.6 ns | 0.394 ns (ss) |
 
-The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side. The 8T figures are from the extracted cell, the 6T ones from the bitcell6t schematic, which is not drawn. doc/datasheet.md gives every location.
+The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side. The 8T figures are from the extracted cell, the 6T ones from the bitcell6t schematic, which is not drawn. The two temperature columns come from the rows hold_snm_both_ends and halving_current_both_ends. doc/datasheet.md gives every location.
 
-| Corner | 8T hold SNM at 1.62 V, mean - 3 sigma | 8T spot-free hold SNM | 8T halving current, worst location | 6T read SNM | 6T halving current, worst location |
-|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 563.9 mV | 724.3 mV | 134.5 uA, n-source | 291.1 mV | 23.6 uA, n-source |
-| ss, 1.62 V, -40 C | 595.7 mV | 704.2 mV | 39.1 uA, n-source | 327.3 mV | 3.2 uA, n-source |
-| ff, 1.98 V, 85 C | 507.0 mV | 693.8 mV | 284.7 uA, p-source | 209.7 mV | 47.8 uA, n-source |
-| sf, 1.62 V, -40 C | 454.3 mV | 571.4 mV | 105.6 uA, n-source | 208.5 mV | 2.6 uA, n-source |
-| fs, 1.62 V, 85 C | 570.6 mV | 656.8 mV | 59.1 uA, n-source | 359.4 mV | 28.2 uA, n-source |
+| Corner | 8T hold SNM at 1.62 V, mean - 3 sigma, -40 C / 85 C | 8T halving current, -40 C / 85 C | 6T read SNM | 6T halving current, worst location |
+|---|---|---|---|---|
+| tt, 1.8 V | 568.5 / 546.3 mV (563.9 at 27 C) | 114.9 / 149.8 uA (134.5 at 27 C) | 291.1 mV | 23.6 uA, n-source |
+| ss, 1.62 V | 595.7 / 582.3 mV | 39.1 / 57.7 uA | 327.3 mV | 3.2 uA, n-source |
+| ff, 1.98 V | 541.3 / 507.0 mV | 279.7 / 284.7 uA | 209.7 mV | 47.8 uA, n-source |
+| sf, 1.62 V | 454.3 / 462.9 mV | 105.6 / 145.6 uA | 208.5 mV | 2.6 uA, n-source |
+| fs, 1.62 V | 636.3 / 570.6 mV | 47.8 / 59.1 uA | 359.4 mV | 28.2 uA, n-source |
 
 The decoupled read port is what the comparison shows. At ss the 6T cell's read margin halves at 3.2 uA, while the 8T cell holding its data needs 39.1 uA, and at sf the ratio is 2.6 uA against 105.6 uA.
 
 | Corner | Read access at -40 C / 85 C | CLK to Q at -40 C / 85 C | Slowest write flip of 40 samples at -40 C / 85 C | Model against transistors |
 |---|---|---|---|---|
-| tt | 0.784 / 0.798 ns | 1.744 / 1.792 ns | 0.170 / 0.180 ns | 1.43% |
-| ss | 1.233 / 1.190 ns | 2.681 / 2.612 ns | 0.285 / 0.284 ns | 0.22% |
-| ff | 0.563 / 0.591 ns | 1.287 / 1.356 ns | 0.116 / 0.126 ns | 1.75% |
-| sf | 0.985 / 0.906 ns | 2.191 / 2.039 ns | 0.194 / 0.180 ns | 0.41% |
-| fs | 1.025 / 1.031 ns | 2.229 / 2.258 ns | 0.265 / 0.276 ns | 1.61% |
+| tt | 1.118 / 1.106 ns | 2.117 / 2.135 ns | 0.159 / 0.165 ns | 2.31% |
+| ss | 1.809 / 1.676 ns | 3.335 / 3.162 ns | 0.280 / 0.273 ns | 1.61% |
+| ff | 0.792 / 0.814 ns | 1.532 / 1.593 ns | 0.101 / 0.108 ns | 2.71% |
+| sf | 1.468 / 1.289 ns | 2.755 / 2.481 ns | 0.194 / 0.174 ns | 1.48% |
+| fs | 1.451 / 1.415 ns | 2.693 / 2.680 ns | 0.236 / 0.244 ns | 2.27% |
 
-| Corner | Setup | Hold | Precharge after RWL | Write window after WE | Write release after WWL | SE margin | WBL droop |
-|---|---|---|---|---|---|---|---|
-| tt | 0.171 ns | -0.052 ns | 0.153 ns | 0.178 ns | 0.254 ns | 0.286 ns | 67.1 mV |
-| ss | 0.288 ns | -0.067 ns | 0.292 ns | 0.241 ns | 0.436 ns | 0.419 ns | 62.4 mV |
-| ff | 0.128 ns | -0.035 ns | 0.095 ns | 0.148 ns | 0.172 ns | 0.228 ns | 74.0 mV |
-| sf | 0.293 ns | -0.129 ns | 0.261 ns | 0.189 ns | 0.386 ns | 0.357 ns | 77.6 mV |
-| fs | 0.216 ns | -0.055 ns | 0.163 ns | 0.222 ns | 0.280 ns | 0.355 ns | 44.7 mV |
+| Corner | Setup | Hold | Precharge after RWL | Write window after WE | Address to WLEN | Write release after WWL | SE margin | WBL droop |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.162 ns | -0.052 ns | 0.162 ns | 0.178 ns | 0.165 ns | 0.260 ns | 0.429 ns | 109.5 mV |
+| ss | 0.288 ns | -0.067 ns | 0.307 ns | 0.241 ns | 0.226 ns | 0.448 ns | 0.650 ns | 105.2 mV |
+| ff | 0.128 ns | -0.035 ns | 0.104 ns | 0.148 ns | 0.134 ns | 0.178 ns | 0.344 ns | 119.9 mV |
+| sf | 0.293 ns | -0.129 ns | 0.273 ns | 0.189 ns | 0.172 ns | 0.399 ns | 0.584 ns | 132.3 mV |
+| fs | 0.216 ns | -0.055 ns | 0.171 ns | 0.222 ns | 0.207 ns | 0.276 ns | 0.507 ns | 71.4 mV |
 
-Setup and hold are measured on control's input registers with their clock buffer and real loads (bench port_timing, which holds no bitcell), CLK to Q on the read path of read_access with control and the decoder in front. The control bench drives a write, a read right after it and an idle cycle through the whole top with the critical row and column. The row decoder's bench writes and reads every address, and its own row counts wrong, overlapping or glitching wordlines.
+Setup and hold are measured on control's input registers with their clock buffer and real loads (bench port_timing, which holds no bitcell), CLK to Q on the read path of read_access with control and the decoder in front. The control bench drives a write of row 15, a read right after it, an idle cycle and a read of row 0 through the whole top with the critical row and column, so that the registered address rises into the write and falls into the last read, and it writes control.raw with the nodes behind its rows. The row decoder's bench writes and reads every address, and its own row counts wrong, overlapping or glitching wordlines.
+
+With the drawn read_sense the read is about 0.3 ns slower than on the leaf's schematic (0.784 ns at tt, -40 C in the CI run of ffd1aef, now 1.118 ns). The RBL fall barely moves. The tall sense leaf puts 2 to 2.5 fF of wire on each of its internal nodes and on SE, and the replica's sense is the same leaf, so SE and the data both come later. The SE margin grew from 0.23 ns to 0.34 ns at ff, which shows where time can be won back. The WBL droop grew from 78 mV to 132 mV at sf, because RBL now runs beside its own column's WBL (doc/failures.md).
 
 The macro bench drives every input from a kit dfxtp_1 register on the bench clock, so the launch follows the corner and the macro's hold is exercised at every corner. Each Q pin is loaded by a kit buf_1 rather than a register, because 16 more registers would take a run past 3.5 GB. The bench writes the checkerboard and reads it back word by word, then the same with its inverse, then writes every word with its own address in each nibble and reads all 16. It ends with a read of mixed data, an idle cycle, a WE = RE = 1 write, another idle cycle and a read-back. Errors count every wrong bit of every read, a second change of Q within a read cycle, and any change of Q in a write, idle or WE = RE = 1 cycle. Power is averaged over the 64 alternating write and read cycles.
 
-The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times 256 (89.9% at ff), and the periphery's own standby current (6.0 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
+The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times the core's 289 cells (90.4% at ff), and the periphery's own standby current (6.2 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
 
 ## Planted faults
 
-Each is a patch in tests/faults/ that signoff applies to a copy, and each was caught in the CI run of ffd1aef.
+Each is a patch in tests/faults/ that signoff applies to a copy, and each was caught in the same CI run.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| replica_unloaded.patch: the replica column without its dummy row and column, so SE runs ahead of a real read | butwing | read_sense_before_se, SE margin 0.017 to 0.040 ns against at least 0.1 ns |
-| replica_two_cells.patch: a second replica cell on the dummy RBL, so the replica no longer tracks the real bitline | butwing | replica_tracks_bitline on the model bench (37% at sf, 41% at ff against at most 15%) |
-| march_down_order.patch: the down elements of March C- run up | butwing | bist_bench, 2 faults missed |
+| replica_unloaded.patch: the replica column's read drains on VDD, off the replica RBL | butwing | replica_tracks_bitline (59.9% at sf on a patched copy, against at most 15%) |
+| replica_two_cells.patch: a second replica cell on the replica RBL, so the replica no longer tracks the real bitline | butwing | replica_tracks_bitline (35.3% at sf on a patched copy) |
+| march_down_order.patch: the down elements of March C- run up | butwing | bist_bench |
 | pass_gate_contact.patch: the WBLB pass gate's poly contact left out of the bitcell layout | bitcell8t | LVS |
+| dummy_rbl_contact.patch: the dummy-row cell keeps its via from the read drain to RBL | array16x16 | LVS |
 
-tests/faults/read_output_polarity.patch, which puts the Q buffer on the latch's feedback node, is kept as a listed miss: every read_access run stops with its own Error lines under it, and signoff counts a run that gives no value as no catch.
+tests/faults/read_output_polarity.patch, which puts the Q buffer on the latch's feedback node, is kept as a listed miss: every read_access run stops with its own Error lines under it, and signoff counts a run that gives no value as no catch. The replica fault no longer moves the SE margin below its 0.1 ns row, because the replica's own latch and buffer keep SE at least 0.14 ns behind the far column's sense output even with no load on the replica, so that is a listed miss too, and no planted fault is caught by a read_access row yet.
 
 ## Open list
 
-signoff/pending holds no part of the specification as not built. It lists the read_output_polarity fault above as a miss, and the CI CPU budget of the plan, which is not met (see below).
+signoff/pending holds no part of the specification as not built. It lists the two misses above, the missing read_access fault, and three figures of the plan that are not met: the decode-to-wordline budget of 1.0 ns, the read access design target of 1.5 ns at the worst corner, and the power design target of 0.4 mW at tt. Each row gives its figure and its reason.
 
 ## Layout
 

@@ -34,7 +34,7 @@ A start that is sampled on a rising edge while the controller is idle begins a r
 | M4 | down | r1, w0 | 32 |
 | M5 | up | r0 | 16 |
 
-The element table and the address and step counters that walk it sit in one place, the sequencer. A, D, WE and RE are registered, and the macro registers them again on its next CLK rise. Q is then valid from the macro's CLK-to-Q (2.681 ns at worst over its corners, ss, -40 C) and holds until the next read, so the controller compares it at the edge after that. For example, the read of word 3 in M1 leaves the controller on edge n, is registered by the macro on edge n+1, and its Q is checked on edge n+2 against the value that went out on D with the read (the macro ignores D in a read). This compare is the only one in the design.
+The element table and the address and step counters that walk it sit in one place, the sequencer. A, D, WE and RE are registered, and the macro registers them again on its next CLK rise. Q is then valid from the macro's CLK-to-Q (3.335 ns at worst over its corners, ss, -40 C) and holds until the next read, so the controller compares it at the edge after that. For example, the read of word 3 in M1 leaves the controller on edge n, is registered by the macro on edge n+1, and its Q is checked on edge n+2 against the value that went out on D with the read (the macro ignores D in a read). This compare is the only one in the design.
 
 A mismatch in any bit of a checked read marks the run as failed, unless an earlier read already did. The first failure keeps its word in fail_addr and the lowest mismatching bit in fail_bit, and later failures change neither. The last read is checked two edges after it is issued, and done and pass are set together on the edge after that, 163 edges after the start was sampled. A start while a run is in progress is ignored, and a start after done clears done, pass, fail_addr and fail_bit and runs again.
 
@@ -82,7 +82,7 @@ verif/march_c_reset_tb.sv holds reset from time zero with start and Q unknown, r
 | Constraint | Value | Source |
 |---|---|---|
 | clock | 10 ns | the macro's 100 MHz |
-| input delay of Q | 2.682 ns late, 0 early | the macro's worst CLK-to-Q (2.6812 ns at ss, -40 C in the CI run of ffd1aef, rounded up); it gives no earliest change, so Q is taken as changing at the edge |
+| input delay of Q | 3.335 ns late, 0 early | the macro's worst CLK-to-Q (3.3348 ns at ss, -40 C in the CI run of 59baa9c, with the drawn core and leaves, rounded up); it gives no earliest change, so Q is taken as changing at the edge |
 | output delay of A, D, WE and RE | 0.294 ns late, 0.035 ns early | the macro's worst setup (0.2932 ns at sf, rounded up) and hold (-0.0351 ns at ff, rounded toward zero), CI run of ffd1aef |
 | start, reset_n, done, pass, fail_addr, fail_bit | 2.0 ns late | registers of the processor on the same clock |
 | derate | 0.95 early, 1.05 late, cells and nets | |
@@ -94,8 +94,8 @@ The figures are read after parasitic extraction of the routed nets (OpenRCX with
 | Figure | Value |
 |---|---|
 | routing violations (DRC and antenna, after detailed routing) | 0 |
-| worst setup slack | 3.368 ns (slow corner, 6.138 ns at fast) |
-| worst hold slack | 0.233 ns (fast corner, 0.751 ns at slow) |
+| worst setup slack | 2.768 ns (slow corner, 5.482 ns at fast) |
+| worst hold slack | 0.230 ns (fast corner, 0.742 ns at slow) |
 | cells after synthesis | 220, 2,032 um2 |
 | die | 6,114 um2 at 35% core utilisation |
 | wall time | 1 minute 51 s |

@@ -66,21 +66,21 @@ The clock-to-wordline delay comes from read_access's circuit because a block run
 
 `make model-tables` runs the bench at every corner in turn, with the transistors reading both polarities, and copies the tables to model/tables/CORNER.txt. Each table begins with a line that says it is generated and from what.
 
-The committed tables hold these figures:
+The committed tables, from `make model-tables` on the tree of commit 59baa9c, hold these figures:
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | vdd_v | 1.8 V | 1.62 V | 1.98 V | 1.62 V | 1.62 V |
-| clk_to_wordline_ns | 0.980 ns | 1.448 ns | 0.764 ns | 1.206 ns | 1.227 ns |
-| wordline_lag_ns | 0.082 ns | 0.138 ns | 0.059 ns | 0.124 ns | 0.098 ns |
-| rbl_cap_f | 21.69 fF | 22.38 fF | 21.35 fF | 20.23 fF | 23.38 fF |
-| read_current_a | 221.4 uA | 162.3 uA | 291.2 uA | 218.8 uA | 133.6 uA |
-| trip_v | 0.893 V | 0.783 V | 0.987 V | 0.675 V | 0.943 V |
-| sense_ns | 0.212 ns | 0.332 ns | 0.152 ns | 0.241 ns | 0.299 ns |
-| enable_ns | 0.175 ns | 0.267 ns | 0.148 ns | 0.241 ns | 0.196 ns |
-| latch_one_ns | 0.189 ns | 0.316 ns | 0.130 ns | 0.238 ns | 0.251 ns |
-| latch_zero_ns | 0.222 ns | 0.384 ns | 0.148 ns | 0.287 ns | 0.302 ns |
-| write_ns | 0.144 ns | 0.232 ns | 0.105 ns | 0.154 ns | 0.218 ns |
+| clk_to_wordline_ns | 1.017 ns | 1.526 ns | 0.779 ns | 1.288 ns | 1.265 ns |
+| wordline_lag_ns | 0.089 ns | 0.162 ns | 0.057 ns | 0.150 ns | 0.100 ns |
+| rbl_cap_f | 26.08 fF | 26.81 fF | 25.77 fF | 24.63 fF | 27.79 fF |
+| read_current_a | 221.2 uA | 162.2 uA | 290.8 uA | 218.7 uA | 133.5 uA |
+| trip_v | 0.893 V | 0.783 V | 0.987 V | 0.676 V | 0.943 V |
+| sense_ns | 0.262 ns | 0.422 ns | 0.184 ns | 0.308 ns | 0.368 ns |
+| enable_ns | 0.294 ns | 0.429 ns | 0.252 ns | 0.434 ns | 0.313 ns |
+| latch_one_ns | 0.258 ns | 0.482 ns | 0.163 ns | 0.332 ns | 0.361 ns |
+| latch_zero_ns | 0.333 ns | 0.628 ns | 0.211 ns | 0.447 ns | 0.460 ns |
+| write_ns | 0.141 ns | 0.241 ns | 0.095 ns | 0.163 ns | 0.207 ns |
 | setup_ns | 0.157 ns | 0.283 ns | 0.126 ns | 0.287 ns | 0.215 ns |
 | hold_ns | -0.087 ns | -0.111 ns | -0.070 ns | -0.176 ns | -0.084 ns |
 
@@ -92,33 +92,33 @@ An input that changes inside the window from setup_ns before a clock edge to hol
 
 The model bench compares the model's read access in Icarus (model/access_tb.sv, timed from the rwl_rise event to the change of Q[15]) with the same figure in read_access's circuit at that corner, the far-end cell with control, the decoder and the critical row and column, from CLK's rise until it falls. It prints access_error_pct = 100 |model - transistors| / transistors for the worse polarity. In CI the transistors read only the polarity that the model finds slower, which is the read of a 0 at every corner. `make model-tables` reads both and confirms that the transistors' worse polarity is the same.
 
-The figures below come from `signoff sim signoff/butwing.toml model --corner C -j 1` at each corner's own temperature. The model's figures are from Icarus, with a table from block runs on the extracted bitcell and the schematic periphery. The transistors' figures are from read_access's circuit and write_flip's circuit, on the extracted bitcell with the schematic periphery. CPU is the whole bench at that corner, on a machine shared with other runs.
+The figures below come from `make model-tables` (`signoff sim signoff/butwing.toml model --corner C -j 1` with both polarities) at each corner's own temperature, on the tree of commit 59baa9c. The model's figures are from Icarus, with a table from block runs on the extracted bitcell, its dummy-row and replica-column variants and the extracted row driver and column leaves, with control and the predecoders schematic. The transistors' figures are from read_access's circuit and write_flip's circuit on the same netlists.
 
-| Corner | access_error_pct | Access, model | Access, transistors | Write, model | Write, transistors | CLK to Q, model | CLK to Q, transistors | Bench CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.43% | 0.780 ns | 0.791 ns | 0.144 ns | 0.144 ns | 1.760 ns | 1.771 ns | 1.4 min |
-| ss, 1.62 V, -40 C | 0.22% | 1.236 ns | 1.233 ns | 0.232 ns | 0.232 ns | 2.684 ns | 2.681 ns | 1.1 min |
-| ff, 1.98 V, 85 C | 1.75% | 0.581 ns | 0.591 ns | 0.105 ns | 0.105 ns | 1.345 ns | 1.356 ns | 1.1 min |
-| sf, 1.62 V, -40 C | 0.41% | 0.981 ns | 0.985 ns | 0.154 ns | 0.154 ns | 2.187 ns | 2.191 ns | 1.4 min |
-| fs, 1.62 V, 85 C | 1.61% | 1.014 ns | 1.031 ns | 0.218 ns | 0.218 ns | 2.241 ns | 2.258 ns | 1.2 min |
+| Corner | access_error_pct | Access, model | Access, transistors | Write, model | Write, transistors | CLK to Q, model | CLK to Q, transistors |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 2.31% | 1.084 ns | 1.110 ns | 0.141 ns | 0.141 ns | 2.101 ns | 2.126 ns |
+| ss, 1.62 V, -40 C | 1.61% | 1.780 ns | 1.809 ns | 0.241 ns | 0.241 ns | 3.305 ns | 3.335 ns |
+| ff, 1.98 V, 85 C | 2.71% | 0.792 ns | 0.814 ns | 0.095 ns | 0.095 ns | 1.571 ns | 1.593 ns |
+| sf, 1.62 V, -40 C | 1.48% | 1.446 ns | 1.468 ns | 0.163 ns | 0.163 ns | 2.733 ns | 2.755 ns |
+| fs, 1.62 V, 85 C | 2.27% | 1.383 ns | 1.415 ns | 0.207 ns | 0.207 ns | 2.648 ns | 2.680 ns |
 
 The read of a 1, from `make model-tables`, which runs the same bench with both polarities:
 
 | Corner | Read of a 1, model | Read of a 1, transistors | Error |
 |---|---|---|---|
-| tt | 0.747 ns | 0.767 ns | 2.5% |
-| ss | 1.168 ns | 1.172 ns | 0.4% |
-| ff | 0.562 ns | 0.579 ns | 2.9% |
-| sf | 0.932 ns | 0.944 ns | 1.3% |
-| fs | 0.963 ns | 0.990 ns | 2.7% |
+| tt | 1.010 ns | 1.042 ns | 3.1% |
+| ss | 1.634 ns | 1.673 ns | 2.4% |
+| ff | 0.744 ns | 0.772 ns | 3.6% |
+| sf | 1.330 ns | 1.362 ns | 2.3% |
+| fs | 1.283 ns | 1.323 ns | 3.1% |
 
-The read of a 0 is the slower one in the model and in the transistors at every corner, so the figure in CI is the same as with both polarities. The limit is 15% at every corner. The bitline term is where the model and the transistors part most. The equation gives 0.171 ns at tt where the replica's own bitline, from its RWL 50% to the trip, takes 0.166 ns, and 0.212 ns against 0.197 ns at sf. The five corners sum to 6.1 CPU minutes. The same bench on a busier machine took 0.9 to 2.0 minutes a corner (sf the longest), 6.6 in all. Most of it is the transistor read, from 23 s at ss to 83 s at sf, and at sf about 60 s of that is its operating point, which ngspice reaches only by gmin stepping. The three block decks take 24 to 31 s and write_flip 5 s.
+The read of a 0 is the slower one in the model and in the transistors at every corner, so the figure in CI is the same as with both polarities. The limit is 15% at every corner. The bitline term is where the model and the transistors part most. The equation gives 0.196 ns at tt where the replica's own bitline, from its RWL 50% to the trip, takes 0.199 ns, and 0.256 ns against 0.246 ns at sf. Most of each corner's run is the transistor read, and at sf most of that is its operating point, which ngspice reaches only by gmin stepping.
 
 ## Replica tracking
 
-The model takes the real column's bitline for the replica's, because SE is timed by the replica. The bench prints both, the equation's bitline term (model_bitline_ns) and the replica's own, from its RWL 50% to its RBL at the trip (replica_bitline_ns), and their difference as replica_tracking_pct, which the row replica_tracks_bitline holds to at most 15% at every corner. On the design it is 0.2% (fs) to 7.1% (sf) in the runs above.
+The model takes the real column's bitline for the replica's, because SE is timed by the replica. The bench prints both, the equation's bitline term (model_bitline_ns) and the replica's own, from its RWL 50% to its RBL at the trip (replica_bitline_ns), and their difference as replica_tracking_pct, which the row replica_tracks_bitline holds to at most 15% at every corner. On the drawn core it is 0.4% (ss) to 4.2% (sf) in the runs above, where the replica's RBL is the drawn replica column, 16 cells storing 1 with their gates off and the replica cell at its far end.
 
-The planted circuit fault for the model (tests/faults/replica_two_cells.patch) puts a second replica cell on the dummy RBL. The dummy bitline then reaches the trip 41% sooner than the real one at ff and 37% sooner at sf (`signoff sim signoff/butwing.toml model --corner C` on a patched copy), so replica_tracks_bitline fails, while the access error only grows to 6.5% and 5.8%.
+Two planted circuit faults aim at this row. tests/faults/replica_two_cells.patch puts a second replica cell on the replica RBL, and tests/faults/replica_unloaded.patch takes the replica column's cells off it (their read drains on VDD). On patched copies at sf (`signoff sim signoff/butwing.toml model --corner sf`) replica_tracks_bitline reads 35.3% and 59.9%, against at most 15%, while the access error stays at 3.8% and 9.9%.
 
 ## Tests
 
