@@ -1,5 +1,5 @@
 read_access: critical column and row through control and the decoder, read of a stored 1 and of a stored 0
-.param vdd=1.8 bit=1 tripfrom=0.64 tripto=0.38
+.param vdd=1.8 bit=1 tripfrom=0.72 tripto=0.30
 .param edge=100p tclk=1n tfall=6n
 .csparam vsup={vdd} tstate={tclk} thigh={tfall} tlow={tfall+4.9n} tstop={tfall+5n}
 
@@ -73,15 +73,15 @@ let half = vsup/2
 let high = 0.9*vsup
 let low = 0.1*vsup
 
-* The spare sense's threshold is where its output crosses its input on a ramp from 38% to 64% of VDD, down
+* The spare sense's threshold is where its output crosses its input on a ramp from 30% to 72% of VDD, down
 * while reading a 0 and up while reading a 1. The two crossings lag the ramp by the same few mV
 * in opposite directions, so their mean is the DC threshold. A DC sweep of the whole bench cost
 * more than both transients.
 foreach bit 0 1
   alterparam bit=$bit
   if $bit = 1
-    alterparam tripfrom=0.38
-    alterparam tripto=0.64
+    alterparam tripfrom=0.30
+    alterparam tripto=0.72
   end
   reset
   tran 20p $&tstop

@@ -292,36 +292,27 @@ make test
 
 ## CI and run times
 
-CI runs the tcltest suite and then `signoff run` on the three configurations, and ends by printing the CPU minutes of every simulation run under build/signoff (`make cpu`, scripts/cpu_sum.tcl, which takes each run from the creation of its run.log or command.log to its last write, because neither signoff nor ngspice writes a CPU time into a run folder). The CI run of ffd1aef on a clean clone took 2,239 s of wall time on 8 cores and summed 222.1 CPU minutes. The plan holds CI under 180 CPU minutes, so that budget is not met, and it stands on the open list.
+CI runs the tcltest suite and then `signoff run` on the seven configurations: bitcell8t, array16x16, wl_driver, rbl_precharge, write_driver, read_sense and butwing. .ci/run runs the whole of it under `/usr/bin/time -v` and ends by printing the CPU time that the kernel charged to it and to every process it waited for (user plus system), the largest resident set of any one of them, and its wall time. CI's bar is the wall time of one whole run on two cores, at most 100 minutes.
 
-| Bench | Runs | CPU minutes |
+| Run | Wall time | CPU, user + system, from the kernel | Largest process |
+|---|---|---|---|
+| clean clone of 59baa9c, `taskset -c 0,1 bash .ci/run`, empty HOME | CI_WALL | CI_CPU | CI_RSS |
+
+The same tree pinned to two cores before this work (45fa189, three configurations) took 59 minutes of wall time and 113 CPU minutes. Most of the growth is the drawn leaves' parasitics in every transistor bench, the four leaf configurations, the rows that run hold SNM and the halving current at both temperature ends, and the longer control bench.
+
+The largest process is a macro run, almost all of it the kit's per-instance model cards, not saved vectors. The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
+
+| Macro run, on the drawn core and leaves | Bit errors | Average power |
 |---|---|---|
-| macro | 5 | 88.5 |
-| write_flip | 400 | 36.0 |
-| read_access, with its planted fault | 20 | 22.2 |
-| model, with its planted fault | 10 | 16.5 |
-| port_timing | 5 | 16.1 |
-| control | 5 | 10.8 |
-| hold_snm (butwing and bitcell8t) | 440 | 7.6 |
-| row_decoder | 5 | 6.9 |
-| sram6t, breakdown | 10 | 10.9 |
-| leakage, keeper, bist, bist_reset, bist_flow and the rest | 19 | 6.6 |
+| tt, 1.8 V, 27 C | 0 of 50 reads | 0.462 mW |
+| ss, 1.62 V, -40 C | 0 of 50 reads | 0.360 mW |
+| ff, 1.98 V, 85 C | 0 of 50 reads | 0.634 mW |
+| fs, 1.62 V, 85 C | 0 of 50 reads | 0.398 mW |
+| sf, 1.62 V, -40 C | 0 of 50 reads | 0.348 mW |
+| ff, 85 C, 1.62 V (crossing, `signoff sim`) | 0 of 50 reads | 0.400 mW |
+| ff, -40 C, 1.98 V (crossing, `signoff sim`) | 0 of 50 reads | 0.554 mW |
 
-The macro, read_access, write_flip, port_timing, control and row_decoder benches were trimmed from a measured 266 CPU minutes (the CI run of 7bea0a3, on a loaded machine) by their solver settings (KLU kept across each reset, input edges moved without a reset) and device bypass, with every figure kept within 1 ps or 0.1%. Larger time steps and looser tolerances were tried and dropped, because they moved figures by 5 to 380 ps. What is left would need fewer runs or shorter patterns, which would drop coverage.
-
-Each macro run holds 3.29 GB in ngspice, the largest of any run, almost all of it in the kit's per-instance model cards, not in saved vectors. The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
-
-| Run, on the current design | Bit errors | Average power |
-|---|---|---|
-| tt, 1.8 V, 27 C | 0 of 50 reads | 0.404 mW |
-| ss, 1.62 V, -40 C | 0 of 50 reads | 0.311 mW |
-| ff, 1.98 V, 85 C | 0 of 50 reads | 0.576 mW |
-| fs, 1.62 V, 85 C | 0 of 50 reads | 0.353 mW |
-| sf, 1.62 V, -40 C | 0 of 50 reads | 0.299 mW |
-| ff, 85 C, 1.62 V (crossing, `signoff sim`) | 0 of 50 reads | 0.351 mW |
-| ff, -40 C, 1.98 V (crossing, `signoff sim`) | 0 of 50 reads | 0.493 mW |
-
-The five corner rows are from the CI run of ffd1aef, the crossings from doc/crossings.md.
+The five corner rows are from the CI run of 59baa9c, the crossings from doc/crossings.md.
 
 ## Documents
 

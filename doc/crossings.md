@@ -2,9 +2,26 @@
 
 The benches below were run once outside CI at the crossings that the specification's ranges allow. The slow corner is already at -40 C, so slow and cold is the ss corner itself. Fast and hot at low supply is ff (and fs) at 85 C with vdd=1.62, and fast and cold at high supply is ff at -40 C with vdd=1.98, where the macro's input registers race the launch of the next input. `make crossings` runs the macro, leakage, sram6t and control benches at both ff crossings, each with `signoff sim signoff/butwing.toml BENCH --corner ff --at vdd=V --at temp=T`. The other rows were run the same way, one at a time. Nothing stopped working at any crossing, and no block missed a row there.
 
-Two sets of runs are recorded. The macro and control runs in the first table were made on the design as it now stands: the drawn bitcell, extracted (signoff/butwing.toml gives bitcell8t its layout key), control with its replica-timed precharge and write window, and the periphery's estimated wire loads. The runs in the second table were made before those changes, on the schematic bitcell. Of those, leakage and sram6t do not depend on control or the wires (the leakage bench holds the periphery static in standby, and sram6t is one bitcell6t), and the block benches of the earlier cut are kept for the record.
+Three sets of runs are recorded. The first table was made on the design as it now stands, the tree of commit 59baa9c: the drawn core with its dummy row and replica column, the drawn row driver and column leaves, all extracted, and control and the predecoders schematic with their estimated wire loads. The second table was made on the extracted bitcell with the schematic leaves and the replica in SPICE, and the third before that, on the schematic bitcell. Of those, leakage and sram6t do not depend on control or the wires (the leakage bench holds the periphery static in standby, and sram6t is one bitcell6t), and the block benches of the earlier cut are kept for the record.
 
-## On the current design
+## On the drawn core and leaves
+
+Each run is `signoff sim signoff/butwing.toml BENCH --corner ff --at vdd=V --at temp=T -j 1`, the eight of them side by side on six cores.
+
+| Bench | Crossing | Figure | Corner figure for comparison (CI run of 59baa9c) |
+|---|---|---|---|
+| control | ff, 85 C, 1.62 V | precharge after RWL 0.152 ns, write window after WE 0.173 ns, WLEN after WE 0.161 ns, address to WLEN 0.158 ns, release after WWL 0.244 ns, SE margin 0.433 ns, WBL droop 93.5 mV, 0 errors | ff, 1.98 V, 85 C: 0.104, 0.148, 0.137, 0.134, 0.178, 0.344 ns and 119.9 mV |
+| control | ff, -40 C, 1.98 V | 0.120, 0.146, 0.138, 0.135, 0.197, 0.339 ns and 143.9 mV, 0 errors | as above |
+| leakage | ff, 85 C, 1.62 V | 0.148 uA storing ones (0.142 uA zeros), pull-up share 90.0%, periphery 2.13 uA | 0.202 uA at ff, 1.98 V |
+| leakage | ff, -40 C, 1.98 V | 0.0051 uA, pull-up share 46.0%, periphery 0.0065 uA | as above |
+| sram6t | ff, 85 C, 1.62 V | read SNM 237.5 mV, halving current 26.9 uA at the n-source | 209.7 mV and 47.8 uA at ff, 1.98 V |
+| sram6t | ff, -40 C, 1.98 V | read SNM 253.7 mV, halving current 33.9 uA at the n-source | as above |
+| macro | ff, 85 C, 1.62 V | 0 errors in 50 reads, 0.400 mW | tt: 0 errors, 0.462 mW |
+| macro | ff, -40 C, 1.98 V | 0 errors in 50 reads, 0.554 mW, 29 minutes of wall time on a core of its own | ff, 85 C: 0 errors, 0.634 mW |
+
+The WBL droop at ff, -40 C, 1.98 V is the largest seen anywhere, 143.9 mV against the 160 mV of write_bitlines_held. The cold, fast read stack discharges RBL fastest there, and RBL couples into its own column's WBL (doc/failures.md). It holds, with less room than at any corner, so a review of the write driver's hold device is the place to start if the coupling ever grows.
+
+## Earlier runs, on the extracted bitcell with schematic leaves
 
 | Bench | Crossing | Figure | Corner figure for comparison |
 |---|---|---|---|
@@ -15,7 +32,7 @@ Two sets of runs are recorded. The macro and control runs in the first table wer
 
 The macro runs drive every input from a kit dfxtp_1 register on the bench clock, so the launch of each input moves with the corner and the macro's input registers must hold against it. Launch is the time from CLK 50% to WE 50% at the macro's pins for the first write. Each Q pin is loaded by a kit buf_1, not by a register, because 16 more registers would take the run past 3.5 GB.
 
-## Earlier runs, on the schematic bitcell
+## Earliest runs, on the schematic bitcell
 
 | Bench | Crossing | Figure | Corner figure for comparison |
 |---|---|---|---|
@@ -39,7 +56,7 @@ Passives against transistors do not apply: the macro has no kit resistor or capa
 
 ## Read path under mismatch
 
-`make read-mismatch` runs read_access with 40 fixed-seed mismatch samples at every corner (`signoff sim signoff/butwing.toml read_access --corner C --samples 40 --at temp=85`), 41 runs a corner with the nominal one, all five corners at once, on the current design (extracted cells in the critical row and column, REN, PCHB and SE through the real control and decoder). Both temperature ends would cost about 500 CPU minutes, so each corner runs at 85 C. ss and sf have their smaller nominal SE margin there. At tt, ff and fs the two ends' nominal margins lie within 4% of each other, and a run at -40 C takes 2.5 to 3 times as long. scripts/read_mismatch.tcl prints each corner's worst SE margin and worst access time, and counts every sample whose Q crosses VDD/2 twice, ends at the wrong level or fails another check of the bench. It fails when any sample fails or a corner has another count of runs.
+`make read-mismatch` runs read_access with 40 fixed-seed mismatch samples at every corner (`signoff sim signoff/butwing.toml read_access --corner C --samples 40 --at temp=85`), 41 runs a corner with the nominal one, all five corners at once. The runs below were made on the earlier design (extracted cells in the critical row and column with the leaves and the replica column on their schematics, REN, PCHB and SE through the real control and decoder), before the core and the leaves were drawn. Both temperature ends would cost about 500 CPU minutes, so each corner runs at 85 C. ss and sf have their smaller nominal SE margin there. At tt, ff and fs the two ends' nominal margins lie within 4% of each other, and a run at -40 C takes 2.5 to 3 times as long. scripts/read_mismatch.tcl prints each corner's worst SE margin and worst access time, and counts every sample whose Q crosses VDD/2 twice, ends at the wrong level or fails another check of the bench. It fails when any sample fails or a corner has another count of runs.
 
 All 205 runs passed, with no Q error and no failed check:
 

@@ -56,18 +56,18 @@ The low phase precharges the read bitlines, so a read needs at least the 5 ns hi
 
 ## Timing
 
-Inputs are registered by control's input registers on the rising edge of CLK. Setup and hold are the worst over A, D, WE and RE and over capturing 1 and 0, measured on control's input registers with their clock buffer and real wire loads (bench port_timing). CLK-to-Q runs from CLK 50% at the macro pin to Q 50% at the pin for the far-end cell of the far column, through control and the decoder, worse of reading 1 and 0 (bench read_access). Read access runs from the far-end RWL 50% to Q 50%, and the write flip from WWL 50% at the far-end cell to the cell's flip, the slower direction, worst of 40 mismatch samples (bench write_flip). All of these come from the CI run of ffd1aef, on the extracted bitcell with the periphery's schematics and estimated wire loads. The setup and hold bench holds no bitcell.
+Inputs are registered by control's input registers on the rising edge of CLK. Setup and hold are the worst over A, D, WE and RE and over capturing 1 and 0, measured on control's input registers with their clock buffer and real wire loads (bench port_timing). CLK-to-Q runs from CLK 50% at the macro pin to Q 50% at the pin for the far-end cell of the far column, through control and the decoder, worse of reading 1 and 0 (bench read_access). Read access runs from the far-end RWL 50% to Q 50%, and the write flip from WWL 50% at the far-end cell to the cell's flip, the slower direction, worst of 40 mismatch samples (bench write_flip). All of these come from the CI run of 59baa9c, on the extracted bitcell, its dummy-row and replica-column variants and the extracted row driver and column leaves, with control and the predecoders schematic with estimated wire loads. The setup and hold bench holds no bitcell.
 
 | Corner | Setup | Hold | CLK to Q, -40 C / 85 C | Read access, -40 C / 85 C | Write flip, 40 samples, -40 C / 85 C |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.171 ns | -0.052 ns | 1.744 / 1.792 ns | 0.784 / 0.798 ns | 0.170 / 0.180 ns |
-| ss, 1.62 V, -40 C | 0.288 ns | -0.067 ns | 2.681 / 2.612 ns | 1.233 / 1.190 ns | 0.285 / 0.284 ns |
-| ff, 1.98 V, 85 C | 0.128 ns | -0.035 ns | 1.287 / 1.356 ns | 0.563 / 0.591 ns | 0.116 / 0.126 ns |
-| sf, 1.62 V, -40 C | 0.293 ns | -0.129 ns | 2.191 / 2.039 ns | 0.985 / 0.906 ns | 0.194 / 0.180 ns |
-| fs, 1.62 V, 85 C | 0.216 ns | -0.055 ns | 2.229 / 2.258 ns | 1.025 / 1.031 ns | 0.265 / 0.276 ns |
+| tt, 1.8 V, 27 C | 0.162 ns | -0.052 ns | 2.117 / 2.135 ns | 1.118 / 1.106 ns | 0.159 / 0.165 ns |
+| ss, 1.62 V, -40 C | 0.288 ns | -0.067 ns | 3.335 / 3.162 ns | 1.809 / 1.676 ns | 0.280 / 0.273 ns |
+| ff, 1.98 V, 85 C | 0.128 ns | -0.035 ns | 1.532 / 1.593 ns | 0.792 / 0.814 ns | 0.101 / 0.108 ns |
+| sf, 1.62 V, -40 C | 0.293 ns | -0.129 ns | 2.755 / 2.481 ns | 1.468 / 1.289 ns | 0.194 / 0.174 ns |
+| fs, 1.62 V, 85 C | 0.216 ns | -0.055 ns | 2.693 / 2.680 ns | 1.451 / 1.415 ns | 0.236 / 0.244 ns |
 | Limit | | at most 0.1 ns | at most 4.5 ns | at most 3.0 ns | at most 1.5 ns |
 
-A controller must hold its inputs stable from 0.294 ns before the rising edge, and may change them right after it, since the worst hold is negative (-0.035 ns at ff). Q is valid 2.681 ns after the rising edge at the slowest corner, so a controller clocked by the same CLK samples it at the next rising edge.
+A controller must hold its inputs stable from 0.294 ns before the rising edge, and may change them right after it, since the worst hold is negative (-0.035 ns at ff). Q is valid 3.335 ns after the rising edge at the slowest corner, so a controller clocked by the same CLK samples it at the next rising edge.
 
 The figure below shows a read of a 1 at the far-end cell at ss, -40 C (`make plots` from the read_access run of that CI run). RWL rises, RBL falls through the sense trip, the replica column raises SE, and Q moves once.
 
@@ -81,11 +81,11 @@ While CLK is high in a read, a column whose cell reads 0 keeps its RBL precharge
 
 | Figure | Corner | Value | Limit | Run and netlist |
 |---|---|---|---|---|
-| Average supply power, 100 MHz, alternating write and read of the checkerboard and its inverse | tt, 1.8 V, 27 C | 0.404 mW | at most 0.6 mW | macro bench, CI run of ffd1aef, extracted bitcells in a SPICE array |
-| The same | ss / ff / sf / fs | 0.310 / 0.576 / 0.299 / 0.353 mW | | same run |
-| Array standby leakage | ff, 1.98 V, 85 C | 0.180 uA | at most 2.5 uA | leakage bench, same run, extracted bitcells in a SPICE array |
-| Array standby leakage, whole array extracted | ff, 1.98 V, 85 C | 0.180 uA | at most 2.5 uA | signoff/array16x16.toml, extracted array |
-| Periphery standby current | ff, 1.98 V, 85 C | 6.0 uA | none | leakage bench, schematic |
+| Average supply power, 100 MHz, alternating write and read of the checkerboard and its inverse | tt, 1.8 V, 27 C | 0.462 mW | at most 0.6 mW | macro bench, CI run of 59baa9c, extracted cells and leaves in SPICE levels |
+| The same | ss / ff / sf / fs | 0.360 / 0.634 / 0.348 / 0.398 mW | | same run |
+| Array standby leakage, the core's 289 cells with the dummy row and replica column | ff, 1.98 V, 85 C | 0.202 uA | at most 2.5 uA | leakage bench, same run, extracted cells in SPICE levels |
+| Array standby leakage, whole core extracted | ff, 1.98 V, 85 C | 0.202 uA | at most 2.5 uA | signoff/array16x16.toml, extracted core |
+| Periphery standby current | ff, 1.98 V, 85 C | 6.2 uA | none | leakage bench, extracted leaves with schematic control |
 
 About 90% of the array's standby current flows through the pull-ups (0.42/0.18 pfet_01v8), measured on a lone device of that size.
 
@@ -147,15 +147,15 @@ With the 17 row drivers beside the core and a column stack 18.5 um tall under it
 
 model/butwing.sv is a timed real-number SystemVerilog model with the macro's pins, for logic simulation. It reads one corner table (model/tables/CORNER.txt) and computes its read access as the wordline lag plus C_RBL (VDD - V_trip) / I_read plus the replica's sense, SE and output latch delays. doc/model.md describes it and its agreement with the transistors.
 
-| Corner | Read access, model | Read access, extracted cells | Error (limit 15%) |
+| Corner | Read access, model | Read access, extracted cells and leaves | Error (limit 15%) |
 |---|---|---|---|
-| tt | 0.780 ns | 0.791 ns | 1.43% |
-| ss | 1.236 ns | 1.233 ns | 0.22% |
-| ff | 0.581 ns | 0.591 ns | 1.75% |
-| sf | 0.981 ns | 0.985 ns | 0.41% |
-| fs | 1.014 ns | 1.031 ns | 1.61% |
+| tt | 1.084 ns | 1.110 ns | 2.31% |
+| ss | 1.780 ns | 1.809 ns | 1.61% |
+| ff | 0.792 ns | 0.814 ns | 2.71% |
+| sf | 1.446 ns | 1.468 ns | 1.48% |
+| fs | 1.383 ns | 1.415 ns | 2.27% |
 
-These are RWL 50% to Q 50% for the read of a 0, the slower polarity, at each corner's own temperature, from the model bench in the CI run of ffd1aef (the model in Icarus with the table that the same run's block simulations wrote, against read_access's circuit).
+These are RWL 50% to Q 50% for the read of a 0, the slower polarity, at each corner's own temperature, from the model bench in the CI run of 59baa9c (the model in Icarus with the table that the same run's block simulations wrote, against read_access's circuit).
 
 ## March C- self-test controller
 

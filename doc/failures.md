@@ -69,6 +69,9 @@ Once the dummy row and the replica column moved into the core, their cells were 
 ### Replica fault no longer seen by the SE margin
 The planted replica fault first left the replica column's cells off the replica RBL and was aimed at read_sense_before_se as before. On patched copies the margin stayed at 0.225 ns at ff and 0.350 ns at ss, and still 0.143 ns at ff with the dummy row tied off as well, because the extracted sense leaf's latch and buffer in the replica path keep SE that far behind the far column's sense output even with no load on the replica. The fault is now aimed at replica_tracks_bitline, which reads 59.9% at sf under it, and the miss stays on the open list.
 
+### Spare sense's trip outside its ramp under mismatch
+`make read-mismatch` on the drawn core and leaves failed 2 of its 205 runs, samples 29 and 38 at fs, 85 C, with `measure tripnow find(AT): out of interval`: the spare sense's trip lay outside the ramp of 38% to 64% of VDD that read_access uses to find it. Q was right in both. The ramp now runs from 30% to 72% of VDD, which moves the nominal trip by 0.1 mV at tt (`signoff sim signoff/butwing.toml read_access --corner tt`) and no row at all.
+
 ## Write path and decoder
 
 ### Write drivers opened in the cycle after a write
