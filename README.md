@@ -296,9 +296,9 @@ CI runs the tcltest suite and then `signoff run` on the seven configurations: bi
 
 | Run | Wall time | CPU, user + system, from the kernel | Largest process |
 |---|---|---|---|
-| clean clone of 59baa9c, `taskset -c 0,1 bash .ci/run`, empty HOME | CI_WALL | CI_CPU | CI_RSS |
+| clean clone of 59baa9c, `taskset -c 0,1 bash .ci/run`, empty HOME | 4,425 s (73.8 minutes) | 139.3 minutes (8,103 s user, 255 s system) | 3,482,520 kB (3.32 GiB), a macro run |
 
-The same tree pinned to two cores before this work (45fa189, three configurations) took 59 minutes of wall time and 113 CPU minutes. Most of the growth is the drawn leaves' parasitics in every transistor bench, the four leaf configurations, the rows that run hold SNM and the halving current at both temperature ends, and the longer control bench.
+That run passed the test suite (149 passed, 0 failed) and ended all seven configurations in SIGNOFF PASS, but .ci/run itself then exited 2, because the awk line that prints the kernel's figures named a variable `system`, which awk reserves. The figures above are from the file that /usr/bin/time wrote for the run, and the awk line is mended. The tree pinned to two cores before this work (45fa189, three configurations) took 59 minutes of wall time and 113 CPU minutes. Most of the growth is the drawn leaves' parasitics in every transistor bench, the four leaf configurations, the rows that run hold SNM and the halving current at both temperature ends, and the longer control bench.
 
 The largest process is a macro run, almost all of it the kit's per-instance model cards, not saved vectors. The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
 
