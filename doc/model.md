@@ -46,7 +46,7 @@ The bitline falls from VDD to the sense trip at the read current. The read stack
 
 ## Corner table
 
-The model bench (`tclsh scripts/model_bench.tcl`, bench `model` in signoff/butwing.toml) writes one table a corner from short block runs, each simulated through signoff's header and netlist, on the extracted bitcell and the schematic periphery:
+The model bench (`tclsh scripts/model_bench.tcl`, bench `model` in signoff/butwing.toml) writes one table a corner from short block runs, each simulated through signoff's header and netlist, on the extracted bitcell, its variants and the drawn row driver and column leaves, with control and the predecoders schematic:
 
 | Parameter | Unit | Block run that gives it |
 |---|---|---|
