@@ -77,7 +77,7 @@ def read_waveform(tables, out, run):
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
     axes.set_title("Read of a 1 at the far-end cell, ss, -40 C, 1.62 V\n"
-                   "extracted cells, periphery schematic", fontsize=9)
+                   "extracted core and leaves, control schematic", fontsize=9)
     axes.legend(fontsize=7, loc="center right")
     axes.text(0.01, 0.01, run, transform=axes.transAxes, fontsize=6, color="gray")
     figure.tight_layout()

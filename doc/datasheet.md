@@ -75,7 +75,7 @@ The figure below shows a read of a 1 at the far-end cell at ss, -40 C (`make plo
 
 ### CLK held high
 
-While CLK is high in a read, a column whose cell reads 0 keeps its RBL precharged only through the keeper in read_sense, against the leakage of its 15 unselected read stacks, which all store 1 in the worst case. The keeper bench holds CLK high for 200 ns with the latch open. RBL settles at most 0.021 mV below VDD (sf, 85 C), and drifts by less than 1 mV/us at every corner and both temperatures, so CLK may stay high for any time (`signoff sim signoff/butwing.toml keeper --corner C`, extracted cells, rows keeper_holds_rbl and keeper_settled).
+While CLK is high in a read, a column whose cell reads 0 keeps its RBL precharged only through the keeper in read_sense, against the leakage of its 15 unselected read stacks, which all store 1 in the worst case. The keeper bench holds CLK high for 200 ns with the latch open. RBL settles at most 0.020 mV below VDD (sf, 85 C, CI run of 59baa9c), and drifts by less than 1 mV/us at every corner and both temperatures, so CLK may stay high for any time (`signoff sim signoff/butwing.toml keeper --corner C`, extracted cells and the extracted read_sense, rows keeper_holds_rbl and keeper_settled).
 
 ## Power and standby leakage
 
@@ -91,7 +91,7 @@ About 90% of the array's standby current flows through the pull-ups (0.42/0.18 p
 
 ## Stability
 
-Hold SNM is the side of the largest square nested in the smaller lobe of the hold butterfly, at 1.62 V. The figure shows the spot-free butterfly of the extracted cell at sf, -40 C, the corner with the smallest margin, with both squares (`make plots` from the breakdown run of the CI run of ffd1aef).
+Hold SNM is the side of the largest square nested in the smaller lobe of the hold butterfly, at 1.62 V. The figure shows the spot-free butterfly of the extracted cell at sf, -40 C, the corner with the smallest margin, with both squares (`make plots` from the breakdown run of the CI run of 59baa9c).
 
 ![Hold butterfly at sf](butterfly.png)
 
@@ -104,9 +104,9 @@ Hold SNM is the side of the largest square nested in the smaller lobe of the hol
 | fs, 85 C | 570.6 mV | 656.8 mV |
 | Limit | at least 250 mV | |
 
-At 1.4 V and tt the hold SNM is 504.3 mV (mean - 3 sigma, stretch limit 200 mV). All of these are from the CI run of ffd1aef on the extracted cell.
+At 1.4 V and tt the hold SNM is 504.3 mV (mean - 3 sigma, stretch limit 200 mV). All of these are from the CI run of 59baa9c on the extracted cell.
 
-A gate-oxide breakdown spot is modelled as I = K V^5 between a gate and the drain, p-source or n-source of the inverter below it, on either side of the cell. The halving current is the spot current at VDD (K VDD^5) that halves the spot-free SNM, the worse of the two sides. The 6T cell has the same pull-up, pull-down and pass-gate devices, a cell ratio of 1, and is swept in its read-selected bias (wordline high, bitlines precharged), because that is where a 6T cell is weakest. The 8T figures are from the extracted cell, the 6T figures from the bitcell6t schematic, both from the CI run of ffd1aef.
+A gate-oxide breakdown spot is modelled as I = K V^5 between a gate and the drain, p-source or n-source of the inverter below it, on either side of the cell. The halving current is the spot current at VDD (K VDD^5) that halves the spot-free SNM, the worse of the two sides. The 6T cell has the same pull-up, pull-down and pass-gate devices, a cell ratio of 1, and is swept in its read-selected bias (wordline high, bitlines precharged), because that is where a 6T cell is weakest. The 8T figures are from the extracted cell, the 6T figures from the bitcell6t schematic, both from the CI run of 59baa9c.
 
 | Corner | 8T hold, drain | 8T hold, p-source | 8T hold, n-source | 6T read, drain | 6T read, p-source | 6T read, n-source |
 |---|---|---|---|---|---|---|

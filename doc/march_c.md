@@ -83,7 +83,7 @@ verif/march_c_reset_tb.sv holds reset from time zero with start and Q unknown, r
 |---|---|---|
 | clock | 10 ns | the macro's 100 MHz |
 | input delay of Q | 3.335 ns late, 0 early | the macro's worst CLK-to-Q (3.3348 ns at ss, -40 C in the CI run of 59baa9c, with the drawn core and leaves, rounded up); it gives no earliest change, so Q is taken as changing at the edge |
-| output delay of A, D, WE and RE | 0.294 ns late, 0.035 ns early | the macro's worst setup (0.2932 ns at sf, rounded up) and hold (-0.0351 ns at ff, rounded toward zero), CI run of ffd1aef |
+| output delay of A, D, WE and RE | 0.294 ns late, 0.035 ns early | the macro's worst setup (0.2932 ns at sf, rounded up) and hold (-0.0351 ns at ff, rounded toward zero), the same in the CI runs of ffd1aef and 59baa9c |
 | start, reset_n, done, pass, fail_addr, fail_bit | 2.0 ns late | registers of the processor on the same clock |
 | derate | 0.95 early, 1.05 late, cells and nets | |
 
