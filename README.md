@@ -107,10 +107,10 @@ The project's own rows hold the design's timing rules and its own checks, every 
 | hold_snm_both_ends: hold SNM at -40 C and 85 C at every corner | hold_snm | at least 250 mV | 454.3 mV (sf, -40 C) |
 | halving_current_both_ends: halving current at -40 C and 85 C at every corner | breakdown | at least 10 uA | 39.1 uA (ss, -40 C) |
 | rbl_tiled_mismatch, wbl_tiled_mismatch: the core's RBL7 and WBL7 against 16 tiled cells (signoff/array16x16.toml) | bitline_cap | at most 5% | 2.40% and 2.57% (sf) |
-| rwl_rise_extracted: REN 50% to the far-end RWL at 90% into 16 cells (signoff/wl_driver.toml) | wl_driver | at most 0.5 ns | 0.465 ns (sf) |
-| precharge of a 16-cell RBL, PCHB 50% to RBL 90% (signoff/rbl_precharge.toml) | rbl_precharge | at most 1.0 ns | 0.586 ns (ss) |
-| WDEN 50% to WBL 10% into 16 cells (signoff/write_driver.toml) | write_driver | at most 0.5 ns | 0.363 ns (ss) |
-| RBL through the sense's trip to Q 50% (signoff/read_sense.toml) | read_sense | at most 0.6 ns | 0.394 ns (ss) |
+| rwl_rise_extracted: REN 50% to the far-end RWL at 90% into 16 cells (signoff/wl_driver.toml) | wl_driver | at most 0.5 ns | 0.463 ns (sf) |
+| precharge of a 16-cell RBL, PCHB 50% to RBL 90% (signoff/rbl_precharge.toml) | rbl_precharge | at most 1.0 ns | 0.654 ns (ss) |
+| WDEN 50% to WBL 10% into 16 cells (signoff/write_driver.toml) | write_driver | at most 0.5 ns | 0.368 ns (ss) |
+| RBL through the sense's trip to Q 50% (signoff/read_sense.toml) | read_sense | at most 0.6 ns | 0.404 ns (ss) |
 
 The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side. The 8T figures are from the extracted cell, the 6T ones from the bitcell6t schematic, which is not drawn. The two temperature columns come from the rows hold_snm_both_ends and halving_current_both_ends. doc/datasheet.md gives every location.
 
@@ -210,7 +210,7 @@ Every pin faces the periphery. The wordlines, DWWL and DRWL end on the left edge
 | signoff/array16x16.toml (core, bitcell8t and both variants) | clean, match | standby leakage of the whole core, 289 cells, at ff, 1.98 V, 85 C | 0.202 uA storing ones, 0.195 uA storing zeros (limit 2.5 uA) |
 | signoff/array16x16.toml | | RBL7 of the core against 16 tiled cells | 2.40% at sf, worst corner (limit 5%) |
 | signoff/array16x16.toml | | WBL7 of the core against 16 tiled cells | 2.57% at sf, worst corner (limit 5%) |
-| signoff/wl_driver.toml | clean, match | RWL rise into 16 extracted cells, REN 50% to the far-end RWL at 90% of VDD | 0.465 ns at sf (limit 0.5 ns); tt 0.288, ss 0.451, ff 0.214, fs 0.300 ns |
+| signoff/wl_driver.toml | clean, match | RWL rise into 16 extracted cells, REN 50% to the far-end RWL at 90% of VDD | 0.463 ns at sf (limit 0.5 ns); tt 0.287, ss 0.450, ff 0.213, fs 0.299 ns |
 
 | Corner | Hold SNM of the extracted cell at 1.62 V, mean - 3 sigma |
 |---|---|
@@ -257,11 +257,11 @@ Each leaf has a configuration of kind analog with its own row on the extracted l
 
 | Configuration | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| signoff/rbl_precharge.toml | RBL from 0 V, PCHB 50% to RBL 90% | at most 1.0 ns | 0.361 ns | 0.586 ns | 0.265 ns | 0.535 ns | 0.389 ns |
-| signoff/write_driver.toml | WDEN 50% to WBL 10%, D low before WDEN | at most 0.5 ns | 0.230 ns | 0.363 ns | 0.177 ns | 0.286 ns | 0.311 ns |
-| signoff/read_sense.toml | RBL through the sense's trip to Q 50%, SE high | at most 0.6 ns | 0.248 ns | 0.394 ns | 0.177 ns | 0.287 ns | 0.349 ns |
+| signoff/rbl_precharge.toml | RBL from 0 V, PCHB 50% to RBL 90% | at most 1.0 ns | 0.405 ns | 0.654 ns | 0.299 ns | 0.605 ns | 0.431 ns |
+| signoff/write_driver.toml | WDEN 50% to WBL 10%, D low before WDEN | at most 0.5 ns | 0.234 ns | 0.368 ns | 0.180 ns | 0.291 ns | 0.316 ns |
+| signoff/read_sense.toml | RBL through the sense's trip to Q 50%, SE high | at most 0.6 ns | 0.253 ns | 0.404 ns | 0.179 ns | 0.293 ns | 0.356 ns |
 
-All three end in SIGNOFF PASS, DRC clean and LVS matched. The precharge at ss (0.586 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.06 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. The estimated PCHB, WDEN and SE wire loads in spice/butwing.spice are still in place. The macro's read and write benches at tt, from `signoff sim signoff/butwing.toml BENCH --corner tt -j 2` with the schematic leaves (before the keys) and the extracted ones, are below. The write flip is the slowest of 40 samples.
+All three end in SIGNOFF PASS, DRC clean and LVS matched. These figures are from the CI run of 59baa9c, with the redrawn cell's bitlines as the load. The precharge at ss (0.654 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.06 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. The estimated PCHB, WDEN and SE wire loads in spice/butwing.spice are still in place. The read and write benches at tt, from `signoff sim signoff/butwing.toml BENCH --corner tt -j 2` with the column leaves on their schematics and then extracted, are below. Both runs were made on the earlier cell, with the replica still in SPICE, to isolate what the three leaves change. The write flip is the slowest of 40 samples.
 
 | Figure at tt, -40 C / 85 C | Schematic leaves | Extracted leaves |
 |---|---|---|
@@ -270,7 +270,13 @@ All three end in SIGNOFF PASS, DRC clean and LVS matched. The precharge at ss (0
 | SE margin in read_access (se_margin_ns) | 0.278 / 0.288 ns | 0.412 / 0.410 ns |
 | Write flip (flip_ns) | 0.170 / 0.180 ns | 0.168 / 0.178 ns |
 
-The read is 0.29 ns slower with the extracted leaves. The RBL fall moves by less than 10 ps, while RWL to SE grows by 0.17 ns and SE to Q by 0.12 ns. The replica's sense is the same leaf, and read_sense's own bench gives 0.248 ns extracted against 0.187 ns on the schematic at tt. The tall sense leaf puts 2 to 2.5 fF of wire on each of SO, SE, SEB, LB and LF, and SE carries that in each of the 16 columns.
+The read is 0.29 ns slower with the extracted leaves. The RBL fall moves by less than 10 ps, while RWL to SE grows by 0.17 ns and SE to Q by 0.12 ns. The replica's sense is the same leaf, and read_sense's own bench gave 0.248 ns extracted against 0.187 ns on the schematic at tt in those runs. The tall sense leaf puts 2 to 2.5 fF of wire on each of SO, SE, SEB, LB and LF, and SE carries that in each of the 16 columns.
+
+### Row driver
+
+wl_driver is drawn beside one row, 3.21 um tall and 10.33 um wide (33.16 um2), with the row's VSS rail on its bottom edge and VDD on its top edge in metal 1, so that drivers stack and mirror like the rows. From left to right it holds the write inverter, the write NAND3, the read NAND3 and the read inverter. The NAND3 stacks are single 1.26 um n-fingers, and each inverter's 2.0 um pull-up and 1.0 um pull-down are drawn as four and two 0.5 um fingers. WWL and RWL leave its right edge in metal 1 at the cell's own wordline bands, and PA, PB, WEN and REN run up the driver column in metal 2, edge to edge. A p-tap runs under the VSS rail and an n-tap stands at the left end. Magic extracts 10.04 fF of wiring from it.
+
+Its configuration (signoff/wl_driver.toml) holds the RWL rise into a row of 16 extracted cells, all storing 1 so that every read stack loads the line, from REN 50% to the far-end RWL at 90% of VDD: 0.463 ns at sf against at most 0.5 ns, in the CI run of 59baa9c. The estimated predecoded lines in spice/row_decoder.spice keep only the part of each line that the drawn drivers do not carry, and WEN and REN keep their whole estimate until control is drawn.
 
 ## Set-up and tests
 
