@@ -168,7 +168,7 @@ signoff/pending holds no part of the specification as not built. It lists the tw
 
 ## Layout
 
-The bitcell and its two variants are drawn by one Magic Tcl script under the kit's ordinary logic rules, and a second script draws the core from them. `make layout` writes all four into build/layout/, and `make pictures` draws doc/bitcell8t.png and doc/array16x16.png from the built GDS.
+The bitcell and its two variants are drawn by one Magic Tcl script under the kit's ordinary logic rules, a second script draws the core from them, and one script each draws the row driver and the three column leaves. `make layout` writes all of them into build/layout/, and `make pictures` draws doc/bitcell8t.png, doc/array16x16.png and a PNG of each drawn leaf from the built GDS.
 
 ![bitcell8t](doc/bitcell8t.png)
 
