@@ -80,6 +80,9 @@ WDEN was the AND of the registered WE and a window that opened two gates after C
 ### Write drivers let go 61 ps after the wordline fell
 In the first cut the write drivers were released six gates after WLEN, 61 ps after the far-end WWL fell below 10% of VDD at ff, 85 C. The release now follows the replica's dummy WWL, which is driven from the far end of WEN like the real rows. The control bench measures 0.20 ns at ff and 0.45 ns at ss to WDEN at 90% of VDD.
 
+### write_flip released its drivers before the drawn row driver's WWL fell
+With wl_driver extracted, the first whole run on the drawn leaves voided 72 of write_flip's 400 runs at ss (both ends) and sf, -40 C, with `Error: write bitlines released before the wordline was off`. The bench's own sources dropped WEN 0.5 ns before WDEN, and the drawn driver's WWL takes longer than that to fall to 10% at the slow corners. WEN now falls 1.0 ns before WDEN in both writes, which leaves the far-end WWL 0.46 ns below 10% before the release at ss, -40 C (`signoff sim signoff/butwing.toml write_flip --corner ss --samples 0`). In the macro, control times the release from the dummy row's WWL, which write_release_after_wwl holds.
+
 ### Input hold longer than a kit register's launch
 The first port_timing runs (`signoff sim signoff/butwing.toml port_timing`, schematic) gave a hold of 0.195 ns at ff, 0.232 ns at tt and 0.341 ns at ss, with setup negative (-0.11 to -0.22 ns). The master latches close only after the clock buffer and each register's own clock inverters, so the data had to stay that long after CLK at the pin. A controller register launches the inputs 0.12 ns after CLK at ff and would have broken the hold there. Every input now passes a two-stage long-channel delay (hold_delay) before its register. The first try at L = 1.0 um delayed the data by about 0.7 ns at ff and pushed setup to 0.61 ns; at L = 0.5 um the figures at ff are 0.128 ns setup and -0.035 ns hold.
 
@@ -138,6 +141,9 @@ The first bitline capacitance deck raised RBL back to VDD from 3 ns and integrat
 
 ## Timed model
 
+### Model's replica run ended before Q at ss
+The model bench's replica deck ran for 3 ns, REN rising at 1 ns. With the extracted sense leaf the replica's Q reached 50% only after that at ss, and the bench stopped with `no rise crossing of 0.81 after 1.407e-9` in the first whole run on the drawn leaves. The deck now runs for 5 ns.
+
 ### Block runs in one deck took five minutes
 The first model bench put the replica column, the forced read columns and control's input registers in one deck. Its DC sweep of the forced bitline solved all three circuits at each of 181 points and took 4 minutes 20 s at tt, and the transient of 12.5 ns added 50 s. A deck loads the kit's models in under half a second, so the three circuits now run as three decks (column 7 s, replica 7 s, registers 17 s at tt).
 
@@ -192,3 +198,8 @@ The first run of the March C- testbench gave the right verdict for every fault b
 
 ### Controls unknown at the first clock edge
 The model reported WE and RE unknown at the first rising edge, 5 ns into the testbench. Reset was declared as 0, which is no falling edge, so the controller's asynchronous reset did not act until that clock edge sampled it, and its registers were unknown until then. The testbench now declares reset high and lowers it at 1 ns.
+
+## CI
+
+### CI's closing summary failed in awk
+The first clean-clone run of .ci/run pinned to two cores on the drawn core and leaves passed the tests and ended all seven configurations in SIGNOFF PASS, and then exited 2. The awk line that prints the kernel's CPU and largest process stored the system time in a variable named `system`, which is a built-in function in awk. The variable is now named `kernel`, and the line was checked on that run's /usr/bin/time file.
