@@ -3,7 +3,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/butwing.toml
-JOBS ?= $(shell nproc)
+# At most six runs at once: five macro runs of about 3.5 GB each and one more run fit in 24 GB,
+# where eight at once were seen to reach the kernel's out-of-memory killer.
+JOBS ?= $(shell nproc | awk '{print ($$1 < 6) ? $$1 : 6}')
 PYTHON_EXE ?= python3
 
 .PHONY: all netlists layout pictures plots generated tests macro signoff test crossings read-mismatch model-tables clean bist-flow bist-corners

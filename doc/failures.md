@@ -203,3 +203,6 @@ The model reported WE and RE unknown at the first rising edge, 5 ns into the tes
 
 ### CI's closing summary failed in awk
 The first clean-clone run of .ci/run pinned to two cores on the drawn core and leaves passed the tests and ended all seven configurations in SIGNOFF PASS, and then exited 2. The awk line that prints the kernel's CPU and largest process stored the system time in a variable named `system`, which is a built-in function in awk. The variable is now named `kernel`, and the line was checked on that run's /usr/bin/time file.
+
+### A macro run killed for memory on eight cores
+A clean-clone run of .ci/run on eight cores (commit 0da9e26) lost the macro run at tt to the kernel's out-of-memory killer (ngspice at 3.47 GB resident), so macro_function, macro_function_typical and average_power had no value there and butwing ended in SIGNOFF FAIL. signoff starts as many runs as it is given jobs, and eight at once put all five macro runs, of about 3.5 GB each with the drawn leaves and the 33 dummy and replica cells, beside three other runs and one model-table run outside CI. The Makefile now gives signoff at most six jobs, so that five macro runs and one more fit in 24 GB. A machine with two cores is unaffected.
