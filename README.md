@@ -306,7 +306,7 @@ CI runs the tcltest suite and then `signoff run` on the seven configurations: bi
 
 That run passed the test suite (149 passed, 0 failed) and ended all seven configurations in SIGNOFF PASS, but .ci/run itself then exited 2, because the awk line that prints the kernel's figures named a variable `system`, which awk reserves. The figures above are from the file that /usr/bin/time wrote for the run, and the awk line is mended. The tree pinned to two cores before this work (45fa189, three configurations) took 59 minutes of wall time and 113 CPU minutes. Most of the growth is the drawn leaves' parasitics in every transistor bench, the four leaf configurations, the rows that run hold SNM and the halving current at both temperature ends, and the longer control bench.
 
-The largest process is a macro run, almost all of it the kit's per-instance model cards, not saved vectors. The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
+The largest process is a macro run, almost all of it the kit's per-instance model cards, not saved vectors. At 3.48 million kB a macro run is close to the plan's 3.5 GB, and a run on eight cores lost one to the kernel's out-of-memory killer with eight runs at once, so the Makefile gives signoff at most six jobs (doc/failures.md). The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
 
 | Macro run, on the drawn core and leaves | Bit errors | Average power |
 |---|---|---|
