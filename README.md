@@ -51,7 +51,7 @@ The macro has no feedback amplifier and no self-biased block (the bitcell, the s
 
 ## Results
 
-The figures below come from `signoff run` in .ci/run on a clean clone of commit 59baa9c (`make test`) with an empty HOME, pinned to two cores, read from its run folders, unless a row or paragraph says otherwise. That run passed the test suite and ended all seven configurations in SIGNOFF PASS, with every row met at every corner and every planted fault caught. Every drawn leaf has its layout key in signoff/butwing.toml, so every bench there simulates what Magic extracts from the layouts (capacitance only): bitcell8t, its dummy-row and replica-column variants, wl_driver, rbl_precharge, write_driver and read_sense. Control, the predecoders, sense_enable and the registers are still schematic, with estimated wire loads on PCHB, WDEN and SE across the columns, on the predecoded lines, WEN and REN along the rows, on CLK and on D and Q. The column "Netlist" says what each figure stands on:
+The figures below come from `signoff run` in .ci/run on a clean clone of commit 59baa9c (`make test`) with an empty HOME, pinned to two cores, read from its run folders, unless a row or paragraph says otherwise. That run passed the test suite and ended all seven configurations in SIGNOFF PASS, with every row met at every corner and every planted fault caught. A later clean-clone run of 2d21e27 on eight cores also ended all seven in SIGNOFF PASS and gave the same figure for every row, but for the controller flow's slacks, which take the new constraints below. Every drawn leaf has its layout key in signoff/butwing.toml, so every bench there simulates what Magic extracts from the layouts (capacitance only): bitcell8t, its dummy-row and replica-column variants, wl_driver, rbl_precharge, write_driver and read_sense. Control, the predecoders, sense_enable and the registers are still schematic, with estimated wire loads on PCHB, WDEN and SE across the columns, on the predecoded lines, WEN and REN along the rows, on CLK and on D and Q. The column "Netlist" says what each figure stands on:
 - extracted cell: one extracted bitcell8t in its bench;
 - extracted core and leaves, SPICE control: the critical row and column of extracted cells with the extracted dummy row and replica column and each real cell's rail resistance (bench/critical_array.spice, the other rows and columns lumped), the extracted row driver and column leaves, and control and predecoders from their schematics;
 - extracted cells and leaves in SPICE levels: spice/array16x16.spice with its 289 extracted cells, the extracted row drivers and column leaves, and control and predecoders from their schematics;
@@ -83,7 +83,7 @@ signoff's own table labels the rows of signoff/butwing.toml "met on the schemati
 | March C- flow, worst setup slack, slow and fast with 5% derate | at least 0 | 2.768 ns | slow | logic, sky130_fd_sc_hd |
 | March C- flow, worst hold slack, slow and fast with 5% derate | at least 0 | 0.230 ns | fast | logic, sky130_fd_sc_hd |
 
-The flow's slacks are from `signoff sim signoff/butwing.toml bist_flow --corner tt` on the final constraints, which take this CI run's worst CLK-to-Q and setup rounded up (3.335 ns at ss, -40 C, and 0.294 ns). The CI run itself used the constraints of the CI run of ffd1aef (2.682 ns and 0.294 ns) and gave 3.368 ns and 0.233 ns.
+The flow's slacks are from `signoff sim signoff/butwing.toml bist_flow --corner tt` on the final constraints, which take this CI run's worst CLK-to-Q and setup rounded up (3.335 ns at ss, -40 C, and 0.294 ns). The CI run of 59baa9c still used the constraints of the CI run of ffd1aef (2.682 ns and 0.294 ns) and gave 3.368 ns and 0.233 ns, and the CI run of 2d21e27 gave 2.768 ns and 0.230 ns with the new ones.
 
 The project's own rows hold the design's timing rules and its own checks, every one met at every corner in the same run:
 
@@ -303,6 +303,7 @@ CI runs the tcltest suite and then `signoff run` on the seven configurations: bi
 | Run | Wall time | CPU, user + system, from the kernel | Largest process |
 |---|---|---|---|
 | clean clone of 59baa9c, `taskset -c 0,1 bash .ci/run`, empty HOME | 4,425 s (73.8 minutes) | 139.3 minutes (8,103 s user, 255 s system) | 3,482,520 kB (3.32 GiB), a macro run |
+| clean clone of 2d21e27, `bash .ci/run` on eight cores (six jobs), empty HOME | 1,655 s (27.6 minutes) | 147.7 minutes | 3,482,488 kB (3.32 GiB), a macro run |
 
 That run passed the test suite (149 passed, 0 failed) and ended all seven configurations in SIGNOFF PASS, but .ci/run itself then exited 2, because the awk line that prints the kernel's figures named a variable `system`, which awk reserves. The figures above are from the file that /usr/bin/time wrote for the run, and the awk line is mended. The tree pinned to two cores before this work (45fa189, three configurations) took 59 minutes of wall time and 113 CPU minutes. Most of the growth is the drawn leaves' parasitics in every transistor bench, the four leaf configurations, the rows that run hold SNM and the halving current at both temperature ends, and the longer control bench.
 
