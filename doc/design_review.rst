@@ -151,7 +151,7 @@ The first cut was read and simulated as at a design review, with the read and wr
    * - 19
      - The read path had no mismatch run, though the replica timing depends on matching.
      - moderate
-     - 40 samples at every corner outside CI (make read-mismatch), at 85 C. All 205 runs passed, with a worst SE margin of 0.209 ns at ff. A partial set at -40 C passed too, down to 0.204 ns at ff.
+     - 40 samples at every corner outside CI (make read-mismatch), at 85 C. On the drawn core and leaves all 205 runs passed, with a worst SE margin of 0.321 ns at ff (0.209 ns on the earlier design).
      - doc/crossings.md; the control bench's row sense_before_se (0.1 ns) at every corner in CI
    * - 20
      - Five macro runs of 3.3 GB each ran in parallel, and one was killed for memory on a loaded machine.

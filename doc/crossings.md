@@ -56,16 +56,18 @@ Passives against transistors do not apply: the macro has no kit resistor or capa
 
 ## Read path under mismatch
 
-`make read-mismatch` runs read_access with 40 fixed-seed mismatch samples at every corner (`signoff sim signoff/butwing.toml read_access --corner C --samples 40 --at temp=85`), 41 runs a corner with the nominal one, all five corners at once. The runs below were made on the earlier design (extracted cells in the critical row and column with the leaves and the replica column on their schematics, REN, PCHB and SE through the real control and decoder), before the core and the leaves were drawn. Both temperature ends would cost about 500 CPU minutes, so each corner runs at 85 C. ss and sf have their smaller nominal SE margin there. At tt, ff and fs the two ends' nominal margins lie within 4% of each other, and a run at -40 C takes 2.5 to 3 times as long. scripts/read_mismatch.tcl prints each corner's worst SE margin and worst access time, and counts every sample whose Q crosses VDD/2 twice, ends at the wrong level or fails another check of the bench. It fails when any sample fails or a corner has another count of runs.
+`make read-mismatch` runs read_access with 40 fixed-seed mismatch samples at every corner (`signoff sim signoff/butwing.toml read_access --corner C --samples 40 --at temp=85`), 41 runs a corner with the nominal one, all five corners at once. Both temperature ends would cost about 500 CPU minutes, so each corner runs at 85 C. ss and sf have their smaller nominal SE margin there, and at tt, ff and fs the two ends' nominal margins lie within 3% of each other (the CI run of 59baa9c). scripts/read_mismatch.tcl prints each corner's worst SE margin and worst access time, and counts every sample whose Q crosses VDD/2 twice, ends at the wrong level or fails another check of the bench. It fails when any sample fails or a corner has another count of runs.
 
-All 205 runs passed, with no Q error and no failed check:
+On the drawn core and leaves (the tree of commit 0c66b37, the five corners' runs made with `-j 2` each and then `tclsh scripts/read_mismatch.tcl build/read_mismatch 41 tt ss ff sf fs`) all 205 runs passed, with no Q error and no failed check:
 
 | Corner, 85 C | Runs | Worst SE margin | Worst access |
 |---|---|---|---|
-| tt | 41 | 0.266 ns (sample 8) | 0.854 ns |
-| ss | 41 | 0.376 ns (sample 32) | 1.289 ns |
-| ff | 41 | 0.209 ns (sample 8) | 0.626 ns |
-| sf | 41 | 0.310 ns (sample 32) | 0.974 ns |
-| fs | 41 | 0.320 ns (sample 12) | 1.120 ns |
+| tt | 41 | 0.395 ns (sample 29) | 1.182 ns |
+| ss | 41 | 0.557 ns (sample 29) | 1.807 ns |
+| ff | 41 | 0.321 ns (sample 29) | 0.863 ns |
+| sf | 41 | 0.477 ns (sample 29) | 1.401 ns |
+| fs | 41 | 0.461 ns (sample 29) | 1.520 ns |
 
-The same target was first started at -40 C for tt, ff and fs, and stopped for its run time. The runs it finished all passed: at ff the nominal run and 3 samples gave a worst SE margin of 0.204 ns (0.216 ns nominal), at tt the nominal run and 4 samples 0.260 ns, and at fs the nominal run and 11 samples 0.313 ns. The thinnest margin seen, 0.204 ns at ff, -40 C, is twice the 0.1 ns that the sense_before_se row of the control bench asks at every corner.
+The first run of the target on this design, with the spare sense's trip ramp from 38% to 64% of VDD, failed samples 29 and 38 at fs on that measurement alone (doc/failures.md); its other 203 runs gave the same margins.
+
+On the earlier design (the leaves and the replica column on their schematics) the same target had passed all 205 runs with a worst SE margin of 0.209 ns at ff, and a partial set at -40 C had passed down to 0.204 ns at ff. The thinnest margin on the drawn design, 0.321 ns at ff, is more than three times the 0.1 ns of the sense_before_se rows.
