@@ -14,25 +14,8 @@ foreach pattern {ones zeros} level {1 0} {
     # A cell left between its rails draws tens of microamps, so every storage node must sit
     # within 10% of its rail over the whole averaging window. The dummy row (row 16) holds a
     # checkerboard and the replica column (column 16) holds 1, whatever the array stores.
-    set checks {}
-    for {set row 0} {$row <= 16} {incr row} {
-        for {set column 0} {$column <= 16} {incr column} {
-            if {$column == 16} {
-                set bit 1
-            } elseif {$row == 16} {
-                set bit [expr {($row + $column) % 2}]
-            } else {
-                set bit $level
-            }
-            foreach node {q qb} rail [list $bit [expr {1 - $bit}]] {
-                set name ${node}_${row}_$column
-                lappend checks [list $name [rawfile::vector $plot v(xarray.$name)] $rail]
-            }
-        }
-    }
-    set unresolved [standby::unresolved $times $checks $vdd $start]
-    if {[llength $unresolved] > 0} {
-        puts "Error: storing $pattern, [llength $unresolved] storage nodes are not within 10% of a rail, e.g. [lrange $unresolved 0 3]"
+    if {[catch {standby::check_states $plot $pattern $level $vdd $start} message]} {
+        puts "Error: $message"
         exit 1
     }
 

@@ -59,18 +59,14 @@ proc checkerboard {row column} { expr {($row + $column) % 2} }
 proc inverse {row column} { expr {1 - ($row + $column) % 2} }
 proc stored {row column} { return stored }
 
-# The dummy row holds a checkerboard and the replica column and cell hold 1 in every pattern.
-proc fixed {row column} {
-    global rows columns
-    if {$column == $columns} {
-        return 1
-    }
-    checkerboard $row $column
-}
+# The dummy row and the replica column hold the same states in every pattern, as the standby
+# checks expect them.
+source [file join $root meas standby.tcl]
+set fixed [standby::core_levels 0]
 
 # .ic for the transient and .nodeset for its operating point, so no cell starts metastable
 proc state {name prefix pattern} {
-    global root rows columns banner
+    global root rows columns banner fixed
     set channel [open [file join $root spice states $name.ic] w]
     puts $channel $banner
     foreach card {.ic .nodeset} {
@@ -80,7 +76,7 @@ proc state {name prefix pattern} {
                 if {$row < $rows && $column < $columns} {
                     set bit [$pattern $row $column]
                 } else {
-                    set bit [fixed $row $column]
+                    set bit [dict get $fixed q_${row}_$column]
                 }
                 lappend values "v(${prefix}q_${row}_$column)='vdd*$bit'"
                 lappend values "v(${prefix}qb_${row}_$column)='vdd*(1-$bit)'"
