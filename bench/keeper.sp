@@ -25,11 +25,11 @@ Xcell14 0 0 vdd vdd rbl q14 qb14 vdd 0 bitcell8t
 Xcell15 0 0 vdd vdd rbl q15 qb15 vdd 0 bitcell8t
 
 * precharge off and the latch open, as in the high phase of a read
-Xprecharge vdd rbl vdd rbl_precharge
-Xsense rbl vdd out vdd 0 read_sense
+Xprecharge vdd rbl vdd vdd vdd rbl_precharge
+Xsense rbl vdd out 0 so_sense vdd 0 read_sense
 Xload 0 out 0 0 vdd vdd qreg sky130_fd_sc_hd__dfxtp_1
 
-.ic v(rbl)={vdd} v(xsense.so)=0 v(qread)=0 v(qbread)={vdd}
+.ic v(rbl)={vdd} v(so_sense)=0 v(qread)=0 v(qbread)={vdd}
 .ic v(q1)={vdd} v(qb1)=0
 .ic v(q2)={vdd} v(qb2)=0
 .ic v(q3)={vdd} v(qb3)=0

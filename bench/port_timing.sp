@@ -74,52 +74,52 @@ Xre_ren vdd rer vdd re_ren vdd 0 nand3
 * registered data up to the write drivers, 15 um as in the top, drivers idle
 Rdr0 dr0 dcol0 13.5
 Cdr0 dcol0 0 2.7f
-Xwrite0 dcol0 0 wbl0 wblb0 vdd 0 write_driver
+Xwrite0 dcol0 0 wbl0 wblb0 vdd vdd 0 write_driver
 Rdr1 dr1 dcol1 13.5
 Cdr1 dcol1 0 2.7f
-Xwrite1 dcol1 0 wbl1 wblb1 vdd 0 write_driver
+Xwrite1 dcol1 0 wbl1 wblb1 vdd vdd 0 write_driver
 Rdr2 dr2 dcol2 13.5
 Cdr2 dcol2 0 2.7f
-Xwrite2 dcol2 0 wbl2 wblb2 vdd 0 write_driver
+Xwrite2 dcol2 0 wbl2 wblb2 vdd vdd 0 write_driver
 Rdr3 dr3 dcol3 13.5
 Cdr3 dcol3 0 2.7f
-Xwrite3 dcol3 0 wbl3 wblb3 vdd 0 write_driver
+Xwrite3 dcol3 0 wbl3 wblb3 vdd vdd 0 write_driver
 Rdr4 dr4 dcol4 13.5
 Cdr4 dcol4 0 2.7f
-Xwrite4 dcol4 0 wbl4 wblb4 vdd 0 write_driver
+Xwrite4 dcol4 0 wbl4 wblb4 vdd vdd 0 write_driver
 Rdr5 dr5 dcol5 13.5
 Cdr5 dcol5 0 2.7f
-Xwrite5 dcol5 0 wbl5 wblb5 vdd 0 write_driver
+Xwrite5 dcol5 0 wbl5 wblb5 vdd vdd 0 write_driver
 Rdr6 dr6 dcol6 13.5
 Cdr6 dcol6 0 2.7f
-Xwrite6 dcol6 0 wbl6 wblb6 vdd 0 write_driver
+Xwrite6 dcol6 0 wbl6 wblb6 vdd vdd 0 write_driver
 Rdr7 dr7 dcol7 13.5
 Cdr7 dcol7 0 2.7f
-Xwrite7 dcol7 0 wbl7 wblb7 vdd 0 write_driver
+Xwrite7 dcol7 0 wbl7 wblb7 vdd vdd 0 write_driver
 Rdr8 dr8 dcol8 13.5
 Cdr8 dcol8 0 2.7f
-Xwrite8 dcol8 0 wbl8 wblb8 vdd 0 write_driver
+Xwrite8 dcol8 0 wbl8 wblb8 vdd vdd 0 write_driver
 Rdr9 dr9 dcol9 13.5
 Cdr9 dcol9 0 2.7f
-Xwrite9 dcol9 0 wbl9 wblb9 vdd 0 write_driver
+Xwrite9 dcol9 0 wbl9 wblb9 vdd vdd 0 write_driver
 Rdr10 dr10 dcol10 13.5
 Cdr10 dcol10 0 2.7f
-Xwrite10 dcol10 0 wbl10 wblb10 vdd 0 write_driver
+Xwrite10 dcol10 0 wbl10 wblb10 vdd vdd 0 write_driver
 Rdr11 dr11 dcol11 13.5
 Cdr11 dcol11 0 2.7f
-Xwrite11 dcol11 0 wbl11 wblb11 vdd 0 write_driver
+Xwrite11 dcol11 0 wbl11 wblb11 vdd vdd 0 write_driver
 Rdr12 dr12 dcol12 13.5
 Cdr12 dcol12 0 2.7f
-Xwrite12 dcol12 0 wbl12 wblb12 vdd 0 write_driver
+Xwrite12 dcol12 0 wbl12 wblb12 vdd vdd 0 write_driver
 Rdr13 dr13 dcol13 13.5
 Cdr13 dcol13 0 2.7f
-Xwrite13 dcol13 0 wbl13 wblb13 vdd 0 write_driver
+Xwrite13 dcol13 0 wbl13 wblb13 vdd vdd 0 write_driver
 Rdr14 dr14 dcol14 13.5
 Cdr14 dcol14 0 2.7f
-Xwrite14 dcol14 0 wbl14 wblb14 vdd 0 write_driver
+Xwrite14 dcol14 0 wbl14 wblb14 vdd vdd 0 write_driver
 Rdr15 dr15 dcol15 13.5
 Cdr15 dcol15 0 2.7f
-Xwrite15 dcol15 0 wbl15 wblb15 vdd 0 write_driver
+Xwrite15 dcol15 0 wbl15 wblb15 vdd vdd 0 write_driver
 
 .control
 save v(clk) v(a0) v(d15) v(we) v(re) v(ar0) v(ar1) v(ar2) v(ar3) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dr7) v(dr8) v(dr9) v(dr10) v(dr11) v(dr12) v(dr13) v(dr14) v(dr15) v(wer) v(rer)

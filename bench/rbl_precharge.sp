@@ -9,22 +9,22 @@ Vio vio 0 {vdd}
 * devices; their bitlines stay high, as in a column that reads a 0
 Vpchb pchb_in 0 pwl(0 {vdd} {tedge} {vdd} {tedge+100p} 0)
 Xbuf pchb_in 0 0 vio vio pchb sky130_fd_sc_hd__buf_2
-Xprecharge pchb rbl vdd rbl_precharge
-Xother1 pchb vdd vdd rbl_precharge
-Xother2 pchb vdd vdd rbl_precharge
-Xother3 pchb vdd vdd rbl_precharge
-Xother4 pchb vdd vdd rbl_precharge
-Xother5 pchb vdd vdd rbl_precharge
-Xother6 pchb vdd vdd rbl_precharge
-Xother7 pchb vdd vdd rbl_precharge
-Xother8 pchb vdd vdd rbl_precharge
-Xother9 pchb vdd vdd rbl_precharge
-Xother10 pchb vdd vdd rbl_precharge
-Xother11 pchb vdd vdd rbl_precharge
-Xother12 pchb vdd vdd rbl_precharge
-Xother13 pchb vdd vdd rbl_precharge
-Xother14 pchb vdd vdd rbl_precharge
-Xother15 pchb vdd vdd rbl_precharge
+Xprecharge pchb rbl vdd vdd vdd rbl_precharge
+Xother1 pchb vdd vdd vdd vdd rbl_precharge
+Xother2 pchb vdd vdd vdd vdd rbl_precharge
+Xother3 pchb vdd vdd vdd vdd rbl_precharge
+Xother4 pchb vdd vdd vdd vdd rbl_precharge
+Xother5 pchb vdd vdd vdd vdd rbl_precharge
+Xother6 pchb vdd vdd vdd vdd rbl_precharge
+Xother7 pchb vdd vdd vdd vdd rbl_precharge
+Xother8 pchb vdd vdd vdd vdd rbl_precharge
+Xother9 pchb vdd vdd vdd vdd rbl_precharge
+Xother10 pchb vdd vdd vdd vdd rbl_precharge
+Xother11 pchb vdd vdd vdd vdd rbl_precharge
+Xother12 pchb vdd vdd vdd vdd rbl_precharge
+Xother13 pchb vdd vdd vdd vdd rbl_precharge
+Xother14 pchb vdd vdd vdd vdd rbl_precharge
+Xother15 pchb vdd vdd vdd vdd rbl_precharge
 
 * 16 cells on RBL, each storing 1 with both wordlines low, the read stacks that leak most
 Xcell0 0 0 vdd vdd rbl q0 qb0 vdd 0 bitcell8t

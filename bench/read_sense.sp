@@ -12,7 +12,7 @@ Xbse se_in 0 0 vio vio se sky130_fd_sc_hd__buf_2
 Xbrwl rwl_in 0 0 vio vio rwl sky130_fd_sc_hd__buf_2
 
 * sense on RBL, Q loading a kit register
-Xsense rbl se q vdd 0 read_sense
+Xsense rbl se q 0 so_sense vdd 0 read_sense
 Xqreg 0 q 0 0 vio vio qreg sky130_fd_sc_hd__dfxtp_1
 
 * 16 cells on RBL, each storing 1; cell 0 is read and its stack pulls RBL down
@@ -35,9 +35,9 @@ Xcell15 0 0 vdd vdd rbl q15 qb15 vdd 0 bitcell8t
 
 * spare sense with its RBL forced, swept for its switching threshold
 Vtrip tripin 0 {vdd}
-Xtrip tripin vdd tripq vdd 0 read_sense
+Xtrip tripin vdd tripq 0 so_trip vdd 0 read_sense
 
-.ic v(rbl)={vdd} v(xsense.so)=0 v(xsense.lb)={vdd} v(xsense.lf)=0 v(q)=0
+.ic v(rbl)={vdd} v(so_sense)=0 v(xsense.lb)={vdd} v(xsense.lf)=0 v(q)=0
 .ic v(q0)={vdd} v(qb0)=0
 .ic v(q1)={vdd} v(qb1)=0
 .ic v(q2)={vdd} v(qb2)=0
@@ -58,13 +58,13 @@ Xtrip tripin vdd tripq vdd 0 read_sense
 .control
 * threshold of the RBL inverter: where its output crosses its input
 dc Vtrip 0.2 1.6 1m
-let gap = v(xtrip.so) - v(tripin)
+let gap = v(so_trip) - v(tripin)
 meas dc trip find v(tripin) when gap=0
 let tripratio = trip/vsup
 set trip_v = "$&trip"
 set trip_ratio = "$&tripratio"
 
-save v(rwl) v(rbl) v(q) v(xsense.so) v(xsense.lb) v(xsense.lf) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14) v(q15) v(qb15)
+save v(rwl) v(rbl) v(q) v(so_sense) v(xsense.lb) v(xsense.lf) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14) v(q15) v(qb15)
 tran 5p 3n
 let half = 0.5*vsup
 let high = 0.9*vsup
@@ -83,7 +83,7 @@ foreach node q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xsense.lb rbl
     echo "Error: $node is at $&before V before the read, not at VDD"
   end
 end
-foreach node qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 xsense.lf xsense.so q
+foreach node qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 xsense.lf so_sense q
   let before = v($node)[k]
   if before gt low
     echo "Error: $node is at $&before V before the read, not at 0"

@@ -13,22 +13,22 @@ Vwwl wwl_in 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
 Xbdata data_in 0 0 vio vio data sky130_fd_sc_hd__buf_2
 Xbwden wden_in 0 0 vio vio wden sky130_fd_sc_hd__buf_4
 Xbwwl wwl_in 0 0 vio vio wwl sky130_fd_sc_hd__buf_2
-Xdriver data wden wbl wblb vdd 0 write_driver
-Xother1 vdd wden wblo1 wblbo1 vdd 0 write_driver
-Xother2 vdd wden wblo2 wblbo2 vdd 0 write_driver
-Xother3 vdd wden wblo3 wblbo3 vdd 0 write_driver
-Xother4 vdd wden wblo4 wblbo4 vdd 0 write_driver
-Xother5 vdd wden wblo5 wblbo5 vdd 0 write_driver
-Xother6 vdd wden wblo6 wblbo6 vdd 0 write_driver
-Xother7 vdd wden wblo7 wblbo7 vdd 0 write_driver
-Xother8 vdd wden wblo8 wblbo8 vdd 0 write_driver
-Xother9 vdd wden wblo9 wblbo9 vdd 0 write_driver
-Xother10 vdd wden wblo10 wblbo10 vdd 0 write_driver
-Xother11 vdd wden wblo11 wblbo11 vdd 0 write_driver
-Xother12 vdd wden wblo12 wblbo12 vdd 0 write_driver
-Xother13 vdd wden wblo13 wblbo13 vdd 0 write_driver
-Xother14 vdd wden wblo14 wblbo14 vdd 0 write_driver
-Xother15 vdd wden wblo15 wblbo15 vdd 0 write_driver
+Xdriver data wden wbl wblb vdd vdd 0 write_driver
+Xother1 vdd wden wblo1 wblbo1 vdd vdd 0 write_driver
+Xother2 vdd wden wblo2 wblbo2 vdd vdd 0 write_driver
+Xother3 vdd wden wblo3 wblbo3 vdd vdd 0 write_driver
+Xother4 vdd wden wblo4 wblbo4 vdd vdd 0 write_driver
+Xother5 vdd wden wblo5 wblbo5 vdd vdd 0 write_driver
+Xother6 vdd wden wblo6 wblbo6 vdd vdd 0 write_driver
+Xother7 vdd wden wblo7 wblbo7 vdd vdd 0 write_driver
+Xother8 vdd wden wblo8 wblbo8 vdd vdd 0 write_driver
+Xother9 vdd wden wblo9 wblbo9 vdd vdd 0 write_driver
+Xother10 vdd wden wblo10 wblbo10 vdd vdd 0 write_driver
+Xother11 vdd wden wblo11 wblbo11 vdd vdd 0 write_driver
+Xother12 vdd wden wblo12 wblbo12 vdd vdd 0 write_driver
+Xother13 vdd wden wblo13 wblbo13 vdd vdd 0 write_driver
+Xother14 vdd wden wblo14 wblbo14 vdd vdd 0 write_driver
+Xother15 vdd wden wblo15 wblbo15 vdd vdd 0 write_driver
 
 * 16 cells on the bitline pair: cell 0 holds 1 and is written with 0 as its wordline rises with
 * WDEN, so its pull-up fights the falling WBL; the other 15 hold 1 with their wordlines low

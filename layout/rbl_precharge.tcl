@@ -49,7 +49,9 @@ foreach x [list $rbl $wbl $wblb] {
 # ports in the order of the schematic
 pin PCHB metal1 0 1.79 $width 2.05 1 signal
 pin RBL metal2 [expr {$rbl - 0.13}] 0 [expr {$rbl + 0.13}] $height 2 signal
-pin VDD metal1 0 0 $width 0.5 3 power
+pin WBL metal2 [expr {$wbl - 0.13}] 0 [expr {$wbl + 0.13}] $height 3 signal
+pin WBLB metal2 [expr {$wblb - 0.13}] 0 [expr {$wblb + 0.13}] $height 4 signal
+pin VDD metal1 0 0 $width 0.5 5 power
 
 # write
 writecell rbl_precharge

@@ -229,9 +229,7 @@ foreach y {3.44 10.70} {
     rect metal2 [expr {$vddStrap - 0.13}] [expr {$y - 0.16}] [expr {$vddStrap + 0.13}] [expr {$y + 0.16}]
 }
 
-# internal nodes that the benches set or read
-box 0.14um [expr {$levelK - 0.13}]um 1.345um [expr {$levelK + 0.13}]um
-label SO c metal1
+# latch nodes that the benches set or read
 box [expr {$lbLine - 0.13}]um 1.69um [expr {$lbLine + 0.13}]um 6.97um
 label LB c metal2
 box [expr {$lfLine - 0.13}]um 2.67um [expr {$lfLine + 0.13}]um [expr {$level3 + 0.16}]um
@@ -241,8 +239,10 @@ label LF c metal2
 pin RBL metal2 [expr {$rbl - 0.13}] [expr {$levelS - 0.16}] [expr {$rbl + 0.13}] $height 1 signal
 pin SE metal1 0 [expr {$level1 - 0.13}] $width [expr {$level1 + 0.13}] 2 signal
 pin Q metal2 [expr {$qLine - 0.13}] 0 [expr {$qLine + 0.13}] 1.025 3 signal
-pin VDD metal1 0 10.46 $width 10.96 4 power
-pin VSS metal1 0 0 $width 0.42 5 ground
+pin D metal2 [expr {$data - 0.13}] 0 [expr {$data + 0.13}] $height 4 signal
+pin SO metal1 0.14 [expr {$levelK - 0.13}] 1.345 [expr {$levelK + 0.13}] 5 signal
+pin VDD metal1 0 10.46 $width 10.96 6 power
+pin VSS metal1 0 0 $width 0.42 7 ground
 
 # write
 writecell read_sense

@@ -122,8 +122,9 @@ pin D metal2 [expr {$data - 0.13}] 0 [expr {$data + 0.13}] 2.77 1 signal
 pin WDEN metal1 0 2.88 $width 3.14 2 signal
 pin WBL metal2 [expr {$wbl - 0.13}] 1.19 [expr {$wbl + 0.13}] $height 3 signal
 pin WBLB metal2 [expr {$wblb - 0.13}] 1.19 [expr {$wblb + 0.13}] $height 4 signal
-pin VDD metal1 0 4.5 $width $height 5 power
-pin VSS metal1 0 0 $width 0.42 6 ground
+pin RBL metal2 [expr {$rbl - 0.13}] 0 [expr {$rbl + 0.13}] $height 5 signal
+pin VDD metal1 0 4.5 $width $height 6 power
+pin VSS metal1 0 0 $width 0.42 7 ground
 
 # write
 writecell write_driver

@@ -130,10 +130,10 @@ Vdd vdd 0 {vdd}
 Vforce rbl 0 dc {vdd} pwl(0 {vdd} 0.2n {vdd} 0.4n 0)
 Vcola rbl rbla 0
 Vcolb rbl rblb 0
-Xprecharge_a vdd rbla vdd rbl_precharge
-Xsense_a rbla 0 sa vdd 0 read_sense
-Xprecharge_b vdd rblb vdd rbl_precharge
-Xsense_b rblb 0 sb vdd 0 read_sense
+Xprecharge_a vdd rbla vdd vdd vdd rbl_precharge
+Xsense_a rbla 0 sa 0 so_sense_a vdd 0 read_sense
+Xprecharge_b vdd rblb vdd vdd vdd rbl_precharge
+Xsense_b rblb 0 sb 0 so_sense_b vdd 0 read_sense
 }
     foreach column {a b} {
         for {set row 0} {$row < 16} {incr row} {
@@ -145,7 +145,7 @@ Xsense_b rblb 0 sb vdd 0 read_sense
 .control
 option klu
 set filetype=ascii
-save v(rbl) v(xsense_a.so) i(vcola) i(vcolb)
+save v(rbl) v(so_sense_a) i(vcola) i(vcolb)
 dc Vforce 0 $&vsup 0.01
 write column_dc.raw
 tran 2p 0.5n
@@ -203,7 +203,7 @@ Xprobe 0 xdut.xarray.drwl_16_16 vdd vdd rblp vdd 0 vdd 0 bitcell8t
     }
     for {set column 0} {$column < 16} {incr column} {
         set rbl [expr {$column == 15 ? 0 : "vdd"}]
-        append text "Xsense$column $rbl se[expr {$column / 4}] qs$column vdd 0 read_sense\n"
+        append text "Xsense$column $rbl se[expr {$column / 4}] qs$column 0 so_sense$column vdd 0 read_sense\n"
     }
     append text {Rq14 qs14 q14 22.5
 Cq14 q14 0 4.5f
@@ -286,7 +286,7 @@ set tran [measure {rawfile::read_last [file join $folder replica.raw]}]
 set registers [measure {rawfile::read_last [file join $folder registers.raw]}]
 
 # sense trip, read current and bitline capacitance
-set trip [measure {model::trip [vector $dc v(rbl)] [vector $dc v(xsense_a.so)]}]
+set trip [measure {model::trip [vector $dc v(rbl)] [vector $dc v(so_sense_a)]}]
 set current [measure {model::read_current [vector $dc v(rbl)] [vector $dc i(vcolb)] $trip $vdd}]
 set capacitance [measure {model::capacitance [vector $ramp time] [vector $ramp v(rbl)] [vector $ramp i(vcola)] \
     [vector $dc v(rbl)] [vector $dc i(vcola)] $trip $vdd}]

@@ -181,7 +181,7 @@ proc deck {stuck path} {
     put ""
     put "* write drivers at the near end of every column"
     for {set c 0} {$c < 16} {incr c} {
-        put "Xwd$c [expr {$c % 2 ? "dodd" : "deven"}] wden wbl${c}_n wblb${c}_n vdd 0 write_driver"
+        put "Xwd$c [expr {$c % 2 ? "dodd" : "deven"}] wden wbl${c}_n wblb${c}_n vdd vdd 0 write_driver"
     }
     put ""
     put "* row wire, one resistor per cell"

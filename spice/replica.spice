@@ -7,8 +7,8 @@
 * precharge and sense as on a real RBL
 * The latch is held open, so RDONE follows the sense output through the same
 * latch and buffer stages that a real column's data takes.
-Xprecharge PCHB DRBL VDD rbl_precharge
-Xsense DRBL VDD RDONE VDD VSS read_sense
+Xprecharge PCHB DRBL VDD VSS VDD rbl_precharge
+Xsense DRBL VDD RDONE VSS SO VDD VSS read_sense
 
 Xenable CLK RDONE SE VDD VSS sense_enable
 .ends replica

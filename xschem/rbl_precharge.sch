@@ -13,4 +13,6 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 lab=RBL}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l4 lab=PCHB}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=PCHB}
 C {devices/iopin.sym} -600 -380 0 0 {name=p2 lab=RBL}
-C {devices/iopin.sym} -600 -360 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -600 -360 0 0 {name=p3 lab=WBL}
+C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=WBLB}
+C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=VDD}

@@ -110,5 +110,7 @@ C {devices/lab_pin.sym} 2020 -280 0 1 {name=l68 lab=VSS}
 C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=RBL}
 C {devices/iopin.sym} -600 -580 0 0 {name=p2 lab=SE}
 C {devices/iopin.sym} -600 -560 0 0 {name=p3 lab=Q}
-C {devices/iopin.sym} -600 -540 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -600 -520 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -600 -540 0 0 {name=p4 lab=D}
+C {devices/iopin.sym} -600 -520 0 0 {name=p5 lab=SO}
+C {devices/iopin.sym} -600 -500 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -600 -480 0 0 {name=p7 lab=VSS}

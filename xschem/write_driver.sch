@@ -69,5 +69,6 @@ C {devices/iopin.sym} -700 -540 0 0 {name=p1 lab=D}
 C {devices/iopin.sym} -700 -520 0 0 {name=p2 lab=WDEN}
 C {devices/iopin.sym} -700 -500 0 0 {name=p3 lab=WBL}
 C {devices/iopin.sym} -700 -480 0 0 {name=p4 lab=WBLB}
-C {devices/iopin.sym} -700 -460 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -700 -440 0 0 {name=p6 lab=VSS}
+C {devices/iopin.sym} -700 -460 0 0 {name=p5 lab=RBL}
+C {devices/iopin.sym} -700 -440 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -700 -420 0 0 {name=p7 lab=VSS}
