@@ -191,6 +191,9 @@ In read_sense the LB contact that feeds the LF and Q inverters sat on a 0.15 um 
 ### Column leaves stacked VSS against VDD
 read_sense was first drawn with its VDD rail on its top edge, where it would meet the VSS rail on the bottom edge of write_driver in the column stack. The rail now stops 0.14 um below the edge.
 
+### Pass-through lines left floating in the column leaves
+The extractions of rbl_precharge, write_driver and read_sense tied WBL and WBLB, RBL and D off as floating nets, because those lines only passed through the leaves and were not their ports. The benches therefore missed the RBL to WBL coupling and about 2 fF of load on D, and write_bitlines_held at sf read 132.3 mV. Each pass-through line is now a port of its leaf, wired in spice/column_io.spice, and the sense output SO is a port of read_sense. `signoff sim signoff/butwing.toml control --corner sf` on the new leaves gives 146.4 mV, under the 160 mV row and near the 150 mV that scaling the missing coupling had predicted.
+
 ## March C- controller and its benches
 
 ### Every access counted as unknown
