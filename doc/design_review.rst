@@ -286,12 +286,12 @@ Findings of the review of the drawn core and periphery
      - SE came 0.65 ns after the data was ready and rose slowly. At ss, -40 C, the far RWL reached 50% 1.526 ns after CLK, RBL 1.789 ns, the column's sense output 2.051 ns, RDONE 2.260 ns and SE 2.697 ns (10 to 90% in 0.81 ns). RDONE was taken from the replica's Q pin, through its own latch and buffer, and sense_enable's last stage, commented for 45 fF, drove about 100 fF. Read access was 1.809 ns where the bitline took 0.27 ns.
      - serious
      - RDONE is taken from the replica's sense output through one inverter in the replica slice, SE is driven by a tapered buffer sized for the measured SE load, and the 0.1 ns margin is set on purpose at ff.
-     - FINDING41
+     - rows se_edge (SE 10 to 90% at the far column, at most 0.2 ns) and read_sense_before_se (read_access), read_access_design_target on the open list; the planted fault tests/faults/replica_unloaded.patch; make read-mismatch
    * - 42
      - CLK to the far wordline was one serial chain, 1.526 ns at ss, -40 C against the 1.0 ns budget, because twelve inverters waited out the registered address and its predecode.
      - serious
      - A, WE, RE and D are captured in latches in front of the predecoders, so WLEN follows CLK by two gates, and WEN and REN are driven at a fanout of about four.
-     - FINDING42
+     - row wordline_after_clock (control, the decode-to-wordline budget) and row enables_after_predecode; row_decoder driven by control's WLEN; clock_to_q
    * - 43
      - The drawn row driver and column leaves could not be abutted. Sixteen stacked drivers shorted PA0 to PA3 and PB0 to PB3, the core's strap columns put columns 8 to 15 1.8 um off the leaves' pitch, and the replica column had no slice under it.
      - serious
@@ -301,12 +301,12 @@ Findings of the review of the drawn core and periphery
      - Lines that only passed through a leaf were not its ports, so the extractions tied WBL and WBLB in rbl_precharge, RBL in write_driver and D in read_sense off as floating nets, and the benches lost their coupling and load.
      - serious
      - Each pass-through line is a port of its leaf and is wired in column_io, and the replica slice loads DRBL past a write driver's footprint as a real RBL is loaded.
-     - FINDING44
+     - control (write_bitlines_held), read_access and replica_tracks_bitline on the new leaves; LVS of signoff/assembly16x16.toml
    * - 45
      - The D registers were clocked in reads and idles, a read before any write could raise no SE because the replica cell held its power-up state, two sizing comments gave loads half the measured ones, and the periphery rails were ideal in every bench.
      - moderate
-     - FINDING45FIX
-     - FINDING45
+     - The D latches are held shut in cycles that cannot write, the replica cell's read stack is tied on, the sizing comments give the measured loads, and the assembly's rails are drawn for 16 discharges at once.
+     - average_power (macro) and power_design_target on the open list; read_access's first read after power-up; the read row of signoff/assembly16x16.toml on its own extraction
 
 Findings of the review of the plan for the read path, the decode path and the abutting periphery
 ------------------------------------------------------------------------------------------------
@@ -324,12 +324,12 @@ Findings of the review of the plan for the read path, the decode path and the ab
      - With WLEN two gates after CLK, a registered WE, RE or D settles after it. A read of row b right after a write of row a then pulses WEN and WDEN and overwrites b before it is read, and a read followed by a write pulses REN, so SE and Q can move in the write. Registering the predecoded lines fails the same way.
      - serious
      - A, WE, RE and D all take the same early path, through latches that are settled by the edge.
-     - FINDING46
+     - control bench: a write of row 15, a read of row 0 holding the inverse, a write after that read; rows control_function, wlen_after_we and wlen_after_address
    * - 47
      - Latches that open at the CLK fall race the access that is ending. At ss the next row's predecoded lines rise while WEN is still above half VDD and WDEN is still on, so row b's NAND3 sees three high inputs while D(a) drives the bitlines.
      - serious
      - The input latches open only once the dummy row's WWL and RWL are below 10% of VDD at the far end, and close at the CLK rise. Setup is measured through the predecoders to the far driver.
-     - FINDING47
+     - row latch_open_after_wordlines (control), at least 0.05 ns at every corner; row_decoder on control's WLEN with the address changing at each CLK fall (decoder_function counts glitches)
    * - 48
      - A real write driver in the replica slice holds the replica column's WBLB high against its VSS tie while WDEN is low, about 0.21 mW more at tt and 226 uA at ff in standby.
      - serious
@@ -339,7 +339,7 @@ Findings of the review of the plan for the read path, the decode path and the ab
      - CI could not close its two-core bar with the 32x32 as planned. The 16x16 alone took 73.8 minutes on two cores, and a 32x32 assembly needs 9 to 10 GB a run.
      - serious
      - Each new configuration is costed in CPU minutes and memory before it lands, and an assembly's row is one short read from stored states. Time is found in the benches, never by dropping a row or a corner.
-     - FINDING49
+     - the two-core clean-clone run of .ci/run with every configuration, recorded in the README with its kernel CPU
    * - 50
      - The assembly could not match row_decoder.spice, with its predecoders and 42 estimated wire resistors, or column_io, which had no strap or replica slice.
      - moderate
