@@ -4,10 +4,11 @@ wl_driver: read wordline rise of one row driver into a row of 16 bitcells, REN t
 
 Vdd vdd 0 {vdd}
 
-* REN through a kit buffer; the row is selected (PA, PB high) and the write enable is off
+* REN through a kit buffer; the row is selected (PA, PB and its tracks PA0, PB0 high), the other
+* tracks are low and the write enable is off
 Vren ren_in 0 pwl(0 0 1n 0 1.1n {vdd})
 Xbuf ren_in 0 0 vdd vdd ren sky130_fd_sc_hd__buf_2
-Xdut vdd vdd 0 ren wwl rwl vdd 0 wl_driver
+Xdut vdd vdd 0 ren wwl rwl vdd 0 0 0 vdd 0 0 0 vdd 0 wl_driver
 
 * the row: 3 ohm of wordline per cell, as in bench/critical_array.spice
 Rrwl_0 rwl rwl_0 3

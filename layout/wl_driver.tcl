@@ -56,6 +56,15 @@ set readVdd 6.775
 set ren 7.115
 set readWn 7.505
 
+# Predecoded tracks, 0.14 um metal2 at a 0.4 um pitch, so that a via's 0.26 um pad keeps 0.2 um
+# from the next track. The bars that a row taps them from: PA above the VSS rail, PB under the pads.
+set tracks {PA0 0.3 PA1 0.7 PA2 1.1 PA3 1.5 PB0 1.9 PB1 2.3 PB2 2.7 PB3 3.1}
+set paBar {0.60 0.86}
+set paBarStart 0.15
+set paBarEnd [expr {$centre + 0.16}]
+set pbBar {1.62 1.88}
+set pbBarStart 1.75
+
 # wells and taps: a p-tap along the VSS rail and an n-tap at the far end from the array
 rect nwell 0 2.27 $width $height
 rect ptap 0.135 0.135 [expr {$width - 0.135}] 0.385
@@ -151,7 +160,8 @@ foreach {first second} [list [lindex $writeInv 1] [lindex $writeInv 3] $writeWn 
     rect li [expr {$first - 0.085}] $run [expr {$second + 0.085}] [expr {$run + 0.17}]
 }
 
-# metal1: rails, the gate pads, PA joined across the centre and PB along a track below the pads
+# metal1: rails and the gate pads. PA's two pads are joined across the centre; PB's drop to a bar
+# below the pads that runs under every PB track.
 rect metal1 0 0 $width 0.375
 rect metal1 0 2.79 $width $height
 foreach x [list $wen $writePb $readPb $ren] {
@@ -160,7 +170,14 @@ foreach x [list $wen $writePb $readPb $ren] {
 rect metal1 [expr {$writePa - 0.13}] [expr {$padBottom - 0.005}] [expr {$readPa + 0.13}] [expr {$padTop + 0.005}]
 rect metal1 [expr {$writePb - 0.13}] 1.62 [expr {$writePb + 0.13}] [expr {$padTop + 0.005}]
 rect metal1 [expr {$readPb - 0.13}] 1.62 [expr {$readPb + 0.13}] [expr {$padTop + 0.005}]
-rect metal1 [expr {$writePb - 0.13}] 1.62 [expr {$readPb + 0.13}] 1.79
+rect metal1 $pbBarStart [lindex $pbBar 0] [expr {$readPb + 0.13}] [lindex $pbBar 1]
+
+# PA bar in the free band above the VSS rail, reached from the joined pads by a metal2 jumper
+rect metal1 $paBarStart [lindex $paBar 0] $paBarEnd [lindex $paBar 1]
+set paBarY [expr {([lindex $paBar 0] + [lindex $paBar 1]) / 2}]
+rect metal2 [expr {$centre - 0.13}] [expr {[lindex $paBar 0] - 0.03}] [expr {$centre + 0.13}] [expr {$band + 0.16}]
+via $centre $band
+via $centre $paBarY
 
 # wordlines out to the array edge on the bitcell's bands
 set writeOut [lindex $writeInv 1]
@@ -170,23 +187,31 @@ cut mcon $readOut 1.77
 rect metal1 [expr {$writeOut - 0.145}] 1.235 $width 1.465
 rect metal1 [expr {$readOut - 0.145}] 1.655 $width 1.885
 
-# metal2 inputs edge to edge, each dropped onto its gate pad
-set lines [list PA $centre PB $writePb WEN $wen REN $ren]
-foreach {name x} $lines {
+# Metal2 tracks edge to edge: WEN and REN, each dropped onto its gate pad, and the predecoded
+# lines, which only pass through. A row takes its PA and PB track by a via onto its bar, placed by
+# the assembly. PB tracks 4 to 7 of a 3-to-8 predecoder fit at 4.1, 4.5, 4.9 and 5.8 um.
+foreach x [list $wen $ren] {
     rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
-    rect via1 [expr {$x - 0.13}] [expr {$band - 0.13}] [expr {$x + 0.13}] [expr {$band + 0.13}]
+    via $x $band
+}
+foreach {name x} $tracks {
+    rect metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $height
 }
 
-# ports in the order of the schematic
-set index 1
-foreach {name x} $lines {
-    pin $name metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height $index signal
-    incr index
-}
+# ports: the driver's own lines, then the tracks that pass through, then the rails
+pin PA metal1 $paBarStart [lindex $paBar 0] $paBarEnd [lindex $paBar 1] 1 signal
+pin PB metal1 $pbBarStart [lindex $pbBar 0] [expr {$readPb + 0.13}] [lindex $pbBar 1] 2 signal
+pin WEN metal2 [expr {$wen - 0.13}] 0 [expr {$wen + 0.13}] $height 3 signal
+pin REN metal2 [expr {$ren - 0.13}] 0 [expr {$ren + 0.13}] $height 4 signal
 pin WWL metal1 [expr {$width - 0.26}] 1.235 $width 1.465 5 signal
 pin RWL metal1 [expr {$width - 0.26}] 1.655 $width 1.885 6 signal
-pin VDD metal1 0 2.79 $width $height 7 power
-pin VSS metal1 0 0 $width 0.375 8 ground
+set index 7
+foreach {name x} $tracks {
+    pin $name metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $height $index signal
+    incr index
+}
+pin VDD metal1 0 2.79 $width $height $index power
+pin VSS metal1 0 0 $width 0.375 [incr index] ground
 
 # write
 writecell wl_driver

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {One row: WWL = PA & PB & WEN, RWL = PA & PB & REN} -400 -560 0 0 0.3 0.3 {}
+T {PA0 to PB3 are the predecoded tracks, which only pass through} -400 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 0 {name=MWPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {NAND3 pull-ups need only hold the node} -140 -410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -370 0 1 {name=l1 lab=WN}
@@ -107,5 +108,13 @@ C {devices/iopin.sym} -600 -500 0 0 {name=p3 lab=WEN}
 C {devices/iopin.sym} -600 -480 0 0 {name=p4 lab=REN}
 C {devices/iopin.sym} -600 -460 0 0 {name=p5 lab=WWL}
 C {devices/iopin.sym} -600 -440 0 0 {name=p6 lab=RWL}
-C {devices/iopin.sym} -600 -420 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -600 -400 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} -600 -420 0 0 {name=p7 lab=PA0}
+C {devices/iopin.sym} -600 -400 0 0 {name=p8 lab=PA1}
+C {devices/iopin.sym} -600 -380 0 0 {name=p9 lab=PA2}
+C {devices/iopin.sym} -600 -360 0 0 {name=p10 lab=PA3}
+C {devices/iopin.sym} -600 -340 0 0 {name=p11 lab=PB0}
+C {devices/iopin.sym} -600 -320 0 0 {name=p12 lab=PB1}
+C {devices/iopin.sym} -600 -300 0 0 {name=p13 lab=PB2}
+C {devices/iopin.sym} -600 -280 0 0 {name=p14 lab=PB3}
+C {devices/iopin.sym} -600 -260 0 0 {name=p15 lab=VDD}
+C {devices/iopin.sym} -600 -240 0 0 {name=p16 lab=VSS}
