@@ -184,7 +184,7 @@ Vren ren_in 0 pwl(0 0 1n 0 {1n+edge} {vdd})
 Xbclk clk_in 0 0 vio vio clk sky130_fd_sc_hd__buf_4
 Xbpchb pchb_in 0 0 vio vio pchb sky130_fd_sc_hd__buf_4
 Xbren ren_in 0 0 vio vio ren sky130_fd_sc_hd__buf_4
-Xdriver vdd vdd 0 ren dwwl drwl vdd 0 wl_driver
+Xdriver vdd vdd 0 ren dwwl drwl vdd 0 0 0 vdd 0 0 0 vdd 0 wl_driver
 Xdut dwwl drwl drbl vdd 0 replica_core
 Xreplica drbl pchb clk se vdd 0 replica
 

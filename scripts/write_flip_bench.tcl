@@ -177,7 +177,7 @@ proc deck {stuck path} {
     put "Xbdodd dodd_in 0 0 vio vio dodd sky130_fd_sc_hd__buf_4"
     put ""
     put "* wordline driver at the near end of the row, row selected"
-    put "Xwl vdd vdd wen 0 wwl_near rwl_near vdd 0 wl_driver"
+    put "Xwl vdd vdd wen 0 wwl_near rwl_near vdd 0 0 0 vdd 0 0 0 vdd 0 wl_driver"
     put ""
     put "* write drivers at the near end of every column"
     for {set c 0} {$c < 16} {incr c} {
