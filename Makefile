@@ -22,12 +22,13 @@ build/netlist/%.spice: xschem/%.sch
 
 CELLS := bitcell8t bitcell8t_dummy bitcell8t_replica
 
-LEAVES := wl_driver rbl_precharge write_driver read_sense
+LEAVES := wl_driver rbl_precharge write_driver read_sense strap_slice replica_slice
 
 layout: $(patsubst %,build/layout/%.gds,$(CELLS) $(LEAVES)) build/layout/array16x16.gds
 
 build/layout/bitcell8t_dummy.gds build/layout/bitcell8t_replica.gds: layout/bitcell8t.tcl
 build/layout/array16x16.gds: $(patsubst %,build/layout/%.gds,$(CELLS))
+build/layout/replica_slice.gds: build/layout/read_sense.gds build/layout/rbl_precharge.gds
 
 # Magic exits 0 even when the script stops on an error, so the old layout is removed first and
 # the new one must exist afterwards.
