@@ -8,34 +8,6 @@ Xdecoder AR0 AR1 AR2 AR3 WLEN WER RER WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WW
 
 Xarray WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 DWWL DRWL DRBL VDD VSS array16x16
 
-* column enables along the 16 columns
-* Metal2 at minimum width, 0.9 ohm/um and 0.18 fF/um (the kit's Magic figures), 51 um from control
-* past the 16 columns of 3.2 um, lumped at every fourth column (12.8 um, 11.5 ohm, 2.3 fF).
-Rpchb0 PCHB pchb0 11.5
-Cpchb0 pchb0 VSS 2.3f
-Rpchb1 pchb0 pchb1 11.5
-Cpchb1 pchb1 VSS 2.3f
-Rpchb2 pchb1 pchb2 11.5
-Cpchb2 pchb2 VSS 2.3f
-Rpchb3 pchb2 pchb3 11.5
-Cpchb3 pchb3 VSS 2.3f
-Rwden0 WDEN wden0 11.5
-Cwden0 wden0 VSS 2.3f
-Rwden1 wden0 wden1 11.5
-Cwden1 wden1 VSS 2.3f
-Rwden2 wden1 wden2 11.5
-Cwden2 wden2 VSS 2.3f
-Rwden3 wden2 wden3 11.5
-Cwden3 wden3 VSS 2.3f
-Rse0 SE se0 11.5
-Cse0 se0 VSS 2.3f
-Rse1 se0 se1 11.5
-Cse1 se1 VSS 2.3f
-Rse2 se1 se2 11.5
-Cse2 se2 VSS 2.3f
-Rse3 se2 se3 11.5
-Cse3 se3 VSS 2.3f
-
 * registered data up to the write drivers, 15 um, and sense outputs down to the pins, 25 um
 Rdr0 DR0 dcol0 13.5
 Cdr0 dcol0 VSS 2.7f
@@ -102,21 +74,28 @@ Cq14 Q14 VSS 4.5f
 Rq15 qsense15 Q15 22.5
 Cq15 Q15 VSS 4.5f
 
-* column periphery
-Xcolumn0 dcol0 wden0 pchb0 se0 WBL0 WBLB0 RBL0 qsense0 VDD VSS column_io
-Xcolumn1 dcol1 wden0 pchb0 se0 WBL1 WBLB1 RBL1 qsense1 VDD VSS column_io
-Xcolumn2 dcol2 wden0 pchb0 se0 WBL2 WBLB2 RBL2 qsense2 VDD VSS column_io
-Xcolumn3 dcol3 wden0 pchb0 se0 WBL3 WBLB3 RBL3 qsense3 VDD VSS column_io
-Xcolumn4 dcol4 wden1 pchb1 se1 WBL4 WBLB4 RBL4 qsense4 VDD VSS column_io
-Xcolumn5 dcol5 wden1 pchb1 se1 WBL5 WBLB5 RBL5 qsense5 VDD VSS column_io
-Xcolumn6 dcol6 wden1 pchb1 se1 WBL6 WBLB6 RBL6 qsense6 VDD VSS column_io
-Xcolumn7 dcol7 wden1 pchb1 se1 WBL7 WBLB7 RBL7 qsense7 VDD VSS column_io
-Xcolumn8 dcol8 wden2 pchb2 se2 WBL8 WBLB8 RBL8 qsense8 VDD VSS column_io
-Xcolumn9 dcol9 wden2 pchb2 se2 WBL9 WBLB9 RBL9 qsense9 VDD VSS column_io
-Xcolumn10 dcol10 wden2 pchb2 se2 WBL10 WBLB10 RBL10 qsense10 VDD VSS column_io
-Xcolumn11 dcol11 wden2 pchb2 se2 WBL11 WBLB11 RBL11 qsense11 VDD VSS column_io
-Xcolumn12 dcol12 wden3 pchb3 se3 WBL12 WBLB12 RBL12 qsense12 VDD VSS column_io
-Xcolumn13 dcol13 wden3 pchb3 se3 WBL13 WBLB13 RBL13 qsense13 VDD VSS column_io
-Xcolumn14 dcol14 wden3 pchb3 se3 WBL14 WBLB14 RBL14 qsense14 VDD VSS column_io
-Xcolumn15 dcol15 wden3 pchb3 se3 WBL15 WBLB15 RBL15 qsense15 VDD VSS column_io
+* column periphery in the order that the assembly draws, with a strap slice under each strap
+* column of the core. PCHB, WDEN and SE run across the leaves and slices, so their wire is in the
+* extracted cells. The replica slice is left out here, because the replica subcircuit in control
+* still holds the replica's own precharge and sense on DRBL.
+Xstrap0 SE WDEN PCHB VDD VSS strap_slice
+Xcolumn0 dcol0 WDEN PCHB SE WBL0 WBLB0 RBL0 qsense0 VDD VSS column_io
+Xcolumn1 dcol1 WDEN PCHB SE WBL1 WBLB1 RBL1 qsense1 VDD VSS column_io
+Xcolumn2 dcol2 WDEN PCHB SE WBL2 WBLB2 RBL2 qsense2 VDD VSS column_io
+Xcolumn3 dcol3 WDEN PCHB SE WBL3 WBLB3 RBL3 qsense3 VDD VSS column_io
+Xcolumn4 dcol4 WDEN PCHB SE WBL4 WBLB4 RBL4 qsense4 VDD VSS column_io
+Xcolumn5 dcol5 WDEN PCHB SE WBL5 WBLB5 RBL5 qsense5 VDD VSS column_io
+Xcolumn6 dcol6 WDEN PCHB SE WBL6 WBLB6 RBL6 qsense6 VDD VSS column_io
+Xcolumn7 dcol7 WDEN PCHB SE WBL7 WBLB7 RBL7 qsense7 VDD VSS column_io
+Xstrap1 SE WDEN PCHB VDD VSS strap_slice
+Xcolumn8 dcol8 WDEN PCHB SE WBL8 WBLB8 RBL8 qsense8 VDD VSS column_io
+Xcolumn9 dcol9 WDEN PCHB SE WBL9 WBLB9 RBL9 qsense9 VDD VSS column_io
+Xcolumn10 dcol10 WDEN PCHB SE WBL10 WBLB10 RBL10 qsense10 VDD VSS column_io
+Xcolumn11 dcol11 WDEN PCHB SE WBL11 WBLB11 RBL11 qsense11 VDD VSS column_io
+Xcolumn12 dcol12 WDEN PCHB SE WBL12 WBLB12 RBL12 qsense12 VDD VSS column_io
+Xcolumn13 dcol13 WDEN PCHB SE WBL13 WBLB13 RBL13 qsense13 VDD VSS column_io
+Xcolumn14 dcol14 WDEN PCHB SE WBL14 WBLB14 RBL14 qsense14 VDD VSS column_io
+Xcolumn15 dcol15 WDEN PCHB SE WBL15 WBLB15 RBL15 qsense15 VDD VSS column_io
+Xstrap2 SE WDEN PCHB VDD VSS strap_slice
+Xstrap3 SE WDEN PCHB VDD VSS strap_slice
 .ends butwing
