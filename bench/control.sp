@@ -89,7 +89,7 @@ Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
 .csparam vsup={vdd}
 
 .control
-save v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se3) v(xdut.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.rbl15) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7) v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12)
+save v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.rbl15) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7) v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12)
 save v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xarray.q_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.q_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.q_15_14) v(xdut.xarray.q_15_15) v(xdut.xarray.qb_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.qb_15_4)
 save v(xdut.xarray.qb_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.qb_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.qb_15_15) v(xdut.xarray.q_0_15) v(xdut.xarray.q_1_15) v(xdut.xarray.q_2_15) v(xdut.xarray.q_3_15) v(xdut.xarray.q_4_15) v(xdut.xarray.q_5_15) v(xdut.xarray.q_6_15) v(xdut.xarray.q_7_15) v(xdut.xarray.q_8_15) v(xdut.xarray.q_9_15) v(xdut.xarray.q_10_15) v(xdut.xarray.q_11_15) v(xdut.xarray.q_12_15) v(xdut.xarray.q_13_15) v(xdut.xarray.q_14_15) v(xdut.xarray.qb_0_15) v(xdut.xarray.qb_1_15) v(xdut.xarray.qb_2_15) v(xdut.xarray.qb_3_15) v(xdut.xarray.qb_4_15) v(xdut.xarray.qb_5_15) v(xdut.xarray.qb_6_15) v(xdut.xarray.qb_7_15) v(xdut.xarray.qb_8_15) v(xdut.xarray.qb_9_15) v(xdut.xarray.qb_10_15) v(xdut.xarray.qb_11_15) v(xdut.xarray.qb_12_15) v(xdut.xarray.qb_13_15)
 save v(xdut.xarray.qb_14_15)
@@ -175,8 +175,8 @@ foreach node q0 q2 q4 q6 q8 q10 q12 q14
 end
 
 * SE rises in the read cycle alone
-meas tran se_write max v(xdut.se3) from=5n to=15n
-meas tran se_idle max v(xdut.se3) from=25n to=34n
+meas tran se_write max v(xdut.se) from=5n to=15n
+meas tran se_idle max v(xdut.se) from=25n to=34n
 if se_write gt low or se_idle gt low
   echo "Error: SE reached $&se_write V in the write cycle and $&se_idle V in the idle cycle"
   let errors = errors + 1
@@ -257,7 +257,7 @@ let wden_release_gap = (wden_off - wwl_off)*1e9
 
 * SE rises after the far column's sense output has settled
 meas tran sense_settled when v(xdut.xcolumn15.so)=$&high rise=1 td=15n
-meas tran se_rise when v(xdut.se3)=$&half rise=1 td=15n
+meas tran se_rise when v(xdut.se)=$&half rise=1 td=15n
 let se_margin = (se_rise - sense_settled)*1e9
 
 * lowest write bitline in the read and idle cycles
@@ -394,7 +394,7 @@ let wbl_droop = (vsup - wbl_low)*1e3
 
 * waveforms behind the figures, for review
 set filetype=ascii
-write control.raw v(clk) v(xdut.wlen) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.wer) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se3) v(xdut.xcolumn15.so) v(xdut.rwl0) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7) v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12) v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15)
+write control.raw v(clk) v(xdut.wlen) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.wer) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xcolumn15.so) v(xdut.rwl0) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7) v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12) v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15)
 
 print precharge_gap wden_open_gap wer_to_wlen ar_to_wlen wden_release_gap se_margin wbl_droop wbl_low errors
 echo "precharge_gap_ns = $&precharge_gap"

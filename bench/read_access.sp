@@ -67,7 +67,7 @@ Xtrip tripin vdd tripq 0 so_trip vdd 0 read_sense
 .ic v(xdut.xarray.q_14_15)={vdd} v(xdut.xarray.qb_14_15)=0
 
 .control
-save v(tripin) v(so_trip) v(clk) v(q15) v(xdut.xarray.rwl_15_15) v(xdut.se3) v(xdut.rbl15) v(xdut.xcolumn15.so) v(xdut.pchb3) v(xdut.xarray.rbl_15_15) v(xdut.xcolumn15.xsense.lb) v(xdut.xarray.qb_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.q_15_15) v(xdut.xcolumn15.xsense.lf) v(q15) v(xdut.xarray.q_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.q_15_12)
+save v(tripin) v(so_trip) v(clk) v(q15) v(xdut.xarray.rwl_15_15) v(xdut.se) v(xdut.rbl15) v(xdut.xcolumn15.so) v(xdut.pchb) v(xdut.xarray.rbl_15_15) v(xdut.xcolumn15.xsense.lb) v(xdut.xarray.qb_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.q_15_15) v(xdut.xcolumn15.xsense.lf) v(q15) v(xdut.xarray.q_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.q_15_12)
 save v(xdut.xarray.qb_15_13) v(xdut.xarray.q_15_14) v(xdut.xarray.qb_15_15) v(xdut.xarray.q_0_15) v(xdut.xarray.q_1_15) v(xdut.xarray.q_2_15) v(xdut.xarray.q_3_15) v(xdut.xarray.q_4_15) v(xdut.xarray.q_5_15) v(xdut.xarray.q_6_15) v(xdut.xarray.q_7_15) v(xdut.xarray.q_8_15) v(xdut.xarray.q_9_15) v(xdut.xarray.q_10_15) v(xdut.xarray.q_11_15) v(xdut.xarray.q_12_15) v(xdut.xarray.q_13_15) v(xdut.xarray.q_14_15) v(xdut.xarray.qb_0_15) v(xdut.xarray.qb_1_15) v(xdut.xarray.qb_2_15) v(xdut.xarray.qb_3_15) v(xdut.xarray.qb_4_15) v(xdut.xarray.qb_5_15) v(xdut.xarray.qb_6_15) v(xdut.xarray.qb_7_15) v(xdut.xarray.qb_8_15) v(xdut.xarray.qb_9_15) v(xdut.xarray.qb_10_15) v(xdut.xarray.qb_11_15) v(xdut.xarray.qb_12_15) v(xdut.xarray.qb_13_15) v(xdut.xarray.qb_14_15)
 let half = vsup/2
 let high = 0.9*vsup
@@ -119,7 +119,7 @@ foreach bit 0 1
   * read timing, at the far-end cell and the Q pin
   meas tran tclock when v(clk)=$&half rise=1
   meas tran trwl when v(xdut.xarray.rwl_15_15)=$&half rise=1
-  meas tran tse when v(xdut.se3)=$&half rise=1
+  meas tran tse when v(xdut.se)=$&half rise=1
   meas tran tq when v(q15)=$&half cross=1
   meas tran qend find v(q15) at=$&tlow
   let access = (tq - trwl)*1e9
@@ -147,7 +147,7 @@ foreach bit 0 1
     * sense trip, bitline fall, SE margin and precharge restore
     meas tran trbl when v(xdut.rbl15)=$trip_v fall=1
     meas tran tsettle when v(xdut.xcolumn15.so)=$&high rise=1
-    meas tran tpchb when v(xdut.pchb3)=$&half fall=1
+    meas tran tpchb when v(xdut.pchb)=$&half fall=1
     meas tran trestore when v(xdut.xarray.rbl_15_15)=$&high rise=1
     let rblfall = (trbl - trwl)*1e9
     let margin = (tse - tsettle)*1e9
@@ -159,7 +159,7 @@ foreach bit 0 1
     * read waveform for the datasheet's plot
     let rwl = v(xdut.xarray.rwl_15_15)
     let rbl = v(xdut.rbl15)
-    let se = v(xdut.se3)
+    let se = v(xdut.se)
     let q = v(q15)
     set filetype=ascii
     write read_one.raw rwl rbl se q
