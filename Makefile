@@ -24,11 +24,12 @@ CELLS := bitcell8t bitcell8t_dummy bitcell8t_replica
 
 LEAVES := wl_driver rbl_precharge write_driver read_sense strap_slice replica_slice
 
-layout: $(patsubst %,build/layout/%.gds,$(CELLS) $(LEAVES)) build/layout/array16x16.gds
+layout: $(patsubst %,build/layout/%.gds,$(CELLS) $(LEAVES)) build/layout/array16x16.gds build/layout/assembly16x16.gds
 
 build/layout/bitcell8t_dummy.gds build/layout/bitcell8t_replica.gds: layout/bitcell8t.tcl
 build/layout/array16x16.gds: $(patsubst %,build/layout/%.gds,$(CELLS))
 build/layout/replica_slice.gds: build/layout/read_sense.gds build/layout/rbl_precharge.gds
+build/layout/assembly16x16.gds: build/layout/array16x16.gds $(patsubst %,build/layout/%.gds,$(LEAVES))
 
 # Magic exits 0 even when the script stops on an error, so the old layout is removed first and
 # the new one must exist afterwards.
@@ -42,6 +43,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitcell8t.gds doc/bitcell8t.png 600
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/array16x16.gds doc/array16x16.png 800
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/assembly16x16.gds doc/assembly16x16.png 600
 	for leaf in $(LEAVES); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$leaf.gds doc/$$leaf.png 500 || exit 1; done
 
 # Datasheet plots from the run folders of a whole `signoff run signoff/butwing.toml` (RUN), outside CI.

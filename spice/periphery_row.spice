@@ -27,5 +27,6 @@ Xcolumn14 D14 WDEN PCHB SE WBL14 WBLB14 RBL14 Q14 VDD VSS column_io
 Xcolumn15 D15 WDEN PCHB SE WBL15 WBLB15 RBL15 Q15 VDD VSS column_io
 Xstrap2 SE WDEN PCHB VDD VSS strap_slice
 Xreplica PCHB WDEN DRBL RDONE VDD VSS replica_slice
-Xstrap3 SE WDEN PCHB VDD VSS strap_slice
+* SE ends inside the replica slice, so the last strap slice's piece of it is tied to VDD.
+Xstrap3 VDD WDEN PCHB VDD VSS strap_slice
 .ends periphery_row
