@@ -69,8 +69,9 @@ generated:
 	tclsh scripts/row_decoder_bench.tcl
 	tclsh scripts/array_leakage_bench.tcl
 	tclsh scripts/critical_array.tcl
+	tclsh scripts/assembly_bench.tcl
 	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp bench/write_flip.sp bench/row_decoder.sp \
-	    bench/array_leakage.sp bench/critical_array.spice bench/critical_states.ic \
+	    bench/array_leakage.sp bench/critical_array.spice bench/critical_states.ic bench/assembly_read.sp \
 	    tests/cases/leakage_no_state.sp tests/cases/write_flip_stuck.sp tests/cases/array_leakage_no_state.sp; do \
 	  cmp -s $$file build/generated/$$file || { echo "$$file differs from what its script writes now"; exit 1; }; \
 	done
@@ -165,6 +166,7 @@ signoff: all
 	signoff run signoff/rbl_precharge.toml -j $(JOBS)
 	signoff run signoff/write_driver.toml -j $(JOBS)
 	signoff run signoff/read_sense.toml -j $(JOBS)
+	signoff run signoff/assembly16x16.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: all tests signoff

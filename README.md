@@ -164,11 +164,11 @@ tests/faults/read_output_polarity.patch, which puts the Q buffer on the latch's 
 
 ## Open list
 
-signoff/pending holds no part of the specification as not built. It lists the two misses above, the missing read_access fault, and three figures of the plan that are not met: the decode-to-wordline budget of 1.0 ns, the read access design target of 1.5 ns at the worst corner, and the power design target of 0.4 mW at tt. Each row gives its figure and its reason.
+signoff/pending holds no part of the specification as not built. It lists the two misses above, the missing read_access fault, three figures of the plan that are not met (the decode-to-wordline budget of 1.0 ns, the read access design target of 1.5 ns at the worst corner and the power design target of 0.4 mW at tt), and the assembly's row, which does not carry the resistance of the drawn rails. Each row gives its figure and its reason.
 
 ## Layout
 
-The bitcell and its two variants are drawn by one Magic Tcl script under the kit's ordinary logic rules, a second script draws the core from them, and one script each draws the row driver and the three column leaves. `make layout` writes all of them into build/layout/, and `make pictures` draws doc/bitcell8t.png, doc/array16x16.png and a PNG of each drawn leaf from the built GDS.
+The bitcell and its two variants are drawn by one Magic Tcl script under the kit's ordinary logic rules, a second script draws the core from them, and one script each draws the row driver and the three column leaves. `make layout` writes all of them into build/layout/, and `make pictures` draws doc/bitcell8t.png, doc/array16x16.png, doc/assembly16x16.png and a PNG of each drawn leaf from the built GDS.
 
 ![bitcell8t](doc/bitcell8t.png)
 
@@ -261,7 +261,7 @@ Each leaf has a configuration of kind analog with its own row on the extracted l
 | signoff/write_driver.toml | WDEN 50% to WBL 10%, D low before WDEN | at most 0.5 ns | 0.234 ns | 0.368 ns | 0.180 ns | 0.291 ns | 0.316 ns |
 | signoff/read_sense.toml | RBL through the sense's trip to Q 50%, SE high | at most 0.6 ns | 0.253 ns | 0.404 ns | 0.179 ns | 0.293 ns | 0.356 ns |
 
-All three end in SIGNOFF PASS, DRC clean and LVS matched. These figures are from the CI run of 59baa9c, with the redrawn cell's bitlines as the load. The precharge at ss (0.654 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.06 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. The estimated PCHB, WDEN and SE wire loads in spice/butwing.spice are still in place. The read and write benches at tt, from `signoff sim signoff/butwing.toml BENCH --corner tt -j 2` with the column leaves on their schematics and then extracted, are below. Both runs were made on the earlier cell, with the replica still in SPICE, to isolate what the three leaves change. The write flip is the slowest of 40 samples.
+All three end in SIGNOFF PASS, DRC clean and LVS matched. These figures are from the CI run of 59baa9c, with the redrawn cell's bitlines as the load. The precharge at ss (0.654 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.06 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. spice/butwing.spice places a strap slice under each strap column and has no estimated PCHB, WDEN and SE wires left, since the drawn leaves and slices carry those lines. The read and write benches at tt, from `signoff sim signoff/butwing.toml BENCH --corner tt -j 2` with the column leaves on their schematics and then extracted, are below. Both runs were made on the earlier cell, with the replica still in SPICE, to isolate what the three leaves change. The write flip is the slowest of 40 samples.
 
 | Figure at tt, -40 C / 85 C | Schematic leaves | Extracted leaves |
 |---|---|---|
@@ -277,6 +277,34 @@ The read is 0.29 ns slower with the extracted leaves. The RBL fall moves by less
 wl_driver is drawn beside one row, 3.21 um tall and 10.33 um wide (33.16 um2), with the row's VSS rail on its bottom edge and VDD on its top edge in metal 1, so that drivers stack and mirror like the rows. From left to right it holds the write inverter, the write NAND3, the read NAND3 and the read inverter. The NAND3 stacks are single 1.26 um n-fingers, and each inverter's 2.0 um pull-up and 1.0 um pull-down are drawn as four and two 0.5 um fingers. WWL and RWL leave its right edge in metal 1 at the cell's own wordline bands, and PA, PB, WEN and REN run up the driver column in metal 2, edge to edge. A p-tap runs under the VSS rail and an n-tap stands at the left end. Magic extracts 10.04 fF of wiring from it.
 
 Its configuration (signoff/wl_driver.toml) holds the RWL rise into a row of 16 extracted cells, all storing 1 so that every read stack loads the line, from REN 50% to the far-end RWL at 90% of VDD: 0.463 ns at sf against at most 0.5 ns, in the CI run of 59baa9c. The estimated predecoded lines in spice/row_decoder.spice keep only the part of each line that the drawn drivers do not carry, and WEN and REN keep their whole estimate until control is drawn.
+
+### Assembly
+
+![assembly16x16](doc/assembly16x16.png)
+
+layout/assembly16x16.tcl places the core with the row-driver column on its left and the periphery row below it. The 17 wl_driver are flipped with the rows, with the dummy row's driver on top. The eight predecoded lines run as metal 2 tracks up the whole driver column, and row r takes PA(r mod 4) and PB(r div 4) by a via from its track onto its own bar. The dummy row's driver has both bars on its VDD rail, so it is always selected. Under each column of the core the periphery row holds rbl_precharge, write_driver and read_sense, under each of the four strap columns a strap slice, and under the replica column the replica slice. SE ends inside the replica slice, so the piece of SE in the strap slice past it is tied to that slice's VDD strap. The storage nodes of the dummy row and of the replica column are labelled again in the assembly's top cell, because LVS cannot tell those cells apart once the core is a subcell.
+
+| Pins | Layer | Edge |
+|---|---|---|
+| PA0 to PA3, PB0 to PB3, WEN, REN | metal 2 | bottom of the driver column |
+| D0 to D15, Q0 to Q15 | metal 2 | bottom of the periphery row |
+| SE, WDEN, PCHB | metal 1 | left of the periphery row |
+| RDONE | metal 3 | bottom of the replica slice |
+| VDD, VSS | metal 2 | the straps of every strap slice, on the bottom edge |
+
+The assembly is 82.98 um by 73.865 um (6,129.3 um2 bounding box), against the plan's estimate of 6,130 um2 and 44,330 um2 for OpenRAM's 16x16. The 10.33 by 18.5 um corner below the drivers is left empty for control and the predecoders.
+
+Its configuration (signoff/assembly16x16.toml) runs DRC and LVS against spice/assembly16x16.spice, which places the row-driver column (spice/row_drivers.spice, the 17 drivers on their tracks with no wire estimates) and the periphery row (spice/periphery_row.spice, column_io with both slices) around the core. Its row reads row 15 holding all ones on the extracted assembly, so that all 16 bitlines discharge at once. The bench (bench/assembly_read.sp, written by scripts/assembly_bench.tcl) starts from stored states in every cell and sense latch, releases PCHB and then raises REN and SE from sources through kit buffers, and gives no figure unless PCHB is off before RWL15 opens, every Q reads 1, RDONE has fallen and no cell has moved.
+
+| Corner | RWL15 50% to the far column's SO at 90% (at most 0.8 ns) |
+|---|---|
+| tt | 0.361 ns |
+| ss | 0.555 ns |
+| ff | 0.269 ns |
+| sf | 0.461 ns |
+| fs | 0.462 ns |
+
+`signoff run signoff/assembly16x16.toml -j 1` pinned to one core ends in SIGNOFF PASS in 888 s of CPU (877 s user, 11 s system) and 14.8 minutes of wall time, with a largest process of 2,605,520 kB (2.48 GiB), a read run. The row runs on the capacitance extraction. With wire resistance extracted as well (45,000 resistors, rails included) the same read gives 0.417 ns at tt against 0.361 ns, but that one run took 28.7 CPU minutes, so it stays outside CI.
 
 ## Set-up and tests
 
@@ -294,7 +322,7 @@ Build everything and run the tests, which is what CI runs (.ci/run installs what
 make test
 ```
 
-`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml, signoff/wl_driver.toml, the three column leaves' configurations (signoff/rbl_precharge.toml, signoff/write_driver.toml, signoff/read_sense.toml) and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and the datasheet's plots need matplotlib, which `make plots RUN=build/signoff/butwing` installs into a virtual environment under build/ from PyPI before it draws them from a whole run's folders. CI draws neither. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
+`make test` builds the leaf netlists from the schematics and the layouts from their Magic scripts, checks that the generated netlists and decks equal what their scripts write, runs the tcltest suite (tests/all.tcl, which ends with a line 'N passed, N failed'), prints signoff/pending and runs `signoff run` on signoff/bitcell8t.toml, signoff/array16x16.toml, signoff/wl_driver.toml, the three column leaves' configurations (signoff/rbl_precharge.toml, signoff/write_driver.toml, signoff/read_sense.toml), signoff/assembly16x16.toml and signoff/butwing.toml, in that order. The layout plots need Python with the klayout module (`make pictures PYTHON_EXE=...`), and the datasheet's plots need matplotlib, which `make plots RUN=build/signoff/butwing` installs into a virtual environment under build/ from PyPI before it draws them from a whole run's folders. CI draws neither. While designing, one bench runs at one corner with `signoff sim signoff/butwing.toml BENCH --corner tt`.
 
 ## CI and run times
 
