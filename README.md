@@ -304,7 +304,7 @@ Its configuration (signoff/assembly16x16.toml) runs DRC and LVS against spice/as
 | sf | 0.461 ns |
 | fs | 0.462 ns |
 
-`signoff run signoff/assembly16x16.toml -j 1` pinned to one core ends in SIGNOFF PASS in 888 s of CPU (877 s user, 11 s system) and 14.8 minutes of wall time, with a largest process of 2,605,520 kB (2.48 GiB), a read run. The row runs on the capacitance extraction. With wire resistance extracted as well (45,000 resistors, rails included) the same read gives 0.417 ns at tt against 0.361 ns, but that one run took 28.7 CPU minutes, so it stays outside CI.
+`signoff run signoff/assembly16x16.toml -j 1` pinned to one core ends in SIGNOFF PASS. Two such runs took 888 s and 684 s of CPU (user plus system, 14.8 and 11.4 minutes of wall time), as the machine's load changed, with a largest process of 2,605,728 kB (2.49 GiB), a read run. The row runs on the capacitance extraction. With wire resistance extracted as well (45,000 resistors, rails included) the same read gives 0.417 ns at tt against 0.361 ns, but that one run took 28.7 CPU minutes, so it stays outside CI.
 
 ## Set-up and tests
 
