@@ -22,12 +22,14 @@ build/netlist/%.spice: xschem/%.sch
 
 CELLS := bitcell8t bitcell8t_dummy bitcell8t_replica
 
-LEAVES := wl_driver rbl_precharge write_driver read_sense
+LEAVES := wl_driver rbl_precharge write_driver read_sense strap_slice replica_slice
 
-layout: $(patsubst %,build/layout/%.gds,$(CELLS) $(LEAVES)) build/layout/array16x16.gds
+layout: $(patsubst %,build/layout/%.gds,$(CELLS) $(LEAVES)) build/layout/array16x16.gds build/layout/assembly16x16.gds
 
 build/layout/bitcell8t_dummy.gds build/layout/bitcell8t_replica.gds: layout/bitcell8t.tcl
 build/layout/array16x16.gds: $(patsubst %,build/layout/%.gds,$(CELLS))
+build/layout/replica_slice.gds: build/layout/read_sense.gds build/layout/rbl_precharge.gds
+build/layout/assembly16x16.gds: build/layout/array16x16.gds $(patsubst %,build/layout/%.gds,$(LEAVES))
 
 # Magic exits 0 even when the script stops on an error, so the old layout is removed first and
 # the new one must exist afterwards.
@@ -41,6 +43,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitcell8t.gds doc/bitcell8t.png 600
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/array16x16.gds doc/array16x16.png 800
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/assembly16x16.gds doc/assembly16x16.png 600
 	for leaf in $(LEAVES); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$leaf.gds doc/$$leaf.png 500 || exit 1; done
 
 # Datasheet plots from the run folders of a whole `signoff run signoff/butwing.toml` (RUN), outside CI.
@@ -66,8 +69,9 @@ generated:
 	tclsh scripts/row_decoder_bench.tcl
 	tclsh scripts/array_leakage_bench.tcl
 	tclsh scripts/critical_array.tcl
+	tclsh scripts/assembly_bench.tcl
 	@for file in spice/array16x16.spice spice/states/*.ic bench/leakage.sp bench/macro.sp bench/write_flip.sp bench/row_decoder.sp \
-	    bench/array_leakage.sp bench/critical_array.spice bench/critical_states.ic \
+	    bench/array_leakage.sp bench/critical_array.spice bench/critical_states.ic bench/assembly_read.sp \
 	    tests/cases/leakage_no_state.sp tests/cases/write_flip_stuck.sp tests/cases/array_leakage_no_state.sp; do \
 	  cmp -s $$file build/generated/$$file || { echo "$$file differs from what its script writes now"; exit 1; }; \
 	done
@@ -162,6 +166,7 @@ signoff: all
 	signoff run signoff/rbl_precharge.toml -j $(JOBS)
 	signoff run signoff/write_driver.toml -j $(JOBS)
 	signoff run signoff/read_sense.toml -j $(JOBS)
+	signoff run signoff/assembly16x16.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: all tests signoff
