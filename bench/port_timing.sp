@@ -1,27 +1,33 @@
-port_timing: setup and hold of A, D, WE and RE at control's input registers with their clock buffer, wires and loads
+port_timing: setup and hold of A, D, WE and RE at the pins, through control's input latches and the predecoders to the far row driver
 .param vdd=1.8
-.param e1=0.5n e2=2.5n e3=4.5n tstop=6n edge=50p
+.param e1=0.5n e2=4.5n e3=8.5n high=1.2n tstop=9.9n edge=50p
 * data changes of each input class, set by the search below
-.param t1_a=1n t2_a=3n t3_a=9n
-.param t1_d=1n t2_d=3n t3_d=9n
-.param t1_we=1n t2_we=3n t3_we=9n
-.param t1_re=1n t2_re=3n t3_re=9n
-.csparam vsup={vdd} e2c={e2} e3c={e3} tstopc={tstop} edgec={edge}
+.param t1_a=1n t2_a=4n t3_a=9n
+.param t1_d=1n t2_d=4n t3_d=9n
+.param t1_we=1n t2_we=4n t3_we=9n
+.param t1_re=1n t2_re=4n t3_re=9n
+.csparam vsup={vdd} e2c={e2} e3c={e3} highc={high} tstopc={tstop} edgec={edge}
 
 .include ../spice/control.spice
+.include ../spice/row_decoder.spice
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 
-* clock: the first edge loads 0 into every register, the second captures 1 and the third 0
-Vclk clk_in 0 pwl(0 0 {e1} 0 {e1+edge} {vdd} {e1+1n} {vdd} {e1+1n+edge} 0 {e2} 0 {e2+edge} {vdd} {e2+1n} {vdd} {e2+1n+edge} 0 {e3} 0 {e3+edge} {vdd} {e3+1n} {vdd} {e3+1n+edge} 0)
+* clock: the first edge reads row 0, the second writes row 15 and the third reads row 0
+* Each low phase is 2.8 ns, enough at ss for the dummy row to fall and the latches to open.
+Vclk clk_in 0 pwl(0 0 {e1} 0 {e1+edge} {vdd} {e1+high} {vdd} {e1+high+edge} 0 {e2} 0 {e2+edge} {vdd} {e2+high} {vdd} {e2+high+edge} 0 {e3} 0 {e3+edge} {vdd} {e3+high} {vdd} {e3+high+edge} 0)
 Xbufclk clk_in 0 0 vio vio clk sky130_fd_sc_hd__buf_4
 
 * inputs, each pin from its own kit buffer
+* A, WE and the even D pins capture 1 at the second edge and 0 at the third; RE and the odd D pins
+* the other way round, so that the second edge is a write and the third a read, and the D latches
+* capture both values at each edge.
 Va a_in 0 pwl(0 0 {t1_a} 0 {t1_a+edge} {vdd} {t2_a} {vdd} {t2_a+edge} 0 {t3_a} 0 {t3_a+edge} {vdd})
 Vd d_in 0 pwl(0 0 {t1_d} 0 {t1_d+edge} {vdd} {t2_d} {vdd} {t2_d+edge} 0 {t3_d} 0 {t3_d+edge} {vdd})
+Vdb db_in 0 pwl(0 {vdd} {t1_d} {vdd} {t1_d+edge} 0 {t2_d} 0 {t2_d+edge} {vdd} {t3_d} {vdd} {t3_d+edge} 0)
 Vwe we_in 0 pwl(0 0 {t1_we} 0 {t1_we+edge} {vdd} {t2_we} {vdd} {t2_we+edge} 0 {t3_we} 0 {t3_we+edge} {vdd})
-Vre re_in 0 pwl(0 0 {t1_re} 0 {t1_re+edge} {vdd} {t2_re} {vdd} {t2_re+edge} 0 {t3_re} 0 {t3_re+edge} {vdd})
+Vre re_in 0 pwl(0 {vdd} {t1_re} {vdd} {t1_re+edge} 0 {t2_re} 0 {t2_re+edge} {vdd} {t3_re} {vdd} {t3_re+edge} 0)
 Xbufwe we_in 0 0 vio vio we sky130_fd_sc_hd__buf_2
 Xbufre re_in 0 0 vio vio re sky130_fd_sc_hd__buf_2
 Xbufa0 a_in 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
@@ -29,49 +35,74 @@ Xbufa1 a_in 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
 Xbufa2 a_in 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
 Xbufa3 a_in 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 Xbufd0 d_in 0 0 vio vio d0 sky130_fd_sc_hd__buf_2
-Xbufd1 d_in 0 0 vio vio d1 sky130_fd_sc_hd__buf_2
+Xbufd1 db_in 0 0 vio vio d1 sky130_fd_sc_hd__buf_2
 Xbufd2 d_in 0 0 vio vio d2 sky130_fd_sc_hd__buf_2
-Xbufd3 d_in 0 0 vio vio d3 sky130_fd_sc_hd__buf_2
+Xbufd3 db_in 0 0 vio vio d3 sky130_fd_sc_hd__buf_2
 Xbufd4 d_in 0 0 vio vio d4 sky130_fd_sc_hd__buf_2
-Xbufd5 d_in 0 0 vio vio d5 sky130_fd_sc_hd__buf_2
+Xbufd5 db_in 0 0 vio vio d5 sky130_fd_sc_hd__buf_2
 Xbufd6 d_in 0 0 vio vio d6 sky130_fd_sc_hd__buf_2
-Xbufd7 d_in 0 0 vio vio d7 sky130_fd_sc_hd__buf_2
+Xbufd7 db_in 0 0 vio vio d7 sky130_fd_sc_hd__buf_2
 Xbufd8 d_in 0 0 vio vio d8 sky130_fd_sc_hd__buf_2
-Xbufd9 d_in 0 0 vio vio d9 sky130_fd_sc_hd__buf_2
+Xbufd9 db_in 0 0 vio vio d9 sky130_fd_sc_hd__buf_2
 Xbufd10 d_in 0 0 vio vio d10 sky130_fd_sc_hd__buf_2
-Xbufd11 d_in 0 0 vio vio d11 sky130_fd_sc_hd__buf_2
+Xbufd11 db_in 0 0 vio vio d11 sky130_fd_sc_hd__buf_2
 Xbufd12 d_in 0 0 vio vio d12 sky130_fd_sc_hd__buf_2
-Xbufd13 d_in 0 0 vio vio d13 sky130_fd_sc_hd__buf_2
+Xbufd13 db_in 0 0 vio vio d13 sky130_fd_sc_hd__buf_2
 Xbufd14 d_in 0 0 vio vio d14 sky130_fd_sc_hd__buf_2
-Xbufd15 d_in 0 0 vio vio d15 sky130_fd_sc_hd__buf_2
+Xbufd15 db_in 0 0 vio vio d15 sky130_fd_sc_hd__buf_2
 
-Xregisters clk we re a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 wer rer clki vdd 0 control_registers
+Xinputs clk we re a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 dwwl drwl ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 wer rer clki wlen vdd 0 control_inputs
 
-* the rest of control on the internal clock, each gate's other input as it stands at the rising edge
-Xclock_delay clki clock_delay vdd 0 inv
-Xclock_wlen clki 0 clock_wlen vdd 0 nand2
+* the rest of control on the internal clock and the latched WE, each gate's other input as it stands
+* at the rising edge
 Xclock_precharge clki 0 clock_precharge vdd 0 nor2
+Xclock_window clki clock_window vdd 0 inv
 Xclock_sense clki 0 clock_sense vdd 0 sense_enable
-
-* the decoder's gates on the registered address, WE and RE, and control's write gate
-Xaddress0_inv ar0 address0_b vdd 0 inv
-Xaddress0_nand_a ar0 vdd address0_x vdd 0 nand2
-Xaddress0_nand_b ar0 vdd address0_y vdd 0 nand2
-Xaddress1_inv ar1 address1_b vdd 0 inv
-Xaddress1_nand_a ar1 vdd address1_x vdd 0 nand2
-Xaddress1_nand_b ar1 vdd address1_y vdd 0 nand2
-Xaddress2_inv ar2 address2_b vdd 0 inv
-Xaddress2_nand_a ar2 vdd address2_x vdd 0 nand2
-Xaddress2_nand_b ar2 vdd address2_y vdd 0 nand2
-Xaddress3_inv ar3 address3_b vdd 0 inv
-Xaddress3_nand_a ar3 vdd address3_x vdd 0 nand2
-Xaddress3_nand_b ar3 vdd address3_y vdd 0 nand2
-Xwe_inv wer we_b vdd 0 inv
-Xwe_wen vdd wer we_wen vdd 0 nand2
 Xwe_write wer vdd we_write vdd 0 nand2
-Xre_ren vdd rer vdd re_ren vdd 0 nand3
 
-* registered data up to the write drivers, 15 um as in the top, drivers idle
+* the decoder with its wordline loads
+* Each row is lumped as 31 fF, its 16 wire segments (7.2 fF) and the gates of 32 pass gates (WWL) or
+* 16 read devices (RWL), as in the row decoder's bench.
+Xdec ar0 ar1 ar2 ar3 wlen wer rer
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ dwwl drwl vdd 0 row_decoder
+Cwwl0 wwl0 0 31f
+Crwl0 rwl0 0 31f
+Cwwl1 wwl1 0 31f
+Crwl1 rwl1 0 31f
+Cwwl2 wwl2 0 31f
+Crwl2 rwl2 0 31f
+Cwwl3 wwl3 0 31f
+Crwl3 rwl3 0 31f
+Cwwl4 wwl4 0 31f
+Crwl4 rwl4 0 31f
+Cwwl5 wwl5 0 31f
+Crwl5 rwl5 0 31f
+Cwwl6 wwl6 0 31f
+Crwl6 rwl6 0 31f
+Cwwl7 wwl7 0 31f
+Crwl7 rwl7 0 31f
+Cwwl8 wwl8 0 31f
+Crwl8 rwl8 0 31f
+Cwwl9 wwl9 0 31f
+Crwl9 rwl9 0 31f
+Cwwl10 wwl10 0 31f
+Crwl10 rwl10 0 31f
+Cwwl11 wwl11 0 31f
+Crwl11 rwl11 0 31f
+Cwwl12 wwl12 0 31f
+Crwl12 rwl12 0 31f
+Cwwl13 wwl13 0 31f
+Crwl13 rwl13 0 31f
+Cwwl14 wwl14 0 31f
+Crwl14 rwl14 0 31f
+Cwwl15 wwl15 0 31f
+Crwl15 rwl15 0 31f
+Cdwwl dwwl 0 31f
+Cdrwl drwl 0 31f
+
+* latched data up to the write drivers, 15 um as in the top, drivers idle
 Rdr0 dr0 dcol0 13.5
 Cdr0 dcol0 0 2.7f
 Xwrite0 dcol0 0 wbl0 wblb0 vdd 0 write_driver
@@ -122,17 +153,17 @@ Cdr15 dcol15 0 2.7f
 Xwrite15 dcol15 0 wbl15 wblb15 vdd 0 write_driver
 
 .control
-save v(clk) v(a0) v(d15) v(we) v(re) v(ar0) v(ar1) v(ar2) v(ar3) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dr7) v(dr8) v(dr9) v(dr10) v(dr11) v(dr12) v(dr13) v(dr14) v(dr15) v(wer) v(rer)
+save v(clk) v(a0) v(d0) v(we) v(re) v(wlen) v(wer) v(rer) v(xdec.wen_3) v(xdec.wen_4) v(xdec.ren_3) v(xdec.ren_4) v(xdec.pa0_3) v(xdec.pa1_3) v(xdec.pa2_3) v(xdec.pa3_3) v(xdec.pb0_3) v(xdec.pb1_3) v(xdec.pb2_3) v(xdec.pb3_3) v(dcol0) v(dcol1) v(dcol2) v(dcol3) v(dcol4) v(dcol5) v(dcol6) v(dcol7) v(dcol8) v(dcol9) v(dcol10) v(dcol11) v(dcol12) v(dcol13) v(dcol14) v(dcol15)
 let half = vsup/2
 let high = 0.9*vsup
 let low = 0.1*vsup
 let broken = 0
-
-* clock-to-Q of each register, kept in the constant plot across runs
-foreach reg ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 wer rer
-  let cq2_$reg = 0
-  let cq3_$reg = 0
-end
+let offset2 = 0
+let offset3 = 0
+let start_a = 0
+let start_d = 0
+let start_we = 0
+let start_re = vsup
 
 * Each search runs its pass bound, its fail bound and seven bisection steps, then confirms the bound it
 * found with 20 ps added, and with 40 and 60 ps for a class that fails there; the confirming run gives
@@ -167,11 +198,11 @@ foreach mode 0 1
     end
 
     * Each source's PWL is altered in place. alterparam would need a reset, which sets the whole
-    * netlist up again and took as long as the transient.
+    * netlist up again and took as long as the transient. RE and the odd D pins start high.
     foreach class a d we re
       let t1 = e2c - probe_{$class}2
       let t2 = e3c - probe_{$class}3
-      let t3 = 9e-9
+      let t3 = 20e-9
       if $mode = 1
         let t1 = e2c - 1.5e-9
         let t2 = e2c + probe_{$class}2
@@ -180,13 +211,33 @@ foreach mode 0 1
       let p1 = t1 + edgec
       let p2 = t2 + edgec
       let p3 = t3 + edgec
-      alter @v{$class}[pwl] = [ 0 0 $&t1 0 $&p1 $&vsup $&t2 $&vsup $&p2 0 $&t3 0 $&p3 $&vsup ]
+      let first = start_$class
+      let second = vsup - first
+      alter @v{$class}[pwl] = [ 0 $&first $&t1 $&first $&p1 $&second $&t2 $&second $&p2 $&first $&t3 $&first $&p3 $&second ]
     end
+    let t1 = e2c - probe_d2
+    let t2 = e3c - probe_d3
+    let t3 = 20e-9
+    if $mode = 1
+      let t1 = e2c - 1.5e-9
+      let t2 = e2c + probe_d2
+      let t3 = e3c + probe_d3
+    end
+    let p1 = t1 + edgec
+    let p2 = t2 + edgec
+    let p3 = t3 + edgec
+    alter @vdb[pwl] = [ 0 $&vsup $&t1 $&vsup $&p1 0 $&t2 0 $&p2 $&vsup $&t3 $&vsup $&p3 0 ]
     tran 20p $&tstopc
     meas tran clock2 when v(clk)=$&half rise=2
     meas tran clock3 when v(clk)=$&half rise=3
+    meas tran wlen2 when v(wlen)=$&low rise=2
+    meas tran wlen3 when v(wlen)=$&low rise=3
+    let end2 = clock2 + highc
+    let end3 = clock3 + highc
 
-    * clock-to-Q of every register, from the run at the setup pass bound
+    * The predecoded lines must settle before WEN or REN reaches 10% of VDD at the far end of the driver
+    * column. A run that misses a capture may raise neither, so that time is taken after WLEN as the
+    * run at the pass bound gives it.
     let reference = 0
     if $mode = 0
       if step = 0
@@ -194,117 +245,246 @@ foreach mode 0 1
       end
     end
     if reference = 1
-      foreach reg ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 wer rer
-        meas tran level3 find v($reg) at=$&e3c
-        meas tran levelend find v($reg) at=$&tstopc
-        let missed = 0
-        if level3 lt high
-          let missed = 1
-        end
-        if levelend gt low
-          let missed = 1
-        end
-        if missed = 1
-          echo "Error: register $reg missed 1 or 0 with 1 ns of setup"
-          let broken = 1
-        else
-          meas tran rise2 when v($reg)=$&half rise=1 from=$&clock2
-          meas tran fall3 when v($reg)=$&half fall=1 from=$&clock3
-          let cq2_$reg = rise2 - clock2
-          let cq3_$reg = fall3 - clock3
-        end
+      meas tran enable2 when v(xdec.wen_3)=$&low rise=1 from=$&clock2
+      meas tran enable2_dummy when v(xdec.wen_4)=$&low rise=1 from=$&clock2
+      meas tran enable3 when v(xdec.ren_3)=$&low rise=1 from=$&clock3
+      meas tran enable3_dummy when v(xdec.ren_4)=$&low rise=1 from=$&clock3
+      if enable2_dummy lt enable2
+        let enable2 = enable2_dummy
+      end
+      if enable3_dummy lt enable3
+        let enable3 = enable3_dummy
+      end
+      let offset2 = enable2 - wlen2
+      let offset3 = enable3 - wlen3
+      if offset2 le 0 or offset3 le 0
+        echo "Error: WEN or REN does not rise after WLEN at the pass bound"
+        let broken = 1
       end
     end
+    let window2 = (time ge wlen2 + offset2) and (time le end2)
+    let window3 = (time ge wlen3 + offset3) and (time le end3)
+    let early2 = (time ge wlen2) and (time le end2)
+    let early3 = (time ge wlen3) and (time le end3)
 
-    * A register passes an edge when its Q crosses VDD/2 within 110% of its clock-to-Q and is
-    * within 10% of the rail before the next edge (or at the end).
+    * A capture passes when the node lies within 10% of its rail from its reference to the CLK fall:
+    * the predecoded lines at row 15's driver from WEN or REN there, the latched WE, RE and D from
+    * WLEN, which is earlier than the write window that D serves.
     let ok_a2 = 1
     let ok_a3 = 1
-    foreach reg ar0 ar1 ar2 ar3
-      let deadline = clock2 + 1.1*cq2_$reg
-      meas tran crossed find v($reg) at=$&deadline
-      meas tran held find v($reg) at=$&e3c
-      if crossed lt half
-        let ok_a2 = 0
-      end
-      if held lt high
-        let ok_a2 = 0
-      end
-      let deadline = clock3 + 1.1*cq3_$reg
-      meas tran crossed find v($reg) at=$&deadline
-      meas tran held find v($reg) at=$&tstopc
-      if crossed gt half
-        let ok_a3 = 0
-      end
-      if held gt low
-        let ok_a3 = 0
-      end
-    end
     let ok_d2 = 1
     let ok_d3 = 1
-    foreach reg dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15
-      let deadline = clock2 + 1.1*cq2_$reg
-      meas tran crossed find v($reg) at=$&deadline
-      meas tran held find v($reg) at=$&e3c
-      if crossed lt half
-        let ok_d2 = 0
-      end
-      if held lt high
-        let ok_d2 = 0
-      end
-      let deadline = clock3 + 1.1*cq3_$reg
-      meas tran crossed find v($reg) at=$&deadline
-      meas tran held find v($reg) at=$&tstopc
-      if crossed gt half
-        let ok_d3 = 0
-      end
-      if held gt low
-        let ok_d3 = 0
-      end
-    end
     let ok_we2 = 1
     let ok_we3 = 1
-    foreach reg wer
-      let deadline = clock2 + 1.1*cq2_$reg
-      meas tran crossed find v($reg) at=$&deadline
-      meas tran held find v($reg) at=$&e3c
-      if crossed lt half
-        let ok_we2 = 0
-      end
-      if held lt high
-        let ok_we2 = 0
-      end
-      let deadline = clock3 + 1.1*cq3_$reg
-      meas tran crossed find v($reg) at=$&deadline
-      meas tran held find v($reg) at=$&tstopc
-      if crossed gt half
-        let ok_we3 = 0
-      end
-      if held gt low
-        let ok_we3 = 0
-      end
-    end
     let ok_re2 = 1
     let ok_re3 = 1
-    foreach reg rer
-      let deadline = clock2 + 1.1*cq2_$reg
-      meas tran crossed find v($reg) at=$&deadline
-      meas tran held find v($reg) at=$&e3c
-      if crossed lt half
-        let ok_re2 = 0
-      end
-      if held lt high
-        let ok_re2 = 0
-      end
-      let deadline = clock3 + 1.1*cq3_$reg
-      meas tran crossed find v($reg) at=$&deadline
-      meas tran held find v($reg) at=$&tstopc
-      if crossed gt half
-        let ok_re3 = 0
-      end
-      if held gt low
-        let ok_re3 = 0
-      end
+    let worst = vecmax(v(xdec.pa0_3) * window2)
+    if worst gt low
+      let ok_a2 = 0
+    end
+    let worst = vecmin(v(xdec.pa0_3) + vsup*(1 - window3))
+    if worst lt high
+      let ok_a3 = 0
+    end
+    let worst = vecmax(v(xdec.pa1_3) * window2)
+    if worst gt low
+      let ok_a2 = 0
+    end
+    let worst = vecmax(v(xdec.pa1_3) * window3)
+    if worst gt low
+      let ok_a3 = 0
+    end
+    let worst = vecmax(v(xdec.pa2_3) * window2)
+    if worst gt low
+      let ok_a2 = 0
+    end
+    let worst = vecmax(v(xdec.pa2_3) * window3)
+    if worst gt low
+      let ok_a3 = 0
+    end
+    let worst = vecmin(v(xdec.pa3_3) + vsup*(1 - window2))
+    if worst lt high
+      let ok_a2 = 0
+    end
+    let worst = vecmax(v(xdec.pa3_3) * window3)
+    if worst gt low
+      let ok_a3 = 0
+    end
+    let worst = vecmax(v(xdec.pb0_3) * window2)
+    if worst gt low
+      let ok_a2 = 0
+    end
+    let worst = vecmin(v(xdec.pb0_3) + vsup*(1 - window3))
+    if worst lt high
+      let ok_a3 = 0
+    end
+    let worst = vecmax(v(xdec.pb1_3) * window2)
+    if worst gt low
+      let ok_a2 = 0
+    end
+    let worst = vecmax(v(xdec.pb1_3) * window3)
+    if worst gt low
+      let ok_a3 = 0
+    end
+    let worst = vecmax(v(xdec.pb2_3) * window2)
+    if worst gt low
+      let ok_a2 = 0
+    end
+    let worst = vecmax(v(xdec.pb2_3) * window3)
+    if worst gt low
+      let ok_a3 = 0
+    end
+    let worst = vecmin(v(xdec.pb3_3) + vsup*(1 - window2))
+    if worst lt high
+      let ok_a2 = 0
+    end
+    let worst = vecmax(v(xdec.pb3_3) * window3)
+    if worst gt low
+      let ok_a3 = 0
+    end
+    let worst = vecmin(v(dcol0) + vsup*(1 - early2))
+    if worst lt high
+      let ok_d2 = 0
+    end
+    let worst = vecmax(v(dcol0) * early3)
+    if worst gt low
+      let ok_d3 = 0
+    end
+    let worst = vecmax(v(dcol1) * early2)
+    if worst gt low
+      let ok_d2 = 0
+    end
+    let worst = vecmin(v(dcol1) + vsup*(1 - early3))
+    if worst lt high
+      let ok_d3 = 0
+    end
+    let worst = vecmin(v(dcol2) + vsup*(1 - early2))
+    if worst lt high
+      let ok_d2 = 0
+    end
+    let worst = vecmax(v(dcol2) * early3)
+    if worst gt low
+      let ok_d3 = 0
+    end
+    let worst = vecmax(v(dcol3) * early2)
+    if worst gt low
+      let ok_d2 = 0
+    end
+    let worst = vecmin(v(dcol3) + vsup*(1 - early3))
+    if worst lt high
+      let ok_d3 = 0
+    end
+    let worst = vecmin(v(dcol4) + vsup*(1 - early2))
+    if worst lt high
+      let ok_d2 = 0
+    end
+    let worst = vecmax(v(dcol4) * early3)
+    if worst gt low
+      let ok_d3 = 0
+    end
+    let worst = vecmax(v(dcol5) * early2)
+    if worst gt low
+      let ok_d2 = 0
+    end
+    let worst = vecmin(v(dcol5) + vsup*(1 - early3))
+    if worst lt high
+      let ok_d3 = 0
+    end
+    let worst = vecmin(v(dcol6) + vsup*(1 - early2))
+    if worst lt high
+      let ok_d2 = 0
+    end
+    let worst = vecmax(v(dcol6) * early3)
+    if worst gt low
+      let ok_d3 = 0
+    end
+    let worst = vecmax(v(dcol7) * early2)
+    if worst gt low
+      let ok_d2 = 0
+    end
+    let worst = vecmin(v(dcol7) + vsup*(1 - early3))
+    if worst lt high
+      let ok_d3 = 0
+    end
+    let worst = vecmin(v(dcol8) + vsup*(1 - early2))
+    if worst lt high
+      let ok_d2 = 0
+    end
+    let worst = vecmax(v(dcol8) * early3)
+    if worst gt low
+      let ok_d3 = 0
+    end
+    let worst = vecmax(v(dcol9) * early2)
+    if worst gt low
+      let ok_d2 = 0
+    end
+    let worst = vecmin(v(dcol9) + vsup*(1 - early3))
+    if worst lt high
+      let ok_d3 = 0
+    end
+    let worst = vecmin(v(dcol10) + vsup*(1 - early2))
+    if worst lt high
+      let ok_d2 = 0
+    end
+    let worst = vecmax(v(dcol10) * early3)
+    if worst gt low
+      let ok_d3 = 0
+    end
+    let worst = vecmax(v(dcol11) * early2)
+    if worst gt low
+      let ok_d2 = 0
+    end
+    let worst = vecmin(v(dcol11) + vsup*(1 - early3))
+    if worst lt high
+      let ok_d3 = 0
+    end
+    let worst = vecmin(v(dcol12) + vsup*(1 - early2))
+    if worst lt high
+      let ok_d2 = 0
+    end
+    let worst = vecmax(v(dcol12) * early3)
+    if worst gt low
+      let ok_d3 = 0
+    end
+    let worst = vecmax(v(dcol13) * early2)
+    if worst gt low
+      let ok_d2 = 0
+    end
+    let worst = vecmin(v(dcol13) + vsup*(1 - early3))
+    if worst lt high
+      let ok_d3 = 0
+    end
+    let worst = vecmin(v(dcol14) + vsup*(1 - early2))
+    if worst lt high
+      let ok_d2 = 0
+    end
+    let worst = vecmax(v(dcol14) * early3)
+    if worst gt low
+      let ok_d3 = 0
+    end
+    let worst = vecmax(v(dcol15) * early2)
+    if worst gt low
+      let ok_d2 = 0
+    end
+    let worst = vecmin(v(dcol15) + vsup*(1 - early3))
+    if worst lt high
+      let ok_d3 = 0
+    end
+    let worst = vecmin(v(wer) + vsup*(1 - early2))
+    if worst lt high
+      let ok_we2 = 0
+    end
+    let worst = vecmax(v(wer) * early3)
+    if worst gt low
+      let ok_we3 = 0
+    end
+    let worst = vecmax(v(rer) * early2)
+    if worst gt low
+      let ok_re2 = 0
+    end
+    let worst = vecmin(v(rer) + vsup*(1 - early3))
+    if worst lt high
+      let ok_re3 = 0
     end
 
     let confirmed = 1
@@ -351,16 +531,16 @@ foreach mode 0 1
     let step = step + 1
   end
 
-  * the figure at the pins, from the confirming run
+  * the figure at the pins, from the confirming run; RE starts high, so its edges come the other way
   let worst = -1
-  meas tran rise1 when v(a0)=$&half rise=1
-  meas tran fall1 when v(a0)=$&half fall=1
-  let edge2 = clock2 - rise1
-  let edge3 = clock3 - fall1
+  meas tran first when v(a0)=$&half rise=1
+  meas tran second when v(a0)=$&half fall=1
+  let edge2 = clock2 - first
+  let edge3 = clock3 - second
   if $mode = 1
-    meas tran rise2 when v(a0)=$&half rise=2
-    let edge2 = fall1 - clock2
-    let edge3 = rise2 - clock3
+    meas tran third when v(a0)=$&half rise=2
+    let edge2 = second - clock2
+    let edge3 = third - clock3
   end
   let class = edge2
   if edge3 gt class
@@ -377,14 +557,14 @@ foreach mode 0 1
       echo "hold_a_ns = $&class"
     end
   end
-  meas tran rise1 when v(d15)=$&half rise=1
-  meas tran fall1 when v(d15)=$&half fall=1
-  let edge2 = clock2 - rise1
-  let edge3 = clock3 - fall1
+  meas tran first when v(d0)=$&half rise=1
+  meas tran second when v(d0)=$&half fall=1
+  let edge2 = clock2 - first
+  let edge3 = clock3 - second
   if $mode = 1
-    meas tran rise2 when v(d15)=$&half rise=2
-    let edge2 = fall1 - clock2
-    let edge3 = rise2 - clock3
+    meas tran third when v(d0)=$&half rise=2
+    let edge2 = second - clock2
+    let edge3 = third - clock3
   end
   let class = edge2
   if edge3 gt class
@@ -401,14 +581,14 @@ foreach mode 0 1
       echo "hold_d_ns = $&class"
     end
   end
-  meas tran rise1 when v(we)=$&half rise=1
-  meas tran fall1 when v(we)=$&half fall=1
-  let edge2 = clock2 - rise1
-  let edge3 = clock3 - fall1
+  meas tran first when v(we)=$&half rise=1
+  meas tran second when v(we)=$&half fall=1
+  let edge2 = clock2 - first
+  let edge3 = clock3 - second
   if $mode = 1
-    meas tran rise2 when v(we)=$&half rise=2
-    let edge2 = fall1 - clock2
-    let edge3 = rise2 - clock3
+    meas tran third when v(we)=$&half rise=2
+    let edge2 = second - clock2
+    let edge3 = third - clock3
   end
   let class = edge2
   if edge3 gt class
@@ -425,14 +605,14 @@ foreach mode 0 1
       echo "hold_we_ns = $&class"
     end
   end
-  meas tran rise1 when v(re)=$&half rise=1
-  meas tran fall1 when v(re)=$&half fall=1
-  let edge2 = clock2 - rise1
-  let edge3 = clock3 - fall1
+  meas tran first when v(re)=$&half fall=1
+  meas tran second when v(re)=$&half rise=1
+  let edge2 = clock2 - first
+  let edge3 = clock3 - second
   if $mode = 1
-    meas tran rise2 when v(re)=$&half rise=2
-    let edge2 = fall1 - clock2
-    let edge3 = rise2 - clock3
+    meas tran third when v(re)=$&half fall=2
+    let edge2 = second - clock2
+    let edge3 = third - clock3
   end
   let class = edge2
   if edge3 gt class

@@ -1,31 +1,54 @@
 * Input registers and the timing of the wordlines, precharge, write drivers and sense enable
 
-* input registers with their clock buffer and wires, on their own for the port timing bench
-.subckt control_registers CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER CLKI VDD VSS
+* input latches with their clock buffer, enables and wires, on their own for the port timing bench
+.subckt control_inputs CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DWWL DRWL AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER CLKI WLEN VDD VSS
 
-* clock buffer for 22 registers
-Xclock_in CLK clkn VDD VSS inv
-Xclock_a clkn CLKI VDD VSS inv_4
-Xclock_b clkn CLKI VDD VSS inv_4
+* clock buffer
+Xclock_in CLK clkn VDD VSS inv_4
+Xclock_out clkn CLKI VDD VSS inv_4
+Xwlen clkn WLEN VDD VSS inv_4
 
-* clock wire
-* Metal2 at minimum width, 0.9 ohm/um and 0.18 fF/um as in the decoder. The buffer sits in the corner
-* between the decoder and the columns. One branch runs 20 um to the six registers of A, WE and RE,
-* the other 51 um under the 16 columns to the D registers, lumped at every fourth column (12.8 um).
-Rclk_c1 CLKI clk_c1 9
-Cclk_c1 clk_c1 VSS 1.8f
-Rclk_c2 clk_c1 clk_c2 9
-Cclk_c2 clk_c2 VSS 1.8f
-Rclk_d0 CLKI clk_d0 11.5
-Cclk_d0 clk_d0 VSS 2.3f
-Rclk_d1 clk_d0 clk_d1 11.5
-Cclk_d1 clk_d1 VSS 2.3f
-Rclk_d2 clk_d1 clk_d2 11.5
-Cclk_d2 clk_d2 VSS 2.3f
-Rclk_d3 clk_d2 clk_d3 11.5
-Cclk_d3 clk_d3 VSS 2.3f
+* dummy wordlines off
+* The NOR trips near half VDD on the later of the two falling lines, and the four inverters wait
+* out the rest of the fall to 10% of VDD before any latch may open. A lumped row in the control
+* bench falls to 10% up to 40 ps after the dummy row at ff, which two inverters did not cover.
+Xdummy_off DWWL DRWL dummy_off_a VDD VSS nor2
+Xdummy_off_b dummy_off_a dummy_off_b VDD VSS inv
+Xdummy_off_c dummy_off_b dummy_off_c VDD VSS inv
+Xdummy_off_d dummy_off_c dummy_off_d VDD VSS inv
+Xdummy_off_e dummy_off_d dummy_off VDD VSS inv
 
-* D pins to their registers, 10 um each
+* latch enables, open while CLK is low and the dummy row is off, shut at the CLK rise
+* Each inv_4 has two nand2 in front of it, because one nand2 took 0.25 ns at tt to shut the D
+* latches after CLK, and every picosecond of that must be paid again in the hold delays and setup.
+Xopen_gate_a clkn dummy_off open_n VDD VSS nand2
+Xopen_gate_b clkn dummy_off open_n VDD VSS nand2
+Xopen open_n open VDD VSS inv_4
+Xopen_data_gate_a clkn dummy_off open_data_na VDD VSS nand2
+Xopen_data_gate_b clkn dummy_off open_data_na VDD VSS nand2
+Xopen_data_a open_data_na open_data VDD VSS inv_4
+Xopen_data_gate_c clkn dummy_off open_data_nb VDD VSS nand2
+Xopen_data_gate_d clkn dummy_off open_data_nb VDD VSS nand2
+Xopen_data_b open_data_nb open_data VDD VSS inv_4
+
+* enable wires
+* Metal2 at minimum width, 0.9 ohm/um and 0.18 fF/um as in the decoder. The enables start in the
+* corner between the decoder and the columns. One runs 20 um to the six latches of A, WE and RE,
+* the other 51 um under the 16 columns to the D latches, lumped at every fourth column (12.8 um).
+Ropen_c1 open open_c1 9
+Copen_c1 open_c1 VSS 1.8f
+Ropen_c2 open_c1 open_c2 9
+Copen_c2 open_c2 VSS 1.8f
+Ropen_d0 open_data open_d0 11.5
+Copen_d0 open_d0 VSS 2.3f
+Ropen_d1 open_d0 open_d1 11.5
+Copen_d1 open_d1 VSS 2.3f
+Ropen_d2 open_d1 open_d2 11.5
+Copen_d2 open_d2 VSS 2.3f
+Ropen_d3 open_d2 open_d3 11.5
+Copen_d3 open_d3 VSS 2.3f
+
+* D pins to their latches, 10 um each
 Rd0 D0 d0_in 9
 Cd0 d0_in VSS 1.8f
 Rd1 D1 d1_in 9
@@ -59,92 +82,78 @@ Cd14 d14_in VSS 1.8f
 Rd15 D15 d15_in 9
 Cd15 d15_in VSS 1.8f
 
-* input registers, each behind a long-channel delay that moves its hold window past the clock
-* buffer's insertion delay, so that a kit register launching the inputs 0.12 ns after CLK holds them
+* input latches, each behind a short delay that moves its hold window past the time the enable
+* takes to shut after CLK, so that a kit register launching the inputs 0.12 ns after CLK holds them
 Xhold_a0 A0 a0_held VDD VSS hold_delay
-Xregister_a0 a0_held clk_c1 AR0 VDD VSS dff
+Xlatch_a0 a0_held open_c1 AR0 VDD VSS latch
 Xhold_a1 A1 a1_held VDD VSS hold_delay
-Xregister_a1 a1_held clk_c1 AR1 VDD VSS dff
+Xlatch_a1 a1_held open_c1 AR1 VDD VSS latch
 Xhold_a2 A2 a2_held VDD VSS hold_delay
-Xregister_a2 a2_held clk_c2 AR2 VDD VSS dff
+Xlatch_a2 a2_held open_c2 AR2 VDD VSS latch
 Xhold_a3 A3 a3_held VDD VSS hold_delay
-Xregister_a3 a3_held clk_c2 AR3 VDD VSS dff
+Xlatch_a3 a3_held open_c2 AR3 VDD VSS latch
 Xhold_d0 d0_in d0_held VDD VSS hold_delay
-Xregister_d0 d0_held clk_d0 DR0 VDD VSS dff
+Xlatch_d0 d0_held open_d0 DR0 VDD VSS latch
 Xhold_d1 d1_in d1_held VDD VSS hold_delay
-Xregister_d1 d1_held clk_d0 DR1 VDD VSS dff
+Xlatch_d1 d1_held open_d0 DR1 VDD VSS latch
 Xhold_d2 d2_in d2_held VDD VSS hold_delay
-Xregister_d2 d2_held clk_d0 DR2 VDD VSS dff
+Xlatch_d2 d2_held open_d0 DR2 VDD VSS latch
 Xhold_d3 d3_in d3_held VDD VSS hold_delay
-Xregister_d3 d3_held clk_d0 DR3 VDD VSS dff
+Xlatch_d3 d3_held open_d0 DR3 VDD VSS latch
 Xhold_d4 d4_in d4_held VDD VSS hold_delay
-Xregister_d4 d4_held clk_d1 DR4 VDD VSS dff
+Xlatch_d4 d4_held open_d1 DR4 VDD VSS latch
 Xhold_d5 d5_in d5_held VDD VSS hold_delay
-Xregister_d5 d5_held clk_d1 DR5 VDD VSS dff
+Xlatch_d5 d5_held open_d1 DR5 VDD VSS latch
 Xhold_d6 d6_in d6_held VDD VSS hold_delay
-Xregister_d6 d6_held clk_d1 DR6 VDD VSS dff
+Xlatch_d6 d6_held open_d1 DR6 VDD VSS latch
 Xhold_d7 d7_in d7_held VDD VSS hold_delay
-Xregister_d7 d7_held clk_d1 DR7 VDD VSS dff
+Xlatch_d7 d7_held open_d1 DR7 VDD VSS latch
 Xhold_d8 d8_in d8_held VDD VSS hold_delay
-Xregister_d8 d8_held clk_d2 DR8 VDD VSS dff
+Xlatch_d8 d8_held open_d2 DR8 VDD VSS latch
 Xhold_d9 d9_in d9_held VDD VSS hold_delay
-Xregister_d9 d9_held clk_d2 DR9 VDD VSS dff
+Xlatch_d9 d9_held open_d2 DR9 VDD VSS latch
 Xhold_d10 d10_in d10_held VDD VSS hold_delay
-Xregister_d10 d10_held clk_d2 DR10 VDD VSS dff
+Xlatch_d10 d10_held open_d2 DR10 VDD VSS latch
 Xhold_d11 d11_in d11_held VDD VSS hold_delay
-Xregister_d11 d11_held clk_d2 DR11 VDD VSS dff
+Xlatch_d11 d11_held open_d2 DR11 VDD VSS latch
 Xhold_d12 d12_in d12_held VDD VSS hold_delay
-Xregister_d12 d12_held clk_d3 DR12 VDD VSS dff
+Xlatch_d12 d12_held open_d3 DR12 VDD VSS latch
 Xhold_d13 d13_in d13_held VDD VSS hold_delay
-Xregister_d13 d13_held clk_d3 DR13 VDD VSS dff
+Xlatch_d13 d13_held open_d3 DR13 VDD VSS latch
 Xhold_d14 d14_in d14_held VDD VSS hold_delay
-Xregister_d14 d14_held clk_d3 DR14 VDD VSS dff
+Xlatch_d14 d14_held open_d3 DR14 VDD VSS latch
 Xhold_d15 d15_in d15_held VDD VSS hold_delay
-Xregister_d15 d15_held clk_d3 DR15 VDD VSS dff
+Xlatch_d15 d15_held open_d3 DR15 VDD VSS latch
 Xhold_we WE we_held VDD VSS hold_delay
-Xregister_we we_held clk_c2 WER VDD VSS dff
+Xlatch_we we_held open_c2 WER VDD VSS latch
 Xhold_re RE re_held VDD VSS hold_delay
-Xregister_re re_held clk_c2 RER VDD VSS dff
-.ends control_registers
+Xlatch_re re_held open_c2 RER VDD VSS latch
+.ends control_inputs
 
 .subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL DRBL VDD VSS
 
-Xregisters CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER clki VDD VSS control_registers
-
-* WLEN rises once the registered address has crossed the predecoders, and falls with CLK.
-* The chain is built of the decoder's own gates so that it tracks them over the corners.
-Xdelay1 clki delay1 VDD VSS inv
-Xdelay2 delay1 delay2 VDD VSS inv
-Xdelay3 delay2 delay3 VDD VSS inv
-Xdelay4 delay3 delay4 VDD VSS inv
-Xdelay5 delay4 delay5 VDD VSS inv
-Xdelay6 delay5 delay6 VDD VSS inv
-Xdelay7 delay6 delay7 VDD VSS inv
-Xdelay8 delay7 delay8 VDD VSS inv
-Xdelay9 delay8 delay9 VDD VSS inv
-Xdelay10 delay9 delay10 VDD VSS inv
-Xdelay11 delay10 delay11 VDD VSS inv
-Xdelay12 delay11 delay12 VDD VSS inv
-Xwlen_gate clki delay12 wlen_n VDD VSS nand2
-Xwlen wlen_n WLEN VDD VSS inv_4
+Xinputs CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DWWL DRWL AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER clki WLEN VDD VSS control_inputs
 
 * read bitline precharge, off while CLK is high and until the dummy row's RWL has fallen
-* The two inverters cover the fall of the far-end RWL from the gate threshold to 10% of VDD.
-* The dummy row is drawn in the core, whose extraction carries no line resistance, so its
-* far end is the DRWL net itself.
-Xrwl_late_a DRWL rwl_late_n VDD VSS inv
-Xrwl_late_b rwl_late_n rwl_late VDD VSS inv
+* The four inverters cover the fall of the far-end RWL from the gate threshold to 10% of VDD.
+* Two were enough for row 15, but a lumped row of the control bench, 45 fF on its driver's node,
+* reached 10% 37 ps after the dummy row at ff and left 43 ps against the 50 ps rule.
+Xrwl_late_a DRWL rwl_late_a VDD VSS inv
+Xrwl_late_b rwl_late_a rwl_late_b VDD VSS inv
+Xrwl_late_c rwl_late_b rwl_late_n VDD VSS inv
+Xrwl_late_d rwl_late_n rwl_late VDD VSS inv
 Xprecharge_gate clki rwl_late precharge_n VDD VSS nor2
 Xprecharge_a precharge_n PCHB VDD VSS inv_4
 Xprecharge_b precharge_n PCHB VDD VSS inv_4
 
-* write drivers, on in a write cycle from WLEN until the dummy row's WWL has fallen
-* The window opens with WLEN, which comes after the registered WE has settled, so a read or idle
-* cycle right after a write never opens the drivers.
+* write drivers, on in a write cycle from the CLK rise until the dummy row's WWL has fallen
+* The latched WE settles while CLK is low, so a read or idle cycle right after a write never opens
+* the drivers.
 Xwwl_late_a DWWL wwl_late_a VDD VSS inv
 Xwwl_late_b wwl_late_a wwl_late_b VDD VSS inv
 Xwwl_late_c wwl_late_b wwl_late_n VDD VSS inv
-Xwrite_window wlen_n wwl_late_n write_window VDD VSS nand2
+Xwindow_clock clki clkn_window VDD VSS inv
+Xwrite_window clkn_window wwl_late_n write_window VDD VSS nand2
 Xwrite_gate WER write_window wden_n VDD VSS nand2
 Xwrite_a wden_n WDEN VDD VSS inv_4
 Xwrite_b wden_n WDEN VDD VSS inv_4

@@ -35,9 +35,16 @@ Xpb3 PBN3 PB3 VDD VSS inv_4
 * REN also needs !WE, so a write cycle with RE high never raises a read wordline.
 Xweb WE WEB VDD VSS inv
 Xwenn WLEN WE WENN VDD VSS nand2
-Xwen WENN WEN VDD VSS inv_4
 Xrenn WLEN RE WEB RENN VDD VSS nand3
-Xren RENN REN VDD VSS inv_4
+
+* enable drivers
+* Each line carries 17 extracted row drivers' NAND3 inputs and its wire estimate, 47 fF in all (the
+* charge a rising line draws at tt, over VDD), so two inv_4 in parallel, 12.7 fF of input measured
+* the same way, drive it at a fanout of 3.7.
+Xwen_a WENN WEN VDD VSS inv_4
+Xwen_b WENN WEN VDD VSS inv_4
+Xren_a RENN REN VDD VSS inv_4
+Xren_b RENN REN VDD VSS inv_4
 
 * predecoded and enable lines up the driver column
 * Estimated as metal2 at minimum width, 0.9 ohm/um (0.125 ohm/sq over 0.14 um) and 0.18 fF/um
