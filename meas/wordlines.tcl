@@ -122,6 +122,35 @@ proc wordlines::check {traces cycles period rows registers predecoded {on 6.5e-9
         incr k
     }
 
+    # no line but the addressed one rises above 10% at any point of its cycle
+    set k 0
+    foreach cycle $cycles {
+        lassign $cycle we re address
+        set expected ""
+        if {$we} {
+            set expected v(wwl$address)
+        } elseif {$re} {
+            set expected v(rwl$address)
+        }
+        set start [expr {$k * $period}]
+        set end [expr {$start + $period}]
+        foreach line $lines {
+            if {$line eq $expected} {
+                continue
+            }
+            set peak 0.0
+            foreach t $times v [dict get $traces $line] {
+                if {$t >= $start && $t < $end && $v > $peak} {
+                    set peak $v
+                }
+            }
+            if {$peak > $low} {
+                lappend messages "cycle $k: $line is not addressed and reached [format %.3f $peak] V"
+            }
+        }
+        incr k
+    }
+
     # overlap and glitches at every time point, each event counted once where it starts
     set wlen [dict get $traces v(wlen)]
     set values [lmap line $lines {dict get $traces $line}]

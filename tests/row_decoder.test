@@ -68,7 +68,12 @@ test decoder-slow-read {the slower of a write and a read line, the read slower} 
 
 test decoder-wrong-row {a read that raises row 0 instead of row 1} -body {
     dict get [check [run $cycles {{v(wwl0) 0 3.3 7.2} {v(rwl0) 1 3.2 7.1}}] $cycles] messages
-} -result {{cycle 1: v(rwl0) is 1.000 V, expected low} {cycle 1: v(rwl1) is 0.000 V, expected high} {cycle 1: v(rwl1) edge missing}}
+} -result {{cycle 1: v(rwl0) is 1.000 V, expected low} {cycle 1: v(rwl1) is 0.000 V, expected high} {cycle 1: v(rwl0) is not addressed and reached 1.000 V} {cycle 1: v(rwl1) edge missing}}
+
+test decoder-unaddressed-glitch {a line that is not addressed pulses just after WLEN falls} -body {
+    set result [check [run $cycles {{v(wwl0) 0 3.3 7.2} {v(wwl1) 0 7.5 7.8} {v(rwl1) 1 3.2 7.1}}] $cycles]
+    list [dict get $result errors] [dict get $result messages]
+} -result {1 {{cycle 0: v(wwl1) is not addressed and reached 1.000 V}}}
 
 test decoder-late-fall {a wordline that stays on 1.5 ns after WLEN falls} -body {
     set result [check [run $cycles {{v(wwl0) 0 3.3 8.5} {v(rwl1) 1 3.2 7.1}}] $cycles]
