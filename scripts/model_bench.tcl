@@ -233,12 +233,12 @@ proc registers_deck {} {
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 
-* control's input registers with their clock buffer and wires, each input on its own kit buffer
-* The register clock rises every 2 ns from 1 ns. The first edge clears every register, and the
-* next two capture 1 and 0 with 1 ns of setup for reference. The fourth and fifth capture 1 and 0
-* with the data of register k arriving (0.02 k - 0.01) ns before the edge, and the last two hold
-* 1 and 0 with the data of register k leaving (0.12 - 0.02 k) ns after it, so a register short of
-* setup has hold to spare.
+* control's input latches with their clock buffer and enables, each input on its own kit buffer
+* The dummy row is held off, so the latches open as soon as CLK falls. CLK rises every 2 ns from
+* 1 ns and stays high for 1 ns. The first edge closes on 0, and the next two capture 1 and 0 with
+* 1 ns of setup for reference. The fourth and fifth capture 1 and 0 with the data of latch k
+* arriving (0.03 k - 0.02) ns before the edge, and the last two hold 1 and 0 with the data of
+* latch k leaving (0.12 - 0.02 k) ns after it, so a latch short of setup has hold to spare.
 }
     set clock "0 0"
     foreach rise {1 3 5 7 9 11 13} {
@@ -247,7 +247,7 @@ Vio vio 0 {vdd}
     append text "Vrclk rclk_in 0 pwl($clock)\nXbrclk rclk_in 0 0 vio vio rclk sky130_fd_sc_hd__buf_4\n"
     set k 0
     foreach input $inputs {
-        set setup [expr {0.02 * $k - 0.01}]
+        set setup [expr {0.03 * $k - 0.02}]
         set hold [expr {0.12 - 0.02 * $k}]
         set edges {}
         foreach {at level} [list 2.0 1 4.0 0 [expr {7 - $setup}] 1 [expr {9 - $setup}] 0 10.0 1 [expr {11 + $hold}] 0 [expr {13 + $hold}] 1] {
@@ -259,9 +259,9 @@ Vio vio 0 {vdd}
         append text "V$input ${input}_in 0 pwl(0 0$edges)\nXb$input ${input}_in 0 0 vio vio $input sky130_fd_sc_hd__buf_2\n"
         incr k
     }
-    append text "Xregisters rclk [join $inputs] [join [lrange $outputs 2 end]] wer rer rclki vdd 0 control_registers\n"
+    append text "Xinputs rclk [join $inputs] 0 0 [join [lrange $outputs 2 end]] wer rer rclki rwlen vdd 0 control_inputs\n"
 
-    set saved {v(rclk)}
+    set saved {v(rclk) v(rwlen)}
     foreach input $inputs output $outputs {
         lappend saved v($input) v($output)
     }
@@ -279,7 +279,7 @@ write registers.raw
 
 ngspice column [frame "model column: read current, bitline capacitance and sense trip" [column_deck] [dict create vdd $vdd]]
 ngspice replica [frame "model replica: replica column, sense enable and output latches" [replica_deck] [dict create vdd $vdd]]
-ngspice registers [frame "model registers: setup and hold of control's input registers" [registers_deck] [dict create vdd $vdd]]
+ngspice registers [frame "model registers: setup and hold of control's input latches" [registers_deck] [dict create vdd $vdd]]
 set dc [measure {rawfile::read_last [file join $folder column_dc.raw]}]
 set ramp [measure {rawfile::read_last [file join $folder column_tran.raw]}]
 set tran [measure {rawfile::read_last [file join $folder replica.raw]}]
@@ -314,45 +314,56 @@ foreach node {q14 q15} {
     }
 }
 
-# input registers
+# input latches
+# A capture passes when the latch output is within 10% of its rail from WLEN at 10% of VDD to the
+# CLK fall, as port_timing asks of the latched WE, RE and D.
 set times [vector $registers time]
 set clock [vector $registers v(rclk)]
-set edges {}
+set enable [vector $registers v(rwlen)]
+set windows {}
 set from 0
 for {set n 0} {$n < 7} {incr n} {
-    set from [measure {model::crossing $times $clock $half rise $from}]
-    lappend edges $from
-    set from [expr {$from + 1e-9}]
+    set edge [measure {model::crossing $times $clock $half rise $from}]
+    set open [measure {model::crossing $times $enable $tenth rise $edge}]
+    set close [measure {model::crossing $times $clock $half fall $edge}]
+    lappend windows [list $edge $open $close]
+    set from [expr {$edge + 1e-9}]
 }
-lassign $edges e0 e1 e2 e3 e4 e5 e6
-set end [lindex $times end]
+lassign $windows w0 w1 w2 w3 w4 w5 w6
+proc settled {times values window level} {
+    global vdd tenth
+    lassign $window edge open close
+    set worst 0.0
+    foreach t $times v $values {
+        if {$t >= $open && $t <= $close} {
+            set worst [expr {max($worst, abs($v - $level * $vdd))}]
+        }
+    }
+    expr {$worst <= $tenth}
+}
 set offsets [dict create]
 set passes [dict create]
 foreach input $inputs output $outputs {
     set in [vector $registers v($input)]
     set q [vector $registers v($output)]
-    if {[measure {model::at $times $q [expr {$e1 - 1e-12}]}] > $tenth} {
-        fail "register $output is not cleared by the first clock edge"
+    if {![settled $times $q $w0 0]} {
+        fail "latch $output does not hold 0 after the first clock edge"
     }
-    set rise_cq [expr {[measure {model::crossing $times $q $half rise $e1}] - $e1}]
-    set fall_cq [expr {[measure {model::crossing $times $q $half fall $e2}] - $e2}]
-    if {$rise_cq > 1e-9 || $fall_cq > 1e-9} {
-        fail "register $output does not capture with 1 ns of setup"
+    if {![settled $times $q $w1 1] || ![settled $times $q $w2 0]} {
+        fail "latch $output does not capture with 1 ns of setup"
     }
-
-    # a capture passes when Q crosses VDD/2 within 110% of its reference clock-to-Q and is within
-    # 10% of its rail just before the next edge
+    set e3 [lindex $w3 0]
+    set e4 [lindex $w4 0]
+    set e5 [lindex $w5 0]
+    set e6 [lindex $w6 0]
     set checks [list \
-        setup_one [expr {$e3 - [measure {model::crossing $times $in $half rise [expr {$e2 + 1e-9}]}]}] $e3 $rise_cq 1 $e4 \
-        setup_zero [expr {$e4 - [measure {model::crossing $times $in $half fall [expr {$e3 + 1e-9}]}]}] $e4 $fall_cq 0 $e5 \
-        hold_one [expr {[measure {model::crossing $times $in $half fall [expr {$e5 - 0.5e-9}]}] - $e5}] $e5 $rise_cq 1 $e6 \
-        hold_zero [expr {[measure {model::crossing $times $in $half rise [expr {$e6 - 0.5e-9}]}] - $e6}] $e6 $fall_cq 0 $end]
-    foreach {test offset edge cq level next} $checks {
-        set crossed [measure {model::at $times $q [expr {$edge + 1.1 * $cq}]}]
-        set held [measure {model::at $times $q [expr {$next - 1e-12}]}]
-        set pass [expr {$level ? $crossed > $half && $held > $vdd - $tenth : $crossed < $half && $held < $tenth}]
+        setup_one [expr {$e3 - [measure {model::crossing $times $in $half rise [expr {[lindex $w2 0] + 1e-9}]}]}] $w3 1 \
+        setup_zero [expr {$e4 - [measure {model::crossing $times $in $half fall [expr {$e3 + 1e-9}]}]}] $w4 0 \
+        hold_one [expr {[measure {model::crossing $times $in $half fall [expr {$e5 - 0.5e-9}]}] - $e5}] $w5 1 \
+        hold_zero [expr {[measure {model::crossing $times $in $half rise [expr {$e6 - 0.5e-9}]}] - $e6}] $w6 0]
+    foreach {test offset window level} $checks {
         dict lappend offsets $test $offset
-        dict lappend passes $test $pass
+        dict lappend passes $test [settled $times $q $window $level]
     }
 }
 foreach test {setup_one setup_zero hold_one hold_zero} {
@@ -444,7 +455,7 @@ dict set figures write_ns [dict get $written flip_ns]
 # table, model and comparison
 set names {vdd_v clk_to_wordline_ns wordline_lag_ns rbl_cap_f read_current_a trip_v sense_ns enable_ns latch_one_ns latch_zero_ns write_ns setup_ns hold_ns}
 set header "Generated by scripts/model_bench.tcl under signoff sim signoff/butwing.toml model --corner $corner (make model-tables) from the extracted bitcell8t, its variants and the drawn row driver and column leaves, schematic control, bench/read_access.sp and bench/write_flip.sp; do not edit.
-Block runs of the replica column, sense, output latch, a read column and control's input registers, then read_access's and write_flip's circuits.
+Block runs of the replica column, sense, output latch, a read column and control's input latches, then read_access's and write_flip's circuits.
 Corner $corner at $vdd V and $env(SIGNOFF_TEMP) C. Times in ns, capacitance in F, current in A, voltage in V."
 set table [file join $folder table.txt]
 spit $table [measure {model::table $header $names $figures}]
