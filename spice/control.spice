@@ -1,9 +1,11 @@
-* Input registers and the timing of the wordlines, precharge, write drivers and sense enable
+* Input latches and the timing of the wordlines, precharge, write drivers and sense enable
 
 * input latches with their clock buffer, enables and wires, on their own for the port timing bench
 .subckt control_inputs CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DWWL DRWL AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER CLKI WLEN VDD VSS
 
 * clock buffer
+* WLEN is the second gate after CLK. Nothing waits out the decode, because the latches have
+* settled the address and the enables while CLK was low.
 Xclock_in CLK clkn VDD VSS inv_4
 Xclock_out clkn CLKI VDD VSS inv_4
 Xwlen clkn WLEN VDD VSS inv_4
