@@ -89,7 +89,7 @@ Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
 .csparam vsup={vdd}
 
 .control
-save v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.xarray.dwwl_16_16) v(xdut.xarray.drwl_16_16) v(xdut.xcontrol.xinputs.open) v(xdut.xcontrol.xinputs.open_data) v(xdut.xdecoder.wen_3) v(xdut.xdecoder.ren_3) v(xdut.xdecoder.wen_4) v(xdut.xdecoder.ren_4) v(xdut.dr15) v(xdut.xdecoder.pa0_3) v(xdut.xdecoder.pa1_3) v(xdut.xdecoder.pa2_3) v(xdut.xdecoder.pa3_3) v(xdut.xdecoder.pb0_3) v(xdut.xdecoder.pb1_3) v(xdut.xdecoder.pb2_3) v(xdut.xdecoder.pb3_3) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7)
+save v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.xarray.dwwl_16_16) v(xdut.xarray.drwl_16_16) v(xdut.xcontrol.xinputs.open) v(xdut.xcontrol.xinputs.open_data) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.dr15) v(xdut.xdecoder.pa0) v(xdut.xdecoder.pa1) v(xdut.xdecoder.pa2) v(xdut.xdecoder.pa3) v(xdut.xdecoder.pb0) v(xdut.xdecoder.pb1) v(xdut.xdecoder.pb2) v(xdut.xdecoder.pb3) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7)
 save v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12) v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(xdut.xarray.q_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.q_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.q_15_14) v(xdut.xarray.q_15_15) v(xdut.xarray.qb_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.qb_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.qb_15_15) v(xdut.xarray.q_0_15) v(xdut.xarray.q_1_15) v(xdut.xarray.q_2_15) v(xdut.xarray.q_3_15) v(xdut.xarray.q_4_15) v(xdut.xarray.q_5_15) v(xdut.xarray.q_6_15) v(xdut.xarray.q_7_15)
 save v(xdut.xarray.q_8_15) v(xdut.xarray.q_9_15) v(xdut.xarray.q_10_15) v(xdut.xarray.q_11_15) v(xdut.xarray.q_12_15) v(xdut.xarray.q_13_15) v(xdut.xarray.q_14_15) v(xdut.xarray.qb_0_15) v(xdut.xarray.qb_1_15) v(xdut.xarray.qb_2_15) v(xdut.xarray.qb_3_15) v(xdut.xarray.qb_4_15) v(xdut.xarray.qb_5_15) v(xdut.xarray.qb_6_15) v(xdut.xarray.qb_7_15) v(xdut.xarray.qb_8_15) v(xdut.xarray.qb_9_15) v(xdut.xarray.qb_10_15) v(xdut.xarray.qb_11_15) v(xdut.xarray.qb_12_15) v(xdut.xarray.qb_13_15) v(xdut.xarray.qb_14_15)
@@ -386,29 +386,21 @@ if gap lt latch_open_gap
   let latch_open_gap = gap
 end
 
-* the predecoded lines at row 15's driver settle (within 10% of the rail they end on) before WEN or REN
-* reaches 10% of VDD at the far end of the driver column, row 15's driver or the dummy row's, whichever
-* is first. A line's settling time is the last point of the low phase where it lies outside that band,
+* the predecoded lines settle (within 10% of the rail they end on) before WEN or REN reaches 10% of
+* VDD. Both run as tracks past every row driver, whose extraction carries their wire, so each is one node. A line's settling time is the last point of the low phase where it lies outside that band,
 * so a line that does not move gives the whole low phase.
-meas tran wen_first_a when v(xdut.xdecoder.wen_3)=$&low rise=1 td=4n
-meas tran wen_first_b when v(xdut.xdecoder.wen_4)=$&low rise=1 td=4n
-meas tran ren_b_a when v(xdut.xdecoder.ren_3)=$&low rise=1 td=14n
-meas tran ren_b_b when v(xdut.xdecoder.ren_4)=$&low rise=1 td=14n
-meas tran wen_second_a when v(xdut.xdecoder.wen_3)=$&low rise=1 td=24n
-meas tran wen_second_b when v(xdut.xdecoder.wen_4)=$&low rise=1 td=24n
-meas tran ren_a_a when v(xdut.xdecoder.ren_3)=$&low rise=1 td=34n
-meas tran ren_a_b when v(xdut.xdecoder.ren_4)=$&low rise=1 td=34n
+meas tran wen_first when v(xdut.xdecoder.wen)=$&low rise=1 td=4n
+meas tran ren_b when v(xdut.xdecoder.ren)=$&low rise=1 td=14n
+meas tran wen_second when v(xdut.xdecoder.wen)=$&low rise=1 td=24n
+meas tran ren_a when v(xdut.xdecoder.ren)=$&low rise=1 td=34n
 let predecode_gap = 10
-let enable = wen_first_a
-if wen_first_b lt enable
-  let enable = wen_first_b
-end
+let enable = wen_first
 let window = (time ge 2.5e-9) and (time le enable)
 let k = 0
 while time[k] lt enable
   let k = k + 1
 end
-foreach line xdut.xdecoder.pa0_3 xdut.xdecoder.pa1_3 xdut.xdecoder.pa2_3 xdut.xdecoder.pa3_3 xdut.xdecoder.pb0_3 xdut.xdecoder.pb1_3 xdut.xdecoder.pb2_3 xdut.xdecoder.pb3_3
+foreach line xdut.xdecoder.pa0 xdut.xdecoder.pa1 xdut.xdecoder.pa2 xdut.xdecoder.pa3 xdut.xdecoder.pb0 xdut.xdecoder.pb1 xdut.xdecoder.pb2 xdut.xdecoder.pb3
   let final = v($line)[k]
   let outside = (v($line) lt high) * window * time
   if final lt half
@@ -423,16 +415,13 @@ foreach line xdut.xdecoder.pa0_3 xdut.xdecoder.pa1_3 xdut.xdecoder.pa2_3 xdut.xd
     let predecode_gap = gap
   end
 end
-let enable = ren_b_a
-if ren_b_b lt enable
-  let enable = ren_b_b
-end
+let enable = ren_b
 let window = (time ge 10e-9) and (time le enable)
 let k = 0
 while time[k] lt enable
   let k = k + 1
 end
-foreach line xdut.xdecoder.pa0_3 xdut.xdecoder.pa1_3 xdut.xdecoder.pa2_3 xdut.xdecoder.pa3_3 xdut.xdecoder.pb0_3 xdut.xdecoder.pb1_3 xdut.xdecoder.pb2_3 xdut.xdecoder.pb3_3
+foreach line xdut.xdecoder.pa0 xdut.xdecoder.pa1 xdut.xdecoder.pa2 xdut.xdecoder.pa3 xdut.xdecoder.pb0 xdut.xdecoder.pb1 xdut.xdecoder.pb2 xdut.xdecoder.pb3
   let final = v($line)[k]
   let outside = (v($line) lt high) * window * time
   if final lt half
@@ -447,16 +436,13 @@ foreach line xdut.xdecoder.pa0_3 xdut.xdecoder.pa1_3 xdut.xdecoder.pa2_3 xdut.xd
     let predecode_gap = gap
   end
 end
-let enable = wen_second_a
-if wen_second_b lt enable
-  let enable = wen_second_b
-end
+let enable = wen_second
 let window = (time ge 20e-9) and (time le enable)
 let k = 0
 while time[k] lt enable
   let k = k + 1
 end
-foreach line xdut.xdecoder.pa0_3 xdut.xdecoder.pa1_3 xdut.xdecoder.pa2_3 xdut.xdecoder.pa3_3 xdut.xdecoder.pb0_3 xdut.xdecoder.pb1_3 xdut.xdecoder.pb2_3 xdut.xdecoder.pb3_3
+foreach line xdut.xdecoder.pa0 xdut.xdecoder.pa1 xdut.xdecoder.pa2 xdut.xdecoder.pa3 xdut.xdecoder.pb0 xdut.xdecoder.pb1 xdut.xdecoder.pb2 xdut.xdecoder.pb3
   let final = v($line)[k]
   let outside = (v($line) lt high) * window * time
   if final lt half
@@ -471,16 +457,13 @@ foreach line xdut.xdecoder.pa0_3 xdut.xdecoder.pa1_3 xdut.xdecoder.pa2_3 xdut.xd
     let predecode_gap = gap
   end
 end
-let enable = ren_a_a
-if ren_a_b lt enable
-  let enable = ren_a_b
-end
+let enable = ren_a
 let window = (time ge 30e-9) and (time le enable)
 let k = 0
 while time[k] lt enable
   let k = k + 1
 end
-foreach line xdut.xdecoder.pa0_3 xdut.xdecoder.pa1_3 xdut.xdecoder.pa2_3 xdut.xdecoder.pa3_3 xdut.xdecoder.pb0_3 xdut.xdecoder.pb1_3 xdut.xdecoder.pb2_3 xdut.xdecoder.pb3_3
+foreach line xdut.xdecoder.pa0 xdut.xdecoder.pa1 xdut.xdecoder.pa2 xdut.xdecoder.pa3 xdut.xdecoder.pb0 xdut.xdecoder.pb1 xdut.xdecoder.pb2 xdut.xdecoder.pb3
   let final = v($line)[k]
   let outside = (v($line) lt high) * window * time
   if final lt half
@@ -775,7 +758,7 @@ let wbl_droop = (vsup - wbl_low)*1e3
 
 * waveforms behind the figures, for review
 set filetype=ascii
-write control.raw v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.xarray.dwwl_16_16) v(xdut.xarray.drwl_16_16) v(xdut.xcontrol.xinputs.open) v(xdut.xcontrol.xinputs.open_data) v(xdut.xdecoder.wen_3) v(xdut.xdecoder.ren_3) v(xdut.xdecoder.wen_4) v(xdut.xdecoder.ren_4) v(xdut.dr15) v(xdut.xdecoder.pa0_3) v(xdut.xdecoder.pa1_3) v(xdut.xdecoder.pa2_3) v(xdut.xdecoder.pa3_3) v(xdut.xdecoder.pb0_3) v(xdut.xdecoder.pb1_3) v(xdut.xdecoder.pb2_3) v(xdut.xdecoder.pb3_3) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7) v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12) v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15)
+write control.raw v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.xarray.dwwl_16_16) v(xdut.xarray.drwl_16_16) v(xdut.xcontrol.xinputs.open) v(xdut.xcontrol.xinputs.open_data) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.dr15) v(xdut.xdecoder.pa0) v(xdut.xdecoder.pa1) v(xdut.xdecoder.pa2) v(xdut.xdecoder.pa3) v(xdut.xdecoder.pb0) v(xdut.xdecoder.pb1) v(xdut.xdecoder.pb2) v(xdut.xdecoder.pb3) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7) v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12) v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15)
 
 print clk_to_rwl clk_to_wwl clk_to_wordline precharge_gap wden_open_gap wer_to_wlen ar_to_wlen wden_release_gap latch_open_gap predecode_gap se_margin wbl_droop wbl_low errors
 echo "clk_to_rwl_ns = $&clk_to_rwl"

@@ -79,7 +79,7 @@ put "Xwe_write we_q vdd we_write vdd 0 nand2"
 for {set k 0} {$k < 16} {incr k} {
     put "Rdr$k dr$k dcol$k 13.5"
     put "Cdr$k dcol$k 0 2.7f"
-    put "Xwrite$k dcol$k 0 wbl$k wblb$k vdd 0 write_driver"
+    put "Xwrite$k dcol$k 0 wbl$k wblb$k vdd vdd 0 write_driver"
 }
 put ""
 put "* decoder"

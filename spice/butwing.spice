@@ -97,5 +97,6 @@ Xcolumn13 dcol13 WDEN PCHB SE WBL13 WBLB13 RBL13 qsense13 VDD VSS column_io
 Xcolumn14 dcol14 WDEN PCHB SE WBL14 WBLB14 RBL14 qsense14 VDD VSS column_io
 Xcolumn15 dcol15 WDEN PCHB SE WBL15 WBLB15 RBL15 qsense15 VDD VSS column_io
 Xstrap2 SE WDEN PCHB VDD VSS strap_slice
-Xstrap3 SE WDEN PCHB VDD VSS strap_slice
+* SE ends inside the replica slice, so the last strap slice's piece of it is tied to VDD.
+Xstrap3 VDD WDEN PCHB VDD VSS strap_slice
 .ends butwing
