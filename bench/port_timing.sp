@@ -153,7 +153,7 @@ Cdr15 dcol15 0 2.7f
 Xwrite15 dcol15 0 wbl15 wblb15 vdd vdd 0 write_driver
 
 .control
-save v(clk) v(a0) v(d0) v(we) v(re) v(wlen) v(wer) v(rer) v(xdec.wen_3) v(xdec.wen_4) v(xdec.ren_3) v(xdec.ren_4) v(xdec.pa0_3) v(xdec.pa1_3) v(xdec.pa2_3) v(xdec.pa3_3) v(xdec.pb0_3) v(xdec.pb1_3) v(xdec.pb2_3) v(xdec.pb3_3) v(dcol0) v(dcol1) v(dcol2) v(dcol3) v(dcol4) v(dcol5) v(dcol6) v(dcol7) v(dcol8) v(dcol9) v(dcol10) v(dcol11) v(dcol12) v(dcol13) v(dcol14) v(dcol15)
+save v(clk) v(a0) v(d0) v(we) v(re) v(wlen) v(wer) v(rer) v(xdec.wen) v(xdec.ren) v(xdec.pa0) v(xdec.pa1) v(xdec.pa2) v(xdec.pa3) v(xdec.pb0) v(xdec.pb1) v(xdec.pb2) v(xdec.pb3) v(dcol0) v(dcol1) v(dcol2) v(dcol3) v(dcol4) v(dcol5) v(dcol6) v(dcol7) v(dcol8) v(dcol9) v(dcol10) v(dcol11) v(dcol12) v(dcol13) v(dcol14) v(dcol15)
 let half = vsup/2
 let high = 0.9*vsup
 let low = 0.1*vsup
@@ -245,16 +245,8 @@ foreach mode 0 1
       end
     end
     if reference = 1
-      meas tran enable2 when v(xdec.wen_3)=$&low rise=1 from=$&clock2
-      meas tran enable2_dummy when v(xdec.wen_4)=$&low rise=1 from=$&clock2
-      meas tran enable3 when v(xdec.ren_3)=$&low rise=1 from=$&clock3
-      meas tran enable3_dummy when v(xdec.ren_4)=$&low rise=1 from=$&clock3
-      if enable2_dummy lt enable2
-        let enable2 = enable2_dummy
-      end
-      if enable3_dummy lt enable3
-        let enable3 = enable3_dummy
-      end
+      meas tran enable2 when v(xdec.wen)=$&low rise=1 from=$&clock2
+      meas tran enable3 when v(xdec.ren)=$&low rise=1 from=$&clock3
       let offset2 = enable2 - wlen2
       let offset3 = enable3 - wlen3
       if offset2 le 0 or offset3 le 0
@@ -278,67 +270,67 @@ foreach mode 0 1
     let ok_we3 = 1
     let ok_re2 = 1
     let ok_re3 = 1
-    let worst = vecmax(v(xdec.pa0_3) * window2)
+    let worst = vecmax(v(xdec.pa0) * window2)
     if worst gt low
       let ok_a2 = 0
     end
-    let worst = vecmin(v(xdec.pa0_3) + vsup*(1 - window3))
+    let worst = vecmin(v(xdec.pa0) + vsup*(1 - window3))
     if worst lt high
       let ok_a3 = 0
     end
-    let worst = vecmax(v(xdec.pa1_3) * window2)
+    let worst = vecmax(v(xdec.pa1) * window2)
     if worst gt low
       let ok_a2 = 0
     end
-    let worst = vecmax(v(xdec.pa1_3) * window3)
+    let worst = vecmax(v(xdec.pa1) * window3)
     if worst gt low
       let ok_a3 = 0
     end
-    let worst = vecmax(v(xdec.pa2_3) * window2)
+    let worst = vecmax(v(xdec.pa2) * window2)
     if worst gt low
       let ok_a2 = 0
     end
-    let worst = vecmax(v(xdec.pa2_3) * window3)
+    let worst = vecmax(v(xdec.pa2) * window3)
     if worst gt low
       let ok_a3 = 0
     end
-    let worst = vecmin(v(xdec.pa3_3) + vsup*(1 - window2))
+    let worst = vecmin(v(xdec.pa3) + vsup*(1 - window2))
     if worst lt high
       let ok_a2 = 0
     end
-    let worst = vecmax(v(xdec.pa3_3) * window3)
+    let worst = vecmax(v(xdec.pa3) * window3)
     if worst gt low
       let ok_a3 = 0
     end
-    let worst = vecmax(v(xdec.pb0_3) * window2)
+    let worst = vecmax(v(xdec.pb0) * window2)
     if worst gt low
       let ok_a2 = 0
     end
-    let worst = vecmin(v(xdec.pb0_3) + vsup*(1 - window3))
+    let worst = vecmin(v(xdec.pb0) + vsup*(1 - window3))
     if worst lt high
       let ok_a3 = 0
     end
-    let worst = vecmax(v(xdec.pb1_3) * window2)
+    let worst = vecmax(v(xdec.pb1) * window2)
     if worst gt low
       let ok_a2 = 0
     end
-    let worst = vecmax(v(xdec.pb1_3) * window3)
+    let worst = vecmax(v(xdec.pb1) * window3)
     if worst gt low
       let ok_a3 = 0
     end
-    let worst = vecmax(v(xdec.pb2_3) * window2)
+    let worst = vecmax(v(xdec.pb2) * window2)
     if worst gt low
       let ok_a2 = 0
     end
-    let worst = vecmax(v(xdec.pb2_3) * window3)
+    let worst = vecmax(v(xdec.pb2) * window3)
     if worst gt low
       let ok_a3 = 0
     end
-    let worst = vecmin(v(xdec.pb3_3) + vsup*(1 - window2))
+    let worst = vecmin(v(xdec.pb3) + vsup*(1 - window2))
     if worst lt high
       let ok_a2 = 0
     end
-    let worst = vecmax(v(xdec.pb3_3) * window3)
+    let worst = vecmax(v(xdec.pb3) * window3)
     if worst gt low
       let ok_a3 = 0
     end
