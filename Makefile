@@ -20,13 +20,13 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-CELLS := bitcell8t bitcell8t_dummy bitcell8t_replica
+CELLS := bitcell8t bitcell8t_dummy bitcell8t_replica bitcell8t_replica_cell
 
 LEAVES := wl_driver rbl_precharge write_driver read_sense strap_slice replica_slice
 
 layout: $(patsubst %,build/layout/%.gds,$(CELLS) $(LEAVES)) build/layout/array16x16.gds
 
-build/layout/bitcell8t_dummy.gds build/layout/bitcell8t_replica.gds: layout/bitcell8t.tcl
+build/layout/bitcell8t_dummy.gds build/layout/bitcell8t_replica.gds build/layout/bitcell8t_replica_cell.gds: layout/bitcell8t.tcl
 build/layout/array16x16.gds: $(patsubst %,build/layout/%.gds,$(CELLS))
 build/layout/replica_slice.gds: build/layout/read_sense.gds build/layout/rbl_precharge.gds
 

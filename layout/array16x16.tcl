@@ -76,7 +76,7 @@ for {set row 0} {$row < $rows} {incr row} {
 for {set column 0} {$column < $columns} {incr column} {
     place bitcell8t_dummy Xdummy_${rows}_$column $rows $column
 }
-place bitcell8t Xreplica_${rows}_$columns $rows $columns
+place bitcell8t_replica_cell Xreplica_${rows}_$columns $rows $columns
 
 # edge rails, VSS below row 0 and VDD above the dummy row
 rect metal1 0 0 $right $bottomRail

@@ -1,7 +1,9 @@
-# bitcell8t drawn under ordinary logic rules; run by `make layout`, also for its two variants
+# bitcell8t drawn under ordinary logic rules; run by `make layout`, also for its three variants
 
 # The dummy-row cell (variant dummy) leaves out its bitline vias and ties each pass gate to its own
 # node. The replica-column cell (variant replica) cuts its wordlines short and ties them to VSS.
+# The replica cell (variant replica_cell) ties its read stack's data gate to VDD instead of Q, so
+# that DRBL falls in every read whatever the cell powered up holding.
 if {![info exists variant]} {
     set variant ""
 }
@@ -115,7 +117,13 @@ rect li 1.465 1.185 1.675 1.515
 rect li 3.485 1.185 3.695 1.515
 
 # Q to the MRD gate and the QB side gates, QB to the Q side gates
-rect li 0.31 2.23 2.085 2.40
+if {$variant eq "replica_cell"} {
+    rect li 0.31 2.23 0.64 2.40
+    rect li 0.365 2.23 0.585 3.0
+    cut mcon 0.475 2.905
+} else {
+    rect li 0.31 2.23 2.085 2.40
+}
 rect li 1.915 1.265 2.905 1.435
 rect li 2.735 1.185 2.905 1.515
 rect li 2.255 1.685 3.245 1.855

@@ -49,8 +49,8 @@ for {set row 0} {$row < $rows} {incr row} {
     puts $channel "Xreplica_${row}_$columns [join $nodes { }] bitcell8t_replica"
 }
 
-puts $channel "\n* replica cell where the dummy row meets the replica column; every write cycle writes it to 1"
-puts $channel "Xreplica_${rows}_$columns DWWL DRWL VDD VSS DRBL q_${rows}_$columns qb_${rows}_$columns VDD VSS bitcell8t"
+puts $channel "\n* replica cell where the dummy row meets the replica column, its read stack tied on"
+puts $channel "Xreplica_${rows}_$columns DWWL DRWL VDD VSS DRBL q_${rows}_$columns qb_${rows}_$columns VDD VSS bitcell8t_replica_cell"
 puts $channel ".ends array16x16"
 close $channel
 

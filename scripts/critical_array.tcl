@@ -148,7 +148,7 @@ put "* replica column past column 15, and the replica cell at the far end of the
 for {set row 0} {$row < 16} {incr row} {
     put "Xreplica_${row}_16 VDD VSS drbl_$row q_${row}_16 qb_${row}_16 VDD VSS bitcell8t_replica"
 }
-put "Xreplica_16_16 dwwl_16_16 drwl_16_16 VDD VSS drbl_16 q_16_16 qb_16_16 VDD VSS bitcell8t"
+put "Xreplica_16_16 dwwl_16_16 drwl_16_16 VDD VSS drbl_16 q_16_16 qb_16_16 VDD VSS bitcell8t_replica_cell"
 put ".ends array16x16"
 
 set channel [open [file join $root bench critical_array.spice] w]

@@ -33,12 +33,12 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
 | Block | Kind | File |
 |---|---|---|
 | bitcell8t, bitcell6t | leaf (xschem) | xschem/bitcell8t.sch, xschem/bitcell6t.sch |
-| bitcell8t_dummy, bitcell8t_replica | leaf (xschem), the dummy-row and replica-column variants of bitcell8t | xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch |
+| bitcell8t_dummy, bitcell8t_replica, bitcell8t_replica_cell | leaf (xschem), the dummy-row, replica-column and replica-cell variants of bitcell8t | xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch, xschem/bitcell8t_replica_cell.sch |
 | wl_driver, rbl_precharge, read_sense, sense_enable, write_driver | leaf (xschem) | xschem/ |
 | dff, inv, inv_4, nand2, nand3, nor2, hold_delay | leaf (xschem), used by control and row_decoder | xschem/ |
 | row_decoder, control, replica (the replica's precharge, sense and sense enable), column_io, butwing | SPICE | spice/ |
 | array16x16, the core, and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
-| bitcell8t, its two variants and the array16x16 core | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl (with layout/bitcell8t_dummy.tcl, layout/bitcell8t_replica.tcl), layout/array16x16.tcl |
+| bitcell8t, its three variants and the array16x16 core | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl (with layout/bitcell8t_dummy.tcl, layout/bitcell8t_replica.tcl, layout/bitcell8t_replica_cell.tcl), layout/array16x16.tcl |
 | wl_driver, rbl_precharge, write_driver and read_sense | Magic Tcl, built into build/layout/ | layout/wl_driver.tcl, layout/rbl_precharge.tcl, layout/write_driver.tcl, layout/read_sense.tcl |
 
 The replica that times SE, the precharge return and the write release is drawn in the core. Its dummy row lies past row 15 on the real bitlines without touching them, and it is driven by the decoder's own row driver at the far end of WEN and REN, so its wordlines rise and fall with the real ones. Its replica column lies past column 15, 16 cells storing 1 on a read bitline of their own (DRBL) with their gates off, and the replica cell where the two meet discharges DRBL in every read. DRBL then reaches the same rbl_precharge and read_sense leaves that a real column has, and control opens SE once that sense has seen DRBL fall. Note that the replica column holds 16 cells and the replica cell, one drain more than a real column's 16, and the dummy row 16 cells and the replica cell, one gate more than a real row's 16, so the replica errs on the late side.
@@ -185,7 +185,7 @@ The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom
 
 A metal 2 VSS shield runs down the cell at x = 0.26 um, with a via onto the VSS rail. RBL therefore lies between the shield and its own column's WBL, and the WBLB of the column on the left faces the shield, so every coupling of RBL is inside the cell's own extraction. RBL and WBL narrow to 0.14 um away from their vias, 0.5 um apart, because a read of 1 swings RBL rail to rail beside a WBL that must stay within 160 mV of VDD. With 0.26 um lines 0.26 um apart, a read of 1 in the far column pulled WBL15 down 136 mV at tt in the control bench. Narrowed, the coupling is 0.26 fF a cell and the droop 110 mV at tt and 120 mV at ff. A WBLB is 0.26 um from the next column's shield. The periphery lands its 0.26 um lines on the narrow ones at the via's x.
 
-The same script draws two variants with the same devices, each a leaf with its own schematic (xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch). The dummy-row cell leaves out its three bitline vias, so WBL, WBLB and RBL pass over it as plain wires, and each write pass gate's bitline landing is joined in metal 1 to its own storage node. Its read stack's drain is left on a floating pad. The replica-column cell keeps all its contacts, but its wordline bands stop 0.14 um inside its left edge and 0.1 um inside its right edge, and a metal 1 strip over the read stack's source ties both bands to the VSS rail, so its three gates are off.
+The same script draws three variants with the same devices, each a leaf with its own schematic (xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch, xschem/bitcell8t_replica_cell.sch). The dummy-row cell leaves out its three bitline vias, so WBL, WBLB and RBL pass over it as plain wires, and each write pass gate's bitline landing is joined in metal 1 to its own storage node. Its read stack's drain is left on a floating pad. The replica-column cell keeps all its contacts, but its wordline bands stop 0.14 um inside its left edge and 0.1 um inside its right edge, and a metal 1 strip over the read stack's source ties both bands to the VSS rail, so its three gates are off. The replica cell drops the local interconnect from Q to its read stack's data gate and takes that gate up to the VDD rail instead, so its stack is on whatever the cell holds and the first read after power-up raises SE like any other.
 
 ![array16x16](doc/array16x16.png)
 
@@ -196,7 +196,7 @@ The core (layout/array16x16.tcl) holds the 16 by 16 array of bitcell8t, the dumm
 | array, rows 0 to 15, columns 0 to 15 | bitcell8t | WWLr, RWLr, WBLc, WBLBc, RBLc |
 | dummy row, row 16 | bitcell8t_dummy | DWWL, DRWL; the real bitlines pass over it |
 | replica column, column 16, rows 0 to 15 | bitcell8t_replica | RBL is DRBL, WBL tied to VDD, WBLB tied to VSS |
-| replica cell, row 16, column 16 | bitcell8t | DWWL, DRWL, DRBL |
+| replica cell, row 16, column 16 | bitcell8t_replica_cell | DWWL, DRWL, DRBL |
 
 The replica column lies past the far end of every real wordline. Its WBL has a via onto the VDD rail on the core's top edge and its WBLB a via onto the VSS rail on the bottom edge. The storage nodes of the dummy row and of the replica column are labelled in the core (q_16_c, q_r_16 and their qb), because their cells have the same connections as the rest of their row or column and LVS could not name them otherwise.
 
