@@ -66,9 +66,13 @@ Xtrip tripin vdd tripq 0 so_trip vdd 0 read_sense
 .ic v(xdut.xarray.q_13_15)={vdd} v(xdut.xarray.qb_13_15)=0
 .ic v(xdut.xarray.q_14_15)={vdd} v(xdut.xarray.qb_14_15)=0
 
+* The replica cell holds 0, as it may after power-up with no write yet. Its read stack is tied on,
+* so DRBL still falls and SE still rises. This line comes after the core's state file and wins.
+.ic v(xdut.xarray.q_16_16)=0 v(xdut.xarray.qb_16_16)={vdd}
+
 .control
-save v(tripin) v(so_trip) v(clk) v(q15) v(xdut.xarray.rwl_15_15) v(xdut.se3) v(xdut.rbl15) v(xdut.xcolumn15.so) v(xdut.pchb3) v(xdut.xarray.rbl_15_15) v(xdut.xcolumn15.xsense.lb) v(xdut.xarray.qb_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.q_15_15) v(xdut.xcolumn15.xsense.lf) v(q15) v(xdut.xarray.q_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.q_15_12)
-save v(xdut.xarray.qb_15_13) v(xdut.xarray.q_15_14) v(xdut.xarray.qb_15_15) v(xdut.xarray.q_0_15) v(xdut.xarray.q_1_15) v(xdut.xarray.q_2_15) v(xdut.xarray.q_3_15) v(xdut.xarray.q_4_15) v(xdut.xarray.q_5_15) v(xdut.xarray.q_6_15) v(xdut.xarray.q_7_15) v(xdut.xarray.q_8_15) v(xdut.xarray.q_9_15) v(xdut.xarray.q_10_15) v(xdut.xarray.q_11_15) v(xdut.xarray.q_12_15) v(xdut.xarray.q_13_15) v(xdut.xarray.q_14_15) v(xdut.xarray.qb_0_15) v(xdut.xarray.qb_1_15) v(xdut.xarray.qb_2_15) v(xdut.xarray.qb_3_15) v(xdut.xarray.qb_4_15) v(xdut.xarray.qb_5_15) v(xdut.xarray.qb_6_15) v(xdut.xarray.qb_7_15) v(xdut.xarray.qb_8_15) v(xdut.xarray.qb_9_15) v(xdut.xarray.qb_10_15) v(xdut.xarray.qb_11_15) v(xdut.xarray.qb_12_15) v(xdut.xarray.qb_13_15) v(xdut.xarray.qb_14_15)
+save v(tripin) v(so_trip) v(clk) v(q15) v(xdut.xarray.rwl_15_15) v(xdut.se) v(xdut.rbl15) v(xdut.xcolumn15.so) v(xdut.pchb) v(xdut.xarray.rbl_15_15) v(xdut.xcolumn15.xsense.lb) v(xdut.xarray.qb_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.q_15_15) v(xdut.xcolumn15.xsense.lf) v(q15) v(xdut.xarray.q_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.q_15_12)
+save v(xdut.xarray.qb_15_13) v(xdut.xarray.q_15_14) v(xdut.xarray.qb_15_15) v(xdut.xarray.q_0_15) v(xdut.xarray.q_1_15) v(xdut.xarray.q_2_15) v(xdut.xarray.q_3_15) v(xdut.xarray.q_4_15) v(xdut.xarray.q_5_15) v(xdut.xarray.q_6_15) v(xdut.xarray.q_7_15) v(xdut.xarray.q_8_15) v(xdut.xarray.q_9_15) v(xdut.xarray.q_10_15) v(xdut.xarray.q_11_15) v(xdut.xarray.q_12_15) v(xdut.xarray.q_13_15) v(xdut.xarray.q_14_15) v(xdut.xarray.qb_0_15) v(xdut.xarray.qb_1_15) v(xdut.xarray.qb_2_15) v(xdut.xarray.qb_3_15) v(xdut.xarray.qb_4_15) v(xdut.xarray.qb_5_15) v(xdut.xarray.qb_6_15) v(xdut.xarray.qb_7_15) v(xdut.xarray.qb_8_15) v(xdut.xarray.qb_9_15) v(xdut.xarray.qb_10_15) v(xdut.xarray.qb_11_15) v(xdut.xarray.qb_12_15) v(xdut.xarray.qb_13_15) v(xdut.xarray.qb_14_15) v(xdut.xarray.q_16_16) v(xdut.xarray.qb_16_16)
 let half = vsup/2
 let high = 0.9*vsup
 let low = 0.1*vsup
@@ -91,13 +95,13 @@ foreach bit 0 1
   while time[k] lt tstate
     let k = k + 1
   end
-  foreach node xdut.xarray.q_0_15 xdut.xarray.q_1_15 xdut.xarray.q_2_15 xdut.xarray.q_3_15 xdut.xarray.q_4_15 xdut.xarray.q_5_15 xdut.xarray.q_6_15 xdut.xarray.q_7_15 xdut.xarray.q_8_15 xdut.xarray.q_9_15 xdut.xarray.q_10_15 xdut.xarray.q_11_15 xdut.xarray.q_12_15 xdut.xarray.q_13_15 xdut.xarray.q_14_15
+  foreach node xdut.xarray.qb_16_16 xdut.xarray.q_0_15 xdut.xarray.q_1_15 xdut.xarray.q_2_15 xdut.xarray.q_3_15 xdut.xarray.q_4_15 xdut.xarray.q_5_15 xdut.xarray.q_6_15 xdut.xarray.q_7_15 xdut.xarray.q_8_15 xdut.xarray.q_9_15 xdut.xarray.q_10_15 xdut.xarray.q_11_15 xdut.xarray.q_12_15 xdut.xarray.q_13_15 xdut.xarray.q_14_15
     let level = v($node)[k]
     if level lt high
       echo "Error: $node is at $&level V before the read, not at VDD"
     end
   end
-  foreach node xdut.xarray.qb_0_15 xdut.xarray.qb_1_15 xdut.xarray.qb_2_15 xdut.xarray.qb_3_15 xdut.xarray.qb_4_15 xdut.xarray.qb_5_15 xdut.xarray.qb_6_15 xdut.xarray.qb_7_15 xdut.xarray.qb_8_15 xdut.xarray.qb_9_15 xdut.xarray.qb_10_15 xdut.xarray.qb_11_15 xdut.xarray.qb_12_15 xdut.xarray.qb_13_15 xdut.xarray.qb_14_15
+  foreach node xdut.xarray.q_16_16 xdut.xarray.qb_0_15 xdut.xarray.qb_1_15 xdut.xarray.qb_2_15 xdut.xarray.qb_3_15 xdut.xarray.qb_4_15 xdut.xarray.qb_5_15 xdut.xarray.qb_6_15 xdut.xarray.qb_7_15 xdut.xarray.qb_8_15 xdut.xarray.qb_9_15 xdut.xarray.qb_10_15 xdut.xarray.qb_11_15 xdut.xarray.qb_12_15 xdut.xarray.qb_13_15 xdut.xarray.qb_14_15
     let level = v($node)[k]
     if level gt low
       echo "Error: $node is at $&level V before the read, not at 0"
@@ -119,13 +123,16 @@ foreach bit 0 1
   * read timing, at the far-end cell and the Q pin
   meas tran tclock when v(clk)=$&half rise=1
   meas tran trwl when v(xdut.xarray.rwl_15_15)=$&half rise=1
-  meas tran tse when v(xdut.se3)=$&half rise=1
+  meas tran tse when v(xdut.se)=$&half rise=1
+  meas tran tselow when v(xdut.se)=$&low rise=1
+  meas tran tsehigh when v(xdut.se)=$&high rise=1
   meas tran tq when v(q15)=$&half cross=1
   meas tran qend find v(q15) at=$&tlow
   let access = (tq - trwl)*1e9
   let setoq = (tq - tse)*1e9
   let rwltose = (tse - trwl)*1e9
   let clocktoq = (tq - tclock)*1e9
+  let seedge = (tsehigh - tselow)*1e9
 
   * Q must move once, to the stored bit
   meas tran tqlast when v(q15)=$&half cross=last
@@ -147,7 +154,7 @@ foreach bit 0 1
     * sense trip, bitline fall, SE margin and precharge restore
     meas tran trbl when v(xdut.rbl15)=$trip_v fall=1
     meas tran tsettle when v(xdut.xcolumn15.so)=$&high rise=1
-    meas tran tpchb when v(xdut.pchb3)=$&half fall=1
+    meas tran tpchb when v(xdut.pchb)=$&half fall=1
     meas tran trestore when v(xdut.xarray.rbl_15_15)=$&high rise=1
     let rblfall = (trbl - trwl)*1e9
     let margin = (tse - tsettle)*1e9
@@ -159,13 +166,14 @@ foreach bit 0 1
     * read waveform for the datasheet's plot
     let rwl = v(xdut.xarray.rwl_15_15)
     let rbl = v(xdut.rbl15)
-    let se = v(xdut.se3)
+    let se = v(xdut.se)
     let q = v(q15)
     set filetype=ascii
     write read_one.raw rwl rbl se q
     set access_one = "$&access"
     set se_to_q_one = "$&setoq"
     set clock_to_q_one = "$&clocktoq"
+    set se_edge_one = "$&seedge"
     set rwl_to_se = "$&rwltose"
     set rbl_fall = "$&rblfall"
     set se_margin = "$&margin"
@@ -178,6 +186,7 @@ foreach bit 0 1
     set access_zero = "$&access"
     set se_to_q_zero = "$&setoq"
     set clock_to_q_zero = "$&clocktoq"
+    set se_edge_zero = "$&seedge"
     set droop_mv = "$&droop"
   end
 end
@@ -194,6 +203,10 @@ let clocktoq = $clock_to_q_one
 if $clock_to_q_zero gt $clock_to_q_one
   let clocktoq = $clock_to_q_zero
 end
+let seedge = $se_edge_one
+if $se_edge_zero gt $se_edge_one
+  let seedge = $se_edge_zero
+end
 echo "access_ns = $&worst"
 echo "access_one_ns = $access_one"
 echo "access_zero_ns = $access_zero"
@@ -204,6 +217,7 @@ echo "trip_ratio = $trip_ratio"
 echo "rwl_to_se_ns = $rwl_to_se"
 echo "se_to_q_ns = $&setoq"
 echo "se_margin_ns = $se_margin"
+echo "se_edge_ns = $&seedge"
 echo "rbl_restore_ns = $restore_ns"
 echo "rbl_droop_mv = $droop_mv"
 .endc

@@ -71,15 +71,15 @@ rect metal2 1.87 10.55 2.13 [up 4.91]
 via 2.0 10.71
 via 2.0 [up 4.75]
 
-# RDONE inverter from SO, 0.84/0.15 over 0.42/0.15
+# RDONE inverter from SO, 0.84/0.15 over 1.26/0.15
 set gateX 2.45
 set sourceX 2.235
 set drainX 2.665
-rect ndiff 2.11 [up 0.655] 2.79 [up 1.075]
+rect ndiff 2.11 [up 0.655] 2.79 [up 1.915]
 rect pdiff 2.11 [up 3.40] 2.79 [up 4.24]
 gate $gateX [up 0.525] [up 4.37]
-contacts ndiffc $sourceX [up 0.865] [up 0.865]
-contacts ndiffc $drainX [up 0.865] [up 0.865]
+contacts ndiffc $sourceX [up 0.865] [up 1.545]
+contacts ndiffc $drainX [up 0.865] [up 1.545]
 contacts pdiffc $sourceX [up 3.65] [up 3.99]
 contacts pdiffc $drainX [up 3.65] [up 3.99]
 rect li [expr {$sourceX - 0.085}] [up 0.175] [expr {$sourceX + 0.085}] [up 1.0]
@@ -87,7 +87,7 @@ rect li [expr {$sourceX - 0.085}] [up 3.6] [expr {$sourceX + 0.085}] [up 4.72]
 rect li [expr {$drainX - 0.085}] [up 0.70] [expr {$drainX + 0.085}] [up 4.155]
 
 # SO up from the sense on metal2, across to the gate on metal1
-set soY [up 2.0]
+set soY [up 2.45]
 rect metal2 [expr {$soLine - 0.13}] 9.0 [expr {$soLine + 0.13}] [expr {$soY + 0.16}]
 via $soLine $soY
 polypad [expr {$gateX - 0.13}] $soY

@@ -193,17 +193,16 @@ Xreplica drbl pchb clk se vdd 0 replica
 Vstack vdd rblp 0
 Xprobe 0 xdut.xarray.drwl_16_16 vdd vdd rblp vdd 0 vdd 0 bitcell8t
 
-* SE wire across the 16 columns and their latches, as in the top
+* SE across the 16 columns' latches and the four strap slices, as in the top
 * Column 14 reads a 0 with its RBL precharged and column 15 a 1 with its RBL discharged, each
 * latch holding the other value. Their outputs run to the pins as in the top and load a kit register.
 }
-    for {set segment 0} {$segment < 4} {incr segment} {
-        set from [expr {$segment == 0 ? "se" : "se[expr {$segment - 1}]"}]
-        append text "Rse$segment $from se$segment 11.5\nCse$segment se$segment 0 2.3f\n"
+    for {set strap 0} {$strap < 4} {incr strap} {
+        append text "Xstrap$strap se 0 vdd vdd 0 strap_slice\n"
     }
     for {set column 0} {$column < 16} {incr column} {
         set rbl [expr {$column == 15 ? 0 : "vdd"}]
-        append text "Xsense$column $rbl se[expr {$column / 4}] qs$column 0 so_sense$column vdd 0 read_sense\n"
+        append text "Xsense$column $rbl se qs$column 0 so_sense$column vdd 0 read_sense\n"
     }
     append text {Rq14 qs14 q14 22.5
 Cq14 q14 0 4.5f
@@ -217,7 +216,7 @@ Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
 .control
 option klu
 set filetype=ascii
-save i(vstack) v(drwl) v(xdut.xarray.drwl_16_16) v(drbl) v(xreplica.rdone) v(se3) v(q14) v(q15) v(xsense14.lb) v(xsense14.lf) v(xsense15.lb) v(xsense15.lf)
+save i(vstack) v(drwl) v(xdut.xarray.drwl_16_16) v(drbl) v(xreplica.rdone) v(se) v(q14) v(q15) v(xsense14.lb) v(xsense14.lf) v(xsense15.lb) v(xsense15.lf)
 tran 10p 5n
 write replica.raw
 .endc
@@ -302,8 +301,8 @@ foreach {node level} [list xsense14.lb 0 xsense14.lf $vdd q14 $vdd xsense15.lb $
 }
 set lag [measure {model::lag $times [vector $tran i(vstack)] $rwl_time}]
 set trip_time [measure {model::crossing $times [vector $tran v(drbl)] $trip fall $rwl_time}]
-set done_time [measure {model::crossing $times [vector $tran v(xreplica.rdone)] $half rise $rwl_time}]
-set se_time [measure {model::crossing $times [vector $tran v(se3)] $half rise $rwl_time}]
+set done_time [measure {model::crossing $times [vector $tran v(xreplica.rdone)] $half fall $rwl_time}]
+set se_time [measure {model::crossing $times [vector $tran v(se)] $half rise $rwl_time}]
 set one_time [measure {model::crossing $times [vector $tran v(q15)] $half rise $rwl_time}]
 set zero_time [measure {model::crossing $times [vector $tran v(q14)] $half fall $rwl_time}]
 foreach node {q14 q15} {

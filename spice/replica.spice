@@ -1,14 +1,17 @@
 * Replica read path: SE = CLK & (replica RBL has fallen through the sense trip)
 .subckt replica DRBL PCHB CLK SE VDD VSS
 
-* The replica's dummy row, replica column and replica cell are drawn in the core, so its RBL
-* (DRBL) arrives here loaded and discharged like a real one.
+* The dummy row, replica column and replica cell are drawn in the core, so DRBL arrives here
+* loaded and discharged like a real RBL. The replica slice under the replica column precharges
+* and senses it like a real column, and its RDONE falls once its sense output has risen.
+* WDEN only passes through the slice, so it is tied low here.
+Xslice PCHB VSS DRBL RDONE VDD VSS replica_slice
 
-* precharge and sense as on a real RBL
-* The latch is held open, so RDONE follows the sense output through the same
-* latch and buffer stages that a real column's data takes.
-Xprecharge PCHB DRBL VDD VSS VDD rbl_precharge
-Xsense DRBL VDD RDONE VSS SO VDD VSS read_sense
+* RDONE back past the 16 columns to control, 65 um of metal2 at 0.9 ohm/um and 0.18 fF/um
+Rdone_a RDONE rdone_mid 29.25
+Cdone_a rdone_mid VSS 5.85f
+Rdone_b rdone_mid rdone_far 29.25
+Cdone_b rdone_far VSS 5.85f
 
-Xenable CLK RDONE SE VDD VSS sense_enable
+Xenable CLK rdone_far SE VDD VSS sense_enable
 .ends replica

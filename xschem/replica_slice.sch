@@ -115,13 +115,13 @@ C {devices/lab_pin.sym} 20 240 0 1 {name=lp2 lab=VDD}
 C {devices/lab_pin.sym} 20 270 0 1 {name=lp3 lab=DRBL}
 C {devices/lab_pin.sym} -20 240 0 0 {name=lp4 lab=PCHB}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MRDP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {RDONE to sense_enable, sized with the read path} 660 290 0 0 0.2 0.2 {}
+T {RDONE rises only in precharge} 660 290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 270 0 1 {name=lr1 lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 1 {name=lr2 lab=VDD}
 C {devices/lab_pin.sym} 620 330 0 1 {name=lr3 lab=RDONE}
 C {devices/lab_pin.sym} 580 300 0 0 {name=lr4 lab=SO}
-C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=MRDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {half of MRDP} 660 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=MRDN W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {RDONE falls through 65 um of wire to sense_enable, the timed edge} 660 410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 390 0 1 {name=lr5 lab=RDONE}
 C {devices/lab_pin.sym} 620 450 0 1 {name=lr6 lab=VSS}
 C {devices/lab_pin.sym} 620 420 0 1 {name=lr7 lab=VSS}

@@ -56,8 +56,8 @@ The model bench (`tclsh scripts/model_bench.tcl`, bench `model` in signoff/butwi
 | rbl_cap_f | F | a read column of 16 extracted cells with precharge and sense, its RBL forced from VDD down in 200 ps, the charge less what the DC current carries, from VDD down to the trip |
 | read_current_a | A | the same column with its far-end cell selected and RBL swept in DC, the harmonic mean of the net current (stack, leakage and keeper) over the swing |
 | trip_v | V | the same sweep, where the sense's skewed inverter output crosses its input |
-| sense_ns | ns | replica column: its dummy RBL at trip_v to its sense output (RDONE) at 50% |
-| enable_ns | ns | the same run: RDONE 50% to SE 50% at the far column, with the SE wire and 16 latches |
+| sense_ns | ns | replica column: its dummy RBL at trip_v to RDONE at 50%, through the replica slice's sense and the inverter on its sense output |
+| enable_ns | ns | the same run: RDONE 50% to SE 50% at the far column, through the RDONE wire and sense_enable, with 16 latches and 4 strap slices on SE |
 | latch_one_ns, latch_zero_ns | ns | the same run: SE 50% to a Q pin at 50% through the pin wire and a kit register, rising and falling |
 | write_ns | ns | write_flip's circuit, nominal, the far-end cell's slower flip after WWL 50% |
 | setup_ns, hold_ns | ns | control's input registers with their clock buffer and wires in one transient, each of the 22 at its own data offset in 20 ps steps, the least offset above which every register captures within 110% of its clock-to-Q |
