@@ -36,7 +36,7 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
 | bitcell8t_dummy, bitcell8t_replica, bitcell8t_replica_cell | leaf (xschem), the dummy-row, replica-column and replica-cell variants of bitcell8t | xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch, xschem/bitcell8t_replica_cell.sch |
 | wl_driver, rbl_precharge, read_sense, sense_enable, write_driver | leaf (xschem) | xschem/ |
 | dff, inv, inv_4, nand2, nand3, nor2, hold_delay | leaf (xschem), used by control and row_decoder | xschem/ |
-| row_decoder, control, replica (the replica's precharge, sense and sense enable), column_io, butwing | SPICE | spice/ |
+| row_decoder, control, replica (the replica slice on DRBL, the RDONE wire and sense enable), column_io, butwing | SPICE | spice/ |
 | array16x16, the core, and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
 | bitcell8t, its three variants and the array16x16 core | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl (with layout/bitcell8t_dummy.tcl, layout/bitcell8t_replica.tcl, layout/bitcell8t_replica_cell.tcl), layout/array16x16.tcl |
 | wl_driver, rbl_precharge, write_driver and read_sense | Magic Tcl, built into build/layout/ | layout/wl_driver.tcl, layout/rbl_precharge.tcl, layout/write_driver.tcl, layout/read_sense.tcl |
@@ -154,17 +154,17 @@ Each is a patch in tests/faults/ that signoff applies to a copy, and each was ca
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| replica_unloaded.patch: the replica column's read drains on VDD, off the replica RBL | butwing | replica_tracks_bitline (59.9% at sf on a patched copy, against at most 15%) |
+| replica_unloaded.patch: the replica column's read drains on VDD, off the replica RBL | butwing | read_sense_before_se (0.033 ns at ff, 85 C on a patched copy, against at least 0.1 ns) |
 | replica_two_cells.patch: a second replica cell on the replica RBL, so the replica no longer tracks the real bitline | butwing | replica_tracks_bitline (35.3% at sf on a patched copy) |
 | march_down_order.patch: the down elements of March C- run up | butwing | bist_bench |
 | pass_gate_contact.patch: the WBLB pass gate's poly contact left out of the bitcell layout | bitcell8t | LVS |
 | dummy_rbl_contact.patch: the dummy-row cell keeps its via from the read drain to RBL | array16x16 | LVS |
 
-tests/faults/read_output_polarity.patch, which puts the Q buffer on the latch's feedback node, is kept as a listed miss: every read_access run stops with its own Error lines under it, and signoff counts a run that gives no value as no catch. The replica fault no longer moves the SE margin below its 0.1 ns row, because the replica's own latch and buffer keep SE at least 0.14 ns behind the far column's sense output even with no load on the replica, so that is a listed miss too, and no planted fault is caught by a read_access row yet.
+tests/faults/read_output_polarity.patch, which puts the Q buffer on the latch's feedback node, is kept as a listed miss: every read_access run stops with its own Error lines under it, and signoff counts a run that gives no value as no catch. The read fault that read_access catches is the unloaded replica: SE then comes about 0.12 ns earlier at ff, because the replica's bitline no longer carries a column's load.
 
 ## Open list
 
-signoff/pending holds no part of the specification as not built. It lists the two misses above, the missing read_access fault, and three figures of the plan that are not met: the decode-to-wordline budget of 1.0 ns, the read access design target of 1.5 ns at the worst corner, and the power design target of 0.4 mW at tt. Each row gives its figure and its reason.
+signoff/pending holds no part of the specification as not built. It lists the miss above and two figures of the plan that are not met: the decode-to-wordline budget of 1.0 ns and the power design target of 0.4 mW at tt. Each row gives its figure and its reason.
 
 ## Layout
 
