@@ -54,22 +54,22 @@ Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
 
 * stored states: row 15 holds the inverse of the first word (odd columns 1), column 15 holds ones,
 * and every sense latch shows the first word, so that each Q must move in the last read
-.ic v(xdut.xarray.q_15_0)=0 v(xdut.xarray.qb_15_0)={vdd} v(xdut.xcolumn0.xsense.lb)=0 v(xdut.xcolumn0.xsense.lf)={vdd}
-.ic v(xdut.xarray.q_15_1)={vdd} v(xdut.xarray.qb_15_1)=0 v(xdut.xcolumn1.xsense.lb)={vdd} v(xdut.xcolumn1.xsense.lf)=0
-.ic v(xdut.xarray.q_15_2)=0 v(xdut.xarray.qb_15_2)={vdd} v(xdut.xcolumn2.xsense.lb)=0 v(xdut.xcolumn2.xsense.lf)={vdd}
-.ic v(xdut.xarray.q_15_3)={vdd} v(xdut.xarray.qb_15_3)=0 v(xdut.xcolumn3.xsense.lb)={vdd} v(xdut.xcolumn3.xsense.lf)=0
-.ic v(xdut.xarray.q_15_4)=0 v(xdut.xarray.qb_15_4)={vdd} v(xdut.xcolumn4.xsense.lb)=0 v(xdut.xcolumn4.xsense.lf)={vdd}
-.ic v(xdut.xarray.q_15_5)={vdd} v(xdut.xarray.qb_15_5)=0 v(xdut.xcolumn5.xsense.lb)={vdd} v(xdut.xcolumn5.xsense.lf)=0
-.ic v(xdut.xarray.q_15_6)=0 v(xdut.xarray.qb_15_6)={vdd} v(xdut.xcolumn6.xsense.lb)=0 v(xdut.xcolumn6.xsense.lf)={vdd}
-.ic v(xdut.xarray.q_15_7)={vdd} v(xdut.xarray.qb_15_7)=0 v(xdut.xcolumn7.xsense.lb)={vdd} v(xdut.xcolumn7.xsense.lf)=0
-.ic v(xdut.xarray.q_15_8)=0 v(xdut.xarray.qb_15_8)={vdd} v(xdut.xcolumn8.xsense.lb)=0 v(xdut.xcolumn8.xsense.lf)={vdd}
-.ic v(xdut.xarray.q_15_9)={vdd} v(xdut.xarray.qb_15_9)=0 v(xdut.xcolumn9.xsense.lb)={vdd} v(xdut.xcolumn9.xsense.lf)=0
-.ic v(xdut.xarray.q_15_10)=0 v(xdut.xarray.qb_15_10)={vdd} v(xdut.xcolumn10.xsense.lb)=0 v(xdut.xcolumn10.xsense.lf)={vdd}
-.ic v(xdut.xarray.q_15_11)={vdd} v(xdut.xarray.qb_15_11)=0 v(xdut.xcolumn11.xsense.lb)={vdd} v(xdut.xcolumn11.xsense.lf)=0
-.ic v(xdut.xarray.q_15_12)=0 v(xdut.xarray.qb_15_12)={vdd} v(xdut.xcolumn12.xsense.lb)=0 v(xdut.xcolumn12.xsense.lf)={vdd}
-.ic v(xdut.xarray.q_15_13)={vdd} v(xdut.xarray.qb_15_13)=0 v(xdut.xcolumn13.xsense.lb)={vdd} v(xdut.xcolumn13.xsense.lf)=0
-.ic v(xdut.xarray.q_15_14)=0 v(xdut.xarray.qb_15_14)={vdd} v(xdut.xcolumn14.xsense.lb)=0 v(xdut.xcolumn14.xsense.lf)={vdd}
-.ic v(xdut.xarray.q_15_15)={vdd} v(xdut.xarray.qb_15_15)=0 v(xdut.xcolumn15.xsense.lb)={vdd} v(xdut.xcolumn15.xsense.lf)=0
+.ic v(xdut.xarray.q_15_0)=0 v(xdut.xarray.qb_15_0)={vdd} v(xdut.xperiphery.xcolumn0.xsense.lb)=0 v(xdut.xperiphery.xcolumn0.xsense.lf)={vdd}
+.ic v(xdut.xarray.q_15_1)={vdd} v(xdut.xarray.qb_15_1)=0 v(xdut.xperiphery.xcolumn1.xsense.lb)={vdd} v(xdut.xperiphery.xcolumn1.xsense.lf)=0
+.ic v(xdut.xarray.q_15_2)=0 v(xdut.xarray.qb_15_2)={vdd} v(xdut.xperiphery.xcolumn2.xsense.lb)=0 v(xdut.xperiphery.xcolumn2.xsense.lf)={vdd}
+.ic v(xdut.xarray.q_15_3)={vdd} v(xdut.xarray.qb_15_3)=0 v(xdut.xperiphery.xcolumn3.xsense.lb)={vdd} v(xdut.xperiphery.xcolumn3.xsense.lf)=0
+.ic v(xdut.xarray.q_15_4)=0 v(xdut.xarray.qb_15_4)={vdd} v(xdut.xperiphery.xcolumn4.xsense.lb)=0 v(xdut.xperiphery.xcolumn4.xsense.lf)={vdd}
+.ic v(xdut.xarray.q_15_5)={vdd} v(xdut.xarray.qb_15_5)=0 v(xdut.xperiphery.xcolumn5.xsense.lb)={vdd} v(xdut.xperiphery.xcolumn5.xsense.lf)=0
+.ic v(xdut.xarray.q_15_6)=0 v(xdut.xarray.qb_15_6)={vdd} v(xdut.xperiphery.xcolumn6.xsense.lb)=0 v(xdut.xperiphery.xcolumn6.xsense.lf)={vdd}
+.ic v(xdut.xarray.q_15_7)={vdd} v(xdut.xarray.qb_15_7)=0 v(xdut.xperiphery.xcolumn7.xsense.lb)={vdd} v(xdut.xperiphery.xcolumn7.xsense.lf)=0
+.ic v(xdut.xarray.q_15_8)=0 v(xdut.xarray.qb_15_8)={vdd} v(xdut.xperiphery.xcolumn8.xsense.lb)=0 v(xdut.xperiphery.xcolumn8.xsense.lf)={vdd}
+.ic v(xdut.xarray.q_15_9)={vdd} v(xdut.xarray.qb_15_9)=0 v(xdut.xperiphery.xcolumn9.xsense.lb)={vdd} v(xdut.xperiphery.xcolumn9.xsense.lf)=0
+.ic v(xdut.xarray.q_15_10)=0 v(xdut.xarray.qb_15_10)={vdd} v(xdut.xperiphery.xcolumn10.xsense.lb)=0 v(xdut.xperiphery.xcolumn10.xsense.lf)={vdd}
+.ic v(xdut.xarray.q_15_11)={vdd} v(xdut.xarray.qb_15_11)=0 v(xdut.xperiphery.xcolumn11.xsense.lb)={vdd} v(xdut.xperiphery.xcolumn11.xsense.lf)=0
+.ic v(xdut.xarray.q_15_12)=0 v(xdut.xarray.qb_15_12)={vdd} v(xdut.xperiphery.xcolumn12.xsense.lb)=0 v(xdut.xperiphery.xcolumn12.xsense.lf)={vdd}
+.ic v(xdut.xarray.q_15_13)={vdd} v(xdut.xarray.qb_15_13)=0 v(xdut.xperiphery.xcolumn13.xsense.lb)={vdd} v(xdut.xperiphery.xcolumn13.xsense.lf)=0
+.ic v(xdut.xarray.q_15_14)=0 v(xdut.xarray.qb_15_14)={vdd} v(xdut.xperiphery.xcolumn14.xsense.lb)=0 v(xdut.xperiphery.xcolumn14.xsense.lf)={vdd}
+.ic v(xdut.xarray.q_15_15)={vdd} v(xdut.xarray.qb_15_15)=0 v(xdut.xperiphery.xcolumn15.xsense.lb)={vdd} v(xdut.xperiphery.xcolumn15.xsense.lf)=0
 .ic v(xdut.xarray.q_0_15)={vdd} v(xdut.xarray.qb_0_15)=0
 .ic v(xdut.xarray.q_1_15)={vdd} v(xdut.xarray.qb_1_15)=0
 .ic v(xdut.xarray.q_2_15)={vdd} v(xdut.xarray.qb_2_15)=0
@@ -89,7 +89,7 @@ Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
 .csparam vsup={vdd}
 
 .control
-save v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.xarray.dwwl_16_16) v(xdut.xarray.drwl_16_16) v(xdut.xcontrol.xinputs.open) v(xdut.xcontrol.xinputs.open_data) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.dr15) v(xdut.xdecoder.pa0) v(xdut.xdecoder.pa1) v(xdut.xdecoder.pa2) v(xdut.xdecoder.pa3) v(xdut.xdecoder.pb0) v(xdut.xdecoder.pb1) v(xdut.xdecoder.pb2) v(xdut.xdecoder.pb3) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7)
+save v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xperiphery.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.xarray.dwwl_16_16) v(xdut.xarray.drwl_16_16) v(xdut.xcontrol.xinputs.open) v(xdut.xcontrol.xinputs.open_data) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.dr15) v(xdut.xdecoder.pa0) v(xdut.xdecoder.pa1) v(xdut.xdecoder.pa2) v(xdut.xdecoder.pa3) v(xdut.xdecoder.pb0) v(xdut.xdecoder.pb1) v(xdut.xdecoder.pb2) v(xdut.xdecoder.pb3) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7)
 save v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12) v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(xdut.xarray.q_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.q_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.q_15_14) v(xdut.xarray.q_15_15) v(xdut.xarray.qb_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.qb_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.qb_15_15) v(xdut.xarray.q_0_15) v(xdut.xarray.q_1_15) v(xdut.xarray.q_2_15) v(xdut.xarray.q_3_15) v(xdut.xarray.q_4_15) v(xdut.xarray.q_5_15) v(xdut.xarray.q_6_15) v(xdut.xarray.q_7_15)
 save v(xdut.xarray.q_8_15) v(xdut.xarray.q_9_15) v(xdut.xarray.q_10_15) v(xdut.xarray.q_11_15) v(xdut.xarray.q_12_15) v(xdut.xarray.q_13_15) v(xdut.xarray.q_14_15) v(xdut.xarray.qb_0_15) v(xdut.xarray.qb_1_15) v(xdut.xarray.qb_2_15) v(xdut.xarray.qb_3_15) v(xdut.xarray.qb_4_15) v(xdut.xarray.qb_5_15) v(xdut.xarray.qb_6_15) v(xdut.xarray.qb_7_15) v(xdut.xarray.qb_8_15) v(xdut.xarray.qb_9_15) v(xdut.xarray.qb_10_15) v(xdut.xarray.qb_11_15) v(xdut.xarray.qb_12_15) v(xdut.xarray.qb_13_15) v(xdut.xarray.qb_14_15)
@@ -480,7 +480,7 @@ foreach line xdut.xdecoder.pa0 xdut.xdecoder.pa1 xdut.xdecoder.pa2 xdut.xdecoder
 end
 
 * SE rises after the far column's sense output has settled, in the read of row 15's far-end 1
-meas tran sense_settled when v(xdut.xcolumn15.so)=$&high rise=1 td=35n
+meas tran sense_settled when v(xdut.xperiphery.xcolumn15.so)=$&high rise=1 td=35n
 meas tran se_rise when v(xdut.se)=$&half rise=1 td=35n
 let se_margin = (se_rise - sense_settled)*1e9
 
@@ -758,7 +758,7 @@ let wbl_droop = (vsup - wbl_low)*1e3
 
 * waveforms behind the figures, for review
 set filetype=ascii
-write control.raw v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.xarray.dwwl_16_16) v(xdut.xarray.drwl_16_16) v(xdut.xcontrol.xinputs.open) v(xdut.xcontrol.xinputs.open_data) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.dr15) v(xdut.xdecoder.pa0) v(xdut.xdecoder.pa1) v(xdut.xdecoder.pa2) v(xdut.xdecoder.pa3) v(xdut.xdecoder.pb0) v(xdut.xdecoder.pb1) v(xdut.xdecoder.pb2) v(xdut.xdecoder.pb3) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7) v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12) v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15)
+write control.raw v(clk) v(xdut.wlen) v(xdut.wer) v(xdut.ar0) v(xdut.ar1) v(xdut.ar2) v(xdut.ar3) v(xdut.rwl0) v(xdut.xcontrol.write_window) v(xdut.wden) v(xdut.pchb) v(xdut.se) v(xdut.xperiphery.xcolumn15.so) v(xdut.xarray.rwl_15_15) v(xdut.xarray.wwl_15_15) v(xdut.xarray.dwwl_16_16) v(xdut.xarray.drwl_16_16) v(xdut.xcontrol.xinputs.open) v(xdut.xcontrol.xinputs.open_data) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.xdecoder.wen) v(xdut.xdecoder.ren) v(xdut.dr15) v(xdut.xdecoder.pa0) v(xdut.xdecoder.pa1) v(xdut.xdecoder.pa2) v(xdut.xdecoder.pa3) v(xdut.xdecoder.pb0) v(xdut.xdecoder.pb1) v(xdut.xdecoder.pb2) v(xdut.xdecoder.pb3) v(xdut.wbl0) v(xdut.wbl1) v(xdut.wbl2) v(xdut.wbl3) v(xdut.wbl4) v(xdut.wbl5) v(xdut.wbl6) v(xdut.wbl7) v(xdut.wbl8) v(xdut.wbl9) v(xdut.wbl10) v(xdut.wbl11) v(xdut.wbl12) v(xdut.wbl13) v(xdut.wbl14) v(xdut.wbl15) v(xdut.wblb0) v(xdut.wblb1) v(xdut.wblb2) v(xdut.wblb3) v(xdut.wblb4) v(xdut.wblb5) v(xdut.wblb6) v(xdut.wblb7) v(xdut.wblb8) v(xdut.wblb9) v(xdut.wblb10) v(xdut.wblb11) v(xdut.wblb12) v(xdut.wblb13) v(xdut.wblb14) v(xdut.wblb15)
 
 print clk_to_rwl clk_to_wwl clk_to_wordline precharge_gap wden_open_gap wer_to_wlen ar_to_wlen wden_release_gap latch_open_gap predecode_gap se_margin wbl_droop wbl_low errors
 echo "clk_to_rwl_ns = $&clk_to_rwl"

@@ -34,22 +34,22 @@ Xtrip tripin vdd tripq 0 so_trip vdd 0 read_sense
 
 * stored states: row 15 checkerboard around the read cell, the rest of column 15 holding ones
 * (the value that leaks most), every Q preset to the inverse of what the read gives
-.ic v(xdut.xarray.q_15_0)={(1-bit)*vdd} v(xdut.xarray.qb_15_0)={bit*vdd} v(xdut.xcolumn0.xsense.lb)={(1-bit)*vdd} v(xdut.xcolumn0.xsense.lf)={bit*vdd} v(q0)={bit*vdd}
-.ic v(xdut.xarray.q_15_1)={bit*vdd} v(xdut.xarray.qb_15_1)={(1-bit)*vdd} v(xdut.xcolumn1.xsense.lb)={bit*vdd} v(xdut.xcolumn1.xsense.lf)={(1-bit)*vdd} v(q1)={(1-bit)*vdd}
-.ic v(xdut.xarray.q_15_2)={(1-bit)*vdd} v(xdut.xarray.qb_15_2)={bit*vdd} v(xdut.xcolumn2.xsense.lb)={(1-bit)*vdd} v(xdut.xcolumn2.xsense.lf)={bit*vdd} v(q2)={bit*vdd}
-.ic v(xdut.xarray.q_15_3)={bit*vdd} v(xdut.xarray.qb_15_3)={(1-bit)*vdd} v(xdut.xcolumn3.xsense.lb)={bit*vdd} v(xdut.xcolumn3.xsense.lf)={(1-bit)*vdd} v(q3)={(1-bit)*vdd}
-.ic v(xdut.xarray.q_15_4)={(1-bit)*vdd} v(xdut.xarray.qb_15_4)={bit*vdd} v(xdut.xcolumn4.xsense.lb)={(1-bit)*vdd} v(xdut.xcolumn4.xsense.lf)={bit*vdd} v(q4)={bit*vdd}
-.ic v(xdut.xarray.q_15_5)={bit*vdd} v(xdut.xarray.qb_15_5)={(1-bit)*vdd} v(xdut.xcolumn5.xsense.lb)={bit*vdd} v(xdut.xcolumn5.xsense.lf)={(1-bit)*vdd} v(q5)={(1-bit)*vdd}
-.ic v(xdut.xarray.q_15_6)={(1-bit)*vdd} v(xdut.xarray.qb_15_6)={bit*vdd} v(xdut.xcolumn6.xsense.lb)={(1-bit)*vdd} v(xdut.xcolumn6.xsense.lf)={bit*vdd} v(q6)={bit*vdd}
-.ic v(xdut.xarray.q_15_7)={bit*vdd} v(xdut.xarray.qb_15_7)={(1-bit)*vdd} v(xdut.xcolumn7.xsense.lb)={bit*vdd} v(xdut.xcolumn7.xsense.lf)={(1-bit)*vdd} v(q7)={(1-bit)*vdd}
-.ic v(xdut.xarray.q_15_8)={(1-bit)*vdd} v(xdut.xarray.qb_15_8)={bit*vdd} v(xdut.xcolumn8.xsense.lb)={(1-bit)*vdd} v(xdut.xcolumn8.xsense.lf)={bit*vdd} v(q8)={bit*vdd}
-.ic v(xdut.xarray.q_15_9)={bit*vdd} v(xdut.xarray.qb_15_9)={(1-bit)*vdd} v(xdut.xcolumn9.xsense.lb)={bit*vdd} v(xdut.xcolumn9.xsense.lf)={(1-bit)*vdd} v(q9)={(1-bit)*vdd}
-.ic v(xdut.xarray.q_15_10)={(1-bit)*vdd} v(xdut.xarray.qb_15_10)={bit*vdd} v(xdut.xcolumn10.xsense.lb)={(1-bit)*vdd} v(xdut.xcolumn10.xsense.lf)={bit*vdd} v(q10)={bit*vdd}
-.ic v(xdut.xarray.q_15_11)={bit*vdd} v(xdut.xarray.qb_15_11)={(1-bit)*vdd} v(xdut.xcolumn11.xsense.lb)={bit*vdd} v(xdut.xcolumn11.xsense.lf)={(1-bit)*vdd} v(q11)={(1-bit)*vdd}
-.ic v(xdut.xarray.q_15_12)={(1-bit)*vdd} v(xdut.xarray.qb_15_12)={bit*vdd} v(xdut.xcolumn12.xsense.lb)={(1-bit)*vdd} v(xdut.xcolumn12.xsense.lf)={bit*vdd} v(q12)={bit*vdd}
-.ic v(xdut.xarray.q_15_13)={bit*vdd} v(xdut.xarray.qb_15_13)={(1-bit)*vdd} v(xdut.xcolumn13.xsense.lb)={bit*vdd} v(xdut.xcolumn13.xsense.lf)={(1-bit)*vdd} v(q13)={(1-bit)*vdd}
-.ic v(xdut.xarray.q_15_14)={(1-bit)*vdd} v(xdut.xarray.qb_15_14)={bit*vdd} v(xdut.xcolumn14.xsense.lb)={(1-bit)*vdd} v(xdut.xcolumn14.xsense.lf)={bit*vdd} v(q14)={bit*vdd}
-.ic v(xdut.xarray.q_15_15)={bit*vdd} v(xdut.xarray.qb_15_15)={(1-bit)*vdd} v(xdut.xcolumn15.xsense.lb)={bit*vdd} v(xdut.xcolumn15.xsense.lf)={(1-bit)*vdd} v(q15)={(1-bit)*vdd}
+.ic v(xdut.xarray.q_15_0)={(1-bit)*vdd} v(xdut.xarray.qb_15_0)={bit*vdd} v(xdut.xperiphery.xcolumn0.xsense.lb)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn0.xsense.lf)={bit*vdd} v(q0)={bit*vdd}
+.ic v(xdut.xarray.q_15_1)={bit*vdd} v(xdut.xarray.qb_15_1)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn1.xsense.lb)={bit*vdd} v(xdut.xperiphery.xcolumn1.xsense.lf)={(1-bit)*vdd} v(q1)={(1-bit)*vdd}
+.ic v(xdut.xarray.q_15_2)={(1-bit)*vdd} v(xdut.xarray.qb_15_2)={bit*vdd} v(xdut.xperiphery.xcolumn2.xsense.lb)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn2.xsense.lf)={bit*vdd} v(q2)={bit*vdd}
+.ic v(xdut.xarray.q_15_3)={bit*vdd} v(xdut.xarray.qb_15_3)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn3.xsense.lb)={bit*vdd} v(xdut.xperiphery.xcolumn3.xsense.lf)={(1-bit)*vdd} v(q3)={(1-bit)*vdd}
+.ic v(xdut.xarray.q_15_4)={(1-bit)*vdd} v(xdut.xarray.qb_15_4)={bit*vdd} v(xdut.xperiphery.xcolumn4.xsense.lb)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn4.xsense.lf)={bit*vdd} v(q4)={bit*vdd}
+.ic v(xdut.xarray.q_15_5)={bit*vdd} v(xdut.xarray.qb_15_5)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn5.xsense.lb)={bit*vdd} v(xdut.xperiphery.xcolumn5.xsense.lf)={(1-bit)*vdd} v(q5)={(1-bit)*vdd}
+.ic v(xdut.xarray.q_15_6)={(1-bit)*vdd} v(xdut.xarray.qb_15_6)={bit*vdd} v(xdut.xperiphery.xcolumn6.xsense.lb)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn6.xsense.lf)={bit*vdd} v(q6)={bit*vdd}
+.ic v(xdut.xarray.q_15_7)={bit*vdd} v(xdut.xarray.qb_15_7)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn7.xsense.lb)={bit*vdd} v(xdut.xperiphery.xcolumn7.xsense.lf)={(1-bit)*vdd} v(q7)={(1-bit)*vdd}
+.ic v(xdut.xarray.q_15_8)={(1-bit)*vdd} v(xdut.xarray.qb_15_8)={bit*vdd} v(xdut.xperiphery.xcolumn8.xsense.lb)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn8.xsense.lf)={bit*vdd} v(q8)={bit*vdd}
+.ic v(xdut.xarray.q_15_9)={bit*vdd} v(xdut.xarray.qb_15_9)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn9.xsense.lb)={bit*vdd} v(xdut.xperiphery.xcolumn9.xsense.lf)={(1-bit)*vdd} v(q9)={(1-bit)*vdd}
+.ic v(xdut.xarray.q_15_10)={(1-bit)*vdd} v(xdut.xarray.qb_15_10)={bit*vdd} v(xdut.xperiphery.xcolumn10.xsense.lb)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn10.xsense.lf)={bit*vdd} v(q10)={bit*vdd}
+.ic v(xdut.xarray.q_15_11)={bit*vdd} v(xdut.xarray.qb_15_11)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn11.xsense.lb)={bit*vdd} v(xdut.xperiphery.xcolumn11.xsense.lf)={(1-bit)*vdd} v(q11)={(1-bit)*vdd}
+.ic v(xdut.xarray.q_15_12)={(1-bit)*vdd} v(xdut.xarray.qb_15_12)={bit*vdd} v(xdut.xperiphery.xcolumn12.xsense.lb)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn12.xsense.lf)={bit*vdd} v(q12)={bit*vdd}
+.ic v(xdut.xarray.q_15_13)={bit*vdd} v(xdut.xarray.qb_15_13)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn13.xsense.lb)={bit*vdd} v(xdut.xperiphery.xcolumn13.xsense.lf)={(1-bit)*vdd} v(q13)={(1-bit)*vdd}
+.ic v(xdut.xarray.q_15_14)={(1-bit)*vdd} v(xdut.xarray.qb_15_14)={bit*vdd} v(xdut.xperiphery.xcolumn14.xsense.lb)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn14.xsense.lf)={bit*vdd} v(q14)={bit*vdd}
+.ic v(xdut.xarray.q_15_15)={bit*vdd} v(xdut.xarray.qb_15_15)={(1-bit)*vdd} v(xdut.xperiphery.xcolumn15.xsense.lb)={bit*vdd} v(xdut.xperiphery.xcolumn15.xsense.lf)={(1-bit)*vdd} v(q15)={(1-bit)*vdd}
 .ic v(xdut.xarray.q_0_15)={vdd} v(xdut.xarray.qb_0_15)=0
 .ic v(xdut.xarray.q_1_15)={vdd} v(xdut.xarray.qb_1_15)=0
 .ic v(xdut.xarray.q_2_15)={vdd} v(xdut.xarray.qb_2_15)=0
@@ -71,7 +71,7 @@ Xtrip tripin vdd tripq 0 so_trip vdd 0 read_sense
 .ic v(xdut.xarray.q_16_16)=0 v(xdut.xarray.qb_16_16)={vdd}
 
 .control
-save v(tripin) v(so_trip) v(clk) v(q15) v(xdut.xarray.rwl_15_15) v(xdut.se) v(xdut.rbl15) v(xdut.xcolumn15.so) v(xdut.pchb) v(xdut.xarray.rbl_15_15) v(xdut.xcolumn15.xsense.lb) v(xdut.xarray.qb_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.q_15_15) v(xdut.xcolumn15.xsense.lf) v(q15) v(xdut.xarray.q_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.q_15_12)
+save v(tripin) v(so_trip) v(clk) v(q15) v(xdut.xarray.rwl_15_15) v(xdut.se) v(xdut.rbl15) v(xdut.xperiphery.xcolumn15.so) v(xdut.pchb) v(xdut.xarray.rbl_15_15) v(xdut.xperiphery.xcolumn15.xsense.lb) v(xdut.xarray.qb_15_0) v(xdut.xarray.q_15_1) v(xdut.xarray.qb_15_2) v(xdut.xarray.q_15_3) v(xdut.xarray.qb_15_4) v(xdut.xarray.q_15_5) v(xdut.xarray.qb_15_6) v(xdut.xarray.q_15_7) v(xdut.xarray.qb_15_8) v(xdut.xarray.q_15_9) v(xdut.xarray.qb_15_10) v(xdut.xarray.q_15_11) v(xdut.xarray.qb_15_12) v(xdut.xarray.q_15_13) v(xdut.xarray.qb_15_14) v(xdut.xarray.q_15_15) v(xdut.xperiphery.xcolumn15.xsense.lf) v(q15) v(xdut.xarray.q_15_0) v(xdut.xarray.qb_15_1) v(xdut.xarray.q_15_2) v(xdut.xarray.qb_15_3) v(xdut.xarray.q_15_4) v(xdut.xarray.qb_15_5) v(xdut.xarray.q_15_6) v(xdut.xarray.qb_15_7) v(xdut.xarray.q_15_8) v(xdut.xarray.qb_15_9) v(xdut.xarray.q_15_10) v(xdut.xarray.qb_15_11) v(xdut.xarray.q_15_12)
 save v(xdut.xarray.qb_15_13) v(xdut.xarray.q_15_14) v(xdut.xarray.qb_15_15) v(xdut.xarray.q_0_15) v(xdut.xarray.q_1_15) v(xdut.xarray.q_2_15) v(xdut.xarray.q_3_15) v(xdut.xarray.q_4_15) v(xdut.xarray.q_5_15) v(xdut.xarray.q_6_15) v(xdut.xarray.q_7_15) v(xdut.xarray.q_8_15) v(xdut.xarray.q_9_15) v(xdut.xarray.q_10_15) v(xdut.xarray.q_11_15) v(xdut.xarray.q_12_15) v(xdut.xarray.q_13_15) v(xdut.xarray.q_14_15) v(xdut.xarray.qb_0_15) v(xdut.xarray.qb_1_15) v(xdut.xarray.qb_2_15) v(xdut.xarray.qb_3_15) v(xdut.xarray.qb_4_15) v(xdut.xarray.qb_5_15) v(xdut.xarray.qb_6_15) v(xdut.xarray.qb_7_15) v(xdut.xarray.qb_8_15) v(xdut.xarray.qb_9_15) v(xdut.xarray.qb_10_15) v(xdut.xarray.qb_11_15) v(xdut.xarray.qb_12_15) v(xdut.xarray.qb_13_15) v(xdut.xarray.qb_14_15) v(xdut.xarray.q_16_16) v(xdut.xarray.qb_16_16)
 let half = vsup/2
 let high = 0.9*vsup
@@ -107,13 +107,13 @@ foreach bit 0 1
       echo "Error: $node is at $&level V before the read, not at 0"
     end
   end
-  foreach node xdut.xcolumn15.xsense.lb xdut.xarray.qb_15_0 xdut.xarray.q_15_1 xdut.xarray.qb_15_2 xdut.xarray.q_15_3 xdut.xarray.qb_15_4 xdut.xarray.q_15_5 xdut.xarray.qb_15_6 xdut.xarray.q_15_7 xdut.xarray.qb_15_8 xdut.xarray.q_15_9 xdut.xarray.qb_15_10 xdut.xarray.q_15_11 xdut.xarray.qb_15_12 xdut.xarray.q_15_13 xdut.xarray.qb_15_14 xdut.xarray.q_15_15
+  foreach node xdut.xperiphery.xcolumn15.xsense.lb xdut.xarray.qb_15_0 xdut.xarray.q_15_1 xdut.xarray.qb_15_2 xdut.xarray.q_15_3 xdut.xarray.qb_15_4 xdut.xarray.q_15_5 xdut.xarray.qb_15_6 xdut.xarray.q_15_7 xdut.xarray.qb_15_8 xdut.xarray.q_15_9 xdut.xarray.qb_15_10 xdut.xarray.q_15_11 xdut.xarray.qb_15_12 xdut.xarray.q_15_13 xdut.xarray.qb_15_14 xdut.xarray.q_15_15
     let level = v($node)[k]
     if abs(level - $bit*vsup) gt low
       echo "Error: $node is at $&level V before reading a $bit"
     end
   end
-  foreach node xdut.xcolumn15.xsense.lf q15 xdut.xarray.q_15_0 xdut.xarray.qb_15_1 xdut.xarray.q_15_2 xdut.xarray.qb_15_3 xdut.xarray.q_15_4 xdut.xarray.qb_15_5 xdut.xarray.q_15_6 xdut.xarray.qb_15_7 xdut.xarray.q_15_8 xdut.xarray.qb_15_9 xdut.xarray.q_15_10 xdut.xarray.qb_15_11 xdut.xarray.q_15_12 xdut.xarray.qb_15_13 xdut.xarray.q_15_14 xdut.xarray.qb_15_15
+  foreach node xdut.xperiphery.xcolumn15.xsense.lf q15 xdut.xarray.q_15_0 xdut.xarray.qb_15_1 xdut.xarray.q_15_2 xdut.xarray.qb_15_3 xdut.xarray.q_15_4 xdut.xarray.qb_15_5 xdut.xarray.q_15_6 xdut.xarray.qb_15_7 xdut.xarray.q_15_8 xdut.xarray.qb_15_9 xdut.xarray.q_15_10 xdut.xarray.qb_15_11 xdut.xarray.q_15_12 xdut.xarray.qb_15_13 xdut.xarray.q_15_14 xdut.xarray.qb_15_15
     let level = v($node)[k]
     if abs(level - (1 - $bit)*vsup) gt low
       echo "Error: $node is at $&level V before reading a $bit"
@@ -153,7 +153,7 @@ foreach bit 0 1
 
     * sense trip, bitline fall, SE margin and precharge restore
     meas tran trbl when v(xdut.rbl15)=$trip_v fall=1
-    meas tran tsettle when v(xdut.xcolumn15.so)=$&high rise=1
+    meas tran tsettle when v(xdut.xperiphery.xcolumn15.so)=$&high rise=1
     meas tran tpchb when v(xdut.pchb)=$&half fall=1
     meas tran trestore when v(xdut.xarray.rbl_15_15)=$&high rise=1
     let rblfall = (trbl - trwl)*1e9

@@ -60,7 +60,8 @@ for {set column 0} {$column < 16} {incr column} {
     puts $channel "Xcolumn$column low low low low periphery_WBL$column periphery_WBLB$column periphery_RBL$column q$column vperiphery 0 column_io"
 }
 puts $channel "Vsense_DRBL periphery_DRBL DRBL 0"
-puts $channel "Xreplica periphery_DRBL low low se vperiphery 0 replica"
+puts $channel "Xreplica_slice low low periphery_DRBL rdone vperiphery 0 replica_slice"
+puts $channel "Xreplica rdone low se vperiphery 0 replica"
 
 # An off pull-up in standby has its gate and source at VDD and its drain at the low node. One such
 # device on its own stands for the pull-up's share, because no bench may probe inside the bitcell.

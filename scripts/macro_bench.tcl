@@ -135,7 +135,7 @@ for {set bit 0} {$bit < 16} {incr bit} {
 }
 
 # Output latches start holding 0, so that none starts metastable.
-puts $channel "\n.ic [join [lmap bit [lsort -integer [array names loads]] {string cat "v(xdut.xcolumn$bit.xsense.lb)='vdd' v(xdut.xcolumn$bit.xsense.lf)=0"}] { }]"
+puts $channel "\n.ic [join [lmap bit [lsort -integer [array names loads]] {string cat "v(xdut.xperiphery.xcolumn$bit.xsense.lb)='vdd' v(xdut.xperiphery.xcolumn$bit.xsense.lf)=0"}] { }]"
 
 # power over the 64 alternating write and read cycles
 set from [nanoseconds [pattern::edge 1]]

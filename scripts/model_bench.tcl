@@ -186,7 +186,8 @@ Xbpchb pchb_in 0 0 vio vio pchb sky130_fd_sc_hd__buf_4
 Xbren ren_in 0 0 vio vio ren sky130_fd_sc_hd__buf_4
 Xdriver vdd vdd 0 ren dwwl drwl vdd 0 0 0 vdd 0 0 0 vdd 0 wl_driver
 Xdut dwwl drwl drbl vdd 0 replica_core
-Xreplica drbl pchb clk se vdd 0 replica
+Xslice pchb 0 drbl rdone vdd 0 replica_slice
+Xreplica rdone clk se vdd 0 replica
 
 * one more cell on the far end of the dummy RWL, its RBL held at VDD through an ammeter, for the
 * stack current as the wordline rises (it adds an 18th cell's gate to the dummy row of 17)
@@ -216,7 +217,7 @@ Xqreg15 0 q15 0 0 vio vio qreg15 sky130_fd_sc_hd__dfxtp_1
 .control
 option klu
 set filetype=ascii
-save i(vstack) v(drwl) v(xdut.xarray.drwl_16_16) v(drbl) v(xreplica.rdone) v(se) v(q14) v(q15) v(xsense14.lb) v(xsense14.lf) v(xsense15.lb) v(xsense15.lf)
+save i(vstack) v(drwl) v(xdut.xarray.drwl_16_16) v(drbl) v(rdone) v(se) v(q14) v(q15) v(xsense14.lb) v(xsense14.lf) v(xsense15.lb) v(xsense15.lf)
 tran 10p 5n
 write replica.raw
 .endc
@@ -301,7 +302,7 @@ foreach {node level} [list xsense14.lb 0 xsense14.lf $vdd q14 $vdd xsense15.lb $
 }
 set lag [measure {model::lag $times [vector $tran i(vstack)] $rwl_time}]
 set trip_time [measure {model::crossing $times [vector $tran v(drbl)] $trip fall $rwl_time}]
-set done_time [measure {model::crossing $times [vector $tran v(xreplica.rdone)] $half fall $rwl_time}]
+set done_time [measure {model::crossing $times [vector $tran v(rdone)] $half fall $rwl_time}]
 set se_time [measure {model::crossing $times [vector $tran v(se)] $half rise $rwl_time}]
 set one_time [measure {model::crossing $times [vector $tran v(q15)] $half rise $rwl_time}]
 set zero_time [measure {model::crossing $times [vector $tran v(q14)] $half fall $rwl_time}]

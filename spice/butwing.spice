@@ -2,7 +2,7 @@
 .subckt butwing CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * input registers, wordline timing, precharge, write enable and replica sense timing
-Xcontrol CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL DRBL VDD VSS control
+Xcontrol CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL RDONE VDD VSS control
 
 Xdecoder AR0 AR1 AR2 AR3 WLEN WER RER WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 DWWL DRWL VDD VSS row_decoder
 
@@ -74,29 +74,14 @@ Cq14 Q14 VSS 4.5f
 Rq15 qsense15 Q15 22.5
 Cq15 Q15 VSS 4.5f
 
-* column periphery in the order that the assembly draws, with a strap slice under each strap
-* column of the core. PCHB, WDEN and SE run across the leaves and slices, so their wire is in the
-* extracted cells. The replica slice is left out here, because the replica subcircuit in control
-* still holds the replica's own precharge and sense on DRBL.
-Xstrap0 SE WDEN PCHB VDD VSS strap_slice
-Xcolumn0 dcol0 WDEN PCHB SE WBL0 WBLB0 RBL0 qsense0 VDD VSS column_io
-Xcolumn1 dcol1 WDEN PCHB SE WBL1 WBLB1 RBL1 qsense1 VDD VSS column_io
-Xcolumn2 dcol2 WDEN PCHB SE WBL2 WBLB2 RBL2 qsense2 VDD VSS column_io
-Xcolumn3 dcol3 WDEN PCHB SE WBL3 WBLB3 RBL3 qsense3 VDD VSS column_io
-Xcolumn4 dcol4 WDEN PCHB SE WBL4 WBLB4 RBL4 qsense4 VDD VSS column_io
-Xcolumn5 dcol5 WDEN PCHB SE WBL5 WBLB5 RBL5 qsense5 VDD VSS column_io
-Xcolumn6 dcol6 WDEN PCHB SE WBL6 WBLB6 RBL6 qsense6 VDD VSS column_io
-Xcolumn7 dcol7 WDEN PCHB SE WBL7 WBLB7 RBL7 qsense7 VDD VSS column_io
-Xstrap1 SE WDEN PCHB VDD VSS strap_slice
-Xcolumn8 dcol8 WDEN PCHB SE WBL8 WBLB8 RBL8 qsense8 VDD VSS column_io
-Xcolumn9 dcol9 WDEN PCHB SE WBL9 WBLB9 RBL9 qsense9 VDD VSS column_io
-Xcolumn10 dcol10 WDEN PCHB SE WBL10 WBLB10 RBL10 qsense10 VDD VSS column_io
-Xcolumn11 dcol11 WDEN PCHB SE WBL11 WBLB11 RBL11 qsense11 VDD VSS column_io
-Xcolumn12 dcol12 WDEN PCHB SE WBL12 WBLB12 RBL12 qsense12 VDD VSS column_io
-Xcolumn13 dcol13 WDEN PCHB SE WBL13 WBLB13 RBL13 qsense13 VDD VSS column_io
-Xcolumn14 dcol14 WDEN PCHB SE WBL14 WBLB14 RBL14 qsense14 VDD VSS column_io
-Xcolumn15 dcol15 WDEN PCHB SE WBL15 WBLB15 RBL15 qsense15 VDD VSS column_io
-Xstrap2 SE WDEN PCHB VDD VSS strap_slice
-* SE ends inside the replica slice, so the last strap slice's piece of it is tied to VDD.
-Xstrap3 VDD WDEN PCHB VDD VSS strap_slice
+* periphery row under the core as the assembly draws it: the 16 columns, a strap slice under
+* each strap column and the replica slice, which precharges and senses DRBL and returns RDONE
+Xperiphery WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
++ WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 DRBL
++ dcol0 dcol1 dcol2 dcol3 dcol4 dcol5 dcol6 dcol7 dcol8 dcol9 dcol10 dcol11 dcol12 dcol13 dcol14 dcol15
++ qsense0 qsense1 qsense2 qsense3 qsense4 qsense5 qsense6 qsense7 qsense8 qsense9 qsense10 qsense11 qsense12 qsense13 qsense14 qsense15
++ PCHB WDEN SE RDONE VDD VSS periphery_row
 .ends butwing
+
+.include periphery_row.spice

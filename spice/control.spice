@@ -132,7 +132,7 @@ Xhold_re RE re_held VDD VSS hold_delay
 Xlatch_re re_held open_c2 RER VDD VSS latch
 .ends control_inputs
 
-.subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL DRBL VDD VSS
+.subckt control CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WLEN WER RER PCHB WDEN SE DWWL DRWL RDONE VDD VSS
 
 Xinputs CLK WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DWWL DRWL AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER RER clki WLEN VDD VSS control_inputs
 
@@ -162,5 +162,5 @@ Xwrite_b wden_n WDEN VDD VSS inv_4
 
 * replica read: the dummy row is driven by the decoder's REN, which rises only in a read cycle
 * (WE has priority), so SE never rises in a write or idle cycle
-Xreplica DRBL PCHB clki SE VDD VSS replica
+Xreplica RDONE clki SE VDD VSS replica
 .ends control
