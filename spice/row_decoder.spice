@@ -12,24 +12,34 @@ Xa2b A2 A2B VDD VSS inv
 Xa3b A3 A3B VDD VSS inv
 
 * predecoder A1:A0
+* Each line carries its track past all 17 drivers and four NAND3 inputs. One inv_4 a line left
+* address setup at 0.564 ns at ss against its 0.5 ns row, so each line has two in parallel.
 Xpan0 A1B A0B PAN0 VDD VSS nand2
 Xpan1 A1B A0 PAN1 VDD VSS nand2
 Xpan2 A1 A0B PAN2 VDD VSS nand2
 Xpan3 A1 A0 PAN3 VDD VSS nand2
-Xpa0 PAN0 PA0 VDD VSS inv_4
-Xpa1 PAN1 PA1 VDD VSS inv_4
-Xpa2 PAN2 PA2 VDD VSS inv_4
-Xpa3 PAN3 PA3 VDD VSS inv_4
+Xpa0_a PAN0 PA0 VDD VSS inv_4
+Xpa0_b PAN0 PA0 VDD VSS inv_4
+Xpa1_a PAN1 PA1 VDD VSS inv_4
+Xpa1_b PAN1 PA1 VDD VSS inv_4
+Xpa2_a PAN2 PA2 VDD VSS inv_4
+Xpa2_b PAN2 PA2 VDD VSS inv_4
+Xpa3_a PAN3 PA3 VDD VSS inv_4
+Xpa3_b PAN3 PA3 VDD VSS inv_4
 
 * predecoder A3:A2
 Xpbn0 A3B A2B PBN0 VDD VSS nand2
 Xpbn1 A3B A2 PBN1 VDD VSS nand2
 Xpbn2 A3 A2B PBN2 VDD VSS nand2
 Xpbn3 A3 A2 PBN3 VDD VSS nand2
-Xpb0 PBN0 PB0 VDD VSS inv_4
-Xpb1 PBN1 PB1 VDD VSS inv_4
-Xpb2 PBN2 PB2 VDD VSS inv_4
-Xpb3 PBN3 PB3 VDD VSS inv_4
+Xpb0_a PBN0 PB0 VDD VSS inv_4
+Xpb0_b PBN0 PB0 VDD VSS inv_4
+Xpb1_a PBN1 PB1 VDD VSS inv_4
+Xpb1_b PBN1 PB1 VDD VSS inv_4
+Xpb2_a PBN2 PB2 VDD VSS inv_4
+Xpb2_b PBN2 PB2 VDD VSS inv_4
+Xpb3_a PBN3 PB3 VDD VSS inv_4
+Xpb3_b PBN3 PB3 VDD VSS inv_4
 
 * enables
 * REN also needs !WE, so a write cycle with RE high never raises a read wordline.

@@ -2,7 +2,7 @@
 
 Butwing is a 16-word by 16-bit SRAM macro for the register file of a small processor core, built on SKY130 from nfet_01v8 and pfet_01v8 alone. Every bitcell is an 8T cell with its own read port, a two-transistor stack on a read wordline and a single-ended read bitline, so a read never touches the storage nodes. A leaky cell, such as one with a gate-oxide breakdown spot of a few microamps, then only has to beat its hold margin and not its read margin, and it keeps its data while its row is read. One row holds one whole word, so every write is a full-row write and no cell is ever half selected. The macro runs from 1.62 to 1.98 V and from -40 to 85 C with no trim.
 
-One access is made per clock. Inputs are registered on the rising edge of CLK, the selected row's wordline is on while CLK is high, and while CLK is low every wordline is off, the read bitlines are precharged and the write bitlines are held high. The low phase is also the standby state. In a read, the output latch opens once, when a replica column shows that the read bitlines have had time to fall, so Q changes exactly once per read and holds through write and idle cycles. WE has priority, so WE = RE = 1 is a write.
+One access is made per clock. Inputs are captured by latches that close on the rising edge of CLK, the selected row's wordline is on while CLK is high, and while CLK is low every wordline is off, the read bitlines are precharged and the write bitlines are held high. The low phase is also the standby state. In a read, the output latch opens once, when a replica column shows that the read bitlines have had time to fall, so Q changes exactly once per read and holds through write and idle cycles. WE has priority, so WE = RE = 1 is a write.
 
 ## Block diagram
 
@@ -10,17 +10,17 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
             CLK WE RE A[3:0]            D[15:0]
                  |                        |
         +--------v------------------------v---------+
-        | control: input registers (dff), WLEN      |
-        | delay, PCHB, WDEN, replica sense -> SE     |
+        | control: input latches, WLEN two gates    |
+        | after CLK, PCHB, WDEN, sense_enable -> SE  |
         +---+---------------+----------+--------+---+
-            | AR, WLEN,     | PCHB     | WDEN   | SE        ^ DRBL
+            | AR, WLEN,     | PCHB     | WDEN   | SE        ^ RDONE
             | WER, RER      |          | DR     |           |
    +--------v-------+  +----v----------v--------v-----------+-----+
-   | row_decoder    |  | 16 x column_io:                          |
-   | 2 predecoders, |  |   rbl_precharge (RBL)                    |
-   | 16 wl_driver   |  |   write_driver (WBL, WBLB from DR)       |
-   | + dummy row's  |  |   read_sense (skewed inverter, keeper,   |
-   |   wl_driver    |  |   latch open while SE, buffer -> Q)      |
+   | row_decoder:   |  | periphery_row: 16 x column_io        |
+   | 2 predecoders, |  |   rbl_precharge, write_driver,        |
+   | row_drivers    |  |   read_sense (latch open while SE)    |
+   | (16 wl_driver  |  | strap slices, replica slice (DRBL     |
+   | + dummy row's) |  |   precharge and sense -> RDONE)       |
    +---+--------+---+  +-----------------+------------------------+
        | WWL,   | RWL,                   | WBL WBLB RBL per column, DRBL
        | DWWL   | DRWL                   |
@@ -33,21 +33,25 @@ One access is made per clock. Inputs are registered on the rising edge of CLK, t
 | Block | Kind | File |
 |---|---|---|
 | bitcell8t, bitcell6t | leaf (xschem) | xschem/bitcell8t.sch, xschem/bitcell6t.sch |
-| bitcell8t_dummy, bitcell8t_replica | leaf (xschem), the dummy-row and replica-column variants of bitcell8t | xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch |
-| wl_driver, rbl_precharge, read_sense, sense_enable, write_driver | leaf (xschem) | xschem/ |
-| dff, inv, inv_4, nand2, nand3, nor2, hold_delay | leaf (xschem), used by control and row_decoder | xschem/ |
-| row_decoder, control, replica (the replica's precharge, sense and sense enable), column_io, butwing | SPICE | spice/ |
+| bitcell8t_dummy, bitcell8t_replica, bitcell8t_replica_cell | leaf (xschem), the dummy-row, replica-column and replica-cell variants of bitcell8t | xschem/ |
+| wl_driver, rbl_precharge, read_sense, write_driver, strap_slice, replica_slice | leaf (xschem), drawn | xschem/ |
+| sense_enable, latch, inv, inv_4, nand2, nand3, nor2, hold_delay | leaf (xschem), used by control and row_decoder | xschem/ |
+| row_decoder (predecoders and enables around row_drivers), row_drivers, control, replica (the RDONE wire and sense_enable), column_io, periphery_row, butwing | SPICE | spice/ |
 | array16x16, the core, and its stored-state files | SPICE written by scripts/array16x16.tcl | spice/array16x16.spice, spice/states/ |
-| bitcell8t, its two variants and the array16x16 core | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl (with layout/bitcell8t_dummy.tcl, layout/bitcell8t_replica.tcl), layout/array16x16.tcl |
-| wl_driver, rbl_precharge, write_driver and read_sense | Magic Tcl, built into build/layout/ | layout/wl_driver.tcl, layout/rbl_precharge.tcl, layout/write_driver.tcl, layout/read_sense.tcl |
+| assembly16x16: the core with row_drivers and periphery_row | SPICE for its LVS | spice/assembly16x16.spice |
+| bitcell8t, its three variants and the array16x16 core | Magic Tcl, built into build/layout/ | layout/bitcell8t.tcl (with the variants' scripts), layout/array16x16.tcl |
+| wl_driver, rbl_precharge, write_driver, read_sense, strap_slice, replica_slice | Magic Tcl, built into build/layout/ | layout/ |
+| assembly16x16 | Magic Tcl, placing the drawn row drivers with their predecoder vias and the periphery row against the core | layout/assembly16x16.tcl |
 
-The replica that times SE, the precharge return and the write release is drawn in the core. Its dummy row lies past row 15 on the real bitlines without touching them, and it is driven by the decoder's own row driver at the far end of WEN and REN, so its wordlines rise and fall with the real ones. Its replica column lies past column 15, 16 cells storing 1 on a read bitline of their own (DRBL) with their gates off, and the replica cell where the two meet discharges DRBL in every read. DRBL then reaches the same rbl_precharge and read_sense leaves that a real column has, and control opens SE once that sense has seen DRBL fall. Note that the replica column holds 16 cells and the replica cell, one drain more than a real column's 16, and the dummy row 16 cells and the replica cell, one gate more than a real row's 16, so the replica errs on the late side.
+The replica that times SE, the precharge return, the write release and the opening of the input latches is drawn in the core. Its dummy row lies past row 15 on the real bitlines without touching them, and it is driven by a row driver at the far end of the driver column, so its wordlines rise and fall with the real ones. Its replica column lies past column 15, 16 cells storing 1 on a read bitline of their own (DRBL) with their gates off, and the replica cell where the two meet discharges DRBL in every read. That cell's read stack has its data gate tied to VDD, so DRBL falls in the first read after power-up as in every other. DRBL reaches the replica slice under the replica column, which holds the same precharge and sense as a real column, and RDONE is taken from that sense output through one inverter. sense_enable then raises SE from CLK and RDONE through a tapered driver. Note that the replica column holds 16 cells and the replica cell, one drain more than a real column's 16, and the dummy row 16 cells and the replica cell, one gate more than a real row's 16, so the replica errs on the late side.
+
+A, WE, RE and D are captured in latches that open once the dummy row's WWL and RWL have fallen below 10% of VDD at their far end and close at the CLK rise. The predecoded lines and the enables are therefore settled at the edge, and WLEN follows CLK by two gates, which puts the far wordline 0.65 ns after CLK at ss. A latch that opened at the CLK fall instead would let the next row's predecoded lines rise while the last write's WEN and WDEN are still on.
 
 Generated files say so in their first lines, and the scripts that write them are in scripts/ beside the Makefile that checks them.
 
 bitcell6t has the same pull-up, pull-down and pass-gate devices as bitcell8t without the read stack. It is not part of the macro and serves only the read-disturb comparison, and its cell ratio is 1, because its pull-down and pass gate are both 0.42/0.15. A 6T cell built for reading would be sized with a ratio near 2, so the comparison shows what the same devices do with and without a decoupled read port, not the best 6T cell.
 
-The macro has no feedback amplifier and no self-biased block (the bitcell, the sense latch and the registers are bistables, and the rest is logic), so no stability or start-up row applies to it.
+The macro has no feedback amplifier and no self-biased block (the bitcell, the sense latch and the input latches are bistables, and the rest is logic), so no stability or start-up row applies to it.
 
 ## Results
 

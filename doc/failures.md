@@ -72,6 +72,12 @@ The planted replica fault first left the replica column's cells off the replica 
 ### Spare sense's trip outside its ramp under mismatch
 `make read-mismatch` on the drawn core and leaves failed 2 of its 205 runs, samples 29 and 38 at fs, 85 C, with `measure tripnow find(AT): out of interval`: the spare sense's trip lay outside the ramp of 38% to 64% of VDD that read_access uses to find it. Q was right in both. The ramp now runs from 30% to 72% of VDD, which moves the nominal trip by 0.1 mV at tt (`signoff sim signoff/butwing.toml read_access --corner tt`) and no row at all.
 
+### First read after power-up raised no SE
+The replica cell where the dummy row meets the replica column was a plain bitcell8t, so its read stack's data gate sat on its own Q. A read_access run at ff, 85 C with that cell holding 0, as it may after power-up with no write, never raised SE and Q kept its old value. The cell is now bitcell8t_replica_cell, whose data gate is drawn to VDD, and read_access always reads with the replica cell holding 0.
+
+### SE driver in a failing model bin
+The tapered sense_enable's pull-down was first sized between 5 and 7 um, where nfet_01v8 falls in a model bin that fails in the read_access run at ff, -40 C. The pull-down is 4 um, and SE still rises 10 to 90% in 0.067 ns at ff (`signoff sim signoff/butwing.toml read_access --corner ff`).
+
 ## Write path and decoder
 
 ### Write drivers opened in the cycle after a write
@@ -109,6 +115,12 @@ CLK to the last predecoded line is 0.73 ns at ss, -40 C in bench/control.sp, and
 
 ### WBLB dip taken for a driver fault
 The first write_driver bench failed at tt because WBLB fell to 1.17 V in a write of 0, where it checked that WBLB stayed above 90% of VDD. The written cell holds 0 on its QB side, and when its wordline opens, its pull-down and pass gate pull WBLB down against the single 0.84 um pull-up of the driver until the cell flips. The dip is the write itself, so the bench now checks that the cell flipped and the other 15 kept their data, and no longer holds WBLB high.
+
+### Setup through the input latches missed at tt
+The first cut of the input latches, with their enables on single inverters and the hold delays at L = 0.5 um, gave 0.564 ns of address setup at tt against the 0.5 ns row (port_timing). The D latches shut 0.25 ns after CLK. Each latch enable's inv_4 now has two nand2 in front of it, which shuts the latches about 0.17 ns after CLK, and the hold delays are at L = 0.2 um. Setup fell to 0.319 ns at tt with hold at 0.070 ns.
+
+### Address setup missed at ss on the drawn tracks
+Once row_decoder drove the drawn row-driver column, whose extraction carries each predecoded track past all 17 drivers, in place of the estimated wires, address setup came out at 0.564 ns at ss against the 0.5 ns row (`signoff sim signoff/butwing.toml port_timing --corner ss`), where the estimated lines had given 0.485 ns. Each predecoded line is now driven by two inv_4 in parallel, and the same run gives 0.487 ns.
 
 ## Array, macro and their benches
 
@@ -193,6 +205,12 @@ read_sense was first drawn with its VDD rail on its top edge, where it would mee
 
 ### Pass-through lines left floating in the column leaves
 The extractions of rbl_precharge, write_driver and read_sense tied WBL and WBLB, RBL and D off as floating nets, because those lines only passed through the leaves and were not their ports. The benches therefore missed the RBL to WBL coupling and about 2 fF of load on D, and write_bitlines_held at sf read 132.3 mV. Each pass-through line is now a port of its leaf, wired in spice/column_io.spice, and the sense output SO is a port of read_sense. `signoff sim signoff/butwing.toml control --corner sf` on the new leaves gives 146.4 mV, under the 160 mV row and near the 150 mV that scaling the missing coupling had predicted.
+
+### Assembly's flipped row drivers one row too high
+The first assembly placed every flipped row driver one row pitch above its row, which shorted VDD to VSS and gave hundreds of DRC errors. The flipped drivers are now placed from their row's lower edge. Metal pads around each predecoder tap's via then cleared the remaining via enclosure errors.
+
+### Strap slice with a floating piece of SE
+SE ends inside the replica slice, so the strap slice past it carried a piece of SE connected to nothing, which the extraction tied off as a floating net. LVS passed either way, because the slice has no devices on SE. The assembly ties that piece to VDD, and spice/periphery_row.spice and the macro say so.
 
 ## March C- controller and its benches
 
