@@ -17,15 +17,16 @@ set_timing_derate -late -net_delay 1.05
 
 set outside [at_mean_arrival clk]
 
-# Q from the macro: its worst CLK-to-Q over the five corners. The table gives no earliest change, so the
-# hold check takes Q as changing right at the macro's clock edge.
-set_input_delay {*}$outside -max 3.335 [get_ports {Q[*]}]
+# Q from the macro: its worst CLK-to-Q over the five corners (2.753 ns at ss, -40 C), rounded up. The
+# table gives no earliest change, so the hold check takes Q as changing right at the macro's clock edge.
+set_input_delay {*}$outside -max 2.8 [get_ports {Q[*]}]
 set_input_delay {*}$outside -min 0.0 [get_ports {Q[*]}]
 
-# into the macro: its worst setup (sf) and hold (ff, -0.035 ns) over the five corners
+# into the macro: its setup and hold rows, 0.5 ns and 0.1 ns, which bound the worst over the five corners
+# (0.487 ns setup at ss and 0.083 ns hold at sf)
 set macro_inputs [get_ports {A[*] D[*] WE RE}]
-set_output_delay {*}$outside -max 0.294 $macro_inputs
-set_output_delay {*}$outside -min 0.035 $macro_inputs
+set_output_delay {*}$outside -max 0.5 $macro_inputs
+set_output_delay {*}$outside -min -0.1 $macro_inputs
 
 # start, reset and the results: registers of the processor on the same clock
 set_input_delay {*}$outside -max 2.0 [get_ports {start reset_n}]

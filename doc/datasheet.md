@@ -8,27 +8,28 @@ Butwing is a 16-word by 16-bit SRAM macro for the register file of a small proce
             CLK WE RE A[3:0]            D[15:0]
                  |                        |
         +--------v------------------------v---------+
-        | control: input registers, WLEN delay,     |
-        | PCHB, WDEN, replica column -> SE           |
+        | control: input latches, WLEN two gates    |
+        | after CLK, PCHB, WDEN, sense_enable -> SE  |
         +---+---------------+----------+--------+---+
-            | A, WLEN,      | PCHB     | WDEN   | SE
-            | WE, RE        |          | D      |
-   +--------v-------+  +----v----------v--------v------------------+
-   | row_decoder    |  | 16 x column_io:                            |
-   | 2 predecoders, |  |   write_driver (WBL, WBLB)                 |
-   | 16 wl_driver   |  |   rbl_precharge (RBL)                      |
-   +---+--------+---+  |   read_sense (skewed inverter, keeper,     |
-       | WWL    | RWL  |   latch open while SE, buffer -> Q)        |
-   +---v--------v------+----+------+------+--------------------------+
-   | array16x16: 256 bitcell8t  |  WBL WBLB RBL per column
-   +----------------------------+
+            | A, WLEN,      | PCHB     | WDEN   | SE        ^ RDONE
+            | WE, RE        |          | D      |           |
+   +--------v-------+  +----v----------v--------v-----------+------+
+   | row_decoder    |  | 16 x column_io:                           |
+   | 2 predecoders, |  |   write_driver (WBL, WBLB)                |
+   | 16 wl_driver   |  |   rbl_precharge (RBL)                     |
+   | on 8 tracks    |  |   read_sense (latch open while SE -> Q)   |
+   +---+--------+---+  | replica slice: DRBL sensed -> RDONE       |
+       | WWL    | RWL  +----+------+------+---------------------------+
+   +---v--------v------------+  WBL WBLB RBL per column, DRBL
+   | array16x16: 256 bitcell8t, dummy row, replica column |
+   +-------------------------------------------------------+
 ```
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | clock; inputs are registered on its rising edge, the selected wordline is on while it is high |
+| CLK | in | clock; inputs are captured by latches that close on its rising edge, the selected wordline is on while it is high |
 | WE | in | write enable, has priority over RE |
 | RE | in | read enable |
 | A[3:0] | in | word address |
