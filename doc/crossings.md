@@ -58,7 +58,19 @@ Passives against transistors do not apply: the macro has no kit resistor or capa
 
 `make read-mismatch` runs read_access with 40 fixed-seed mismatch samples at every corner (`signoff sim signoff/butwing.toml read_access --corner C --samples 40 --at temp=85`), 41 runs a corner with the nominal one, all five corners at once. Both temperature ends would cost about 500 CPU minutes, so each corner runs at 85 C. ss and sf have their smaller nominal SE margin there, and at tt, ff and fs the two ends' nominal margins lie within 3% of each other (the CI run of 59baa9c). scripts/read_mismatch.tcl prints each corner's worst SE margin and worst access time, and counts every sample whose Q crosses VDD/2 twice, ends at the wrong level or fails another check of the bench. It fails when any sample fails or a corner has another count of runs.
 
-On the drawn core and leaves (the tree of commit 0c66b37, the five corners' runs made with `-j 2` each and then `tclsh scripts/read_mismatch.tcl build/read_mismatch 41 tt ss ff sf fs`) all 205 runs passed, with no Q error and no failed check:
+On the new read path (the tree of commit 491e8d1: RDONE from the replica slice's sense output, the tapered sense_enable and the drawn periphery row, run with `taskset -c 2-7 make read-mismatch`, five corners at once on six cores) all 205 runs passed, with no Q error and no failed check:
+
+| Corner, 85 C | Runs | Worst SE margin | Worst access |
+|---|---|---|---|
+| tt | 41 | 0.181 ns (sample 2) | 0.860 ns |
+| ss | 41 | 0.251 ns (sample 2) | 1.289 ns |
+| ff | 41 | 0.139 ns (sample 2) | 0.627 ns |
+| sf | 41 | 0.216 ns (sample 2) | 1.020 ns |
+| fs | 41 | 0.213 ns (sample 2) | 1.086 ns |
+
+The margin is now set by the known delay from the replica's sense output to SE (the slice's inverter, the RDONE wire, sense_enable's inverter, NAND and driver). The nominal run at ff, 85 C prints 0.161 ns, and the worst of its 40 samples 0.139 ns. The previous path's table follows.
+
+On the drawn core and leaves before that (the tree of commit 0c66b37, the five corners' runs made with `-j 2` each and then `tclsh scripts/read_mismatch.tcl build/read_mismatch 41 tt ss ff sf fs`) all 205 runs passed, with no Q error and no failed check:
 
 | Corner, 85 C | Runs | Worst SE margin | Worst access |
 |---|---|---|---|
