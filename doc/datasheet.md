@@ -123,18 +123,23 @@ The worst 8T location is the n-source at ss (39.1 uA, limit at least 10 uA, stre
 
 ## Area and layout
 
-The bitcell, its dummy-row and replica-column variants, the core and the periphery's row driver and three column leaves are drawn in Magic under the kit's ordinary logic rules, each clean in DRC and matched in LVS in its own configuration (signoff/bitcell8t.toml, signoff/array16x16.toml, signoff/wl_driver.toml, signoff/rbl_precharge.toml, signoff/write_driver.toml and signoff/read_sense.toml). Control and the predecoders are still schematic, and the periphery leaves are checked alone, not yet assembled around the core.
+The bitcell, its dummy-row, replica-column and replica-cell variants, the core, the periphery's row driver, its three column leaves and its two slices are drawn in Magic under the kit's ordinary logic rules. Each leaf is clean in DRC and matched in LVS in its own configuration (signoff/bitcell8t.toml, signoff/array16x16.toml, signoff/wl_driver.toml, signoff/rbl_precharge.toml, signoff/write_driver.toml and signoff/read_sense.toml), and the two slices in the assembly's. Control and the predecoders are still schematic.
 
 | Block | Size | Area |
 |---|---|---|
-| bitcell8t, and each variant | 3.85 x 3.21 um | 12.36 um2 |
+| bitcell8t, and each of its three variants | 3.85 x 3.21 um | 12.36 um2 |
 | core: 16 x 16 cells, dummy row, replica column, four strap columns, edge rails | 72.65 x 55.365 um | 4,022.3 um2 |
 | wl_driver, one a row | 10.33 x 3.21 um | 33.16 um2 |
 | rbl_precharge, one a column | 3.85 x 2.40 um | 9.24 um2 |
 | write_driver, one a column | 3.85 x 5.00 um | 19.25 um2 |
 | read_sense, one a column | 3.85 x 11.10 um | 42.74 um2 |
+| strap_slice, one under each of the four strap columns | 1.80 x 18.50 um | 33.30 um2 |
+| replica_slice, under the replica column | 3.85 x 18.50 um | 71.23 um2 |
+| assembly: the core with the 17 row drivers on its left and the periphery row below it | 82.98 x 73.865 um | 6,129.3 um2 |
 
-With the 17 row drivers beside the core and a column stack 18.5 um tall under it, the core and its row and column periphery fit in about 83.0 x 73.9 um (6,130 um2), control and the predecoders aside. That is an estimate from the drawn leaves' sizes, since the macro is not assembled.
+The assembly (layout/assembly16x16.tcl) is the core with its row and column periphery, control and the predecoders aside, which stay schematic. It is clean in DRC and matches spice/assembly16x16.spice in LVS in its own configuration (signoff/assembly16x16.toml, CI run of 9db9b38). Its 6,129.3 um2 bounding box meets the plan's estimate of 6,130 um2 made from the leaves' sizes, against 44,330 um2 for OpenRAM's 16x16. The 10.33 by 18.5 um corner below the row drivers is left for control and the predecoders.
+
+![assembly](assembly16x16.png)
 
 ![bitcell8t](bitcell8t.png)
 
@@ -143,6 +148,10 @@ With the 17 row drivers beside the core and a column stack 18.5 um tall under it
 | Row driver | Column leaves, from the core down |
 |---|---|
 | ![wl_driver](wl_driver.png) | ![rbl_precharge](rbl_precharge.png) ![write_driver](write_driver.png) ![read_sense](read_sense.png) |
+
+| Strap slice | Replica slice |
+|---|---|
+| ![strap_slice](strap_slice.png) | ![replica_slice](replica_slice.png) |
 
 ## Timed model
 
