@@ -158,13 +158,13 @@ Each is a patch in tests/faults/ that signoff applies to a copy, and each was ca
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| replica_unloaded.patch: the replica column's read drains on VDD, off the replica RBL | butwing | replica_tracks_bitline (59.9% at sf on a patched copy, against at most 15%) |
-| replica_two_cells.patch: a second replica cell on the replica RBL, so the replica no longer tracks the real bitline | butwing | replica_tracks_bitline (35.3% at sf on a patched copy) |
+| replica_unloaded.patch: the replica column's read drains on VDD, off the replica RBL | butwing | read_sense_before_se in read_access (0.042 and 0.033 ns at ff on a patched copy, against at least 0.1 ns) |
+| replica_two_cells.patch: a second replica cell on the replica RBL, so the replica no longer tracks the real bitline | butwing | replica_tracks_bitline (model) |
 | march_down_order.patch: the down elements of March C- run up | butwing | bist_bench |
 | pass_gate_contact.patch: the WBLB pass gate's poly contact left out of the bitcell layout | bitcell8t | LVS |
 | dummy_rbl_contact.patch: the dummy-row cell keeps its via from the read drain to RBL | array16x16 | LVS |
 
-tests/faults/read_output_polarity.patch, which puts the Q buffer on the latch's feedback node, is kept as a listed miss: every read_access run stops with its own Error lines under it, and signoff counts a run that gives no value as no catch. The replica fault no longer moves the SE margin below its 0.1 ns row, because the replica's own latch and buffer keep SE at least 0.14 ns behind the far column's sense output even with no load on the replica, so that is a listed miss too, and no planted fault is caught by a read_access row yet.
+With RDONE taken from the replica's sense output through one inverter, the unloaded replica raises SE so early that the far column's sense output has not settled, so read_access catches the fault by value. Before, the replica's own latch and buffer kept SE at least 0.14 ns behind even with no load on the replica. tests/faults/read_output_polarity.patch, which puts the Q buffer on the latch's feedback node, is kept as a listed miss: every read_access run stops with its own Error lines under it, and signoff counts a run that gives no value as no catch.
 
 ## Open list
 
@@ -172,7 +172,7 @@ signoff/pending holds no part of the specification as not built. It lists the tw
 
 ## Layout
 
-The bitcell and its two variants are drawn by one Magic Tcl script under the kit's ordinary logic rules, a second script draws the core from them, and one script each draws the row driver and the three column leaves. `make layout` writes all of them into build/layout/, and `make pictures` draws doc/bitcell8t.png, doc/array16x16.png, doc/assembly16x16.png and a PNG of each drawn leaf from the built GDS.
+The bitcell and its three variants are drawn by one Magic Tcl script under the kit's ordinary logic rules, a second script draws the core from them, one script each draws the row driver, the three column leaves and the two periphery slices, and a last one assembles the core with its row drivers and periphery row. `make layout` writes all of them into build/layout/, and `make pictures` draws doc/bitcell8t.png, doc/array16x16.png, doc/assembly16x16.png and a PNG of each drawn leaf from the built GDS.
 
 ![bitcell8t](doc/bitcell8t.png)
 
@@ -189,7 +189,7 @@ The cell is 3.85 um wide and 3.21 um tall (12.36 um2). VSS runs along its bottom
 
 A metal 2 VSS shield runs down the cell at x = 0.26 um, with a via onto the VSS rail. RBL therefore lies between the shield and its own column's WBL, and the WBLB of the column on the left faces the shield, so every coupling of RBL is inside the cell's own extraction. RBL and WBL narrow to 0.14 um away from their vias, 0.5 um apart, because a read of 1 swings RBL rail to rail beside a WBL that must stay within 160 mV of VDD. With 0.26 um lines 0.26 um apart, a read of 1 in the far column pulled WBL15 down 136 mV at tt in the control bench. Narrowed, the coupling is 0.26 fF a cell and the droop 110 mV at tt and 120 mV at ff. A WBLB is 0.26 um from the next column's shield. The periphery lands its 0.26 um lines on the narrow ones at the via's x.
 
-The same script draws two variants with the same devices, each a leaf with its own schematic (xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch). The dummy-row cell leaves out its three bitline vias, so WBL, WBLB and RBL pass over it as plain wires, and each write pass gate's bitline landing is joined in metal 1 to its own storage node. Its read stack's drain is left on a floating pad. The replica-column cell keeps all its contacts, but its wordline bands stop 0.14 um inside its left edge and 0.1 um inside its right edge, and a metal 1 strip over the read stack's source ties both bands to the VSS rail, so its three gates are off.
+The same script draws three variants with the same devices, each a leaf with its own schematic (xschem/bitcell8t_dummy.sch, xschem/bitcell8t_replica.sch, xschem/bitcell8t_replica_cell.sch). The dummy-row cell leaves out its three bitline vias, so WBL, WBLB and RBL pass over it as plain wires, and each write pass gate's bitline landing is joined in metal 1 to its own storage node. Its read stack's drain is left on a floating pad. The replica-column cell keeps all its contacts, but its wordline bands stop 0.14 um inside its left edge and 0.1 um inside its right edge, and a metal 1 strip over the read stack's source ties both bands to the VSS rail, so its three gates are off. The replica cell, where the dummy row meets the replica column, has its read stack's data gate drawn to VDD instead of its Q node, so its read stack is on in every read whatever the cell holds.
 
 ![array16x16](doc/array16x16.png)
 
@@ -200,7 +200,7 @@ The core (layout/array16x16.tcl) holds the 16 by 16 array of bitcell8t, the dumm
 | array, rows 0 to 15, columns 0 to 15 | bitcell8t | WWLr, RWLr, WBLc, WBLBc, RBLc |
 | dummy row, row 16 | bitcell8t_dummy | DWWL, DRWL; the real bitlines pass over it |
 | replica column, column 16, rows 0 to 15 | bitcell8t_replica | RBL is DRBL, WBL tied to VDD, WBLB tied to VSS |
-| replica cell, row 16, column 16 | bitcell8t | DWWL, DRWL, DRBL |
+| replica cell, row 16, column 16 | bitcell8t_replica_cell | DWWL, DRWL, DRBL |
 
 The replica column lies past the far end of every real wordline. Its WBL has a via onto the VDD rail on the core's top edge and its WBLB a via onto the VSS rail on the bottom edge. The storage nodes of the dummy row and of the replica column are labelled in the core (q_16_c, q_r_16 and their qb), because their cells have the same connections as the rest of their row or column and LVS could not name them otherwise.
 
@@ -261,11 +261,11 @@ Each leaf has a configuration of kind analog with its own row on the extracted l
 
 | Configuration | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| signoff/rbl_precharge.toml | RBL from 0 V, PCHB 50% to RBL 90% | at most 1.0 ns | 0.405 ns | 0.654 ns | 0.299 ns | 0.605 ns | 0.431 ns |
-| signoff/write_driver.toml | WDEN 50% to WBL 10%, D low before WDEN | at most 0.5 ns | 0.234 ns | 0.368 ns | 0.180 ns | 0.291 ns | 0.316 ns |
+| signoff/rbl_precharge.toml | RBL from 0 V, PCHB 50% to RBL 90% | at most 1.0 ns | 0.406 ns | 0.656 ns | 0.301 ns | 0.608 ns | 0.433 ns |
+| signoff/write_driver.toml | WDEN 50% to WBL 10%, D low before WDEN | at most 0.5 ns | 0.234 ns | 0.369 ns | 0.181 ns | 0.292 ns | 0.317 ns |
 | signoff/read_sense.toml | RBL through the sense's trip to Q 50%, SE high | at most 0.6 ns | 0.253 ns | 0.404 ns | 0.179 ns | 0.293 ns | 0.356 ns |
 
-All three end in SIGNOFF PASS, DRC clean and LVS matched. These figures are from the CI run of 59baa9c, with the redrawn cell's bitlines as the load. The precharge at ss (0.654 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.06 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. spice/butwing.spice places a strap slice under each strap column and has no estimated PCHB, WDEN and SE wires left, since the drawn leaves and slices carry those lines. The read and write benches at tt, from `signoff sim signoff/butwing.toml BENCH --corner tt -j 2` with the column leaves on their schematics and then extracted, are below. Both runs were made on the earlier cell, with the replica still in SPICE, to isolate what the three leaves change. The write flip is the slowest of 40 samples.
+All three end in SIGNOFF PASS, DRC clean and LVS matched. These figures are from the CI run of 9db9b38, with the redrawn cell's bitlines as the load and every line that passes through a leaf (WBL and WBLB in rbl_precharge, RBL in write_driver, D in read_sense) a port of it, tied to a quiet level in the leaf's bench. The precharge at ss (0.656 ns) is over the plan's target of 0.5 ns and inside its row's limit. The extracted wiring capacitance is 3.13 fF for rbl_precharge (9.24 um2), 6.88 fF for write_driver (19.25 um2) and 15.06 fF for read_sense (42.74 um2). signoff/butwing.toml gives each leaf its layout key, so every bench there simulates the extracted leaves. spice/butwing.spice places a strap slice under each strap column and has no estimated PCHB, WDEN and SE wires left, since the drawn leaves and slices carry those lines. The read and write benches at tt, from `signoff sim signoff/butwing.toml BENCH --corner tt -j 2` with the column leaves on their schematics and then extracted, are below. Both runs were made on the earlier cell, with the replica still in SPICE, to isolate what the three leaves change. The write flip is the slowest of 40 samples.
 
 | Figure at tt, -40 C / 85 C | Schematic leaves | Extracted leaves |
 |---|---|---|
@@ -278,9 +278,9 @@ The read is 0.29 ns slower with the extracted leaves. The RBL fall moves by less
 
 ### Row driver
 
-wl_driver is drawn beside one row, 3.21 um tall and 10.33 um wide (33.16 um2), with the row's VSS rail on its bottom edge and VDD on its top edge in metal 1, so that drivers stack and mirror like the rows. From left to right it holds the write inverter, the write NAND3, the read NAND3 and the read inverter. The NAND3 stacks are single 1.26 um n-fingers, and each inverter's 2.0 um pull-up and 1.0 um pull-down are drawn as four and two 0.5 um fingers. WWL and RWL leave its right edge in metal 1 at the cell's own wordline bands, and PA, PB, WEN and REN run up the driver column in metal 2, edge to edge. A p-tap runs under the VSS rail and an n-tap stands at the left end. Magic extracts 10.04 fF of wiring from it.
+wl_driver is drawn beside one row, 3.21 um tall and 10.33 um wide (33.16 um2), with the row's VSS rail on its bottom edge and VDD on its top edge in metal 1, so that drivers stack and mirror like the rows. From left to right it holds the write inverter, the write NAND3, the read NAND3 and the read inverter. The NAND3 stacks are single 1.26 um n-fingers, and each inverter's 2.0 um pull-up and 1.0 um pull-down are drawn as four and two 0.5 um fingers. WWL and RWL leave its right edge in metal 1 at the cell's own wordline bands. All eight predecoded lines (PA0 to PA3, PB0 to PB3) run up the driver column as metal 2 tracks past every row, with WEN and REN beside them, edge to edge, and each driver's PA and PB inputs are short bars under the tracks that the assembly joins to its row's two lines by vias. A p-tap runs under the VSS rail and an n-tap stands at the left end.
 
-Its configuration (signoff/wl_driver.toml) holds the RWL rise into a row of 16 extracted cells, all storing 1 so that every read stack loads the line, from REN 50% to the far-end RWL at 90% of VDD: 0.463 ns at sf against at most 0.5 ns, in the CI run of 59baa9c. The estimated predecoded lines in spice/row_decoder.spice keep only the part of each line that the drawn drivers do not carry, and WEN and REN keep their whole estimate until control is drawn.
+Its configuration (signoff/wl_driver.toml) holds the RWL rise into a row of 16 extracted cells, all storing 1 so that every read stack loads the line, from REN 50% to the far-end RWL at 90% of VDD: 0.463 ns at sf against at most 0.5 ns, in the CI run of 9db9b38 (tt 0.287, ss 0.450, ff 0.213, fs 0.299 ns). The benches take the row-driver column from spice/row_drivers.spice, where every driver's tracks are ports, so the predecoded lines, WEN and REN carry the drawn drivers' wire and no estimate.
 
 ### Assembly
 

@@ -57,20 +57,20 @@ The low phase precharges the read bitlines, so a read needs at least the 5 ns hi
 
 ## Timing
 
-Inputs are registered by control's input registers on the rising edge of CLK. Setup and hold are the worst over A, D, WE and RE and over capturing 1 and 0, measured on control's input registers with their clock buffer and real wire loads (bench port_timing). CLK-to-Q runs from CLK 50% at the macro pin to Q 50% at the pin for the far-end cell of the far column, through control and the decoder, worse of reading 1 and 0 (bench read_access). Read access runs from the far-end RWL 50% to Q 50%, and the write flip from WWL 50% at the far-end cell to the cell's flip, the slower direction, worst of 40 mismatch samples (bench write_flip). All of these come from the CI run of 59baa9c, on the extracted bitcell, its dummy-row and replica-column variants and the extracted row driver and column leaves, with control and the predecoders schematic with estimated wire loads. The setup and hold bench holds no bitcell.
+A, D, WE and RE are captured by control's input latches, which open once the previous access's dummy wordlines are below 10% of VDD and close at the rising edge of CLK. Setup is measured through the latches and the predecoders: the predecoded lines at the far row driver must have settled before WEN or REN reaches 10% of VDD there, and the latched WE, RE and D before WLEN does. Hold is the time after the rising edge for which those nodes must stay within 10% of their rails. Both are the worst over A, D, WE and RE and over capturing 1 and 0 (bench port_timing, which holds no bitcell). CLK-to-Q runs from CLK 50% at the macro pin to Q 50% at the pin for the far-end cell of the far column, through control and the decoder, worse of reading 1 and 0 (bench read_access). Read access runs from the far-end RWL 50% to Q 50%, and the write flip from WWL 50% at the far-end cell to the cell's flip, the slower direction, worst of 40 mismatch samples (bench write_flip). Read access, CLK-to-Q and the write flip come from the CI run of 9db9b38, setup and hold from `signoff sim signoff/butwing.toml port_timing --corner C` on the same tree, all on the extracted bitcell and its variants, the extracted row drivers and periphery row, and control, the latches and the predecoders from their schematics.
 
 | Corner | Setup | Hold | CLK to Q, -40 C / 85 C | Read access, -40 C / 85 C | Write flip, 40 samples, -40 C / 85 C |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.162 ns | -0.052 ns | 2.117 / 2.135 ns | 1.118 / 1.106 ns | 0.159 / 0.165 ns |
-| ss, 1.62 V, -40 C | 0.288 ns | -0.067 ns | 3.335 / 3.162 ns | 1.809 / 1.676 ns | 0.280 / 0.273 ns |
-| ff, 1.98 V, 85 C | 0.128 ns | -0.035 ns | 1.532 / 1.593 ns | 0.792 / 0.814 ns | 0.101 / 0.108 ns |
-| sf, 1.62 V, -40 C | 0.293 ns | -0.129 ns | 2.755 / 2.481 ns | 1.468 / 1.289 ns | 0.194 / 0.174 ns |
-| fs, 1.62 V, 85 C | 0.216 ns | -0.055 ns | 2.693 / 2.680 ns | 1.451 / 1.415 ns | 0.236 / 0.244 ns |
-| Limit | | at most 0.1 ns | at most 4.5 ns | at most 3.0 ns | at most 1.5 ns |
+| tt, 1.8 V, 27 C | 0.319 ns | 0.070 ns | 1.207 / 1.236 ns | 0.819 / 0.832 ns | 0.160 / 0.165 ns |
+| ss, 1.62 V, -40 C | 0.487 ns | 0.062 ns | 1.872 / 1.809 ns | 1.289 / 1.237 ns | 0.282 / 0.274 ns |
+| ff, 1.98 V, 85 C | 0.268 ns | 0.067 ns | 0.869 / 0.917 ns | 0.585 / 0.609 ns | 0.101 / 0.109 ns |
+| sf, 1.62 V, -40 C | 0.440 ns | 0.083 ns | 1.614 / 1.480 ns | 1.080 / 0.982 ns | 0.194 / 0.175 ns |
+| fs, 1.62 V, 85 C | 0.394 ns | 0.047 ns | 1.491 / 1.518 ns | 1.033 / 1.042 ns | 0.237 / 0.245 ns |
+| Limit | at most 0.5 ns | at most 0.1 ns | at most 4.5 ns | at most 3.0 ns | at most 1.5 ns |
 
-A controller must hold its inputs stable from 0.294 ns before the rising edge, and may change them right after it, since the worst hold is negative (-0.035 ns at ff). Q is valid 3.335 ns after the rising edge at the slowest corner, so a controller clocked by the same CLK samples it at the next rising edge.
+A controller must hold its inputs stable from 0.487 ns before the rising edge to 0.083 ns after it. Q is valid 1.872 ns after the rising edge at the slowest corner, so a controller clocked by the same CLK samples it at the next rising edge.
 
-The figure below shows a read of a 1 at the far-end cell at ss, -40 C (`make plots` from the read_access run of that CI run). RWL rises, RBL falls through the sense trip, the replica column raises SE, and Q moves once.
+The figure below shows a read of a 1 at the far-end cell at ss, -40 C (`make plots` from the read_access run of the CI run of 9db9b38). RWL rises, RBL falls through the sense trip, the replica's sense output raises SE through RDONE and sense_enable in 0.09 ns, and Q moves once.
 
 ![Read of a 1 at ss, -40 C](read_waveform.png)
 
