@@ -17,7 +17,7 @@ set_timing_derate -late -net_delay 1.05
 
 set outside [at_mean_arrival clk]
 
-# Q from the macro: its worst CLK-to-Q over the five corners (2.753 ns at ss, -40 C), rounded up. The
+# Q from the macro: a bound above its worst CLK-to-Q over the five corners (1.872 ns at ss, -40 C). The
 # table gives no earliest change, so the hold check takes Q as changing right at the macro's clock edge.
 set_input_delay {*}$outside -max 2.8 [get_ports {Q[*]}]
 set_input_delay {*}$outside -min 0.0 [get_ports {Q[*]}]

@@ -45,7 +45,7 @@ One access is made per clock. Inputs are captured by latches that close on the r
 
 The replica that times SE, the precharge return, the write release and the opening of the input latches is drawn in the core. Its dummy row lies past row 15 on the real bitlines without touching them, and it is driven by a row driver at the far end of the driver column, so its wordlines rise and fall with the real ones. Its replica column lies past column 15, 16 cells storing 1 on a read bitline of their own (DRBL) with their gates off, and the replica cell where the two meet discharges DRBL in every read. That cell's read stack has its data gate tied to VDD, so DRBL falls in the first read after power-up as in every other. DRBL reaches the replica slice under the replica column, which holds the same precharge and sense as a real column, and RDONE is taken from that sense output through one inverter. sense_enable then raises SE from CLK and RDONE through a tapered driver. Note that the replica column holds 16 cells and the replica cell, one drain more than a real column's 16, and the dummy row 16 cells and the replica cell, one gate more than a real row's 16, so the replica errs on the late side.
 
-A, WE, RE and D are captured in latches that open once the dummy row's WWL and RWL have fallen below 10% of VDD at their far end and close at the CLK rise. The predecoded lines and the enables are therefore settled at the edge, and WLEN follows CLK by two gates, which puts the far wordline 0.65 ns after CLK at ss. A latch that opened at the CLK fall instead would let the next row's predecoded lines rise while the last write's WEN and WDEN are still on.
+A, WE, RE and D are captured in latches that open once the dummy row's WWL and RWL have fallen below 10% of VDD at their far end and close at the CLK rise. The predecoded lines and the enables are therefore settled at the edge, and WLEN follows CLK by two gates, which puts the far wordline 0.63 ns after CLK at ss. A latch that opened at the CLK fall instead would let the next row's predecoded lines rise while the last write's WEN and WDEN are still on.
 
 Generated files say so in their first lines, and the scripts that write them are in scripts/ beside the Makefile that checks them.
 
@@ -55,11 +55,12 @@ The macro has no feedback amplifier and no self-biased block (the bitcell, the s
 
 ## Results
 
-The figures below come from `signoff run` in .ci/run on a clean clone of commit 59baa9c (`make test`) with an empty HOME, pinned to two cores, read from its run folders, unless a row or paragraph says otherwise. That run passed the test suite and ended all seven configurations in SIGNOFF PASS, with every row met at every corner and every planted fault caught. A later clean-clone run of 2d21e27 on eight cores also ended all seven in SIGNOFF PASS and gave the same figure for every row, but for the controller flow's slacks, which take the new constraints below. Every drawn leaf has its layout key in signoff/butwing.toml, so every bench there simulates what Magic extracts from the layouts (capacitance only): bitcell8t, its dummy-row and replica-column variants, wl_driver, rbl_precharge, write_driver and read_sense. Control, the predecoders, sense_enable and the registers are still schematic, with estimated wire loads on PCHB, WDEN and SE across the columns, on the predecoded lines, WEN and REN along the rows, on CLK and on D and Q. The column "Netlist" says what each figure stands on:
+The figures below come from `signoff run` in .ci/run on a clean clone of commit 9db9b38 (`make test`) with an empty HOME, pinned to two cores, read from its run folders, unless a row or paragraph says otherwise. That run passed the test suite and ended all eight configurations in SIGNOFF PASS, with every row met at every corner and every planted fault caught. The per-corner figures of the control, port_timing and row_decoder benches come from `signoff sim signoff/butwing.toml BENCH --corner C` on the same tree, and the CI run's worst figure of every one of their rows equals them. Every drawn leaf has its layout key in signoff/butwing.toml, so every bench there simulates what Magic extracts from the layouts (capacitance only): bitcell8t and its three variants, wl_driver, rbl_precharge, write_driver, read_sense, strap_slice and replica_slice. The macro's SPICE level places the same row-driver column (spice/row_drivers.spice) and periphery row (spice/periphery_row.spice) that the assembly's LVS matches, so the predecoded lines, WEN, REN, PCHB, WDEN and SE carry the drawn leaves' wire and no estimate. Control, the input latches, the predecoders and sense_enable are still schematic, with estimated wire loads on CLK, D and Q and on RDONE back to control. The column "Netlist" says what each figure stands on:
 - extracted cell: one extracted bitcell8t in its bench;
-- extracted core and leaves, SPICE control: the critical row and column of extracted cells with the extracted dummy row and replica column and each real cell's rail resistance (bench/critical_array.spice, the other rows and columns lumped), the extracted row driver and column leaves, and control and predecoders from their schematics;
-- extracted cells and leaves in SPICE levels: spice/array16x16.spice with its 289 extracted cells, the extracted row drivers and column leaves, and control and predecoders from their schematics;
+- extracted core and leaves, SPICE control: the critical row and column of extracted cells with the extracted dummy row and replica column and each real cell's rail resistance (bench/critical_array.spice, the other rows and columns lumped), the extracted row drivers and periphery row, and control and predecoders from their schematics;
+- extracted cells and leaves in SPICE levels: spice/array16x16.spice with its 289 extracted cells, the extracted row drivers and periphery row, and control and predecoders from their schematics;
 - extracted core: the whole core extracted flat, in signoff/array16x16.toml;
+- extracted assembly: the core, row drivers and periphery row extracted flat, in signoff/assembly16x16.toml;
 - extracted leaf: the leaf in its own configuration, with 16 extracted cells on its line;
 - model: model/butwing.sv in Icarus, with the table that the same run's block simulations wrote;
 - logic: rtl/march_c.sv in Icarus or through the OpenROAD flow.
@@ -71,52 +72,59 @@ signoff's own table labels the rows of signoff/butwing.toml "met on the schemati
 | Hold SNM at 1.62 V, mean - 3 sigma of 40 mismatch samples | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
 | Halving spot current at VDD, worst location | at least 10 uA (stretch 25 uA) | 39.1 uA | ss, -40 C, n-source | extracted cell |
 | 6T read-selected halving current (printed, no limit) | | 2.6 uA | sf, n-source | bitcell6t schematic |
-| Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.809 ns | ss, -40 C | extracted core and leaves, SPICE control |
-| Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.280 ns | ss, -40 C | extracted cells and leaves, SPICE bench |
+| Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.289 ns | ss, -40 C | extracted core and leaves, SPICE control |
+| Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.282 ns | ss, -40 C | extracted cells and leaves, SPICE bench |
 | Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt | extracted cells and leaves in SPICE levels |
 | Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at all five corners | | extracted cells and leaves in SPICE levels |
 | Array standby leakage at ff, 1.98 V, 85 C, 289 cells with the dummy row and replica column | at most 2.5 uA | 0.202 uA | ff | extracted cells and leaves in SPICE levels |
 | Array standby leakage, whole extracted core (signoff/array16x16.toml), the same 289 cells | at most 2.5 uA | 0.202 uA | ff | extracted core |
 | Hold SNM of the extracted cell alone (signoff/bitcell8t.toml) | at least 250 mV | 454.3 mV | sf, -40 C | extracted cell |
-| Average supply power at 100 MHz | at most 0.6 mW | 0.462 mW | tt | extracted cells and leaves in SPICE levels |
+| Average supply power at 100 MHz | at most 0.6 mW | 0.461 mW | tt | extracted cells and leaves in SPICE levels |
 | Hold SNM at 1.4 V, mean - 3 sigma (stretch) | at least 200 mV | 504.3 mV | tt | extracted cell |
-| Model read access against the transistors, RWL 50% to Q 50% | within 15% | 2.71% | ff | model against extracted core and leaves, SPICE control |
+| Model read access against the transistors, RWL 50% to Q 50% | within 15% | 4.54% | ff | model against extracted core and leaves, SPICE control |
 | March C- testbench against the model, wrong verdicts | 0 | 0 | tt table | logic, model |
 | March C- reset test, unknown output bits | 0 | 0 | | logic |
 | March C- flow, routing violations | 0 | 0 | | logic, sky130_fd_sc_hd |
-| March C- flow, worst setup slack, slow and fast with 5% derate | at least 0 | 2.768 ns | slow | logic, sky130_fd_sc_hd |
-| March C- flow, worst hold slack, slow and fast with 5% derate | at least 0 | 0.230 ns | fast | logic, sky130_fd_sc_hd |
+| March C- flow, worst setup slack, slow and fast with 5% derate | at least 0 | 3.292 ns | slow | logic, sky130_fd_sc_hd |
+| March C- flow, worst hold slack, slow and fast with 5% derate | at least 0 | 0.232 ns | fast | logic, sky130_fd_sc_hd |
 
-The flow's slacks are from `signoff sim signoff/butwing.toml bist_flow --corner tt` on the final constraints, which take this CI run's worst CLK-to-Q and setup rounded up (3.335 ns at ss, -40 C, and 0.294 ns). The CI run of 59baa9c still used the constraints of the CI run of ffd1aef (2.682 ns and 0.294 ns) and gave 3.368 ns and 0.233 ns, and the CI run of 2d21e27 gave 2.768 ns and 0.230 ns with the new ones.
+The flow's constraints take the macro's setup and hold rows (0.5 ns and 0.1 ns), which bound the worst figures of every corner, and 2.8 ns for Q, a bound above the macro's worst CLK-to-Q (1.872 ns at ss, -40 C).
 
 The project's own rows hold the design's timing rules and its own checks, every one met at every corner in the same run:
 
 | Row | Bench | Limit | Worst figure |
 |---|---|---|---|
-| precharge_after_rwl: far-end RWL below 10% to PCHB below 90% | control | at least 0.05 ns | 0.104 ns (ff) |
-| write_window_after_we: registered WE settled to the write window | control | at least 0.05 ns | 0.148 ns (ff) |
-| wlen_after_we: registered WE settled to WLEN | control | at least 0.05 ns | 0.137 ns (ff) |
-| wlen_after_address: registered address settled to WLEN, rising into a write and falling into a read | control | at least 0.05 ns | 0.134 ns (ff) |
-| write_release_after_wwl: far-end WWL below 10% to WDEN release | control | at least 0.05 ns | 0.178 ns (ff) |
-| sense_before_se: sense output settled to SE | control | at least 0.1 ns | 0.344 ns (ff) |
-| read_sense_before_se: the same in read_access, both temperatures | read_access | at least 0.1 ns | 0.339 ns (ff, -40 C) |
-| write_bitlines_held: lowest WBL or WBLB in read and idle cycles | control | at most 160 mV below VDD | 132.3 mV (sf) |
+| precharge_after_rwl: far-end RWL below 10% to PCHB below 90% | control | at least 0.05 ns | 0.087 ns (ff) |
+| write_window_after_we: latched WE settled to the write window | control | at least 0.05 ns | 1.986 ns (ss) |
+| wlen_after_we: latched WE settled to WLEN | control | at least 0.05 ns | 1.878 ns (ss) |
+| wlen_after_address: latched address settled to WLEN | control | at least 0.05 ns | 1.873 ns (ss) |
+| latch_open_after_wordlines: far dummy WWL or RWL below 10% to the input latches' enable | control | at least 0.05 ns | 0.159 ns (ff) |
+| enables_after_predecode: predecoded lines settled to WEN or REN at 10% | control | at least 0.05 ns | 1.782 ns (ss) |
+| wordline_after_clock: CLK to the far wordline, the decode budget | control | at most 1.0 ns | 0.630 ns (ss) |
+| write_release_after_wwl: far-end WWL below 10% to WDEN release | control | at least 0.05 ns | 0.184 ns (ff) |
+| sense_before_se: sense output settled to SE | control | at least 0.1 ns | 0.161 ns (ff) |
+| read_sense_before_se: the same in read_access, both temperatures | read_access | at least 0.1 ns | 0.158 ns (ff, -40 C) |
+| se_edge: SE 10 to 90% at the far column, both temperatures | read_access | at most 0.2 ns | 0.100 ns (sf, -40 C) |
+| write_bitlines_held: lowest WBL or WBLB in read and idle cycles | control | at most 160 mV below VDD | 136.4 mV (sf) |
 | control_function, decoder_function: errors | control, row_decoder | 0 | 0 |
-| setup_time at the pins | port_timing | at most 0.5 ns | 0.293 ns (sf) |
-| hold_time at the pins | port_timing | at most 0.1 ns | -0.035 ns (ff) |
-| clock_to_q, both temperatures | read_access | at most 4.5 ns | 3.335 ns (ss, -40 C) |
+| setup_time at the pins | port_timing | at most 0.5 ns | 0.487 ns (ss) |
+| hold_time at the pins | port_timing | at most 0.1 ns | 0.083 ns (sf) |
+| clock_to_q, both temperatures | read_access | at most 4.5 ns | 1.872 ns (ss, -40 C) |
 | keeper_holds_rbl: RBL droop with CLK high for 200 ns in a read of a 0 | keeper | at most 100 mV | 0.020 mV (sf, 85 C) |
 | keeper_settled: RBL drift over the last 100 ns | keeper | within 1 mV/us | 0 |
-| replica_tracks_bitline: replica's bitline time against the model's | model | at most 15% | 4.2% (sf) |
+| replica_tracks_bitline: replica's bitline time against the model's | model | at most 15% | 6.4% (fs) |
 | hold_snm_both_ends: hold SNM at -40 C and 85 C at every corner | hold_snm | at least 250 mV | 454.3 mV (sf, -40 C) |
 | halving_current_both_ends: halving current at -40 C and 85 C at every corner | breakdown | at least 10 uA | 39.1 uA (ss, -40 C) |
 | rbl_tiled_mismatch, wbl_tiled_mismatch: the core's RBL7 and WBL7 against 16 tiled cells (signoff/array16x16.toml) | bitline_cap | at most 5% | 2.40% and 2.57% (sf) |
 | rwl_rise_extracted: REN 50% to the far-end RWL at 90% into 16 cells (signoff/wl_driver.toml) | wl_driver | at most 0.5 ns | 0.463 ns (sf) |
-| precharge of a 16-cell RBL, PCHB 50% to RBL 90% (signoff/rbl_precharge.toml) | rbl_precharge | at most 1.0 ns | 0.654 ns (ss) |
-| WDEN 50% to WBL 10% into 16 cells (signoff/write_driver.toml) | write_driver | at most 0.5 ns | 0.368 ns (ss) |
+| precharge of a 16-cell RBL, PCHB 50% to RBL 90% (signoff/rbl_precharge.toml) | rbl_precharge | at most 1.0 ns | 0.656 ns (ss) |
+| WDEN 50% to WBL 10% into 16 cells (signoff/write_driver.toml) | write_driver | at most 0.5 ns | 0.369 ns (ss) |
 | RBL through the sense's trip to Q 50% (signoff/read_sense.toml) | read_sense | at most 0.6 ns | 0.404 ns (ss) |
+| read_to_sense_output: a read of row 15 on the extracted assembly, RWL15 50% to the far column's SO at 90% (signoff/assembly16x16.toml) | assembly_read | at most 0.8 ns | 0.555 ns (ss) |
 
-The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side. The 8T figures are from the extracted cell, the 6T ones from the bitcell6t schematic, which is not drawn. The two temperature columns come from the rows hold_snm_both_ends and halving_current_both_ends. doc/datasheet.md gives every location.
+The wlen_after and enables_after rows now have about 2 ns of room, because the latches settle during the low phase, before the edge; the rows that bound the new path tightly are the latches' opening after the dummy wordlines and the setup at the pins.
+
+The 8T hold figures sit beside the 6T cell's read-selected figures below, per corner. The 6T cell has the same pull-up, pull-down and pass-gate devices, with its wordline high and both bitlines precharged. The halving current is the spot current at that corner's VDD (K VDD^5) that halves the SNM, at the worst of the drain, p-source and n-source locations on either side. The 8T figures are from the extracted cell in the CI run of 9db9b38, the 6T ones from the bitcell6t schematic, which is not drawn. The two temperature columns come from the rows hold_snm_both_ends and halving_current_both_ends. doc/datasheet.md gives every location.
 
 | Corner | 8T hold SNM at 1.62 V, mean - 3 sigma, -40 C / 85 C | 8T halving current, -40 C / 85 C | 6T read SNM | 6T halving current, worst location |
 |---|---|---|---|---|
@@ -128,38 +136,42 @@ The 8T hold figures sit beside the 6T cell's read-selected figures below, per co
 
 The decoupled read port is what the comparison shows. At ss the 6T cell's read margin halves at 3.2 uA, while the 8T cell holding its data needs 39.1 uA, and at sf the ratio is 2.6 uA against 105.6 uA.
 
-| Corner | Read access at -40 C / 85 C | CLK to Q at -40 C / 85 C | Slowest write flip of 40 samples at -40 C / 85 C | Model against transistors |
-|---|---|---|---|---|
-| tt | 1.118 / 1.106 ns | 2.117 / 2.135 ns | 0.159 / 0.165 ns | 2.31% |
-| ss | 1.809 / 1.676 ns | 3.335 / 3.162 ns | 0.280 / 0.273 ns | 1.61% |
-| ff | 0.792 / 0.814 ns | 1.532 / 1.593 ns | 0.101 / 0.108 ns | 2.71% |
-| sf | 1.468 / 1.289 ns | 2.755 / 2.481 ns | 0.194 / 0.174 ns | 1.48% |
-| fs | 1.451 / 1.415 ns | 2.693 / 2.680 ns | 0.236 / 0.244 ns | 2.27% |
+Read access, CLK to Q and the SE edge per corner, beside the same figures before the read and decode paths were rebuilt (commit 20cf2d0, whose read path the CI run of 59baa9c measured). The SE edge was measured then only at ss, -40 C, where it took 0.81 ns.
 
-| Corner | Setup | Hold | Precharge after RWL | Write window after WE | Address to WLEN | Write release after WWL | SE margin | WBL droop |
+| Corner | Read access, -40 C / 85 C | 20cf2d0 | CLK to Q, -40 C / 85 C | 20cf2d0 | SE 10 to 90%, -40 C / 85 C | Slowest write flip of 40 samples, -40 C / 85 C | Model against transistors |
+|---|---|---|---|---|---|---|---|
+| tt | 0.819 / 0.832 ns | 1.118 / 1.106 ns | 1.207 / 1.236 ns | 2.117 / 2.135 ns | 0.073 / 0.075 ns | 0.160 / 0.165 ns | 3.90% |
+| ss | 1.289 / 1.237 ns | 1.809 / 1.676 ns | 1.872 / 1.809 ns | 3.335 / 3.162 ns | 0.091 / 0.090 ns | 0.282 / 0.274 ns | 3.14% |
+| ff | 0.585 / 0.609 ns | 0.792 / 0.814 ns | 0.869 / 0.917 ns | 1.532 / 1.593 ns | 0.066 / 0.067 ns | 0.101 / 0.109 ns | 4.54% |
+| sf | 1.080 / 0.982 ns | 1.468 / 1.289 ns | 1.614 / 1.480 ns | 2.755 / 2.481 ns | 0.100 / 0.091 ns | 0.194 / 0.175 ns | 3.25% |
+| fs | 1.033 / 1.042 ns | 1.451 / 1.415 ns | 1.491 / 1.518 ns | 2.693 / 2.680 ns | 0.076 / 0.081 ns | 0.237 / 0.245 ns | 3.81% |
+
+The read access at ss, -40 C, 1.289 ns, meets the plan's design target of 1.3 ns at the worst corner. Of the 0.52 ns won there, RDONE taken from the replica's sense output removes the replica's own latch and buffer, and the tapered SE driver brings SE to Q from 0.5 ns to 0.43 ns and SE's edge from 0.81 ns to 0.09 ns. CLK to Q gains another 0.9 ns at ss, because the far wordline now rises 0.63 ns after CLK instead of 1.53 ns.
+
+| Corner | Setup | Hold | Precharge after RWL | Latches open after the dummy wordlines | CLK to the far wordline | Write release after WWL | SE margin | WBL droop |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.162 ns | -0.052 ns | 0.162 ns | 0.178 ns | 0.165 ns | 0.260 ns | 0.429 ns | 109.5 mV |
-| ss | 0.288 ns | -0.067 ns | 0.307 ns | 0.241 ns | 0.226 ns | 0.448 ns | 0.650 ns | 105.2 mV |
-| ff | 0.128 ns | -0.035 ns | 0.104 ns | 0.148 ns | 0.134 ns | 0.178 ns | 0.344 ns | 119.9 mV |
-| sf | 0.293 ns | -0.129 ns | 0.273 ns | 0.189 ns | 0.172 ns | 0.399 ns | 0.584 ns | 132.3 mV |
-| fs | 0.216 ns | -0.055 ns | 0.171 ns | 0.222 ns | 0.207 ns | 0.276 ns | 0.507 ns | 71.4 mV |
+| tt | 0.319 ns | 0.070 ns | 0.148 ns | 0.252 ns | 0.423 ns | 0.267 ns | 0.216 ns | 115.8 mV |
+| ss | 0.487 ns | 0.062 ns | 0.304 ns | 0.456 ns | 0.630 ns | 0.458 ns | 0.325 ns | 111.0 mV |
+| ff | 0.268 ns | 0.067 ns | 0.087 ns | 0.159 ns | 0.327 ns | 0.184 ns | 0.161 ns | 126.4 mV |
+| sf | 0.440 ns | 0.083 ns | 0.278 ns | 0.397 ns | 0.593 ns | 0.407 ns | 0.284 ns | 136.4 mV |
+| fs | 0.394 ns | 0.047 ns | 0.135 ns | 0.273 ns | 0.505 ns | 0.286 ns | 0.264 ns | 76.7 mV |
 
-Setup and hold are measured on control's input registers with their clock buffer and real loads (bench port_timing, which holds no bitcell), CLK to Q on the read path of read_access with control and the decoder in front. The control bench drives a write of row 15, a read right after it, an idle cycle and a read of row 0 through the whole top with the critical row and column, so that the registered address rises into the write and falls into the last read, and it writes control.raw with the nodes behind its rows. The row decoder's bench writes and reads every address, and its own row counts wrong, overlapping or glitching wordlines.
+Setup and hold are measured through control's input latches, clock buffer and predecoders with the drawn row-driver column as their load (bench port_timing, which holds no bitcell): a capture passes when the predecoded lines at the far driver have settled before WEN or REN reaches 10% of VDD there, and the latched WE, RE and D before WLEN does, and stay so until CLK falls. Hold is now positive, because the latches close at the CLK rise itself. CLK to Q is measured on the read path of read_access with control and the decoder in front. The control bench writes row 15, reads row 0 holding the inverse of its bit, writes row 15 again after that read, reads it, and ends with an idle cycle, with the address changing at each CLK fall, through the whole top with the critical row and column. It checks row 0's bit, that SE stays low in both writes, and writes control.raw with the nodes behind its rows. The row decoder's bench takes WLEN and the latched inputs from control, writes and reads every address with the address changing at each fall, and counts wrong, overlapping or glitching wordlines and any rise of a wordline that is not addressed.
 
-With the drawn read_sense the read is about 0.3 ns slower than on the leaf's schematic (0.784 ns at tt, -40 C in the CI run of ffd1aef, now 1.118 ns). The RBL fall barely moves. The tall sense leaf puts 2 to 2.5 fF of wire on each of its internal nodes and on SE, and the replica's sense is the same leaf, so SE and the data both come later. The SE margin grew from 0.23 ns to 0.34 ns at ff, which shows where time can be won back. The WBL droop grew from 78 mV to 132 mV at sf, because RBL now runs beside its own column's WBL (doc/failures.md).
+The SE margin is now set on purpose by the known delay from the replica's sense output to SE (the slice's inverter, 65 um of RDONE wire, sense_enable's inverter, NAND and driver): 0.161 ns at ff, the smallest corner, and 0.139 ns at the worst of 40 mismatch samples there (doc/crossings.md). The WBL droop is the lowest write bitline in the read and idle cycles, with the lines that pass through the leaves now carried as ports (doc/failures.md).
 
 The macro bench drives every input from a kit dfxtp_1 register on the bench clock, so the launch follows the corner and the macro's hold is exercised at every corner. Each Q pin is loaded by a kit buf_1 rather than a register, because 16 more registers would take a run past 3.5 GB. The bench writes the checkerboard and reads it back word by word, then the same with its inverse, then writes every word with its own address in each nibble and reads all 16. It ends with a read of mixed data, an idle cycle, a WE = RE = 1 write, another idle cycle and a read-back. Errors count every wrong bit of every read, a second change of Q within a read cycle, and any change of Q in a write, idle or WE = RE = 1 cycle. Power is averaged over the 64 alternating write and read cycles.
 
-The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times the core's 289 cells (90.4% at ff), and the periphery's own standby current (6.2 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
+The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times the core's 289 cells (90.4% at ff), and the periphery's own standby current (6.04 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
 
 ## Planted faults
 
-Each is a patch in tests/faults/ that signoff applies to a copy, and each was caught in the same CI run.
+Each is a patch in tests/faults/ that signoff applies to a copy, and each was caught in the CI run of 9db9b38.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| replica_unloaded.patch: the replica column's read drains on VDD, off the replica RBL | butwing | read_sense_before_se in read_access (0.042 and 0.033 ns at ff on a patched copy, against at least 0.1 ns) |
-| replica_two_cells.patch: a second replica cell on the replica RBL, so the replica no longer tracks the real bitline | butwing | replica_tracks_bitline (model) |
+| replica_unloaded.patch: the replica column's read drains on VDD, off the replica RBL | butwing | read_sense_before_se in read_access (0.036 to 0.096 ns over its ten runs on a patched copy, against at least 0.1 ns) |
+| replica_two_cells.patch: a second replica cell on the replica RBL, so the replica no longer tracks the real bitline | butwing | replica_tracks_bitline (35.6% at ff on a patched copy, against at most 15%) |
 | march_down_order.patch: the down elements of March C- run up | butwing | bist_bench |
 | pass_gate_contact.patch: the WBLB pass gate's poly contact left out of the bitcell layout | bitcell8t | LVS |
 | dummy_rbl_contact.patch: the dummy-row cell keeps its via from the read drain to RBL | array16x16 | LVS |
@@ -168,7 +180,7 @@ With RDONE taken from the replica's sense output through one inverter, the unloa
 
 ## Open list
 
-signoff/pending holds no part of the specification as not built. It lists the two misses above, the missing read_access fault, three figures of the plan that are not met (the decode-to-wordline budget of 1.0 ns, the read access design target of 1.5 ns at the worst corner and the power design target of 0.4 mW at tt), and the assembly's row, which does not carry the resistance of the drawn rails. Each row gives its figure and its reason.
+signoff/pending lists the 32x32 macro, the specification's later work, under a key of its own, since it is not built yet. It also lists the listed miss above, one figure of the plan that is not met (the power design target of 0.4 mW at tt, now 0.461 mW), the assembly's row, which runs on the capacitance extraction and so does not carry the drawn rails' resistance, and CI's two-core wall time, 122.8 minutes against the 100-minute bar. Each row gives its figure and its reason. The decode-to-wordline budget (0.630 ns at ss against 1.0 ns), the read access design target (1.289 ns at ss, -40 C against 1.3 ns) and the read_access fault are met and have left the list.
 
 ## Layout
 
@@ -330,28 +342,28 @@ make test
 
 ## CI and run times
 
-CI runs the tcltest suite and then `signoff run` on the seven configurations: bitcell8t, array16x16, wl_driver, rbl_precharge, write_driver, read_sense and butwing. .ci/run runs the whole of it under `/usr/bin/time -v` and ends by printing the CPU time that the kernel charged to it and to every process it waited for (user plus system), the largest resident set of any one of them, and its wall time. CI's bar is the wall time of one whole run on two cores, at most 100 minutes.
+CI runs the tcltest suite and then `signoff run` on the eight configurations: bitcell8t, array16x16, wl_driver, rbl_precharge, write_driver, read_sense, assembly16x16 and butwing. .ci/run runs the whole of it under `/usr/bin/time -v` and ends by printing the CPU time that the kernel charged to it and to every process it waited for (user plus system), the largest resident set of any one of them, and its wall time. CI's bar is the wall time of one whole run on two cores, at most 100 minutes.
 
 | Run | Wall time | CPU, user + system, from the kernel | Largest process |
 |---|---|---|---|
-| clean clone of 59baa9c, `taskset -c 0,1 bash .ci/run`, empty HOME | 4,425 s (73.8 minutes) | 139.3 minutes (8,103 s user, 255 s system) | 3,482,520 kB (3.32 GiB), a macro run |
-| clean clone of 2d21e27, `bash .ci/run` on eight cores (six jobs), empty HOME | 1,655 s (27.6 minutes) | 147.7 minutes | 3,482,488 kB (3.32 GiB), a macro run |
+| clean clone of 9db9b38, `taskset -c 0,1 bash .ci/run`, empty HOME | 7,368 s (122.8 minutes) | 229.4 minutes (13,549 s user, 214 s system) | 3,346,128 kB (3.19 GiB), a macro run |
+| clean clone of 59baa9c, the same command | 4,425 s (73.8 minutes) | 139.3 minutes (8,103 s user, 255 s system) | 3,482,520 kB (3.32 GiB), a macro run |
 
-That run passed the test suite (149 passed, 0 failed) and ended all seven configurations in SIGNOFF PASS, but .ci/run itself then exited 2, because the awk line that prints the kernel's figures named a variable `system`, which awk reserves. The figures above are from the file that /usr/bin/time wrote for the run, and the awk line is mended. The tree pinned to two cores before this work (45fa189, three configurations) took 59 minutes of wall time and 113 CPU minutes. Most of the growth is the drawn leaves' parasitics in every transistor bench, the four leaf configurations, the rows that run hold SNM and the halving current at both temperature ends, and the longer control bench.
+The run of 9db9b38 passed the test suite (150 passed, 0 failed) and ended all eight configurations in SIGNOFF PASS, but it misses the two-core bar by 23 minutes, and signoff/pending lists that. For its first 36 minutes other simulations ran on the machine's six other cores, which may have lengthened its wall time a little but does not explain the CPU. The CPU grew by 90 minutes: the assembly's configuration (about 14 minutes on one core), port_timing's search through the input latches and the drawn row-driver column (about 7 minutes a corner), the longer control bench, and the replica fault, which now reruns read_access at five corners and both temperatures (the faults took 928 s of wall time). The levers that keep every row and corner are the 16x16 macro's address pass, which the row_decoder bench repeats, a shorter port_timing search, and the macro's saved vectors.
 
-The largest process is a macro run, almost all of it the kit's per-instance model cards, not saved vectors. At 3.48 million kB a macro run is close to the plan's 3.5 GB, and a run on eight cores lost one to the kernel's out-of-memory killer with eight runs at once, so the Makefile gives signoff at most six jobs (doc/failures.md). The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
+The largest process is a macro run, almost all of it the kit's per-instance model cards, not saved vectors. At 3.35 million kB a macro run is under the plan's 3.5 GB, and a run on eight cores lost one to the kernel's out-of-memory killer with eight runs at once, so the Makefile gives signoff at most six jobs (doc/failures.md). The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
 
-| Macro run, on the drawn core and leaves | Bit errors | Average power |
+| Macro run, on the drawn core, leaves and periphery row | Bit errors | Average power |
 |---|---|---|
-| tt, 1.8 V, 27 C | 0 of 50 reads | 0.462 mW |
-| ss, 1.62 V, -40 C | 0 of 50 reads | 0.360 mW |
-| ff, 1.98 V, 85 C | 0 of 50 reads | 0.634 mW |
-| fs, 1.62 V, 85 C | 0 of 50 reads | 0.398 mW |
-| sf, 1.62 V, -40 C | 0 of 50 reads | 0.348 mW |
+| tt, 1.8 V, 27 C | 0 of 50 reads | 0.461 mW |
+| ss, 1.62 V, -40 C | 0 of 50 reads | 0.351 mW |
+| ff, 1.98 V, 85 C | 0 of 50 reads | 0.613 mW |
+| fs, 1.62 V, 85 C | 0 of 50 reads | 0.387 mW |
+| sf, 1.62 V, -40 C | 0 of 50 reads | 0.341 mW |
 | ff, 85 C, 1.62 V (crossing, `signoff sim`) | 0 of 50 reads | 0.400 mW |
 | ff, -40 C, 1.98 V (crossing, `signoff sim`) | 0 of 50 reads | 0.554 mW |
 
-The five corner rows are from the CI run of 59baa9c, the crossings from doc/crossings.md.
+The five corner rows are from the CI run of 9db9b38. The two crossings come from doc/crossings.md and were run on the design before the input latches and the new read path.
 
 ## Documents
 

@@ -76,23 +76,23 @@ The figure below shows a read of a 1 at the far-end cell at ss, -40 C (`make plo
 
 ### CLK held high
 
-While CLK is high in a read, a column whose cell reads 0 keeps its RBL precharged only through the keeper in read_sense, against the leakage of its 15 unselected read stacks, which all store 1 in the worst case. The keeper bench holds CLK high for 200 ns with the latch open. RBL settles at most 0.020 mV below VDD (sf, 85 C, CI run of 59baa9c), and drifts by less than 1 mV/us at every corner and both temperatures, so CLK may stay high for any time (`signoff sim signoff/butwing.toml keeper --corner C`, extracted cells and the extracted read_sense, rows keeper_holds_rbl and keeper_settled).
+While CLK is high in a read, a column whose cell reads 0 keeps its RBL precharged only through the keeper in read_sense, against the leakage of its 15 unselected read stacks, which all store 1 in the worst case. The keeper bench holds CLK high for 200 ns with the latch open. RBL settles at most 0.020 mV below VDD (sf, 85 C, CI run of 9db9b38), and drifts by less than 1 mV/us at every corner and both temperatures, so CLK may stay high for any time (`signoff sim signoff/butwing.toml keeper --corner C`, extracted cells and the extracted read_sense, rows keeper_holds_rbl and keeper_settled).
 
 ## Power and standby leakage
 
 | Figure | Corner | Value | Limit | Run and netlist |
 |---|---|---|---|---|
-| Average supply power, 100 MHz, alternating write and read of the checkerboard and its inverse | tt, 1.8 V, 27 C | 0.462 mW | at most 0.6 mW | macro bench, CI run of 59baa9c, extracted cells and leaves in SPICE levels |
-| The same | ss / ff / sf / fs | 0.360 / 0.634 / 0.348 / 0.398 mW | | same run |
+| Average supply power, 100 MHz, alternating write and read of the checkerboard and its inverse | tt, 1.8 V, 27 C | 0.461 mW | at most 0.6 mW | macro bench, CI run of 9db9b38, extracted cells and leaves in SPICE levels |
+| The same | ss / ff / sf / fs | 0.351 / 0.613 / 0.341 / 0.387 mW | | same run |
 | Array standby leakage, the core's 289 cells with the dummy row and replica column | ff, 1.98 V, 85 C | 0.202 uA | at most 2.5 uA | leakage bench, same run, extracted cells in SPICE levels |
-| Array standby leakage, whole core extracted | ff, 1.98 V, 85 C | 0.202 uA | at most 2.5 uA | signoff/array16x16.toml, extracted core |
-| Periphery standby current | ff, 1.98 V, 85 C | 6.2 uA | none | leakage bench, extracted leaves with schematic control |
+| Array standby leakage, whole core extracted | ff, 1.98 V, 85 C | 0.202 uA | at most 2.5 uA | signoff/array16x16.toml, same run, extracted core |
+| Periphery standby current | ff, 1.98 V, 85 C | 6.04 uA | none | leakage bench, extracted leaves with schematic control |
 
 About 90% of the array's standby current flows through the pull-ups (0.42/0.18 pfet_01v8), measured on a lone device of that size.
 
 ## Stability
 
-Hold SNM is the side of the largest square nested in the smaller lobe of the hold butterfly, at 1.62 V. The figure shows the spot-free butterfly of the extracted cell at sf, -40 C, the corner with the smallest margin, with both squares (`make plots` from the breakdown run of the CI run of 59baa9c).
+Hold SNM is the side of the largest square nested in the smaller lobe of the hold butterfly, at 1.62 V. The figure shows the spot-free butterfly of the extracted cell at sf, -40 C, the corner with the smallest margin, with both squares (`make plots` from the breakdown run of the CI run of 9db9b38).
 
 ![Hold butterfly at sf](butterfly.png)
 
@@ -105,9 +105,9 @@ Hold SNM is the side of the largest square nested in the smaller lobe of the hol
 | fs, 85 C | 570.6 mV | 656.8 mV |
 | Limit | at least 250 mV | |
 
-At 1.4 V and tt the hold SNM is 504.3 mV (mean - 3 sigma, stretch limit 200 mV). All of these are from the CI run of 59baa9c on the extracted cell.
+At 1.4 V and tt the hold SNM is 504.3 mV (mean - 3 sigma, stretch limit 200 mV). All of these are from the CI run of 9db9b38 on the extracted cell.
 
-A gate-oxide breakdown spot is modelled as I = K V^5 between a gate and the drain, p-source or n-source of the inverter below it, on either side of the cell. The halving current is the spot current at VDD (K VDD^5) that halves the spot-free SNM, the worse of the two sides. The 6T cell has the same pull-up, pull-down and pass-gate devices, a cell ratio of 1, and is swept in its read-selected bias (wordline high, bitlines precharged), because that is where a 6T cell is weakest. The 8T figures are from the extracted cell, the 6T figures from the bitcell6t schematic, both from the CI run of 59baa9c.
+A gate-oxide breakdown spot is modelled as I = K V^5 between a gate and the drain, p-source or n-source of the inverter below it, on either side of the cell. The halving current is the spot current at VDD (K VDD^5) that halves the spot-free SNM, the worse of the two sides. The 6T cell has the same pull-up, pull-down and pass-gate devices, a cell ratio of 1, and is swept in its read-selected bias (wordline high, bitlines precharged), because that is where a 6T cell is weakest. The 8T figures are from the extracted cell, the 6T figures from the bitcell6t schematic, both from the CI run of 9db9b38.
 
 | Corner | 8T hold, drain | 8T hold, p-source | 8T hold, n-source | 6T read, drain | 6T read, p-source | 6T read, n-source |
 |---|---|---|---|---|---|---|
@@ -159,13 +159,13 @@ model/butwing.sv is a timed real-number SystemVerilog model with the macro's pin
 
 | Corner | Read access, model | Read access, extracted cells and leaves | Error (limit 15%) |
 |---|---|---|---|
-| tt | 1.084 ns | 1.110 ns | 2.31% |
-| ss | 1.780 ns | 1.809 ns | 1.61% |
-| ff | 0.792 ns | 0.814 ns | 2.71% |
-| sf | 1.446 ns | 1.468 ns | 1.48% |
-| fs | 1.383 ns | 1.415 ns | 2.27% |
+| tt | 0.794 ns | 0.826 ns | 3.90% |
+| ss | 1.249 ns | 1.289 ns | 3.14% |
+| ff | 0.581 ns | 0.609 ns | 4.54% |
+| sf | 1.045 ns | 1.080 ns | 3.25% |
+| fs | 1.002 ns | 1.042 ns | 3.81% |
 
-These are RWL 50% to Q 50% for the read of a 0, the slower polarity, at each corner's own temperature, from the model bench in the CI run of 59baa9c (the model in Icarus with the table that the same run's block simulations wrote, against read_access's circuit).
+These are RWL 50% to Q 50% for the read of a 0, the slower polarity, at each corner's own temperature, from the model bench in the CI run of 9db9b38 (the model in Icarus with the table that the same run's block simulations wrote, against read_access's circuit). The model now times the replica from its sense output through RDONE and sense_enable, and the input latches in place of the registers.
 
 ## March C- self-test controller
 
@@ -181,4 +181,4 @@ rtl/march_c.sv runs March C- over the 16 words through the macro's pins at 100 M
 | done, pass | out | 1, 1 | rise together at the end of a run |
 | fail_addr, fail_bit | out | 4, 4 | the first failing word and the lowest failing bit of that read |
 
-The elements are up(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up(r0), 160 accesses, and done rises 163 clock edges after start. Through the sky130_fd_sc_hd OpenROAD flow at a 10 ns clock, with the macro's worst CLK-to-Q as the input delay of Q and its worst setup and hold on the outputs, it routes with no violation and has 3.368 ns of setup slack and 0.233 ns of hold slack at the slow and fast Liberty corners with a 5% derate (`signoff sim signoff/butwing.toml bist_flow --corner tt`).
+The elements are up(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up(r0), 160 accesses, and done rises 163 clock edges after start. Through the sky130_fd_sc_hd OpenROAD flow at a 10 ns clock, with 2.8 ns on Q, above the macro's worst CLK-to-Q of 1.872 ns, and the macro's setup and hold rows (0.5 ns and 0.1 ns) on the outputs, it routes with no violation and has 3.292 ns of setup slack and 0.232 ns of hold slack at the slow and fast Liberty corners with a 5% derate (bist_flow in the CI run of 9db9b38).
