@@ -305,8 +305,8 @@ Findings of the review of the drawn core and periphery
    * - 45
      - The D registers were clocked in reads and idles, a read before any write could raise no SE because the replica cell held its power-up state, two sizing comments gave loads half the measured ones, and the periphery rails were ideal in every bench.
      - moderate
-     - The D latches are held shut in cycles that cannot write, the replica cell's read stack is tied on, the sizing comments give the measured loads, and the assembly's rails are drawn for 16 discharges at once.
-     - average_power (macro) and power_design_target on the open list; read_access's first read after power-up; the read row of signoff/assembly16x16.toml on its own extraction
+     - The replica cell's read stack is tied on, the sizing comments give the measured loads, and the assembly's rails are drawn for 16 discharges at once and carried in its extraction as capacitance. The D latches are not yet held shut in cycles that cannot write, because port_timing must first search WE and D apart, so the power target stays open.
+     - average_power (macro, 0.461 mW at tt) and power_design_target on the open list; read_access, which always reads with the replica cell holding 0; the read row of signoff/assembly16x16.toml on its own extraction, and assembly_rail_resistance on the open list for the rails' resistance
 
 Findings of the review of the plan for the read path, the decode path and the abutting periphery
 ------------------------------------------------------------------------------------------------

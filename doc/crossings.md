@@ -2,7 +2,7 @@
 
 The benches below were run once outside CI at the crossings that the specification's ranges allow. The slow corner is already at -40 C, so slow and cold is the ss corner itself. Fast and hot at low supply is ff (and fs) at 85 C with vdd=1.62, and fast and cold at high supply is ff at -40 C with vdd=1.98, where the macro's input registers race the launch of the next input. `make crossings` runs the macro, leakage, sram6t and control benches at both ff crossings, each with `signoff sim signoff/butwing.toml BENCH --corner ff --at vdd=V --at temp=T`. The other rows were run the same way, one at a time. Nothing stopped working at any crossing, and no block missed a row there.
 
-Three sets of runs are recorded. The first table was made on the design as it now stands, the tree of commit 59baa9c: the drawn core with its dummy row and replica column, the drawn row driver and column leaves, all extracted, and control and the predecoders schematic with their estimated wire loads. The second table was made on the extracted bitcell with the schematic leaves and the replica in SPICE, and the third before that, on the schematic bitcell. Of those, leakage and sram6t do not depend on control or the wires (the leakage bench holds the periphery static in standby, and sram6t is one bitcell6t), and the block benches of the earlier cut are kept for the record.
+Three sets of runs are recorded. The first table was made on the design before the input latches and the new read path, the tree of commit 59baa9c: the drawn core with its dummy row and replica column, the drawn row driver and column leaves, all extracted, and control and the predecoders schematic with their estimated wire loads. The second table was made on the extracted bitcell with the schematic leaves and the replica in SPICE, and the third before that, on the schematic bitcell. Of those, leakage and sram6t do not depend on control or the wires (the leakage bench holds the periphery static in standby, and sram6t is one bitcell6t), and the block benches of the earlier cut are kept for the record.
 
 ## On the drawn core and leaves
 

@@ -82,20 +82,20 @@ verif/march_c_reset_tb.sv holds reset from time zero with start and Q unknown, r
 | Constraint | Value | Source |
 |---|---|---|
 | clock | 10 ns | the macro's 100 MHz |
-| input delay of Q | 3.335 ns late, 0 early | the macro's worst CLK-to-Q (3.3348 ns at ss, -40 C in the CI run of 59baa9c, with the drawn core and leaves, rounded up); it gives no earliest change, so Q is taken as changing at the edge |
-| output delay of A, D, WE and RE | 0.294 ns late, 0.035 ns early | the macro's worst setup (0.2932 ns at sf, rounded up) and hold (-0.0351 ns at ff, rounded toward zero), the same in the CI runs of ffd1aef and 59baa9c |
+| input delay of Q | 2.8 ns late, 0 early | a bound above the macro's worst CLK-to-Q (1.872 ns at ss, -40 C in the CI run of 9db9b38); it gives no earliest change, so Q is taken as changing at the edge |
+| output delay of A, D, WE and RE | 0.5 ns late, 0.1 ns held after the edge | the macro's setup and hold rows, which bound its worst setup (0.487 ns at ss) and hold (0.083 ns at sf) in the same run |
 | start, reset_n, done, pass, fail_addr, fail_bit | 2.0 ns late | registers of the processor on the same clock |
 | derate | 0.95 early, 1.05 late, cells and nets | |
 
 The kit's Liberty corners are not the macro's corners, so the macro's figures are its worst over all five of its own corners at both Liberty corners.
 
-The figures are read after parasitic extraction of the routed nets (OpenRCX with the platform's rules) at both corners, and the script fails if any endpoint or port is unconstrained. `signoff sim signoff/butwing.toml bist_flow --corner tt` printed these figures from the routed layout, with the constraints above:
+The figures are read after parasitic extraction of the routed nets (OpenRCX with the platform's rules) at both corners, and the script fails if any endpoint or port is unconstrained. The bist_flow command of the CI run of 9db9b38 printed these figures from the routed layout, with the constraints above (cell count, die, wall and CPU time are from an earlier run of `signoff sim signoff/butwing.toml bist_flow --corner tt` on the previous constraints):
 
 | Figure | Value |
 |---|---|
 | routing violations (DRC and antenna, after detailed routing) | 0 |
-| worst setup slack | 2.768 ns (slow corner, 5.482 ns at fast) |
-| worst hold slack | 0.230 ns (fast corner, 0.742 ns at slow) |
+| worst setup slack | 3.292 ns (slow corner, 6.019 ns at fast) |
+| worst hold slack | 0.232 ns (fast corner, 0.752 ns at slow) |
 | cells after synthesis | 220, 2,032 um2 |
 | die | 6,114 um2 at 35% core utilisation |
 | wall time | 1 minute 51 s |

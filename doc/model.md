@@ -60,29 +60,29 @@ The model bench (`tclsh scripts/model_bench.tcl`, bench `model` in signoff/butwi
 | enable_ns | ns | the same run: RDONE 50% to SE 50% at the far column, through the RDONE wire and sense_enable, with 16 latches and 4 strap slices on SE |
 | latch_one_ns, latch_zero_ns | ns | the same run: SE 50% to a Q pin at 50% through the pin wire and a kit register, rising and falling |
 | write_ns | ns | write_flip's circuit, nominal, the far-end cell's slower flip after WWL 50% |
-| setup_ns, hold_ns | ns | control's input registers with their clock buffer and wires in one transient, each of the 22 at its own data offset in 20 ps steps, the least offset above which every register captures within 110% of its clock-to-Q |
+| setup_ns, hold_ns | ns | control's input latches with their clock buffer and wires in one transient, each at its own data offset in 20 ps steps, the least offset at which every latch output lies within 10% of its rail from WLEN at 10% of VDD to the CLK fall |
 
-The clock-to-wordline delay comes from read_access's circuit because a block run of control and the decoder with their loads costs as much as that circuit. It does not enter the RWL-to-Q figure that is compared. The write figure is the write_flip circuit's own nominal flip, so the model's write time equals the transistors' by construction, and the bench shows only that the model applies it. The setup and hold sweep uses one transient, so its figures are not the worst over the input classes. At tt it gave 0.157 ns and -0.087 ns, where the port_timing bench, which searches each class and adds a 20 ps guard, gave 0.171 ns and -0.052 ns (`signoff sim signoff/butwing.toml port_timing --corner tt`, schematic).
+The clock-to-wordline delay comes from read_access's circuit because a block run of control and the decoder with their loads costs as much as that circuit. It does not enter the RWL-to-Q figure that is compared. The write figure is the write_flip circuit's own nominal flip, so the model's write time equals the transistors' by construction, and the bench shows only that the model applies it. The setup and hold sweep uses one transient, so its figures are not the worst over the input classes. At tt it gave 0.195 ns and 0.027 ns, where the port_timing bench, which searches each class and takes the predecoded lines at the far row driver, gave 0.319 ns and 0.070 ns (`signoff sim signoff/butwing.toml port_timing --corner tt`).
 
 `make model-tables` runs the bench at every corner in turn, with the transistors reading both polarities, and copies the tables to model/tables/CORNER.txt. Each table begins with a line that says it is generated and from what.
 
-The committed tables, from `make model-tables` on the tree of commit 59baa9c, hold these figures:
+The committed tables, from the model bench with both polarities at each corner on the tree of commit dc6975c (the commands of `make model-tables`, the five corners run at once), hold these figures:
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | vdd_v | 1.8 V | 1.62 V | 1.98 V | 1.62 V | 1.62 V |
-| clk_to_wordline_ns | 1.017 ns | 1.526 ns | 0.779 ns | 1.288 ns | 1.265 ns |
+| clk_to_wordline_ns | 0.396 ns | 0.583 ns | 0.308 ns | 0.533 ns | 0.477 ns |
 | wordline_lag_ns | 0.089 ns | 0.162 ns | 0.057 ns | 0.150 ns | 0.100 ns |
-| rbl_cap_f | 26.08 fF | 26.81 fF | 25.77 fF | 24.63 fF | 27.79 fF |
+| rbl_cap_f | 26.19 fF | 26.92 fF | 25.89 fF | 24.74 fF | 27.91 fF |
 | read_current_a | 221.2 uA | 162.2 uA | 290.8 uA | 218.7 uA | 133.5 uA |
 | trip_v | 0.893 V | 0.783 V | 0.987 V | 0.676 V | 0.943 V |
-| sense_ns | 0.262 ns | 0.422 ns | 0.184 ns | 0.308 ns | 0.368 ns |
-| enable_ns | 0.294 ns | 0.429 ns | 0.252 ns | 0.434 ns | 0.313 ns |
-| latch_one_ns | 0.258 ns | 0.482 ns | 0.163 ns | 0.332 ns | 0.361 ns |
-| latch_zero_ns | 0.333 ns | 0.628 ns | 0.211 ns | 0.447 ns | 0.460 ns |
-| write_ns | 0.141 ns | 0.241 ns | 0.095 ns | 0.163 ns | 0.207 ns |
-| setup_ns | 0.157 ns | 0.283 ns | 0.126 ns | 0.287 ns | 0.215 ns |
-| hold_ns | -0.087 ns | -0.111 ns | -0.070 ns | -0.176 ns | -0.084 ns |
+| sense_ns | 0.216 ns | 0.339 ns | 0.156 ns | 0.270 ns | 0.292 ns |
+| enable_ns | 0.124 ns | 0.180 ns | 0.097 ns | 0.165 ns | 0.144 ns |
+| latch_one_ns | 0.154 ns | 0.241 ns | 0.114 ns | 0.190 ns | 0.201 ns |
+| latch_zero_ns | 0.258 ns | 0.429 ns | 0.183 ns | 0.353 ns | 0.324 ns |
+| write_ns | 0.142 ns | 0.242 ns | 0.095 ns | 0.163 ns | 0.208 ns |
+| setup_ns | 0.195 ns | 0.309 ns | 0.125 ns | 0.255 ns | 0.224 ns |
+| hold_ns | 0.027 ns | 0.006 ns | 0.027 ns | 0.024 ns | 0.012 ns |
 
 ## X and timing violations
 
@@ -92,31 +92,31 @@ An input that changes inside the window from setup_ns before a clock edge to hol
 
 The model bench compares the model's read access in Icarus (model/access_tb.sv, timed from the rwl_rise event to the change of Q[15]) with the same figure in read_access's circuit at that corner, the far-end cell with control, the decoder and the critical row and column, from CLK's rise until it falls. It prints access_error_pct = 100 |model - transistors| / transistors for the worse polarity. In CI the transistors read only the polarity that the model finds slower, which is the read of a 0 at every corner. `make model-tables` reads both and confirms that the transistors' worse polarity is the same.
 
-The figures below come from `make model-tables` (`signoff sim signoff/butwing.toml model --corner C -j 1` with both polarities) at each corner's own temperature, on the tree of commit 59baa9c. The model's figures are from Icarus, with a table from block runs on the extracted bitcell, its dummy-row and replica-column variants and the extracted row driver and column leaves, with control and the predecoders schematic. The transistors' figures are from read_access's circuit and write_flip's circuit on the same netlists.
+The figures below come from the same runs (`signoff sim signoff/butwing.toml model --corner C -j 1` with both polarities) at each corner's own temperature. The model's figures are from Icarus, with a table from block runs on the extracted bitcell and its variants and the extracted row drivers and periphery row, with control, its input latches and the predecoders schematic. The transistors' figures are from read_access's circuit and write_flip's circuit on the same netlists. The CI run of 9db9b38 gave the same read-of-a-0 figures.
 
 | Corner | access_error_pct | Access, model | Access, transistors | Write, model | Write, transistors | CLK to Q, model | CLK to Q, transistors |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.31% | 1.084 ns | 1.110 ns | 0.141 ns | 0.141 ns | 2.101 ns | 2.126 ns |
-| ss, 1.62 V, -40 C | 1.61% | 1.780 ns | 1.809 ns | 0.241 ns | 0.241 ns | 3.305 ns | 3.335 ns |
-| ff, 1.98 V, 85 C | 2.71% | 0.792 ns | 0.814 ns | 0.095 ns | 0.095 ns | 1.571 ns | 1.593 ns |
-| sf, 1.62 V, -40 C | 1.48% | 1.446 ns | 1.468 ns | 0.163 ns | 0.163 ns | 2.733 ns | 2.755 ns |
-| fs, 1.62 V, 85 C | 2.27% | 1.383 ns | 1.415 ns | 0.207 ns | 0.207 ns | 2.648 ns | 2.680 ns |
+| tt, 1.8 V, 27 C | 3.90% | 0.794 ns | 0.826 ns | 0.142 ns | 0.142 ns | 1.189 ns | 1.222 ns |
+| ss, 1.62 V, -40 C | 3.14% | 1.249 ns | 1.289 ns | 0.242 ns | 0.242 ns | 1.832 ns | 1.872 ns |
+| ff, 1.98 V, 85 C | 4.54% | 0.581 ns | 0.609 ns | 0.095 ns | 0.095 ns | 0.890 ns | 0.917 ns |
+| sf, 1.62 V, -40 C | 3.25% | 1.045 ns | 1.080 ns | 0.163 ns | 0.163 ns | 1.579 ns | 1.614 ns |
+| fs, 1.62 V, 85 C | 3.81% | 1.002 ns | 1.042 ns | 0.208 ns | 0.208 ns | 1.478 ns | 1.518 ns |
 
-The read of a 1, from `make model-tables`, which runs the same bench with both polarities:
+The read of a 1, from the same runs:
 
 | Corner | Read of a 1, model | Read of a 1, transistors | Error |
 |---|---|---|---|
-| tt | 1.010 ns | 1.042 ns | 3.1% |
-| ss | 1.634 ns | 1.673 ns | 2.4% |
-| ff | 0.744 ns | 0.772 ns | 3.6% |
-| sf | 1.330 ns | 1.362 ns | 2.3% |
-| fs | 1.283 ns | 1.323 ns | 3.1% |
+| tt | 0.690 ns | 0.725 ns | 4.9% |
+| ss | 1.062 ns | 1.106 ns | 4.0% |
+| ff | 0.512 ns | 0.541 ns | 5.4% |
+| sf | 0.882 ns | 0.918 ns | 3.9% |
+| fs | 0.879 ns | 0.922 ns | 4.7% |
 
-The read of a 0 is the slower one in the model and in the transistors at every corner, so the figure in CI is the same as with both polarities. The limit is 15% at every corner. The bitline term is where the model and the transistors part most. The equation gives 0.196 ns at tt where the replica's own bitline, from its RWL 50% to the trip, takes 0.199 ns, and 0.256 ns against 0.246 ns at sf. Most of each corner's run is the transistor read, and at sf most of that is its operating point, which ngspice reaches only by gmin stepping.
+The read of a 0 is the slower one in the model and in the transistors at every corner, so the figure in CI is the same as with both polarities. The limit is 15% at every corner. The bitline term is where the model and the transistors part most. The equation gives 0.196 ns at tt where the replica's own bitline, from its RWL 50% to the trip, takes 0.204 ns, and 0.257 ns against 0.252 ns at sf. Most of each corner's run is the transistor read, and at sf most of that is its operating point, which ngspice reaches only by gmin stepping.
 
 ## Replica tracking
 
-The model takes the real column's bitline for the replica's, because SE is timed by the replica. The bench prints both, the equation's bitline term (model_bitline_ns) and the replica's own, from its RWL 50% to its RBL at the trip (replica_bitline_ns), and their difference as replica_tracking_pct, which the row replica_tracks_bitline holds to at most 15% at every corner. On the drawn core it is 0.4% (ss) to 4.2% (sf) in the runs above, where the replica's RBL is the drawn replica column, 16 cells storing 1 with their gates off and the replica cell at its far end.
+The model takes the real column's bitline for the replica's, because SE is timed by the replica. The bench prints both, the equation's bitline term (model_bitline_ns) and the replica's own, from its RWL 50% to its RBL at the trip (replica_bitline_ns), and their difference as replica_tracking_pct, which the row replica_tracks_bitline holds to at most 15% at every corner. On the drawn core it is 1.7% (ss) to 6.4% (fs) in the runs above, where the replica's RBL is the drawn replica column, 16 cells storing 1 with their gates off and the replica cell at its far end.
 
 Two planted circuit faults aim at this row. tests/faults/replica_two_cells.patch puts a second replica cell on the replica RBL, and tests/faults/replica_unloaded.patch takes the replica column's cells off it (their read drains on VDD). On patched copies at sf (`signoff sim signoff/butwing.toml model --corner sf`) replica_tracks_bitline reads 35.3% and 59.9%, against at most 15%, while the access error stays at 3.8% and 9.9%.
 
