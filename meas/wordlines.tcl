@@ -69,6 +69,17 @@ proc wordlines::cycles {} {
     return $cycles
 }
 
+# The wordline that a cycle {we re address} raises, or "" for an idle cycle; WE has priority.
+proc wordlines::addressed {cycle} {
+    lassign $cycle we re address
+    if {$we} {
+        return v(wwl$address)
+    } elseif {$re} {
+        return v(rwl$address)
+    }
+    return ""
+}
+
 # Checks a run against its cycles. traces is a dict of vectors by rawfile name: time, v(vdd), v(clk),
 # v(wlen), v(wwlN) and v(rwlN) for every row, and the registered inputs and predecoded lines named in
 # registers and predecoded. CLK rises at rise and WLEN falls by off within each cycle of period, in
@@ -96,13 +107,7 @@ proc wordlines::check {traces cycles period rows registers predecoded {on 6.5e-9
     # addressed line only, late in each high phase and late in each low phase
     set k 0
     foreach cycle $cycles {
-        lassign $cycle we re address
-        set expected ""
-        if {$we} {
-            set expected v(wwl$address)
-        } elseif {$re} {
-            set expected v(rwl$address)
-        }
+        set expected [wordlines::addressed $cycle]
         set timeOn [expr {$k * $period + $on}]
         set timeOff [expr {$k * $period + $off}]
         foreach line $lines {
@@ -125,13 +130,7 @@ proc wordlines::check {traces cycles period rows registers predecoded {on 6.5e-9
     # no line but the addressed one rises above 10% at any point of its cycle
     set k 0
     foreach cycle $cycles {
-        lassign $cycle we re address
-        set expected ""
-        if {$we} {
-            set expected v(wwl$address)
-        } elseif {$re} {
-            set expected v(rwl$address)
-        }
+        set expected [wordlines::addressed $cycle]
         set start [expr {$k * $period}]
         set end [expr {$start + $period}]
         foreach line $lines {
