@@ -349,7 +349,7 @@ CI runs the tcltest suite and then `signoff run` on the eight configurations: bi
 | clean clone of 9db9b38, `taskset -c 0,1 bash .ci/run`, empty HOME | 7,368 s (122.8 minutes) | 229.4 minutes (13,549 s user, 214 s system) | 3,346,128 kB (3.19 GiB), a macro run |
 | clean clone of 59baa9c, the same command | 4,425 s (73.8 minutes) | 139.3 minutes (8,103 s user, 255 s system) | 3,482,520 kB (3.32 GiB), a macro run |
 
-The run of 9db9b38 passed the test suite (150 passed, 0 failed) and ended all eight configurations in SIGNOFF PASS, but it misses the two-core bar by 23 minutes, and signoff/pending lists that. For its first 36 minutes other simulations ran on the machine's six other cores, which may have lengthened its wall time a little but does not explain the CPU. The CPU grew by 90 minutes: the assembly's configuration (about 14 minutes on one core), port_timing's search through the input latches and the drawn row-driver column (about 7 minutes a corner), the longer control bench, and the replica fault, which now reruns read_access at five corners and both temperatures (the faults took 928 s of wall time). The levers that keep every row and corner are the 16x16 macro's address pass, which the row_decoder bench repeats, a shorter port_timing search, and the macro's saved vectors.
+The run of 9db9b38 passed the test suite (150 passed, 0 failed) and ended all eight configurations in SIGNOFF PASS, but it misses the two-core bar by 23 minutes, and signoff/pending lists that. For its first 36 minutes, and again from minute 60 to minute 75, other simulations ran on the machine's six other cores (make read-mismatch, then single-corner benches), which may have lengthened its wall time a little but does not explain the CPU. The CPU grew by 90 minutes: the assembly's configuration (about 14 minutes on one core), port_timing's search through the input latches and the drawn row-driver column (about 7 minutes a corner), the longer control bench, and the replica fault, which now reruns read_access at five corners and both temperatures (the faults took 928 s of wall time). The levers that keep every row and corner are the 16x16 macro's address pass, which the row_decoder bench repeats, a shorter port_timing search, and the macro's saved vectors.
 
 The largest process is a macro run, almost all of it the kit's per-instance model cards, not saved vectors. At 3.35 million kB a macro run is under the plan's 3.5 GB, and a run on eight cores lost one to the kernel's out-of-memory killer with eight runs at once, so the Makefile gives signoff at most six jobs (doc/failures.md). The deck saves only CLK, WE, the 16 Q pins and the supply current in its long run.
 
