@@ -270,6 +270,36 @@ Findings of the drawn core's review
      - .ci/run runs the whole check under /usr/bin/time -v and prints the kernel's CPU and the largest process. The README records them with the wall time of a whole run on two cores (taskset -c 0,1), whose bar is 100 minutes.
      - README, CI and run times
 
+Findings of the review of the plan for the drawn core and the 32x32
+--------------------------------------------------------------------
+
+These three concern the 32x32 macro, which is not built yet and stands on the open list under macro32x32. No test covers them yet, and the column below names the one that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - A whole 32x32 run of the full pattern, about 197 cycles, takes 70 to 80 CPU minutes and 10 to 11 GB, so at tt alone it would push CI on two cores past two hours and leave four corners unchecked.
+     - serious
+     - CI runs a directed pattern of about 24 cycles at every corner, the full pattern runs outside CI and is recorded, and butwing32's configuration runs with -j 2.
+     - not yet: the macro32 rows of signoff/butwing32.toml and the README's two-core wall time, once the 32x32 is built
+   * - 39
+     - The cell draws its RBL edge to edge, so without a cut groups 1 and 2 share one local RBL of 16 cells, and LVS against four local RBLs fails.
+     - serious
+     - An end strip between groups 1 and 2 cuts the local RBL, passes the write and global bitlines and carries a supply strap.
+     - not yet: the 32x32 core's LVS, once it is drawn
+   * - 40
+     - Minimum-length 0.84 um pfets in 66 local_sense strips would leak about 5.7 uA at ff, 85 C, 1.98 V, because that bin leaks ten times more than a 0.42/0.15 device.
+     - moderate
+     - local_sense's pfets take a length of 0.18 um or more.
+     - not yet: leakage32, once the 32x32 is built
+
 Findings of the review of the drawn core and periphery
 ------------------------------------------------------
 
