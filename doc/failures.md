@@ -220,6 +220,9 @@ The first run of the March C- testbench gave the right verdict for every fault b
 ### Controls unknown at the first clock edge
 The model reported WE and RE unknown at the first rising edge, 5 ns into the testbench. Reset was declared as 0, which is no falling edge, so the controller's asynchronous reset did not act until that clock edge sampled it, and its registers were unknown until then. The testbench now declares reset high and lowers it at 1 ns.
 
+### Benches and configurations left behind by netlist changes
+Three slips came from netlists that changed under benches written against the old ones. Once the drawn leaves carried PCHB, WDEN and SE, read_access and control still probed the estimated nodes se3 and pchb3 and stopped with "no such vector". Once the row-driver column carried the predecoded tracks, control and port_timing probed the estimated wen_3, ren_3 and pa0_3 nodes, and row_decoder's write drivers lacked their new RBL port. Once the core placed bitcell8t_replica_cell, the assembly's configuration did not list it, and its LVS stopped on a missing subcircuit. Each bench now probes the drawn lines (one node each, since the extraction carries their wire), the generator writes the new ports, and the assembly lists the cell. The single-corner bench runs caught every one before CI.
+
 ## CI
 
 ### CI's closing summary failed in awk
