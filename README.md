@@ -73,7 +73,7 @@ signoff's own table labels the rows of signoff/butwing.toml "met on the schemati
 | Halving spot current at VDD, worst location | at least 10 uA (stretch 25 uA) | 39.1 uA | ss, -40 C, n-source | extracted cell |
 | 6T read-selected halving current (printed, no limit) | | 2.6 uA | sf, n-source | bitcell6t schematic |
 | Read access, RWL 50% to Q 50%, 16 cells on RBL | at most 3.0 ns | 1.289 ns | ss, -40 C | extracted core and leaves, SPICE control |
-| Write flip after WWL 50%, 40 mismatch samples | at most 1.5 ns | 0.282 ns | ss, -40 C | extracted cells and leaves, SPICE bench |
+| Write flip after WWL 50%, 40 mismatch samples, write drivers enabled before the wordline (in the macro WDEN rises with it, so the flip comes later) | at most 1.5 ns | 0.282 ns | ss, -40 C | extracted cells and leaves, SPICE bench |
 | Whole macro at 100 MHz, bit errors, tt | 0 | 0 of 50 reads | tt | extracted cells and leaves in SPICE levels |
 | Whole macro at 100 MHz, bit errors, every corner | 0 | 0 at all five corners | | extracted cells and leaves in SPICE levels |
 | Array standby leakage at ff, 1.98 V, 85 C, 289 cells with the dummy row and replica column | at most 2.5 uA | 0.202 uA | ff | extracted cells and leaves in SPICE levels |
@@ -162,7 +162,7 @@ The SE margin is now set on purpose by the known delay from the replica's sense 
 
 The macro bench drives every input from a kit dfxtp_1 register on the bench clock, so the launch follows the corner and the macro's hold is exercised at every corner. Each Q pin is loaded by a kit buf_1 rather than a register, because 16 more registers would take a run past 3.5 GB. The bench writes the checkerboard and reads it back word by word, then the same with its inverse, then writes every word with its own address in each nibble and reads all 16. It ends with a read of mixed data, an idle cycle, a WE = RE = 1 write, another idle cycle and a read-back. Errors count every wrong bit of every read, a second change of Q within a read cycle, and any change of Q in a write, idle or WE = RE = 1 cycle. Power is averaged over the 64 alternating write and read cycles.
 
-The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times the core's 289 cells (90.4% at ff), and the periphery's own standby current (6.04 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
+The leakage bench prints the pull-up's share of the array's standby current from a lone pull-up of the bitcell's size in the same deck, times the core's 289 cells (90.4% at ff), and the standby current of the row decoder and column periphery, control not included (6.04 uA, with no limit), which runs from a supply of its own in that bench. No bench probes a device inside the bitcell, because the extracted cell's devices are renumbered.
 
 ## Planted faults
 

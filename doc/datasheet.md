@@ -57,7 +57,7 @@ The low phase precharges the read bitlines, so a read needs at least the 5 ns hi
 
 ## Timing
 
-A, D, WE and RE are captured by control's input latches, which open once the previous access's dummy wordlines are below 10% of VDD and close at the rising edge of CLK. Setup is measured through the latches and the predecoders: the predecoded lines at the far row driver must have settled before WEN or REN reaches 10% of VDD there, and the latched WE, RE and D before WLEN does. Hold is the time after the rising edge for which those nodes must stay within 10% of their rails. Both are the worst over A, D, WE and RE and over capturing 1 and 0 (bench port_timing, which holds no bitcell). CLK-to-Q runs from CLK 50% at the macro pin to Q 50% at the pin for the far-end cell of the far column, through control and the decoder, worse of reading 1 and 0 (bench read_access). Read access runs from the far-end RWL 50% to Q 50%, and the write flip from WWL 50% at the far-end cell to the cell's flip, the slower direction, worst of 40 mismatch samples (bench write_flip). Read access, CLK-to-Q and the write flip come from the CI run of 9db9b38, setup and hold from `signoff sim signoff/butwing.toml port_timing --corner C` on the same tree, all on the extracted bitcell and its variants, the extracted row drivers and periphery row, and control, the latches and the predecoders from their schematics.
+A, D, WE and RE are captured by control's input latches, which open once the previous access's dummy wordlines are below 10% of VDD and close at the rising edge of CLK. Setup is measured through the latches and the predecoders: the predecoded lines at the far row driver must have settled before WEN or REN reaches 10% of VDD there, and the latched WE, RE and D before WLEN does. Hold is the time after the rising edge for which those nodes must stay within 10% of their rails. Both are the worst over A, D, WE and RE and over capturing 1 and 0 (bench port_timing, which holds no bitcell). CLK-to-Q runs from CLK 50% at the macro pin to Q 50% at the pin for the far-end cell of the far column, through control and the decoder, worse of reading 1 and 0 (bench read_access). Read access runs from the far-end RWL 50% to Q 50%, and the write flip from WWL 50% at the far-end cell to the cell's flip, the slower direction, worst of 40 mismatch samples (bench write_flip). That bench enables the write drivers before the wordline rises, while in the macro WDEN rises with the wordline, so the macro's cells flip later than the figures in the table. Read access, CLK-to-Q and the write flip come from the CI run of 9db9b38, setup and hold from `signoff sim signoff/butwing.toml port_timing --corner C` on the same tree, all on the extracted bitcell and its variants, the extracted row drivers and periphery row, and control, the latches and the predecoders from their schematics.
 
 | Corner | Setup | Hold | CLK to Q, -40 C / 85 C | Read access, -40 C / 85 C | Write flip, 40 samples, -40 C / 85 C |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ While CLK is high in a read, a column whose cell reads 0 keeps its RBL precharge
 | The same | ss / ff / sf / fs | 0.351 / 0.613 / 0.341 / 0.387 mW | | same run |
 | Array standby leakage, the core's 289 cells with the dummy row and replica column | ff, 1.98 V, 85 C | 0.202 uA | at most 2.5 uA | leakage bench, same run, extracted cells in SPICE levels |
 | Array standby leakage, whole core extracted | ff, 1.98 V, 85 C | 0.202 uA | at most 2.5 uA | signoff/array16x16.toml, same run, extracted core |
-| Periphery standby current | ff, 1.98 V, 85 C | 6.04 uA | none | leakage bench, extracted leaves with schematic control |
+| Standby current of the row decoder and column periphery, control not included | ff, 1.98 V, 85 C | 6.04 uA | none | leakage bench, extracted leaves |
 
 About 90% of the array's standby current flows through the pull-ups (0.42/0.18 pfet_01v8), measured on a lone device of that size.
 
@@ -96,7 +96,7 @@ Hold SNM is the side of the largest square nested in the smaller lobe of the hol
 
 ![Hold butterfly at sf](butterfly.png)
 
-| Corner | Hold SNM, mean - 3 sigma of 40 samples | Spot-free hold SNM |
+| Corner | Hold SNM, mean - 3 sigma of 40 samples | Spot-free hold SNM at the corner's supply |
 |---|---|---|
 | tt, 27 C | 563.9 mV | 724.3 mV |
 | ss, -40 C | 595.7 mV | 704.2 mV |

@@ -34,7 +34,7 @@ A start that is sampled on a rising edge while the controller is idle begins a r
 | M4 | down | r1, w0 | 32 |
 | M5 | up | r0 | 16 |
 
-The element table and the address and step counters that walk it sit in one place, the sequencer. A, D, WE and RE are registered, and the macro registers them again on its next CLK rise. Q is then valid from the macro's CLK-to-Q (3.335 ns at worst over its corners, ss, -40 C) and holds until the next read, so the controller compares it at the edge after that. For example, the read of word 3 in M1 leaves the controller on edge n, is registered by the macro on edge n+1, and its Q is checked on edge n+2 against the value that went out on D with the read (the macro ignores D in a read). This compare is the only one in the design.
+The element table and the address and step counters that walk it sit in one place, the sequencer. A, D, WE and RE are registered, and the macro registers them again on its next CLK rise. Q is then valid from the macro's CLK-to-Q (1.872 ns at worst over its corners, ss, -40 C in the CI run of 9db9b38) and holds until the next read, so the controller compares it at the edge after that. For example, the read of word 3 in M1 leaves the controller on edge n, is registered by the macro on edge n+1, and its Q is checked on edge n+2 against the value that went out on D with the read (the macro ignores D in a read). This compare is the only one in the design.
 
 A mismatch in any bit of a checked read marks the run as failed, unless an earlier read already did. The first failure keeps its word in fail_addr and the lowest mismatching bit in fail_bit, and later failures change neither. The last read is checked two edges after it is issued, and done and pass are set together on the edge after that, 163 edges after the start was sampled. A start while a run is in progress is ignored, and a start after done clears done, pass, fail_addr and fail_bit and runs again.
 
