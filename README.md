@@ -350,7 +350,7 @@ CI runs the tcltest suite and then `signoff run` on the eight configurations: bi
 | clean clone of 9db9b38, the same command | 7,368 s (122.8 minutes) | 229.4 minutes (13,549 s user, 214 s system) | 3,346,128 kB (3.19 GiB), a macro run |
 | clean clone of 59baa9c, the same command | 4,425 s (73.8 minutes) | 139.3 minutes (8,103 s user, 255 s system) | 3,482,520 kB (3.32 GiB), a macro run |
 
-The run of cf59d07 passed the test suite (150 passed, 0 failed) and ended all eight configurations in SIGNOFF PASS, with every planted fault caught. Since 9db9b38 only documents, two comments and the measurement procedures of meas/wordlines.tcl had changed, so it ran the same simulations, and no other process ran on the machine during it, yet the kernel charged it 36% more CPU (butwing's rows took 7,968 s and its faults 1,112 s against 928 s before). Its wall time, 165.5 minutes, is the larger miss of the two-core bar, and the open list keeps the best figure, 122.8 minutes. The clone lay outside the project's folder, so signoff found no lock to compare. The project's copy of the lock equals the locked one (an rsync dry run listed no difference).
+The run of cf59d07 passed the test suite (150 passed, 0 failed) and ended all eight configurations in SIGNOFF PASS, with every planted fault caught. Since 9db9b38 only documents, two comments and the measurement procedures of meas/wordlines.tcl had changed, so it ran the same simulations, and no other process ran on the machine during it, yet the kernel charged it 36% more CPU (butwing's rows took 7,968 s and its faults 1,112 s against 928 s before). Its wall time, 165.5 minutes, is the larger miss of the two-core bar, and the open list keeps the best figure, 122.8 minutes. The clone lay outside the project's folder, so signoff found no lock to compare. The project's copy of the lock equals the locked one (an rsync dry run listed no difference, and `signoff lock` in the project's folder ends in LOCK PASS).
 
 The run of 9db9b38 passed the test suite (150 passed, 0 failed) and ended all eight configurations in SIGNOFF PASS, but it misses the two-core bar by 23 minutes, and signoff/pending lists that. For its first 36 minutes, and again from minute 60 to minute 75, other simulations ran on the machine's six other cores (make read-mismatch, then single-corner benches), which may have lengthened its wall time a little but does not explain the CPU. The CPU grew by 90 minutes: the assembly's configuration (about 14 minutes on one core), port_timing's search through the input latches and the drawn row-driver column (about 7 minutes a corner), the longer control bench, and the replica fault, which now reruns read_access at five corners and both temperatures (the faults took 928 s of wall time). The levers that keep every row and corner are the 16x16 macro's address pass, which the row_decoder bench repeats, a shorter port_timing search, and the macro's saved vectors.
 
